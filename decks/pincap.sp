@@ -1,0 +1,21 @@
+* lagchar pin capacitance @CELL@ @CORNER@
+.lib "@MODELS@" @PROCESS@
+.temp @TEMP@
+.include "@NETLIST@"
+
+.param ramp=1n
+@LEVEL_PARAMS@
+vpwr VPWR 0 @VDD@
+vgnd VGND 0 0
+vpb VPB 0 @VPB@
+vnb VNB 0 @VNB@
+@INPUT_SOURCES@
+xdut @PORTS@ @CELL@
+@OUTPUT_LOADS@
+
+.control
+set noaskquit
+set numdgt=10
+@POINTS@
+.endc
+.end

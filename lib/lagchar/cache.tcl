@@ -1,0 +1,167 @@
+# result cache keyed by what a deck reads
+
+namespace eval ::lagchar::cache {
+    # path -> {size mtime sha}, so each model file is read once per run
+    variable file_hashes {}
+    # path -> {sha files}, the includes found in a file of that hash
+    variable file_includes {}
+    variable version_line ""
+    variable counts {hits 0 misses 0 garbled 0}
+}
+
+proc ::lagchar::cache::file_hash {path} {
+    variable file_hashes
+    if {![file exists $path]} {
+        ::lagchar::fail "cache: included file $path is missing"
+    }
+    file stat $path info
+    set stamp [list $info(size) $info(mtime)]
+    if {[dict exists $file_hashes $path] && [lrange [dict get $file_hashes $path] 0 1] eq $stamp} {
+        return [lindex [dict get $file_hashes $path] 2]
+    }
+    set hash [lindex [exec sha256sum $path] 0]
+    dict set file_hashes $path [list {*}$stamp $hash]
+    return $hash
+}
+
+# Files named by .include, .inc and .lib lines, relative to the including file
+proc ::lagchar::cache::included_files {text directory} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp -nocase {^\.(include|inc|lib)\s+(\S+)} $line -> kind target]} {
+            continue
+        }
+        set target [string trim $target {"'}]
+        if {[string equal -nocase $kind lib] && [llength [regexp -all -inline {\S+} $line]] < 3} {
+            # a .lib line with one word opens a section inside a library file
+            continue
+        }
+        if {[file pathtype $target] ne "absolute"} {
+            set target [file join $directory $target]
+        }
+        lappend found [file normalize $target]
+    }
+    return $found
+}
+
+proc ::lagchar::cache::file_includes {path hash} {
+    variable file_includes
+    if {[dict exists $file_includes $path] && [lindex [dict get $file_includes $path] 0] eq $hash} {
+        return [lindex [dict get $file_includes $path] 1]
+    }
+    set inner [included_files [::lagchar::read_text $path] [file dirname $path]]
+    dict set file_includes $path [list $hash $inner]
+    return $inner
+}
+
+# Every file a deck reads, recursively, each once
+proc ::lagchar::cache::closure {text directory} {
+    set seen {}
+    set queue [included_files $text $directory]
+    while {[llength $queue]} {
+        set queue [lassign $queue path]
+        if {[dict exists $seen $path]} {
+            continue
+        }
+        set hash [file_hash $path]
+        dict set seen $path $hash
+        lappend queue {*}[file_includes $path $hash]
+    }
+    return $seen
+}
+
+proc ::lagchar::cache::ngspice_version {} {
+    variable version_line
+    if {$version_line eq ""} {
+        if {[catch {exec ngspice -v} output]} {
+            ::lagchar::fail "cache: ngspice -v failed: [lindex [split $output \n] 0]"
+        }
+        foreach line [split $output \n] {
+            if {[regexp {ngspice-[0-9]+} $line]} {
+                set version_line [string trim $line " *"]
+                break
+            }
+        }
+        if {$version_line eq ""} {
+            ::lagchar::fail "cache: no version line from ngspice -v"
+        }
+    }
+    return $version_line
+}
+
+# SHA-256 over the deck, every file it reads, the .spiceinit, the simulator
+# version and the canonical stress record
+proc ::lagchar::cache::key {deck_text spiceinit stress {directory .}} {
+    set parts [list deck $deck_text]
+    set files [closure $deck_text $directory]
+    foreach path [lsort [dict keys $files]] {
+        lappend parts file $path [dict get $files $path]
+    }
+    lappend parts spiceinit $spiceinit version [ngspice_version] stress [canonical $stress]
+    return [lindex [exec sha256sum << [join $parts \n]] 0]
+}
+
+# Sorted keys at every level of a nested dict, so equal records hash equally
+proc ::lagchar::cache::canonical {record} {
+    if {[llength $record] % 2 != 0 || [llength $record] < 2} {
+        return $record
+    }
+    set result {}
+    foreach name [lsort [dict keys $record]] {
+        lappend result $name [canonical [dict get $record $name]]
+    }
+    return $result
+}
+
+proc ::lagchar::cache::path {directory key} {
+    return [file join $directory [string range $key 0 1] $key.tcl]
+}
+
+# Returns the entry dict, or "" on a miss. An entry that does not parse is
+# deleted and counted, so the deck runs again.
+proc ::lagchar::cache::fetch {directory key} {
+    variable counts
+    set path [path $directory $key]
+    if {![file exists $path]} {
+        dict incr counts misses
+        return ""
+    }
+    set text [::lagchar::read_text $path]
+    if {![valid_entry $text $key]} {
+        file delete $path
+        dict incr counts garbled
+        dict incr counts misses
+        return ""
+    }
+    dict incr counts hits
+    return $text
+}
+
+proc ::lagchar::cache::valid_entry {text key} {
+    if {[catch {dict size $text}]} {
+        return 0
+    }
+    foreach field {key values log} {
+        if {![dict exists $text $field]} {
+            return 0
+        }
+    }
+    if {[dict get $text key] ne $key} {
+        return 0
+    }
+    if {[catch {dict size [dict get $text values]}] || [dict size [dict get $text values]] == 0} {
+        return 0
+    }
+    dict for {name value} [dict get $text values] {
+        if {![string is double -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ::lagchar::cache::store {directory key values log} {
+    set entry [dict create key $key values $values log $log]
+    ::lagchar::write_atomic [path $directory $key] $entry
+}

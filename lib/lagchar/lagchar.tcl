@@ -1,0 +1,64 @@
+# lagchar package loader and shared helpers
+package require Tcl 8.6
+package provide lagchar 0.1
+
+namespace eval ::lagchar {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $libdir]]
+}
+
+# Errors raised on purpose carry the LAGCHAR error code, so the command line
+# can print them as one line instead of a stack trace.
+proc ::lagchar::fail {message} {
+    return -code error -errorcode {LAGCHAR} $message
+}
+
+proc ::lagchar::kit_root {} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set kit [file join $pdk_root sky130A]
+    if {![file isdirectory $kit]} {
+        fail "kit: $kit is not a folder (set PDK_ROOT)"
+    }
+    return $kit
+}
+
+proc ::lagchar::kit_file {what {corner tt_025C_1v80}} {
+    set kit [kit_root]
+    set cells [file join $kit libs.ref sky130_fd_sc_hd]
+    switch -- $what {
+        gds      { return [file join $cells gds sky130_fd_sc_hd.gds] }
+        spice    { return [file join $cells spice sky130_fd_sc_hd.spice] }
+        liberty  { return [file join $cells lib sky130_fd_sc_hd__$corner.lib] }
+        magicrc  { return [file join $kit libs.tech magic sky130A.magicrc] }
+        models   { return [file join $kit libs.tech combined sky130.lib.spice] }
+        default  { fail "kit: unknown file kind $what" }
+    }
+}
+
+proc ::lagchar::read_text {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write to a temporary name beside the target and rename, so a reader never
+# sees half a file even if the run is killed.
+proc ::lagchar::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set temporary "$path.tmp[pid]"
+    set channel [open $temporary w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+foreach stage {extract netlist template arcs deck cache pool measure liberty characterise} {
+    set path [file join $::lagchar::libdir $stage.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset stage path

@@ -1,0 +1,232 @@
+# Liberty writer
+
+namespace eval ::lagchar::liberty {
+    variable kinds {cell_rise rise_transition cell_fall fall_transition}
+}
+
+proc ::lagchar::liberty::quote {text} {
+    return "\"$text\""
+}
+
+proc ::lagchar::liberty::number {value} {
+    set text [format %.6f $value]
+    if {$text eq "-0.000000"} {
+        set text 0.000000
+    }
+    return $text
+}
+
+proc ::lagchar::liberty::capacitance {value} {
+    return [format %.7f $value]
+}
+
+proc ::lagchar::liberty::plain {value} {
+    return [format %.10g $value]
+}
+
+proc ::lagchar::liberty::vector {values} {
+    return [quote [join $values ", "]]
+}
+
+# One library file for one corner. `cells` is a dict cell -> {pins {PIN
+# {rise R fall F}} groups {group ...}}, each group as from arcs::groups with
+# a `tables` dict and the `grid` of every table kind added.
+proc ::lagchar::liberty::write {path template corner cells} {
+    set name [dict get $corner name]
+    set lines {}
+    lappend lines "/* lagchar_$name: written by lagchar from its own ngspice runs. Units, thresholds,"
+    lappend lines "   the driver waveform, functions and index grids are read from the kit's $name Liberty"
+    lappend lines "   headers ([dict get $template library]); no kit table value is used. */"
+    lappend lines "library ([quote lagchar_$name]) \{"
+    lappend lines {*}[header $template $corner]
+    foreach cell [lsort [dict keys $cells]] {
+        lappend lines {*}[cell_group $template $cell [dict get $cells $cell]]
+    }
+    lappend lines "\}"
+    ::lagchar::write_atomic $path "[join $lines \n]\n"
+}
+
+proc ::lagchar::liberty::header {template corner} {
+    set name [dict get $corner name]
+    set units [dict get $template units]
+    set lines {}
+    lappend lines "    technology (\"cmos\");"
+    lappend lines "    delay_model : \"table_lookup\";"
+    foreach unit {time voltage current leakage_power pulling_resistance} {
+        lappend lines "    ${unit}_unit : [quote [dict get $units $unit]];"
+    }
+    lassign [dict get $units capacitive_load] factor prefix
+    lappend lines "    capacitive_load_unit ($factor, [quote $prefix]);"
+    dict for {field value} [dict get $template thresholds] {
+        lappend lines "    $field : [plain $value];"
+    }
+    lappend lines "    slew_derate_from_library : [plain [dict get $template slew_derate_from_library]];"
+    set process [dict get $template operating_conditions process]
+    lappend lines "    nom_process : [plain $process];"
+    lappend lines "    nom_temperature : [plain [dict get $corner temp]];"
+    lappend lines "    nom_voltage : [plain [dict get $corner vdd]];"
+    lappend lines "    operating_conditions ([quote $name]) \{"
+    lappend lines "        process : [plain $process];"
+    lappend lines "        temperature : [plain [dict get $corner temp]];"
+    lappend lines "        voltage : [plain [dict get $corner vdd]];"
+    lappend lines "        tree_type : \"balanced_tree\";"
+    lappend lines "    \}"
+    lappend lines "    default_operating_conditions : [quote $name];"
+    foreach {supply value} [list VPWR [dict get $corner vdd] VGND 0 VPB [dict get $corner vpb] VNB [dict get $corner vnb]] {
+        lappend lines "    voltage_map ([quote $supply], [plain $value]);"
+    }
+
+    dict for {table_name table} [dict get $template lu_table_templates] {
+        lappend lines "    lu_table_template ([quote $table_name]) \{"
+        foreach field {variable_1 variable_2} {
+            if {[dict exists $table $field]} {
+                lappend lines "        $field : [quote [dict get $table $field]];"
+            }
+        }
+        foreach field {index_1 index_2} {
+            if {[dict exists $table $field]} {
+                lappend lines "        $field ([vector [dict get $table $field]]);"
+            }
+        }
+        lappend lines "    \}"
+    }
+
+    set waveform [dict get $template driver_waveform]
+    lappend lines "    normalized_driver_waveform ([quote [dict get $waveform name]]) \{"
+    lappend lines "        driver_waveform_name : [quote [dict get $waveform waveform_name]];"
+    lappend lines "        index_1 ([vector [dict get $waveform index_1]]);"
+    lappend lines "        index_2 ([vector [dict get $waveform index_2]]);"
+    lappend lines {*}[values_lines [dict get $waveform values] "        " plain]
+    lappend lines "    \}"
+    return $lines
+}
+
+proc ::lagchar::liberty::values_lines {rows indent format} {
+    set quoted {}
+    foreach row $rows {
+        set items {}
+        foreach value $row {
+            lappend items [$format $value]
+        }
+        lappend quoted [vector $items]
+    }
+    set lines {}
+    set last [expr {[llength $quoted] - 1}]
+    set index 0
+    foreach row $quoted {
+        set prefix [expr {$index == 0 ? "${indent}values (" : "$indent    "}]
+        set suffix [expr {$index == $last ? ");" : ", \\"}]
+        lappend lines "$prefix$row$suffix"
+        incr index
+    }
+    return $lines
+}
+
+proc ::lagchar::liberty::cell_group {template cell data} {
+    variable kinds
+    set facts [dict get $template cells $cell]
+    set lines {}
+    lappend lines "    cell ([quote $cell]) \{"
+    lappend lines "        area : [plain [dict get $facts area]];"
+    if {[dict exists $facts cell_footprint]} {
+        lappend lines "        cell_footprint : [quote [dict get $facts cell_footprint]];"
+    }
+    foreach supply [lsort [dict keys [dict get $facts pg_pins]]] {
+        set pg [dict get $facts pg_pins $supply]
+        lappend lines "        pg_pin ([quote $supply]) \{"
+        lappend lines "            pg_type : [quote [dict get $pg pg_type]];"
+        lappend lines "            voltage_name : [quote [dict get $pg voltage_name]];"
+        if {[dict exists $pg related_bias_pin]} {
+            lappend lines "            related_bias_pin : [quote [dict get $pg related_bias_pin]];"
+        }
+        lappend lines "        \}"
+    }
+
+    set groups [dict get $data groups]
+    foreach pin [dict get $facts pin_order] {
+        set pin_facts [dict get $facts pins $pin]
+        set direction [dict get $pin_facts direction]
+        lappend lines "        pin ([quote $pin]) \{"
+        lappend lines "            direction : [quote $direction];"
+        lappend lines "            related_power_pin : \"VPWR\";"
+        lappend lines "            related_ground_pin : \"VGND\";"
+        if {[dict exists $data pins $pin]} {
+            set rise [dict get $data pins $pin rise]
+            set fall [dict get $data pins $pin fall]
+            lappend lines "            capacitance : [capacitance [expr {($rise + $fall) / 2.0}]];"
+            lappend lines "            rise_capacitance : [capacitance $rise];"
+            lappend lines "            fall_capacitance : [capacitance $fall];"
+        }
+        if {$direction eq "input"} {
+            set slews [related_axis $groups $pin index_1]
+            if {[llength $slews]} {
+                lappend lines "            max_transition : [plain [tcl::mathfunc::max {*}$slews]];"
+            }
+        }
+        if {[dict exists $pin_facts function]} {
+            lappend lines "            function : [quote [dict get $pin_facts function]];"
+            set loads [output_axis $groups $pin index_2]
+            if {[llength $loads]} {
+                lappend lines "            max_capacitance : [plain [tcl::mathfunc::max {*}$loads]];"
+            }
+        }
+        foreach group $groups {
+            if {[dict get $group output] eq $pin} {
+                lappend lines {*}[timing_group $group]
+            }
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+proc ::lagchar::liberty::related_axis {groups pin axis} {
+    set values {}
+    foreach group $groups {
+        if {[dict get $group related] eq $pin} {
+            dict for {kind grid} [dict get $group grid] {
+                lappend values {*}[dict get $grid $axis]
+            }
+        }
+    }
+    return $values
+}
+
+proc ::lagchar::liberty::output_axis {groups pin axis} {
+    set values {}
+    foreach group $groups {
+        if {[dict get $group output] eq $pin} {
+            dict for {kind grid} [dict get $group grid] {
+                lappend values {*}[dict get $grid $axis]
+            }
+        }
+    }
+    return $values
+}
+
+proc ::lagchar::liberty::timing_group {group} {
+    variable kinds
+    set lines {}
+    lappend lines "            timing () \{"
+    lappend lines "                related_pin : [quote [dict get $group related]];"
+    lappend lines "                timing_sense : [quote [dict get $group sense]];"
+    lappend lines "                timing_type : [quote [dict get $group timing_type]];"
+    if {[dict get $group when] ne ""} {
+        lappend lines "                when : [quote [dict get $group when]];"
+        lappend lines "                sdf_cond : [quote [dict get $group sdf_cond]];"
+    }
+    foreach kind $kinds {
+        if {![dict exists $group tables $kind]} {
+            continue
+        }
+        set grid [dict get $group grid $kind]
+        lappend lines "                $kind ([quote [dict get $grid template]]) \{"
+        lappend lines "                    index_1 ([vector [dict get $grid index_1]]);"
+        lappend lines "                    index_2 ([vector [dict get $grid index_2]]);"
+        lappend lines {*}[values_lines [dict get $group tables $kind] "                    " number]
+        lappend lines "                \}"
+    }
+    lappend lines "            \}"
+    return $lines
+}

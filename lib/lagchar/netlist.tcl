@@ -1,0 +1,312 @@
+# Cell netlist parsing and device comparison
+namespace eval ::lagchar::netlist {
+    variable tolerance 1e-6
+
+    # The kit models set ".option scale=1.0u", so a bare W or L number in
+    # either netlist is in microns. The kit writes 0.65 um as 650000u (which
+    # SPICE reads as 0.65) and Magic writes it as 0.65.
+    variable length_scale 1e-6
+}
+
+# SPICE number with an optional scale suffix
+proc ::lagchar::netlist::number {text} {
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$}
+    if {![regexp $pattern $text -> mantissa suffix]} {
+        ::lagchar::fail "netlist: $text is not a number"
+    }
+    set suffix [string tolower $suffix]
+    set factor 1.0
+    foreach {prefix value} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
+        if {[string match $prefix* $suffix]} {
+            set factor $value
+            break
+        }
+    }
+    return [expr {double($mantissa) * $factor}]
+}
+
+# Logical lines of a text, continuation lines joined and comments dropped
+proc ::lagchar::netlist::logical_lines {text} {
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[string match {\**} $line]} {
+            continue
+        }
+        regsub {\s[$;].*$} $line "" line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                ::lagchar::fail "netlist: continuation line with nothing to continue: $line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Lines of one subcircuit, from its .subckt line to its .ends line
+proc ::lagchar::netlist::subckt_lines {text cell} {
+    set start {}
+    set body {}
+    foreach line [logical_lines $text] {
+        set words [split_words $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$start ne ""} {
+                ::lagchar::fail "netlist: $cell is defined twice"
+            }
+            set start $line
+            set inside 1
+            continue
+        }
+        if {![info exists inside]} {
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            unset inside
+            continue
+        }
+        lappend body $line
+    }
+    if {$start eq ""} {
+        ::lagchar::fail "netlist: no .subckt $cell"
+    }
+    if {[info exists inside]} {
+        ::lagchar::fail "netlist: $cell has no .ends"
+    }
+    return [list $start $body]
+}
+
+proc ::lagchar::netlist::split_words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Port list of one subcircuit
+proc ::lagchar::netlist::ports {text cell} {
+    return [port_list [lindex [subckt_lines $text $cell] 0] $cell]
+}
+
+proc ::lagchar::netlist::port_list {start cell} {
+    set ports [lrange [split_words $start] 2 end]
+    foreach port $ports {
+        if {[string first = $port] >= 0} {
+            ::lagchar::fail "netlist: $cell has parameters on its .subckt line"
+        }
+    }
+    if {[llength $ports] == 0} {
+        ::lagchar::fail "netlist: $cell has no ports"
+    }
+    return $ports
+}
+
+proc ::lagchar::netlist::parse_subckt {text cell} {
+    lassign [subckt_lines $text $cell] start body
+    set ports [port_list $start $cell]
+    set devices {}
+    set capacitors {}
+    foreach line $body {
+        set words [split_words $line]
+        set name [lindex $words 0]
+        switch -- [string tolower [string index $name 0]] {
+            x - m {
+                lappend devices [parse_transistor $cell $line $words]
+            }
+            c {
+                if {[llength $words] != 4 || [catch {number [lindex $words 3]} value]} {
+                    ::lagchar::fail "netlist: $cell: cannot parse capacitor line: $line"
+                }
+                lappend capacitors [dict create name $name \
+                    node1 [lindex $words 1] node2 [lindex $words 2] value $value]
+            }
+            default {
+                ::lagchar::fail "netlist: $cell: cannot parse line: $line"
+            }
+        }
+    }
+    return [dict create ports $ports devices $devices capacitors $capacitors]
+}
+
+# Transistor line, as an X subcircuit call or an M device
+proc ::lagchar::netlist::parse_transistor {cell line words} {
+    variable length_scale
+    set positional {}
+    set parameters {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lappend parameters $word
+        } elseif {[llength $parameters] == 0} {
+            lappend positional $word
+        } else {
+            ::lagchar::fail "netlist: $cell: cannot parse device line: $line"
+        }
+    }
+    if {[llength $positional] != 5} {
+        ::lagchar::fail "netlist: $cell: cannot parse device line (not four nodes and a model): $line"
+    }
+    lassign $positional drain gate source bulk model
+
+    # A multiplier such as m or nf would change the width that counts, so
+    # we fail on any parameter outside the size and diffusion geometry.
+    set values {}
+    foreach word $parameters {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+            ::lagchar::fail "netlist: $cell: cannot parse device line: $line"
+        }
+        set key [string tolower $key]
+        if {$key ni {w l ad as pd ps}} {
+            ::lagchar::fail "netlist: $cell: unknown device parameter $key in: $line"
+        }
+        if {[catch {number $value} number]} {
+            ::lagchar::fail "netlist: $cell: cannot parse device line: $line"
+        }
+        dict set values $key $number
+    }
+    if {![dict exists $values w] || ![dict exists $values l]} {
+        ::lagchar::fail "netlist: $cell: device has no w or l: $line"
+    }
+    return [dict create name [lindex $words 0] model $model \
+        d $drain g $gate s $source b $bulk \
+        w [expr {[dict get $values w] * $length_scale}] \
+        l [expr {[dict get $values l] * $length_scale}]]
+}
+
+proc ::lagchar::netlist::close_enough {a b} {
+    variable tolerance
+    return [expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}]
+}
+
+proc ::lagchar::netlist::merge_fingers {devices} {
+    set merged {}
+    foreach device $devices {
+        set model [string tolower [dict get $device model]]
+        set gate [string tolower [dict get $device g]]
+        set bulk [string tolower [dict get $device b]]
+        set ends [lsort [list [string tolower [dict get $device d]] \
+            [string tolower [dict get $device s]]]]
+        set found -1
+        set index 0
+        foreach group $merged {
+            if {[dict get $group key] eq [list $model $gate $bulk $ends]
+                    && [close_enough [dict get $group l] [dict get $device l]]} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            lappend merged [dict merge $device [dict create \
+                key [list $model $gate $bulk $ends] fingers 1 \
+                names [list [dict get $device name]]]]
+            continue
+        }
+        set group [lindex $merged $found]
+        dict set group w [expr {[dict get $group w] + [dict get $device w]}]
+        dict incr group fingers
+        dict lappend group names [dict get $device name]
+        lset merged $found $group
+    }
+
+    set result {}
+    foreach group $merged {
+        lappend result [dict remove $group key]
+    }
+    return $result
+}
+
+# Microns for a difference line
+proc ::lagchar::netlist::microns {metres} {
+    return "[format %.6g [expr {$metres * 1e6}]]u"
+}
+
+proc ::lagchar::netlist::compare {extracted schematic} {
+    set differences {}
+
+    # Ports
+    set extracted_ports [dict get $extracted ports]
+    set schematic_ports [dict get $schematic ports]
+    if {$extracted_ports ne $schematic_ports} {
+        if {[lsort $extracted_ports] eq [lsort $schematic_ports]} {
+            lappend differences "port order: $extracted_ports in extraction, $schematic_ports in schematic"
+        } else {
+            lappend differences "ports: $extracted_ports in extraction, $schematic_ports in schematic"
+        }
+    }
+
+    # Merged device counts
+    set extracted_merged [merge_fingers [dict get $extracted devices]]
+    set schematic_merged [merge_fingers [dict get $schematic devices]]
+    if {[llength $extracted_merged] != [llength $schematic_merged]} {
+        lappend differences "merged devices: [llength $extracted_merged] in extraction,\
+            [llength $schematic_merged] in schematic"
+    }
+
+    # Devices by model, total width and length
+    set classes {}
+    foreach side {extraction schematic} merged [list $extracted_merged $schematic_merged] {
+        foreach device $merged {
+            set model [string tolower [dict get $device model]]
+            set width [dict get $device w]
+            set length [dict get $device l]
+            set found -1
+            set index 0
+            foreach class $classes {
+                if {[dict get $class model] eq $model
+                        && [close_enough [dict get $class w] $width]
+                        && [close_enough [dict get $class l] $length]} {
+                    set found $index
+                    break
+                }
+                incr index
+            }
+            if {$found < 0} {
+                lappend classes [dict create model $model w $width l $length \
+                    extraction 0 schematic 0]
+                set found [expr {[llength $classes] - 1}]
+            }
+            set class [lindex $classes $found]
+            dict incr class $side
+            lset classes $found $class
+        }
+    }
+    set classes [lsort -command compare_classes $classes]
+    foreach class $classes {
+        set in_extraction [dict get $class extraction]
+        set in_schematic [dict get $class schematic]
+        if {$in_extraction != $in_schematic} {
+            lappend differences "[dict get $class model]\
+                W=[microns [dict get $class w]] L=[microns [dict get $class l]]:\
+                $in_extraction in extraction, $in_schematic in schematic"
+        }
+    }
+    return $differences
+}
+
+# Order of difference lines, by model, then width, then length
+proc ::lagchar::netlist::compare_classes {a b} {
+    set order [string compare [dict get $a model] [dict get $b model]]
+    foreach key {w l} {
+        if {$order == 0} {
+            set order [expr {[dict get $a $key] < [dict get $b $key] ? -1
+                : [dict get $a $key] > [dict get $b $key] ? 1 : 0}]
+        }
+    }
+    return $order
+}
+
+proc ::lagchar::netlist::check_cell {cell netlist_path} {
+    if {![file readable $netlist_path]} {
+        ::lagchar::fail "netlist: cannot read $netlist_path"
+    }
+    set kit_path [::lagchar::kit_file spice]
+    if {![file readable $kit_path]} {
+        ::lagchar::fail "netlist: cannot read $kit_path"
+    }
+    set extracted [parse_subckt [::lagchar::read_text $netlist_path] $cell]
+    set schematic [parse_subckt [::lagchar::read_text $kit_path] $cell]
+    return [compare $extracted $schematic]
+}

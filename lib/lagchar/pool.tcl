@@ -1,0 +1,158 @@
+# ngspice job pool with a result cache
+
+namespace eval ::lagchar::pool {
+    variable spiceinit "set num_threads=1\n"
+    variable state
+}
+
+# Runs every job and returns a dict name -> {status ok|failed values {...}
+# reason "..." cached 0|1 cpu_seconds N}. A job is a dict with name, deck
+# (the text) and parse, a command prefix that takes the ngspice output and
+# returns a dict of values or fails with the reason. Only parsed results
+# enter the cache.
+proc ::lagchar::pool::run {jobs args} {
+    variable state
+    variable spiceinit
+    set options [dict merge {-workers 2 -build build -stress {}} $args]
+    set build [dict get $options -build]
+    set cache_dir [file join $build cache]
+
+    array unset state
+    set state(results) {}
+    set state(queue) {}
+    set state(running) 0
+    set state(counts) {done 0 cached 0 failed 0}
+    set state(total) [llength $jobs]
+
+    foreach job $jobs {
+        set name [dict get $job name]
+        set key [::lagchar::cache::key [dict get $job deck] $spiceinit [dict get $options -stress]]
+        dict set job key $key
+        set entry [::lagchar::cache::fetch $cache_dir $key]
+        if {$entry ne ""} {
+            dict set state(results) $name [dict create status ok cached 1 \
+                values [dict get $entry values] reason "" cpu_seconds 0]
+            dict incr state(counts) cached
+            progress $name cached
+            continue
+        }
+        lappend state(queue) $job
+    }
+
+    for {set worker 0} {$worker < [dict get $options -workers]} {incr worker} {
+        set folder [file normalize [file join $build run worker$worker]]
+        file mkdir $folder
+        ::lagchar::write_atomic [file join $folder .spiceinit] $spiceinit
+        set state(idle,$worker) $folder
+    }
+    set state(cache_dir) $cache_dir
+    start_next
+    while {$state(running) > 0} {
+        vwait ::lagchar::pool::state(running)
+    }
+    return $state(results)
+}
+
+proc ::lagchar::pool::start_next {} {
+    variable state
+    foreach slot [array names state idle,*] {
+        if {![llength $state(queue)]} {
+            return
+        }
+        set folder $state($slot)
+        unset state($slot)
+        set state(queue) [lassign $state(queue) job]
+        launch $job [lindex [split $slot ,] 1] $folder
+    }
+}
+
+proc ::lagchar::pool::launch {job worker folder} {
+    variable state
+    set deck [file join $folder deck.sp]
+    ::lagchar::write_atomic $deck [dict get $job deck]
+
+    # The child inherits the working folder at fork time, so we step into the
+    # worker's folder only for the open.
+    set here [pwd]
+    cd $folder
+    set command [list env OMP_NUM_THREADS=1 /usr/bin/time -f "lagchar_cpu %U %S" ngspice -b deck.sp]
+    set channel [open |[list {*}$command 2>@1] r]
+    cd $here
+
+    fconfigure $channel -blocking 0 -translation auto
+    set state(output,$channel) ""
+    set state(job,$channel) $job
+    set state(worker,$channel) [list $worker $folder]
+    incr state(running)
+    fileevent $channel readable [list ::lagchar::pool::readable $channel]
+}
+
+proc ::lagchar::pool::readable {channel} {
+    variable state
+    append state(output,$channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set exit_status 0
+    if {[catch {close $channel} message options]} {
+        set exit_status 1
+    }
+    set output $state(output,$channel)
+    set job $state(job,$channel)
+    lassign $state(worker,$channel) worker folder
+    unset state(output,$channel) state(job,$channel) state(worker,$channel)
+
+    incr state(running) -1
+    finish $job $output $exit_status
+    set state(idle,$worker) $folder
+    start_next
+}
+
+proc ::lagchar::pool::finish {job output exit_status} {
+    variable state
+    set name [dict get $job name]
+    set cpu 0
+    if {[regexp {lagchar_cpu ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+        set cpu [expr {$user + $system}]
+    }
+    set result [dict create status failed cached 0 values {} reason "" cpu_seconds $cpu]
+    if {$exit_status} {
+        dict set result reason "ngspice exited with an error: [error_line $output]"
+    } elseif {[catch {{*}[dict get $job parse] $output} values]} {
+        dict set result reason $values
+    } else {
+        dict set result status ok
+        dict set result values $values
+        ::lagchar::cache::store $state(cache_dir) [dict get $job key] $values [log_tail $output]
+    }
+    if {[dict get $result status] eq "ok"} {
+        dict incr state(counts) done
+        progress $name done
+    } else {
+        dict incr state(counts) failed
+        progress $name "failed: [dict get $result reason]"
+    }
+    dict set state(results) $name $result
+}
+
+proc ::lagchar::pool::error_line {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {error|fatal|abort} $line]} {
+            return [string trim $line]
+        }
+    }
+    return [string trim [lindex [split [string trim $output] \n] end]]
+}
+
+proc ::lagchar::pool::log_tail {output} {
+    return [join [lrange [split [string trim $output] \n] end-5 end] \n]
+}
+
+proc ::lagchar::pool::progress {name what} {
+    variable state
+    set counts $state(counts)
+    puts stderr [format "pool: done %d cached %d running %d failed %d total %d  %s %s" \
+        [dict get $counts done] [dict get $counts cached] $state(running) \
+        [dict get $counts failed] $state(total) $name $what]
+}

@@ -1,0 +1,302 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set nor2 sky130_fd_sc_hd__nor2_1
+
+# Scratch folder named after this process, so two test runs in the same
+# tree do not delete each other's Magic runs.
+proc scratch {name} {
+    return [makeDirectory ${name}_[pid]]
+}
+
+proc case_text {name} {
+    return [::lagchar::read_text [file join $::cases_dir $name]]
+}
+
+# Model, W and L of each device, sorted, W and L rounded to six digits
+proc device_sizes {parsed} {
+    set sizes {}
+    foreach device [dict get $parsed devices] {
+        lappend sizes [list [dict get $device model] \
+            [format %.6g [dict get $device w]] [format %.6g [dict get $device l]]]
+    }
+    return [lsort $sizes]
+}
+
+proc fet {name d g s b w l {model sky130_fd_pr__nfet_01v8}} {
+    return [dict create name $name model $model d $d g $g s $s b $b w $w l $l]
+}
+
+proc one_line_netlist {line} {
+    return ".subckt cell A Y VGND VNB\n$line\n.ends\n"
+}
+
+# Parsing
+test extract-parse-1 {kit and Magic units give the same metres} -body {
+    set kit [::lagchar::netlist::parse_subckt [one_line_netlist \
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"] cell]
+    set magic [::lagchar::netlist::parse_subckt [one_line_netlist \
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15"] cell]
+    set device_kit [lindex [dict get $kit devices] 0]
+    set device_magic [lindex [dict get $magic devices] 0]
+    list [format %.6g [dict get $device_kit w]] [format %.6g [dict get $device_kit l]] \
+        [::lagchar::netlist::close_enough [dict get $device_kit w] [dict get $device_magic w]] \
+        [::lagchar::netlist::close_enough [dict get $device_kit l] [dict get $device_magic l]]
+} -result {6.5e-07 1.5e-07 1 1}
+
+test extract-parse-2 {kit nor2_1 and its extraction have the same device sizes} -body {
+    set kit [::lagchar::netlist::parse_subckt \
+        [::lagchar::read_text [file join $::fixtures_dir nor2_1_kit.spice]] $nor2]
+    set magic [::lagchar::netlist::parse_subckt [case_text nor2_1_extracted.spice] $nor2]
+    list [expr {[device_sizes $kit] eq [device_sizes $magic]}] [device_sizes $kit]
+} -result {1 {{sky130_fd_pr__nfet_01v8 6.5e-07 1.5e-07} {sky130_fd_pr__nfet_01v8 6.5e-07 1.5e-07} {sky130_fd_pr__pfet_01v8_hvt 1e-06 1.5e-07} {sky130_fd_pr__pfet_01v8_hvt 1e-06 1.5e-07}}}
+
+test extract-parse-3 {continuation lines, upper case and M devices} -body {
+    set text ".SUBCKT CELL A\n+ Y VGND VNB\n* comment\nM1 Y A VGND VNB\n+ sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 \$ tail\n.ENDS\n"
+    set parsed [::lagchar::netlist::parse_subckt $text cell]
+    set device [lindex [dict get $parsed devices] 0]
+    list [dict get $parsed ports] [dict get $device name] [dict get $device d] \
+        [dict get $device b] [format %.6g [dict get $device w]]
+} -result {{A Y VGND VNB} M1 Y VNB 4.2e-07}
+
+test extract-parse-4 {capacitors in farads} -body {
+    set parsed [::lagchar::netlist::parse_subckt [case_text nor2_1_extracted.spice] $nor2]
+    set first [lindex [dict get $parsed capacitors] 0]
+    list [llength [dict get $parsed capacitors]] [dict get $first node1] \
+        [dict get $first node2] [format %.6g [dict get $first value]]
+} -result {24 VPWR A 5.789e-17}
+
+test extract-parse-5 {scale suffixes} -body {
+    lmap text {1meg 1m 1M 1MEG 1e+06u 650000u 0.5fF 2mil 3} {
+        format %.6g [::lagchar::netlist::number $text]
+    }
+} -result {1e+06 0.001 0.001 1e+06 1 0.65 5e-16 5.08e-05 3}
+
+# Garbled input
+test extract-garbled-1 {device line with no model fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [case_text nor2_1_garbled.spice] $nor2}
+} -result "netlist: $nor2: cannot parse device line (not four nodes and a model): X2 a_109_297# B Y VPB w=1 l=0.15"
+
+test extract-garbled-2 {device with no l fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [one_line_netlist \
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65"] cell}
+} -result {netlist: cell: device has no w or l: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65}
+
+test extract-garbled-3 {width that is not a number fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [one_line_netlist \
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=0.15"] cell}
+} -result {netlist: cell: cannot parse device line: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=0.15}
+
+test extract-garbled-4 {multiplier parameter fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [one_line_netlist \
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2"] cell}
+} -result {netlist: cell: unknown device parameter m in: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2}
+
+test extract-garbled-5 {resistor line fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [one_line_netlist "R0 A Y 100"] cell}
+} -result {netlist: cell: cannot parse line: R0 A Y 100}
+
+test extract-garbled-6 {capacitor with no value fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [one_line_netlist "C0 A Y"] cell}
+} -result {netlist: cell: cannot parse capacitor line: C0 A Y}
+
+test extract-garbled-7 {missing .ends fails} -body {
+    error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y\nC0 A Y 1f\n" cell}
+} -result {netlist: cell has no .ends}
+
+test extract-garbled-8 {missing cell fails} -body {
+    error_of {::lagchar::netlist::parse_subckt [case_text nor2_1_extracted.spice] sky130_fd_sc_hd__nor2_2}
+} -result {netlist: no .subckt sky130_fd_sc_hd__nor2_2}
+
+test extract-garbled-9 {cell defined twice fails} -body {
+    set text [case_text nor2_1_extracted.spice]
+    error_of {::lagchar::netlist::parse_subckt "$text$text" $nor2}
+} -result "netlist: $nor2 is defined twice"
+
+test extract-garbled-10 {missing netlist file fails} -body {
+    error_of {::lagchar::netlist::check_cell $nor2 [file join $::cases_dir no_such_file.spice]}
+} -result "netlist: cannot read [file join $::cases_dir no_such_file.spice]"
+
+# Finger merging
+test extract-merge-1 {parallel fingers merge with drain and source swapped} -body {
+    set merged [::lagchar::netlist::merge_fingers [list \
+        [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+        [fet X1 VGND A Y VNB 0.42e-6 0.15e-6]]]
+    set device [lindex $merged 0]
+    list [llength $merged] [format %.6g [dict get $device w]] \
+        [dict get $device fingers] [dict get $device names]
+} -result {1 8.4e-07 2 {X0 X1}}
+
+test extract-merge-2 {devices with different gates do not merge} -body {
+    llength [::lagchar::netlist::merge_fingers [list \
+        [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+        [fet X1 Y B VGND VNB 0.42e-6 0.15e-6]]]
+} -result 2
+
+test extract-merge-3 {devices with different lengths do not merge} -body {
+    llength [::lagchar::netlist::merge_fingers [list \
+        [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+        [fet X1 Y A VGND VNB 0.42e-6 0.18e-6]]]
+} -result 2
+
+test extract-merge-4 {lengths just past the tolerance do not merge, in both orders} -body {
+    list \
+        [llength [::lagchar::netlist::merge_fingers [list \
+            [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+            [fet X1 Y A VGND VNB 0.42e-6 [expr {0.15e-6 * (1 + 2e-6)}]]]]] \
+        [llength [::lagchar::netlist::merge_fingers [list \
+            [fet X0 Y A VGND VNB 0.42e-6 [expr {0.15e-6 * (1 + 2e-6)}]] \
+            [fet X1 Y A VGND VNB 0.42e-6 0.15e-6]]]]
+} -result {2 2}
+
+test extract-merge-5 {lengths within the tolerance merge} -body {
+    llength [::lagchar::netlist::merge_fingers [list \
+        [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+        [fet X1 Y A VGND VNB 0.42e-6 [expr {0.15e-6 * (1 + 5e-7)}]]]]
+} -result 1
+
+test extract-merge-6 {devices with different bulk, model or channel do not merge} -body {
+    list \
+        [llength [::lagchar::netlist::merge_fingers [list \
+            [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+            [fet X1 Y A VGND VPB 0.42e-6 0.15e-6]]]] \
+        [llength [::lagchar::netlist::merge_fingers [list \
+            [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+            [fet X1 Y A VGND VNB 0.42e-6 0.15e-6 sky130_fd_pr__special_nfet_01v8]]]] \
+        [llength [::lagchar::netlist::merge_fingers [list \
+            [fet X0 Y A VGND VNB 0.42e-6 0.15e-6] \
+            [fet X1 Y A a_1# VNB 0.42e-6 0.15e-6]]]]
+} -result {2 2 2}
+
+# Comparison
+test extract-compare-1 {right netlist has no difference} -body {
+    ::lagchar::netlist::check_cell $nor2 [file join $::cases_dir nor2_1_extracted.spice]
+} -result {}
+
+test extract-compare-2 {one changed width is reported} -body {
+    ::lagchar::netlist::check_cell $nor2 [file join $::cases_dir nor2_1_wrong_width.spice]
+} -result {{sky130_fd_pr__nfet_01v8 W=0.55u L=0.15u: 1 in extraction, 0 in schematic} {sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u: 1 in extraction, 2 in schematic}}
+
+test extract-compare-3 {missing device is reported as a count difference} -body {
+    ::lagchar::netlist::check_cell $nor2 [file join $::cases_dir nor2_1_missing_device.spice]
+} -result {{merged devices: 3 in extraction, 4 in schematic} {sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u: 1 in extraction, 2 in schematic}}
+
+test extract-compare-4 {extra device is reported in the other order} -body {
+    set kit [::lagchar::netlist::parse_subckt \
+        [::lagchar::read_text [file join $::fixtures_dir nor2_1_kit.spice]] $nor2]
+    set missing [::lagchar::netlist::parse_subckt [case_text nor2_1_missing_device.spice] $nor2]
+    ::lagchar::netlist::compare $kit $missing
+} -result {{merged devices: 4 in extraction, 3 in schematic} {sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u: 2 in extraction, 1 in schematic}}
+
+test extract-compare-5 {port order and port set differences} -body {
+    set kit [::lagchar::netlist::parse_subckt \
+        [::lagchar::read_text [file join $::fixtures_dir nor2_1_kit.spice]] $nor2]
+    set reordered [dict replace $kit ports {B A VGND VNB VPB VPWR Y}]
+    set renamed [dict replace $kit ports {A B VGND VNB VPB VPWR Z}]
+    list [::lagchar::netlist::compare $reordered $kit] [::lagchar::netlist::compare $kit $renamed]
+} -result {{{port order: B A VGND VNB VPB VPWR Y in extraction, A B VGND VNB VPB VPWR Y in schematic}} {{ports: A B VGND VNB VPB VPWR Y in extraction, A B VGND VNB VPB VPWR Z in schematic}}}
+
+test extract-compare-6 {widths just past the tolerance differ, within it they match} -body {
+    set schematic [dict create ports {A Y} capacitors {} \
+        devices [list [fet X0 Y A VGND VNB 0.42e-6 0.15e-6]]]
+    set past [dict replace $schematic devices \
+        [list [fet X0 Y A VGND VNB [expr {0.42e-6 * (1 + 2e-6)}] 0.15e-6]]]
+    set within [dict replace $schematic devices \
+        [list [fet X0 Y A VGND VNB [expr {0.42e-6 * (1 + 5e-7)}] 0.15e-6]]]
+    list [llength [::lagchar::netlist::compare $past $schematic]] \
+        [llength [::lagchar::netlist::compare $schematic $past]] \
+        [::lagchar::netlist::compare $within $schematic]
+} -result {2 2 {}}
+
+# Port reordering
+test extract-ports-1 {extracted port set that differs from the kit fails} -body {
+    set raw [string map {"VPB VNB VGND VPWR A B Y" "VPB VNB VGND VPWR A B Y VSUBS"} \
+        [::lagchar::read_text [file join $::fixtures_dir nor2_1_magic_raw.spice]]]
+    set kit_text [::lagchar::read_text [file join $::fixtures_dir nor2_1_kit.spice]]
+    error_of {::lagchar::extract::reorder $nor2 $raw $kit_text}
+} -result "extract: $nor2: port set differs from the kit (extra: VSUBS, missing: none)"
+
+test extract-ports-2 {Magic port order becomes the kit order} -body {
+    set raw [::lagchar::read_text [file join $::fixtures_dir nor2_1_magic_raw.spice]]
+    set kit_text [::lagchar::read_text [file join $::fixtures_dir nor2_1_kit.spice]]
+    set text [::lagchar::extract::reorder $nor2 $raw $kit_text]
+    list [::lagchar::netlist::ports $raw $nor2] [::lagchar::netlist::ports $text $nor2] \
+        [expr {[device_sizes [::lagchar::netlist::parse_subckt $raw $nor2]]
+            eq [device_sizes [::lagchar::netlist::parse_subckt $text $nor2]]}]
+} -result {{VPB VNB VGND VPWR A B Y} {A B VGND VNB VPB VPWR Y} 1}
+
+# Magic runs that go wrong
+proc fake_magic {folder body} {
+    set path [file join $folder magic]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes $path -permissions 0755
+}
+
+proc with_path {value script} {
+    set saved_path $::env(PATH)
+    set ::env(PATH) $value
+    unset -nocomplain ::auto_execs(magic)
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved_path
+        unset -nocomplain ::auto_execs(magic)
+    }
+}
+
+test extract-run-1 {Magic that exits with an error fails} -body {
+    set folder [scratch fake_magic_error]
+    fake_magic $folder "echo 'magic/extract.tcl: broken layout' >&2\nexit 1"
+    with_path $folder:$::env(PATH) {
+        error_of {::lagchar::extract::run [list $nor2] [scratch run_error]}
+    }
+} -match glob -result "extract: $nor2: magic failed (broken layout), see *magic.log"
+
+test extract-run-2 {Magic that writes nothing fails} -body {
+    set folder [scratch fake_magic_silent]
+    fake_magic $folder "exit 0"
+    with_path $folder:$::env(PATH) {
+        error_of {::lagchar::extract::run [list $nor2] [scratch run_silent]}
+    }
+} -match glob -result "extract: $nor2: magic stopped before the end, see *magic.log"
+
+test extract-run-3 {Magic missing from the path fails} -body {
+    set outdir [scratch run_no_magic]
+    with_path [scratch empty_path] {
+        error_of {::lagchar::extract::run [list $nor2] $outdir}
+    }
+} -result {extract: magic is not on the PATH}
+
+test extract-run-4 {cell that is not in the layout fails} -body {
+    error_of {::lagchar::extract::run {sky130_fd_sc_hd__nocell_1} [scratch run_nocell]}
+} -match glob -result "extract: sky130_fd_sc_hd__nocell_1: magic failed (sky130_fd_sc_hd__nocell_1 is not in *sky130_fd_sc_hd.gds), see *magic.log"
+
+# Real extraction
+test extract-real-1 {three cells extract equal to the kit schematic} -body {
+    set cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
+    set written [::lagchar::extract::run $cells [scratch real]]
+    set ::real_written $written
+    set kit_text [::lagchar::read_text [::lagchar::kit_file spice]]
+    set report {}
+    foreach cell $cells {
+        set path [dict get $written $cell]
+        set text [::lagchar::read_text $path]
+        lappend report $cell \
+            [::lagchar::netlist::check_cell $cell $path] \
+            [expr {[::lagchar::netlist::ports $text $cell] eq [::lagchar::netlist::ports $kit_text $cell]}] \
+            [string match "* $cell generated by lagchar extraction with Magic*" [lindex [split $text \n] 0]] \
+            [expr {[llength [dict get [::lagchar::netlist::parse_subckt $text $cell] capacitors]] > 0}]
+    }
+    set report
+} -result {sky130_fd_sc_hd__nor2_1 {} 1 1 1 sky130_fd_sc_hd__clkinv_8 {} 1 1 1 sky130_fd_sc_hd__a21oi_2 {} 1 1 1}
+
+test extract-real-2 {clkinv_8 fingers merge to one device per type} -body {
+    set path [dict get $::real_written sky130_fd_sc_hd__clkinv_8]
+    set parsed [::lagchar::netlist::parse_subckt [::lagchar::read_text $path] sky130_fd_sc_hd__clkinv_8]
+    lsort [lmap device [::lagchar::netlist::merge_fingers [dict get $parsed devices]] {
+        list [dict get $device model] [dict get $device fingers] [format %.6g [dict get $device w]]
+    }]
+} -result {{sky130_fd_pr__nfet_01v8 8 3.36e-06} {sky130_fd_pr__pfet_01v8_hvt 12 1.2e-05}}
+
+cleanupTests

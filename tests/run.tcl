@@ -1,0 +1,145 @@
+# make test: unit tests, a clean characterisation, the flow tests and signoff
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set build [file normalize build]
+foreach {name value} $argv {
+    if {$name eq "-build"} {
+        set build [file normalize $value]
+    }
+}
+set env(LAGCHAR_BUILD) $build
+set results [file join $build test]
+set passed 0
+set failed {}
+
+proc stage {name script} {
+    set started [clock milliseconds]
+    puts "== stage $name"
+    flush stdout
+    uplevel 1 $script
+    puts [format "== stage %s: %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    flush stdout
+}
+
+proc check {name ok {detail ""}} {
+    if {$ok} {
+        incr ::passed
+        puts "pass $name"
+    } else {
+        lappend ::failed $name
+        puts "FAIL $name $detail"
+    }
+}
+
+proc run_command {name args} {
+    if {[catch {exec {*}$args >@stdout 2>@stderr} message]} {
+        check $name 0 [lindex [split $message \n] end]
+        return 0
+    }
+    check $name 1
+    return 1
+}
+
+proc read_counts {name path} {
+    if {![file exists $path]} {
+        check $name 0 "no result file"
+        return
+    }
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        switch -- [lindex $line 0] {
+            failed { lappend ::failed [lindex $line 1] }
+            counts { incr ::passed [lindex $line 1] }
+        }
+    }
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc library_files {directory} {
+    return [lsort [glob -nocomplain -directory $directory *.lib]]
+}
+
+stage clean {
+    file delete -force $build
+    file mkdir $results
+}
+
+stage unit {
+    catch {exec tclsh tests/unit.tcl [file join $results unit.result] >@stdout 2>@stderr}
+    read_counts unit [file join $results unit.result]
+}
+
+stage lib_cold {
+    set built [run_command make_lib bin/lagchar run -build $build]
+    file mkdir [file join $results cold]
+    foreach path [library_files [file join $build lib]] {
+        file copy -force $path [file join $results cold]
+    }
+}
+
+stage lib_warm {
+    run_command make_lib_warm bin/lagchar run -build $build
+    set misses 0
+    foreach path [glob -nocomplain -directory [file join $build report] *.summary] {
+        incr misses [dict get [read_file $path] cache_misses]
+    }
+    check warm_cache_runs_no_ngspice [expr {$misses == 0}] "$misses decks ran"
+    set cold [library_files [file join $results cold]]
+    set warm [library_files [file join $build lib]]
+    set same [expr {[llength $cold] > 0 && [llength $cold] == [llength $warm]}]
+    foreach first $cold second $warm {
+        if {$same && [read_file $first] ne [read_file $second]} {
+            set same 0
+        }
+    }
+    check warm_cache_liberty_identical $same
+}
+
+stage flow_tests {
+    catch {exec tclsh tests/unit.tcl [file join $results flow.result] *.test tests/flow >@stdout 2>@stderr}
+    read_counts flow [file join $results flow.result]
+}
+
+stage signoff {
+    set log [file join $results signoff.out]
+    catch {exec signoff run signoff/lagchar.toml 2>@1 | tee $log >@stdout}
+    set verdict ""
+    if {[file exists $log]} {
+        set lines [split [string trim [read_file $log]] \n]
+        set verdict [lindex $lines end]
+    }
+    check signoff_verdict [regexp {^SIGNOFF (PASS|OPEN)} $verdict] $verdict
+}
+
+# Failing cases listed as misses in signoff/pending do not fail the run
+set listed {}
+foreach line [split [read_file signoff/pending] \n] {
+    if {[regexp {^miss:(\S+)} $line -> name]} {
+        lappend listed $name
+    }
+}
+set unlisted {}
+set misses {}
+foreach name $failed {
+    if {$name in $listed} {
+        lappend misses $name
+    } else {
+        lappend unlisted $name
+    }
+}
+if {[llength $misses]} {
+    puts "listed misses, not counted as failures: [join $misses {, }]"
+}
+if {[llength $unlisted]} {
+    puts "failed: [join $unlisted {, }]"
+}
+puts "$passed passed, [llength $unlisted] failed"
+exit [expr {[llength $unlisted] ? 1 : 0}]
