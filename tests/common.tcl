@@ -16,3 +16,21 @@ proc error_of {script} {
     }
     return "no error"
 }
+
+# Built corner of the flow tests: settings, template, plan and the cached
+# results of the last characterisation in $LAGCHAR_BUILD
+proc flow_corner {name} {
+    if {![info exists ::env(LAGCHAR_BUILD)]} {
+        error "LAGCHAR_BUILD is not set; run make lib first"
+    }
+    set build $::env(LAGCHAR_BUILD)
+    set config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
+    set corner [::lagchar::characterise::corner_settings $config $name $build]
+    set template [::lagchar::characterise::template $corner]
+    dict set corner ramp_factor [::lagchar::deck::ramp_factor $template]
+    set sizing [dict get $config sizing]
+    lassign [::lagchar::characterise::jobs $template $corner $sizing] jobs plan
+    set results [::lagchar::pool::run $jobs -build $build]
+    return [dict create build $build corner $corner template $template sizing $sizing \
+        jobs $jobs plan $plan results $results]
+}

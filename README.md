@@ -1,0 +1,38 @@
+# lagchar
+
+lagchar characterises sky130_fd_sc_hd standard cells with ngspice and writes Liberty files for corners that the kit does not ship. The target corners are NBTI-aged corners and corners with reverse body bias on VPB and VNB, with derate files that OpenSTA can source next to them. Every table comes from our own ngspice runs on cells that we extract from the kit GDS with Magic. Only headers, index grids, functions and three-state conditions are read from the kit's Liberty.
+
+The first slice is built: sky130_fd_sc_hd__nor2_1, clkinv_8 and a21oi_2, fresh, at tt_025C_1v80. What is not built yet is listed in `signoff/pending`.
+
+## Quick start
+
+On a fresh machine two commands do everything:
+
+```
+make lib     # the default characterisation, build/lib/CORNER.lib
+make test    # unit tests, a characterisation from a clean build/, the flow tests and the sign-off
+```
+
+`make test` ends with one line, `N passed, M failed`.
+
+## Tools
+
+lagchar is Tcl 8.6 with tcllib. It runs Magic 8.3 for extraction and ngspice 45 in batch mode, and reads the sky130A kit from `$PDK_ROOT` (default `/opt/pdk`). GNU `time` reports the CPU seconds of each ngspice run. `.ci/run` installs the Debian packages it needs (`tcl-dev`, `tcllib`, `time`) and checks that ngspice, magic, sta, yosys and signoff answer.
+
+The project needs the `signoff` command, which judges every Liberty file we write by simulating its tables again (`signoff run signoff/lagchar.toml`). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is where the cells, corners and studies not built yet are listed.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `bin/lagchar` | command line: `extract`, `characterise`, `run` |
+| `lib/lagchar/` | the Tcl package, one file per stage |
+| `decks/` | ngspice deck templates |
+| `magic/` | the Magic extraction script |
+| `config/corners.tcl` | corners, cells and deck sizing of the default run |
+| `signoff/` | `lagchar.toml`, the locked `lagchar.limits.toml` and `pending` |
+| `tests/` | tcltest files, `cases/`, `fixtures/` and the flow tests in `flow/` |
+| `doc/` | method and the design review table |
+| `reports/` | short reports, each naming the run that made it |
+
+Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
