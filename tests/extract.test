@@ -299,4 +299,16 @@ test extract-real-2 {clkinv_8 fingers merge to one device per type} -body {
     }]
 } -result {{sky130_fd_pr__nfet_01v8 8 3.36e-06} {sky130_fd_pr__pfet_01v8_hvt 12 1.2e-05}}
 
+test extract-canonical-1 {coupling capacitors in either order give the same text} -body {
+    set first {{X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {C0 Y A 0.04707f} {C1 VPB B 0.0367f}}
+    set second {{X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {C0 B VPB 0.0367f} {C1 A Y 0.04707f}}
+    set one [::lagchar::extract::canonical_capacitors $first]
+    set two [::lagchar::extract::canonical_capacitors $second]
+    list [expr {$one eq $two}] [lrange $one 1 end]
+} -result {1 {{C0 A Y 0.04707f} {C1 B VPB 0.0367f}}}
+
+test extract-canonical-2 {a capacitor line with a missing field fails} -body {
+    ::lagchar::extract::canonical_capacitors {{C0 Y 0.04707f}}
+} -returnCodes error -match glob -result {extract: capacitor line "C0 Y 0.04707f"*}
+
 cleanupTests

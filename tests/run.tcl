@@ -80,7 +80,8 @@ stage unit {
 stage lib_cold {
     set built [run_command make_lib bin/lagchar run -build $build]
     file mkdir [file join $results cold]
-    foreach path [library_files [file join $build lib]] {
+    foreach path [concat [library_files [file join $build lib]] \
+            [glob -nocomplain -directory [file join $build report] *.summary]] {
         file copy -force $path [file join $results cold]
     }
 }
@@ -104,7 +105,8 @@ stage lib_warm {
 }
 
 stage flow_tests {
-    catch {exec tclsh tests/unit.tcl [file join $results flow.result] *.test tests/flow >@stdout 2>@stderr}
+    catch {exec tclsh tests/unit.tcl [file join $results flow.result] *.test tests/flow 2>@stderr \
+        | tee [file join $results flow.out] >@stdout}
     read_counts flow [file join $results flow.result]
 }
 

@@ -257,6 +257,7 @@ proc ::lagchar::characterise::corner {config name build} {
     }
 
     set cpu {}
+    set decks_per_cell {}
     set cached 0
     foreach job $jobs {
         set name_here [dict get $job name]
@@ -264,13 +265,14 @@ proc ::lagchar::characterise::corner {config name build} {
         set result [dict get $results $name_here]
         dict set cpu $cell [expr {([dict exists $cpu $cell] ? [dict get $cpu $cell] : 0) \
             + [dict get $result cpu_seconds]}]
+        dict incr decks_per_cell $cell
         incr cached [dict get $result cached]
     }
     set summary [dict create corner $name library $library \
         cells_written [dict keys $cells] left_out $left_out \
         decks [llength $jobs] cache_hits $cached cache_misses [expr {[llength $jobs] - $cached}] \
         cache_garbled [dict get $::lagchar::cache::counts garbled] \
-        cpu_seconds $cpu wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+        decks_per_cell $decks_per_cell cpu_seconds $cpu wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
     ::lagchar::write_atomic [file join $build report $name.summary] $summary
     return $summary
 }

@@ -38,7 +38,7 @@ proc ::lagchar::liberty::write {path template corner cells} {
     lappend lines "   the driver waveform, functions and index grids are read from the kit's $name Liberty"
     lappend lines "   headers ([dict get $template library]); no kit table value is used. */"
     lappend lines "library ([quote lagchar_$name]) \{"
-    lappend lines {*}[header $template $corner]
+    lappend lines {*}[header $template $corner $cells]
     foreach cell [lsort [dict keys $cells]] {
         lappend lines {*}[cell_group $template $cell [dict get $cells $cell]]
     }
@@ -46,7 +46,7 @@ proc ::lagchar::liberty::write {path template corner cells} {
     ::lagchar::write_atomic $path "[join $lines \n]\n"
 }
 
-proc ::lagchar::liberty::header {template corner} {
+proc ::lagchar::liberty::header {template corner cells} {
     set name [dict get $corner name]
     set units [dict get $template units]
     set lines {}
@@ -76,7 +76,18 @@ proc ::lagchar::liberty::header {template corner} {
         lappend lines "    voltage_map ([quote $supply], [plain $value]);"
     }
 
+    set used [list [dict get $template driver_waveform name]]
+    dict for {cell data} $cells {
+        foreach group [dict get $data groups] {
+            dict for {kind grid} [dict get $group grid] {
+                lappend used [dict get $grid template]
+            }
+        }
+    }
     dict for {table_name table} [dict get $template lu_table_templates] {
+        if {$table_name ni $used} {
+            continue
+        }
         lappend lines "    lu_table_template ([quote $table_name]) \{"
         foreach field {variable_1 variable_2} {
             if {[dict exists $table $field]} {
@@ -158,14 +169,14 @@ proc ::lagchar::liberty::cell_group {template cell data} {
             lappend lines "            fall_capacitance : [capacitance $fall];"
         }
         if {$direction eq "input"} {
-            set slews [related_axis $groups $pin index_1]
+            set slews [axis_values $groups related $pin index_1]
             if {[llength $slews]} {
                 lappend lines "            max_transition : [plain [tcl::mathfunc::max {*}$slews]];"
             }
         }
         if {[dict exists $pin_facts function]} {
             lappend lines "            function : [quote [dict get $pin_facts function]];"
-            set loads [output_axis $groups $pin index_2]
+            set loads [axis_values $groups output $pin index_2]
             if {[llength $loads]} {
                 lappend lines "            max_capacitance : [plain [tcl::mathfunc::max {*}$loads]];"
             }
@@ -181,22 +192,11 @@ proc ::lagchar::liberty::cell_group {template cell data} {
     return $lines
 }
 
-proc ::lagchar::liberty::related_axis {groups pin axis} {
+# Every index value on one axis of the groups where the pin plays a role
+proc ::lagchar::liberty::axis_values {groups role pin axis} {
     set values {}
     foreach group $groups {
-        if {[dict get $group related] eq $pin} {
-            dict for {kind grid} [dict get $group grid] {
-                lappend values {*}[dict get $grid $axis]
-            }
-        }
-    }
-    return $values
-}
-
-proc ::lagchar::liberty::output_axis {groups pin axis} {
-    set values {}
-    foreach group $groups {
-        if {[dict get $group output] eq $pin} {
+        if {[dict get $group $role] eq $pin} {
             dict for {kind grid} [dict get $group grid] {
                 lappend values {*}[dict get $grid $axis]
             }

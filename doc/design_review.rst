@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Every finding of that review is kept here with the case that showed it, the fix the plan now carries, and the test or run that covers it in this project. A finding whose part is not built yet names the build step that will cover it and has a row in ``signoff/pending``.
+
+The second part of the table holds the cases of a later reading of the plan (issue 5). Each of them held when we worked it through, and each touches a part that is not built yet, so its rule is written into ``doc/method.rst`` and its case stands on the pending list.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - ebufn_2 drives about 7.5 kOhm, so a 10 kOhm pull holds Z at 1.03 V at tt and the disable delay came out as the pull's RC (3.9 ps at 3 fF, 253 ps at 128 fF).
+     - serious
+     - Hold Z with an ideal source 10% of the swing from the driven rail and end the delay when the cell's current into it has fallen to 10% of its enabled value. A second simulation at 20% and another load must agree within 2% or 2 ps.
+     - Issue 3 (ebufn_2 and its disable arcs). Pending: ``plan:check:disable_delay``.
+   * - 2
+     - With every input low the fa_1 output pfets are not stressed, and a weaker pfet moves slow-input fall arcs either way, so the planned NMOS-fault rule failed on a correct design.
+     - serious
+     - Judge from the stress record: every NMOS shift is 0, the stressed-pfet list is not empty, and every output edge whose pull-up holds a stressed pfet slows by at least 15%.
+     - Step 3. Pending: ``plan:fault:nmos_shift``.
+   * - 3
+     - A ratio surface fitted on a 4 by 4 subgrid missed the 0.01 derate bound (1.0837 against 1.0722) while its delay error never asked for refinement, and ratios near zero-crossing delays mean nothing.
+     - serious
+     - Aged and biased corners are simulated on the full grid. Direct aged runs at the log midpoint of every interval are compared with bilinear interpolation, ratios are only taken above 20 ps.
+     - Steps 3 and 5. Pending: the aged corner rows and ``plan:stage:derate_files``.
+   * - 4
+     - The budget allowed 100 s a corner, but a step of one fiftieth of the faster edge took 750 CPU seconds, and a fixed 8 ns window was too short at 1.5 ns into 86 fF.
+     - serious
+     - Largest step a tenth of the faster edge and at most 10 ps, window sized per point, a settle check that fails the deck, fault rebuilds limited to their corner, stage times printed.
+     - Step rule and window in ``lib/lagchar/deck.tcl``, settle check in ``measure::delay_deck`` (``tests/measure.test``), ``tests/flow/convergence.test`` at the fastest point of every built arc against a 0.5 ps step, stage times in ``tests/run.tcl`` and ``.ci/run``. The fault rebuilds come with step 3.
+   * - 5
+     - With ``vg gate`` the ring's stressed pfet sees 1.8 V at every bias, so S is flat at constant supply, and with ``vg overdrive`` constant speed is flat.
+     - serious
+     - Run both modes under both definitions, refuse a series whose spread is within its fit noise, and report which trend each definition expresses.
+     - Step 6. Pending: ``plan:study:degradation_fits``.
+   * - 6
+     - An aged corner's derate file would still name the cells of a base corner that was left out.
+     - other
+     - The derate file and path check of an aged corner follow its base corner.
+     - Step 5. Pending: ``plan:stage:derate_files``.
+   * - 7
+     - 373 K against 373.15 K moves dVt by 81 uV at 50 mV, so a 1 uV hand check passes only a copy of the code.
+     - other
+     - Compare with a value worked from constants stated in the test, to 0.1%.
+     - Step 3. Pending: ``plan:check:dvt_hand_value``.
+   * - 8
+     - The ring's own nor2_1 Liberty was judged by no configuration.
+     - other
+     - ``signoff/ring.toml``, run by CI.
+     - Step 6. Pending: ``plan:study:ring_oscillator``.
+   * - 9
+     - One index grid per pin was wrong for ebufn_2, and the kit's ss tables reach 5 ns.
+     - other
+     - Grids are read per timing group and table kind from the shipped Liberty of the corner's base.
+     - ``lib/lagchar/template.tcl`` keys every grid by output, related pin, timing type and table kind (``tests/template.test``). Reading the kit here showed that its ebufn_2 disable delay tables share the combinational grid and only the disable transitions are scalar, which ``tests/template.test`` pins down. The ss base comes with step 2.
+   * - 10
+     - At RBB = 0 the lower end of the bisection bracket meets the target, which a strict bracket test refused.
+     - other
+     - An end that meets the target is returned.
+     - Step 4. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
+   * - 11
+     - With forward bias the body-effect fit could end in a domain error.
+     - other
+     - The fault is caught by signoff ``arcs`` on values, and our fit stays defined for forward bias.
+     - Step 4. Pending: ``plan:fault:forward_bias``.
+   * - 12
+     - The two shift methods on one pfet_01v8_hvt are 1.5% apart in strong inversion and 6% near 1 nA, so a test of their agreement could pass neither.
+     - other
+     - Compare each method with the fresh I-V curve moved by dVt along Vgs.
+     - Step 3. Pending: ``plan:study:pfet_iv``.
+
+The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - case
+     - rule
+     - status
+   * - 5.1
+     - nor2_1 B to Y fall is 8.7 ps fresh and 5.0 ps aged at 0.65 ns and 0.5 fF. The early factor is chosen only above the 20 ps floor, so OpenSTA can give 7.4 ps for an edge of 5.0 ps, and the one path check (derated never shorter than the corner's) only guards late paths.
+     - Early paths get the opposite check (derated never longer than the corner's). Delays under 20 ps take part in choosing both factors through their difference, and a cell that no factor bounds is left out and listed.
+     - Not built yet (step 5). Pending: ``plan:check:early_derated_path``.
+   * - 5.2
+     - The library corners stress every cell with all inputs low. A DC operating point of the kit's fa_1 at tt (``tests/cases/fa_1_output_gates.sp``) puts the gates of both output pfets at 1.8 V in that state, so they are not aged, while with A and B high the COUT pfet gate sits at 0 V and is stressed. The aged COUT rise is then optimistic.
+     - The aged library corners shift every pfet that some static input state stresses. The ring and user profiles keep single-state stress.
+     - Not built yet (step 3). Pending: ``plan:stage:stress_all_stressing_states``.
+   * - 5.3
+     - The constant-speed library is written and would ship, but no run of ``make test`` gives ``signoff/constant_speed.toml`` to signoff, so a wrong supply would go unseen.
+     - ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the budget.
+     - Not built yet (step 4). Pending: ``plan:signoff:constant_speed``.

@@ -1,0 +1,226 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cache_scratch [file join /tmp lagchar_cache_test[pid]]
+file delete -force $cache_scratch
+file mkdir $cache_scratch
+set cache_init "set num_threads=1\n"
+
+proc cache_write {name text} {
+    set path [file join $::cache_scratch $name]
+    ::lagchar::write_atomic $path $text
+    return $path
+}
+
+proc cache_key {deck {spiceinit ""} {stress {}}} {
+    if {$spiceinit eq ""} {
+        set spiceinit $::cache_init
+    }
+    return [::lagchar::cache::key $deck $spiceinit $stress $::cache_scratch]
+}
+
+# Key before and after a script, and the key again with nothing changed
+proc cache_change {deck script} {
+    set before [cache_key $deck]
+    set again [cache_key $deck]
+    uplevel 1 $script
+    set after [cache_key $deck]
+    return [list [expr {$before eq $again}] [expr {$before ne $after}]]
+}
+
+proc cache_stop {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "LAGCHAR"} {
+        return "not a LAGCHAR error: $message"
+    }
+    return $message
+}
+
+proc cache_count {name} {
+    return [dict get $::lagchar::cache::counts $name]
+}
+
+# Parts of the key
+
+test cache-key-1 {deck text} -body {
+    set before [cache_key "* deck\nr1 a 0 1k\n.end\n"]
+    list [expr {$before eq [cache_key "* deck\nr1 a 0 1k\n.end\n"]}] \
+        [expr {$before ne [cache_key "* deck\nr1 a 0 2k\n.end\n"]}] [string length $before]
+} -result {1 1 64}
+
+test cache-key-2 {content of an included file} -body {
+    cache_write top.sp "r1 a 0 1k\n"
+    cache_change ".include \"top.sp\"\n.end\n" {
+        cache_write top.sp "r1 a 0 10k\n"
+    }
+} -result {1 1}
+
+test cache-key-3 {content of a file included from an included file} -body {
+    cache_write nested_top.sp ".include \"sub/inner.sp\"\n"
+    cache_write sub/inner.sp ".include \"leaf.sp\"\n"
+    cache_write sub/leaf.sp "c1 a 0 1f\n"
+    cache_write leaf.sp "c1 a 0 1f\n"
+    set deck ".include \"nested_top.sp\"\n.end\n"
+
+    # A leaf.sp beside the deck is not the one the inner file names
+    set decoy [cache_change $deck {
+        cache_write leaf.sp "c1 a 0 100f\n"
+    }]
+    set leaf [cache_change $deck {
+        cache_write sub/leaf.sp "c1 a 0 100f\n"
+    }]
+    list $decoy $leaf
+} -result {{1 0} {1 1}}
+
+test cache-key-4 {content of a .lib section file} -body {
+    cache_write models.lib ".lib tt\n.param corner=0\n.endl tt\n"
+    cache_change ".lib \"models.lib\" tt\n.end\n" {
+        cache_write models.lib ".lib tt\n.param corner=10\n.endl tt\n"
+    }
+} -result {1 1}
+
+test cache-key-5 {spiceinit text} -body {
+    set deck "* deck\n.end\n"
+    list [expr {[cache_key $deck "set num_threads=1\n"] eq [cache_key $deck "set num_threads=1\n"]}] \
+        [expr {[cache_key $deck "set num_threads=1\n"] ne [cache_key $deck "set num_threads=2\n"]}]
+} -result {1 1}
+
+test cache-key-6 {ngspice version line} -setup {
+    set saved [::lagchar::cache::ngspice_version]
+} -body {
+    set deck "* deck\n.end\n"
+    set before [cache_key $deck]
+    set ::lagchar::cache::version_line "ngspice-0 : made-up version"
+    set after [cache_key $deck]
+    expr {$before ne $after}
+} -cleanup {
+    set ::lagchar::cache::version_line $saved
+} -result 1
+
+test cache-key-7 {stress record} -body {
+    set deck "* deck\n.end\n"
+    set none [cache_key $deck "" {}]
+    set small [cache_key $deck "" {vth_shift 0.01}]
+    set large [cache_key $deck "" {vth_shift 0.02}]
+    list [expr {$none ne $small}] [expr {$small ne $large}] [expr {$none ne $large}]
+} -result {1 1 1}
+
+test cache-key-8 {stress record keys in another order give the same key} -body {
+    set deck "* deck\n.end\n"
+    set first [cache_key $deck "" {hours 1000 shift {nfet 0.01 pfet 0.02} temp 125}]
+    set second [cache_key $deck "" {temp 125 shift {pfet 0.02 nfet 0.01} hours 1000}]
+    set other [cache_key $deck "" {temp 125 shift {pfet 0.01 nfet 0.02} hours 1000}]
+    list [expr {$first eq $second}] [expr {$first ne $other}]
+} -result {1 1}
+
+test cache-key-9 {missing included file} -body {
+    cache_stop {cache_key ".include \"absent.sp\"\n.end\n"}
+} -match glob -result "cache: included file */absent.sp is missing"
+
+test cache-key-10 {missing file included from an included file} -body {
+    cache_write broken_top.sp ".include \"absent_inner.sp\"\n"
+    cache_stop {cache_key ".include \"broken_top.sp\"\n.end\n"}
+} -match glob -result "cache: included file */absent_inner.sp is missing"
+
+# File hash memo
+
+test cache-memo-1 {new size and mtime in one process} -body {
+    set path [cache_write memo_size.sp "r1 a 0 1k\n"]
+    file mtime $path [expr {[clock seconds] - 100}]
+    cache_change ".include \"memo_size.sp\"\n.end\n" {
+        cache_write memo_size.sp "r1 a 0 100k\n"
+        file mtime $path [expr {[clock seconds] - 50}]
+    }
+} -result {1 1}
+
+test cache-memo-2 {same size with a new mtime} -body {
+    set path [cache_write memo_mtime.sp "r1 a 0 1k\n"]
+    file mtime $path [expr {[clock seconds] - 100}]
+    cache_change ".include \"memo_mtime.sp\"\n.end\n" {
+        cache_write memo_mtime.sp "r1 a 0 2k\n"
+        file mtime $path [expr {[clock seconds] - 50}]
+    }
+} -result {1 1}
+
+# An edit of the same size in the second the file was hashed keeps size and
+# mtime. We pin the mtime to that second so the case does not depend on when
+# the clock ticks.
+test cache-memo-3 {same size written in the second it was hashed} -body {
+    set path [cache_write memo_racy.sp "r1 a 0 1k\n"]
+    set second [clock seconds]
+    file mtime $path $second
+    cache_change ".include \"memo_racy.sp\"\n.end\n" {
+        cache_write memo_racy.sp "r1 a 0 2k\n"
+        file mtime $path $second
+    }
+} -result {1 1}
+
+# Garbled entries
+
+set cache_entries [file join $cache_scratch entries]
+set cache_entry_key [string repeat 5a 32]
+set cache_entry_values {p0_0_delay_rise 1.8105e-11 p0_0_slew_rise 2.2e-11}
+
+proc cache_garbled {text} {
+    set path [::lagchar::cache::path $::cache_entries $::cache_entry_key]
+    ::lagchar::cache::store $::cache_entries $::cache_entry_key $::cache_entry_values "log line"
+    ::lagchar::write_atomic $path $text
+    set garbled [cache_count garbled]
+    set misses [cache_count misses]
+    set entry [::lagchar::cache::fetch $::cache_entries $::cache_entry_key]
+    return [list [expr {$entry eq ""}] [file exists $path] \
+        [expr {[cache_count garbled] - $garbled}] [expr {[cache_count misses] - $misses}]]
+}
+
+test cache-entry-1 {stored entry comes back as a hit} -body {
+    ::lagchar::cache::store $cache_entries $cache_entry_key $cache_entry_values "log line"
+    set hits [cache_count hits]
+    set garbled [cache_count garbled]
+    set entry [::lagchar::cache::fetch $cache_entries $cache_entry_key]
+    list [dict get $entry values] [dict get $entry log] [dict get $entry key] \
+        [expr {[cache_count hits] - $hits}] [expr {[cache_count garbled] - $garbled}]
+} -result [list $cache_entry_values "log line" $cache_entry_key 1 0]
+
+test cache-entry-2 {entry is where path says} -body {
+    ::lagchar::cache::store $cache_entries $cache_entry_key $cache_entry_values "log line"
+    file exists [file join $cache_entries 5a $cache_entry_key.tcl]
+} -result 1
+
+test cache-entry-3 {absent entry is a plain miss} -body {
+    set key [string repeat 0b 32]
+    set misses [cache_count misses]
+    set garbled [cache_count garbled]
+    list [::lagchar::cache::fetch $cache_entries $key] \
+        [expr {[cache_count misses] - $misses}] [expr {[cache_count garbled] - $garbled}]
+} -result {{} 1 0}
+
+test cache-entry-4 {unbalanced text} -body {
+    cache_garbled "\{unbalanced"
+} -result {1 0 1 1}
+
+test cache-entry-5 {key field of another key} -body {
+    cache_garbled [dict create key [string repeat 6b 32] values $cache_entry_values log "log line"]
+} -result {1 0 1 1}
+
+test cache-entry-6 {value that is not a number} -body {
+    cache_garbled [dict create key $cache_entry_key \
+        values {p0_0_delay_rise 1.8105e-11 p0_0_slew_rise abc} log "log line"]
+} -result {1 0 1 1}
+
+test cache-entry-7 {no values} -body {
+    cache_garbled [dict create key $cache_entry_key values {} log "log line"]
+} -result {1 0 1 1}
+
+test cache-entry-8 {field missing} -body {
+    cache_garbled [dict create key $cache_entry_key values $cache_entry_values]
+} -result {1 0 1 1}
+
+test cache-entry-9 {fetch after a garbled entry is a plain miss} -body {
+    cache_garbled "\{unbalanced"
+    set garbled [cache_count garbled]
+    list [::lagchar::cache::fetch $cache_entries $cache_entry_key] [expr {[cache_count garbled] - $garbled}]
+} -result {{} 0}
+
+file delete -force $cache_scratch
+cleanupTests

@@ -1,0 +1,151 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc measure_stop {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "LAGCHAR"} {
+        return "not a LAGCHAR error: $message"
+    }
+    return $message
+}
+
+proc measure_close {actual expected} {
+    return [expr {abs($actual - $expected) <= 1e-9 * abs($expected)}]
+}
+
+# Values of a 1x2 grid of a positive unate arc at 1.8 V
+set measure_grid {
+    p0_0_delay_rise 1.8105e-11 p0_0_slew_rise 2.41e-11 p0_0_settle_rise 1.7999
+    p0_0_delay_fall 1.52e-11 p0_0_slew_fall 1.93e-11 p0_0_settle_fall 1.2e-05
+    p0_1_delay_rise 4.05e-11 p0_1_slew_rise 6.12e-11 p0_1_settle_rise 1.7998
+    p0_1_delay_fall 3.31e-11 p0_1_slew_fall 4.87e-11 p0_1_settle_fall 2.5e-05
+}
+
+# ngspice output with a print line per value, the measure lines beside them
+# and a line of noise
+proc measure_output {values {leave_out ""}} {
+    set lines {"No. of Data Rows : 114"}
+    dict for {name value} $values {
+        if {$name eq $leave_out} {
+            continue
+        }
+        lappend lines [format "%-20s=  %s targ=  1.0e-10 trig=  2.0e-11" $name $value]
+        lappend lines "$name = $value"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc measure_delay {values {leave_out ""}} {
+    return [::lagchar::measure::delay_deck 1 2 positive_unate 1.8 [measure_output $values $leave_out]]
+}
+
+proc measure_settle {name value} {
+    set values $::measure_grid
+    dict set values $name $value
+    return [measure_stop {measure_delay $values}]
+}
+
+# Delay decks
+
+test measure-delay-1 {all values present} -body {
+    set values [measure_delay $measure_grid]
+    list [dict size $values] [expr {[lsort -stride 2 $values] eq [lsort -stride 2 $measure_grid]}]
+} -result {12 1}
+
+test measure-delay-2 {negative unate arc reads the same names} -body {
+    set values [::lagchar::measure::delay_deck 1 2 negative_unate 1.8 [measure_output $measure_grid]]
+    expr {[lsort -stride 2 $values] eq [lsort -stride 2 $measure_grid]}
+} -result 1
+
+test measure-delay-3 {missing value names the point} -body {
+    list [measure_stop {measure_delay $measure_grid p0_1_slew_fall}] \
+        [measure_stop {measure_delay $measure_grid p0_0_delay_rise}] \
+        [measure_stop {measure_delay $measure_grid p0_1_settle_rise}]
+} -result {{point 0,1: no slew for the output fall} {point 0,0: no delay for the output rise} {point 0,1: no settle for the output rise}}
+
+test measure-delay-4 {rise settled just past 10% of the rail} -body {
+    measure_settle p0_1_settle_rise [expr {1.8 - 0.18 - 1e-6}]
+} -match glob -result {point 0,1: output rise settled at 1.619999* V, not within 10% of 1.8 V}
+
+test measure-delay-5 {rise settled just inside 10% of the rail} -body {
+    measure_settle p0_1_settle_rise [expr {1.8 - 0.18 + 1e-6}]
+} -result {no error}
+
+test measure-delay-6 {fall settled just past 10% of the rail} -body {
+    measure_settle p0_1_settle_fall [expr {0.18 + 1e-6}]
+} -match glob -result {point 0,1: output fall settled at 0.180001* V, not within 10% of 0.0 V}
+
+test measure-delay-7 {fall settled just inside 10% of the rail} -body {
+    measure_settle p0_1_settle_fall [expr {0.18 - 1e-6}]
+} -result {no error}
+
+test measure-delay-8 {overshoot past the rail is checked both ways} -body {
+    list [measure_settle p0_0_settle_rise [expr {1.8 + 0.18 + 1e-6}]] \
+        [measure_settle p0_0_settle_rise [expr {1.8 + 0.18 - 1e-6}]] \
+        [measure_settle p0_0_settle_fall [expr {-0.18 - 1e-6}]] \
+        [measure_settle p0_0_settle_fall [expr {-0.18 + 1e-6}]]
+} -match glob -result {{point 0,0: output rise settled at 1.980001* V, not within 10% of 1.8 V} {no error} {point 0,0: output fall settled at -0.180001* V, not within 10% of 0.0 V} {no error}}
+
+test measure-delay-9 {zero or negative slew} -body {
+    list [measure_settle p0_1_slew_rise 0] [measure_settle p0_0_slew_fall 0.0] \
+        [measure_settle p0_0_slew_rise -1e-12] [measure_settle p0_0_slew_rise 1e-15]
+} -result {{point 0,1: output rise slew is not positive} {point 0,0: output fall slew is not positive} {point 0,0: output rise slew is not positive} {no error}}
+
+# Tables in library units
+
+test measure-tables-1 {delay and slew in ns with the derate} -body {
+    set values $measure_grid
+    dict set values p0_1_slew_rise 1e-11
+    set tables [::lagchar::measure::delay_tables $values 1 2 1e-9 0.5]
+    set cell_rise [dict get $tables cell_rise]
+    set rise_transition [dict get $tables rise_transition]
+    list [lsort [dict keys $tables]] [llength $cell_rise] [llength [lindex $cell_rise 0]] \
+        [measure_close [lindex $cell_rise 0 0] 0.018105] \
+        [measure_close [lindex $rise_transition 0 1] 0.02] \
+        [measure_close [lindex [dict get $tables cell_fall] 0 1] 0.0331] \
+        [measure_close [lindex [dict get $tables fall_transition] 0 0] 0.0386]
+} -result {{cell_fall cell_rise fall_transition rise_transition} 1 2 1 1 1 1}
+
+test measure-tables-2 {derate of one leaves the slew as measured} -body {
+    set tables [::lagchar::measure::delay_tables $measure_grid 1 2 1e-9 1.0]
+    measure_close [lindex [dict get $tables rise_transition] 0 0] 0.0241
+} -result 1
+
+# Pin capacitance
+
+test measure-pincap-1 {charge over swing in pF} -body {
+    set result [::lagchar::measure::pin_capacitances \
+        {c_a_charge_rise -4.5e-15 c_a_charge_fall 4.4e-15} {A} 1.8 1e-12]
+    list [dict keys $result] [measure_close [dict get $result A rise] 0.0025] \
+        [measure_close [dict get $result A fall] [expr {0.0044 / 1.8}]]
+} -result {A 1 1}
+
+test measure-pincap-2 {charge of the wrong sign} -body {
+    list [measure_stop {::lagchar::measure::pin_capacitances \
+            {c_a_charge_rise 4.5e-15 c_a_charge_fall 4.4e-15} {A} 1.8 1e-12}] \
+        [measure_stop {::lagchar::measure::pin_capacitances \
+            {c_a_charge_rise -4.5e-15 c_a_charge_fall -4.4e-15} {A} 1.8 1e-12}]
+} -match glob -result {{pin A: capacitance is not positive (rise -0.0025*} {pin A: capacitance is not positive (rise 0.0025*fall -0.00244*}}
+
+test measure-pincap-3 {missing charge names the pin} -body {
+    measure_stop {::lagchar::measure::pincap_deck {A B} \
+        "c_a_charge_rise = -4.5e-15\nc_a_charge_fall = 4.4e-15\nc_b_charge_rise = -4.1e-15\n"}
+} -result {pin B: no charge for the fall}
+
+# Printed values
+
+test measure-printed-1 {print lines read and measure lines skipped} -body {
+    ::lagchar::measure::printed [measure_output {p0_0_delay_rise 1.8105e-11}]
+} -result {p0_0_delay_rise 1.8105e-11}
+
+test measure-printed-2 {value that is not a number} -body {
+    measure_stop {::lagchar::measure::printed "p0_0_delay_rise = 1.8105e-11\nname = abc\n"}
+} -result {measure: name printed as "abc"}
+
+test measure-printed-3 {value that is not finite} -body {
+    list [measure_stop {::lagchar::measure::printed "p0_0_slew_rise = nan\n"}] \
+        [measure_stop {::lagchar::measure::printed "p0_0_slew_rise = inf\n"}]
+} -result {{measure: p0_0_slew_rise printed as "nan"} {measure: p0_0_slew_rise printed as "inf"}}
+
+cleanupTests
