@@ -147,7 +147,7 @@ test deck-ramp-3 {waveform that is not a straight ramp} -body {
 
 test deck-ramp-4 {ramp that disagrees with the thresholds} -body {
     deck_stop {::lagchar::deck::ramp_factor [deck_template [expr {1 / 0.6}] {10 90 10 90}]}
-} -match glob -result {deck: driver waveform ramp 1.666* disagrees with thresholds and derate (1.25)}
+} -match glob -result {deck: driver waveform ramp 1.666* disagrees with the rise thresholds and derate (1.25)}
 
 test deck-ramp-5 {ramp just past the tolerance either way} -body {
     set ideal [expr {1 / 0.6}]

@@ -1,7 +1,7 @@
 # result cache keyed by what a deck reads
 
 namespace eval ::lagchar::cache {
-    # path -> {size mtime sha}, so each model file is read once per run
+    # path -> {size mtime sha hashed_at}, so each model file is read once per run
     variable file_hashes {}
     # path -> {sha files}, the includes found in a file of that hash
     variable file_includes {}
@@ -16,11 +16,19 @@ proc ::lagchar::cache::file_hash {path} {
     }
     file stat $path info
     set stamp [list $info(size) $info(mtime)]
-    if {[dict exists $file_hashes $path] && [lrange [dict get $file_hashes $path] 0 1] eq $stamp} {
-        return [lindex [dict get $file_hashes $path] 2]
+
+    # The modification time counts whole seconds, so a file changed within the
+    # second it was hashed could keep its stamp. We trust the memo only for
+    # files that were already older than that when hashed.
+    if {[dict exists $file_hashes $path]} {
+        lassign [dict get $file_hashes $path] size mtime hash hashed_at
+        if {[list $size $mtime] eq $stamp && $mtime < $hashed_at - 1} {
+            return $hash
+        }
     }
+    set hashed_at [clock seconds]
     set hash [lindex [exec sha256sum $path] 0]
-    dict set file_hashes $path [list {*}$stamp $hash]
+    dict set file_hashes $path [list {*}$stamp $hash $hashed_at]
     return $hash
 }
 
@@ -38,6 +46,9 @@ proc ::lagchar::cache::included_files {text directory} {
             continue
         }
         if {[file pathtype $target] ne "absolute"} {
+            if {$directory eq ""} {
+                ::lagchar::fail "cache: deck reads $target by a relative path"
+            }
             set target [file join $directory $target]
         }
         lappend found [file normalize $target]
@@ -92,7 +103,9 @@ proc ::lagchar::cache::ngspice_version {} {
 
 # SHA-256 over the deck, every file it reads, the .spiceinit, the simulator
 # version and the canonical stress record
-proc ::lagchar::cache::key {deck_text spiceinit stress {directory .}} {
+# A deck names what it reads by absolute path, because it runs in a worker
+# folder of its own; included files may name theirs relative to themselves.
+proc ::lagchar::cache::key {deck_text spiceinit stress {directory ""}} {
     set parts [list deck $deck_text]
     set files [closure $deck_text $directory]
     foreach path [lsort [dict keys $files]] {
@@ -154,7 +167,7 @@ proc ::lagchar::cache::valid_entry {text key} {
         return 0
     }
     dict for {name value} [dict get $text values] {
-        if {![string is double -strict $value]} {
+        if {![::lagchar::finite $value]} {
             return 0
         }
     }

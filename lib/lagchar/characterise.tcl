@@ -101,7 +101,7 @@ proc ::lagchar::characterise::grid_by_kind {template corner arc} {
 proc ::lagchar::characterise::merge_axis {kit added} {
     set merged $kit
     foreach value $added {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![::lagchar::finite $value] || $value <= 0} {
             ::lagchar::fail "config: added grid point \"$value\" is not a positive number"
         }
         lappend merged [format %.10f $value]

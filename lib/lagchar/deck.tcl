@@ -57,11 +57,15 @@ proc ::lagchar::deck::ramp_factor {template} {
     set slews [dict get $waveform index_1]
     set voltages [dict get $waveform index_2]
     set rows [dict get $waveform values]
+    set zero [lsearch -exact -real $voltages 0]
+    if {$zero < 0} {
+        ::lagchar::fail "deck: driver waveform has no point at zero voltage"
+    }
     set factor ""
     foreach slew $slews row $rows {
+        set start [lindex $row $zero]
         foreach voltage $voltages time $row {
             if {$voltage == 0} {
-                set start $time
                 continue
             }
             set row_factor [expr {($time - $start) / ($slew * $voltage)}]
@@ -72,12 +76,16 @@ proc ::lagchar::deck::ramp_factor {template} {
             }
         }
     }
+
+    # the same ramp drives rising and falling inputs
     set thresholds [dict get $template thresholds]
-    set span [expr {([dict get $thresholds slew_upper_threshold_pct_rise] \
-        - [dict get $thresholds slew_lower_threshold_pct_rise]) / 100.0}]
-    set expected [expr {[dict get $template slew_derate_from_library] / $span}]
-    if {abs($expected - $factor) > 1e-3 * $expected} {
-        ::lagchar::fail "deck: driver waveform ramp $factor disagrees with thresholds and derate ($expected)"
+    foreach edge {rise fall} {
+        set span [expr {([dict get $thresholds slew_upper_threshold_pct_$edge] \
+            - [dict get $thresholds slew_lower_threshold_pct_$edge]) / 100.0}]
+        set expected [expr {[dict get $template slew_derate_from_library] / $span}]
+        if {abs($expected - $factor) > 1e-3 * $expected} {
+            ::lagchar::fail "deck: driver waveform ramp $factor disagrees with the $edge thresholds and derate ($expected)"
+        }
     }
     return $factor
 }

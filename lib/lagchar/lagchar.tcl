@@ -13,6 +13,14 @@ proc ::lagchar::fail {message} {
     return -code error -errorcode {LAGCHAR} $message
 }
 
+# A number that is neither NaN nor infinite
+proc ::lagchar::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) < Inf}]
+}
+
 proc ::lagchar::kit_root {} {
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set kit [file join $pdk_root sky130A]

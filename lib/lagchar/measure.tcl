@@ -8,7 +8,7 @@ proc ::lagchar::measure::printed {output} {
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} [string trim $line] -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![::lagchar::finite $value]} {
                 ::lagchar::fail "measure: $name printed as \"$value\""
             }
             dict set values [string tolower $name] $value

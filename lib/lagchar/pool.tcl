@@ -26,7 +26,12 @@ proc ::lagchar::pool::run {jobs args} {
 
     foreach job $jobs {
         set name [dict get $job name]
-        set key [::lagchar::cache::key [dict get $job deck] $spiceinit [dict get $options -stress]]
+        if {[catch {::lagchar::cache::key [dict get $job deck] $spiceinit [dict get $options -stress]} key]} {
+            dict set state(results) $name [dict create status failed cached 0 values {} reason $key cpu_seconds 0]
+            dict incr state(counts) failed
+            progress $name "failed: $key"
+            continue
+        }
         dict set job key $key
         set entry [::lagchar::cache::fetch $cache_dir $key]
         if {$entry ne ""} {
@@ -117,10 +122,16 @@ proc ::lagchar::pool::finish {job output exit_status} {
         set cpu [expr {$user + $system}]
     }
     set result [dict create status failed cached 0 values {} reason "" cpu_seconds $cpu]
+    # ngspice skips a line it cannot read and carries on, so such a run
+    # simulated another circuit than the deck describes.
     if {$exit_status} {
         dict set result reason "ngspice exited with an error: [error_line $output]"
+    } elseif {[regexp -line {^\s*Warning: (.*ignored.*)$} $output -> ignored]} {
+        dict set result reason "ngspice ignored a line: [string trim $ignored]"
     } elseif {[catch {{*}[dict get $job parse] $output} values]} {
         dict set result reason $values
+    } elseif {![dict size $values]} {
+        dict set result reason "no values in the ngspice output"
     } else {
         dict set result status ok
         dict set result values $values
@@ -136,13 +147,23 @@ proc ::lagchar::pool::finish {job output exit_status} {
     dict set state(results) $name $result
 }
 
+# The first error with a line of context before and two after, leaving out
+# ngspice's own closing lines, which name no cause
 proc ::lagchar::pool::error_line {output} {
+    set lines {}
     foreach line [split $output \n] {
-        if {[regexp -nocase {error|fatal|abort} $line]} {
-            return [string trim $line]
+        set line [string trim $line]
+        if {$line eq "" || [regexp {^(Note:|Circuit:|Command exited|lagchar_cpu)} $line]
+                || [regexp {fatal error in ngspice|Simulation interrupted} $line]} {
+            continue
         }
+        lappend lines $line
     }
-    return [string trim [lindex [split [string trim $output] \n] end]]
+    set index [lsearch -regexp -nocase $lines {error|fatal|abort|not found}]
+    if {$index < 0} {
+        return [lindex $lines end]
+    }
+    return [join [lrange $lines [expr {max(0, $index - 1)}] [expr {$index + 2}]] " / "]
 }
 
 proc ::lagchar::pool::log_tail {output} {
