@@ -112,7 +112,9 @@ stage flow_tests {
 
 stage signoff {
     set log [file join $results signoff.out]
-    catch {exec signoff run signoff/lagchar.toml 2>@1 | tee $log >@stdout}
+    if {[catch {exec signoff run signoff/lagchar.toml |& tee $log >@stdout} message]} {
+        puts "signoff: [lindex [split $message \n] end]"
+    }
     set verdict ""
     if {[file exists $log]} {
         set lines [split [string trim [read_file $log]] \n]
