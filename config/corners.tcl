@@ -3,15 +3,26 @@
 # Window and step sizing. The window resistance is an upper bound on any
 # built cell's output resistance at the corner and sizes the settling time of
 # each point (settle_tau time constants after the input ramp). The edge
-# resistance is a lower bound and sizes the expected output edge for the step
-# rule. The settle check and the convergence test catch a wrong bound.
+# resistance sizes the expected output edge for the step rule. A point that
+# has not settled runs again with its window grown, up to window_tries runs.
+# The settle check and the convergence test catch a wrong bound.
+#
+# A disable holds the output a tenth of the swing inside its driven rail and
+# ends when the cell's current has fallen to a tenth. A side state that
+# drives less than the minimum current cannot be timed that way.
 set sizing {
     tstart 20e-12
-    settle_tau 6
+    settle_tau 4
     intrinsic_capacitance 2e-15
-    edge_resistance 1e3
+    edge_resistance 2e3
     guard_time 50e-12
+    window_tries 4
+    window_growth 4
     pincap_slew 100e-12
+    pincap_extra_window 2e-9
+    disable_hold_fraction 0.1
+    disable_current_fraction 0.1
+    disable_minimum_current 1e-6
 }
 
 set corners {
@@ -19,6 +30,12 @@ set corners {
         process tt vdd 1.8 temp 25 rbb 0
         base tt_025C_1v80
         window_resistance 20e3
+        sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}
+        leave_out {
+            {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
+                "the disable delay moved 6.7 ps with A low and 5.5 ps with A high between Z held at\
+                10% and at 20% of the swing, past the 2% or 2 ps of its second simulation"}
+        }
         refine {
             {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
                 "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\
@@ -26,8 +43,30 @@ set corners {
         }
         cells {
             sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__clkinv_8
             sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__mux2i_1
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__ebufn_2
+            sky130_fd_sc_hd__clkinv_8
+        }
+    }
+    ss_100C_1v60 {
+        process ss vdd 1.6 temp 100 rbb 0
+        base ss_100C_1v60
+        window_resistance 40e3
+        left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"
+        refine {}
+        leave_out {
+            {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
+                "the disable measurement missed its second simulation at tt_025C_1v80"}
+        }
+        cells {
+            sky130_fd_sc_hd__nor2_1
+            sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__mux2i_1
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__ebufn_2
+            sky130_fd_sc_hd__clkinv_8
         }
     }
 }

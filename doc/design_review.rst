@@ -21,7 +21,7 @@ Findings of the design review
      - ebufn_2 drives about 7.5 kOhm, so a 10 kOhm pull holds Z at 1.03 V at tt and the disable delay came out as the pull's RC (3.9 ps at 3 fF, 253 ps at 128 fF).
      - serious
      - Hold Z with an ideal source 10% of the swing from the driven rail and end the delay when the cell's current into it has fallen to 10% of its enabled value. A second simulation at 20% and another load must agree within 2% or 2 ps.
-     - Issue 3 (ebufn_2 and its disable arcs). Pending: ``plan:check:disable_delay``.
+     - ``decks/disable.sp`` and ``tests/flow/three_state.test``, which also checks the delay across the smallest and largest loads. The second simulation misses at tt (see the case found while building, below), so the disable group is left out of both libraries. Pending: the two ``miss:three_state-disable-second`` rows.
    * - 2
      - With every input low the fa_1 output pfets are not stressed, and a weaker pfet moves slow-input fall arcs either way, so the planned NMOS-fault rule failed on a correct design.
      - serious
@@ -61,7 +61,7 @@ Findings of the design review
      - One index grid per pin was wrong for ebufn_2, and the kit's ss tables reach 5 ns.
      - other
      - Grids are read per timing group and table kind from the shipped Liberty of the corner's base.
-     - ``lib/lagchar/template.tcl`` keys every grid by output, related pin, timing type and table kind (``tests/template.test``). Reading the kit here showed that its ebufn_2 disable delay tables share the combinational grid and only the disable transitions are scalar, which ``tests/template.test`` pins down. The ss base comes with step 2.
+     - ``lib/lagchar/template.tcl`` keys every grid by output, related pin, timing type and table kind (``tests/template.test``), and each corner reads the Liberty of its base, so ss_100C_1v60 takes the kit's ss grids with slews to 5 ns. Reading the kit here showed that its ebufn_2 disable delay tables share the combinational grid and only the disable transitions are scalar, which ``tests/template.test`` pins down.
    * - 10
      - At RBB = 0 the lower end of the bisection bracket meets the target, which a strict bracket test refused.
      - other
@@ -77,6 +77,30 @@ Findings of the design review
      - other
      - Compare each method with the fresh I-V curve moved by dVt along Vgs.
      - Step 3. Pending: ``plan:study:pfet_iv``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - B1
+     - The ebufn_2 disable delay, measured as the plan says, depends on how far inside its rail Z is held. At tt and the middle slew, the delay from 0 is 88.6 ps with Z at 10% of the swing and 82.0 ps at 20%, and from 1 it is 21.7 ps against 16.2 ps. A tenth of the enabled current is reached at a higher gate drive when the driver sees a larger drain voltage, so the two holds cannot agree within 2% or 2 ps. Lower and higher current fractions (1%, 50%) were run as well and do not remove the dependence.
+     - None yet. The disable groups of ebufn_2 are left out of both libraries, and the failing cases stand as misses until a measurement that holds its second simulation is found.
+     - ``tests/flow/three_state.test``. Pending: the two ``miss:three_state-disable-second`` rows.
+   * - B2
+     - Starting the falling input of a delay deck from the end of the rising run left the node between the a21oi_2 pull-up pfets partly discharged, 65.8 ps against 71.4 ps from the DC state (A1 to Y rise, 10 ps, 1.26 fF).
+     - Each edge of every point runs from its own DC state.
+     - ``decks/delay_point.sp``. Signoff ``arcs`` at tt.
+   * - B3
+     - fa_1 takes about 0.4 ns inside before SUM moves, so a window sized by the output load alone ended before the output settled.
+     - A point that has not settled runs again with its window four times longer, up to four runs.
+     - ``decks/delay_point.sp``, and the settle check in ``measure::deck_values``.
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 

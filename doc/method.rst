@@ -8,16 +8,20 @@ The library template comes from the shipped Liberty of the corner's base. We rea
 Arcs
 ----
 
-Each output function gives the arcs. For every input we list the assignments of the other inputs under which the output depends on it (its side states), and each side state becomes one deck. A pin pair with one side state gets one timing group without ``when``. A pair with several gets a ``when`` group with ``sdf_cond`` for each, plus a default group whose delay at every point is the largest over the side states, with the slew of that same state. For sky130_fd_sc_hd__a21oi_2 that gives one side state each for A1 and A2 and three for B1.
+Each output function gives the arcs. For every input we list the assignments of the other inputs under which the output depends on it (its side states), and each side state becomes one deck. A pin pair with one side state gets one timing group without ``when``. A pair with several gets a ``when`` group with ``sdf_cond`` for each, plus a default group whose delay at every point is the largest over the side states, with the slew of that same state. For sky130_fd_sc_hd__a21oi_2 that gives one side state each for A1 and A2 and three for B1. A non-unate pair, such as S of mux2i_1 or every input of the fa_1 SUM, gets its side states split by sense into a positive and a negative group, each with its own ``when`` groups and default.
+
+A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. The disable deck cannot use a pull resistor, because ebufn_2 drives only about 7.5 kOhm and any pull strong enough to move Z times its own RC. Instead an ideal source holds Z a tenth of the swing inside its driven rail, and the delay runs from the enable input's threshold until the cell's current into that source has fallen to a tenth of its enabled value. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``, and the disable groups carry no transition tables. The Z capacitance is measured with the driver off.
 
 Decks
 -----
 
 A delay deck runs one arc at one side state over the whole grid in one ngspice process, so the models load once. For each point it runs two transients, the input rising from its DC state and then falling from its DC state, so internal nodes start where a long-held input leaves them. In a probe of the extracted a21oi_2 at tt_025C_1v80 (A1 to Y rise, 10 ps slew, 1.26 fF), starting the falling edge from the end of the rising one gave 65.8 ps against 71.4 ps from the DC state, because the node between the pull-up pfets had not finished discharging.
 
-The input is a straight ramp whose full swing takes the library slew divided by 0.6, which we derive from the driver waveform and check against the thresholds. The window of each point is the ramp plus six time constants of a 20 kOhm bound on the output resistance into the load, and the largest step is a tenth of the faster of the ramp and an output edge estimated from a 1 kOhm lower bound, never more than 10 ps. A point whose measure fails, or whose output has not settled within 10% of its rail at the end, fails the whole deck, and its cell is left out of the corner with the deck and reason printed.
+The input is a straight ramp whose full swing takes the library slew divided by 0.6, which we derive from the driver waveform and check against the thresholds. The window of each point is the ramp plus four time constants of a bound on the output resistance into the load (20 kOhm at tt, 40 kOhm at ss), and the largest step is a tenth of the faster of the ramp and an output edge estimated from a 2 kOhm bound, never more than 10 ps. The load alone does not size every window, because fa_1 takes about 0.4 ns inside before SUM moves at all. A point whose output has not settled within 10% of its rail at the end of the window therefore runs again with the window four times longer, up to four runs in all. A point whose measure fails, or whose output is still unsettled after the last run, fails the whole deck, and its cell is left out of the corner with the deck and reason printed.
 
-Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches.
+Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted.
+
+The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews.
 
 Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of this first slice. The reason stands next to the points in ``config/corners.tcl``.
 

@@ -24,7 +24,7 @@ set warm [read_file [file join $build report $corner.summary]]
 set report [::json::json2dict [read_file [file join $build signoff lagchar report.json]]]
 set signoff_log [split [string trim [read_file [file join $build test signoff.out]]] \n]
 set flow [split [read_file [file join $build test flow.out]] \n]
-set library [read_file [file join $build test cold $corner.lib]]
+set library [read_file [file join $build test cold lib $corner.lib]]
 set commit [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain --untracked-files=no] ne ""} {
     append commit " with uncommitted changes"

@@ -195,7 +195,8 @@ test arcs-enumerate-4 {clkinv_8 has one arc with no side state} -body {
     ::lagchar::arcs::enumerate sky130_fd_sc_hd__clkinv_8 \
         {A {direction input} Y {direction output function "(!A)"}}
 } -result [list [dict create cell sky130_fd_sc_hd__clkinv_8 output Y related A \
-    sense negative_unate timing_type combinational side {} when "" sdf_cond "" id Y_A]]
+    sense negative_unate timing_type combinational side {} when "" sdf_cond "" id Y_A \
+    edge both levels {}]]
 
 test arcs-enumerate-5 {XOR gives both senses on each pin} -body {
     arc_fields [::lagchar::arcs::enumerate xor_test [dict merge \
@@ -228,10 +229,10 @@ test arcs-enumerate-9 {constant output has no arcs} -body {
     ::lagchar::arcs::enumerate conb_test {HI {direction output function "1"} LO {direction output function "0"}}
 } -result {}
 
-test arcs-enumerate-10 {three-state output fails} -body {
-    error_of {::lagchar::arcs::enumerate ebufn_test [dict merge [input_pins A TE_B] \
-        {Z {direction output function "(A)" three_state "(TE_B)"}}]}
-} -result {arcs: ebufn_test Z: three-state outputs are not built yet}
+test arcs-enumerate-10 {three-state output gives arcs} -body {
+    arc_fields [::lagchar::arcs::enumerate ebufn_test [dict merge [input_pins A TE_B] \
+        {Z {direction output function "(A)" three_state "(TE_B)"}}]] {timing_type id}
+} -result {{combinational Z_A_TE_B0} {three_state_enable Z_TE_B_enable_A0} {three_state_enable Z_TE_B_enable_A1} {three_state_disable Z_TE_B_disable_A0} {three_state_disable Z_TE_B_disable_A1}}
 
 test arcs-enumerate-11 {function naming a pin the cell lacks fails} -body {
     error_of {::lagchar::arcs::enumerate bad_test [dict merge [input_pins A] \
@@ -254,6 +255,265 @@ test arcs-enumerate-14 {unknown direction fails} -body {
 test arcs-enumerate-15 {pin without direction fails} -body {
     error_of {::lagchar::arcs::enumerate bad_test {A {} Y {direction output function "!A"}}}
 } -result {arcs: bad_test A: pin has no direction}
+
+test arcs-enumerate-16 {combinational arcs run both edges and hold the side state} -body {
+    set rows {}
+    foreach arc [::lagchar::arcs::enumerate sky130_fd_sc_hd__a21oi_2 $a21oi_pins] {
+        lappend rows [list [dict get $arc edge] \
+            [expr {[dict get $arc levels] eq [dict get $arc side]}] \
+            [dict exists $arc start] [dict exists $arc end]]
+    }
+    lsort -unique $rows
+} -result {{both 1 0 0}}
+
+# Three-state outputs
+
+# Fields of each arc, with "-" for a key the arc does not have
+proc fields_or_dash {arcs fields} {
+    set result {}
+    foreach arc $arcs {
+        set row {}
+        foreach field $fields {
+            lappend row [expr {[dict exists $arc $field] ? [dict get $arc $field] : "-"}]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+proc three_state_pins {function condition args} {
+    dict merge [input_pins {*}$args] \
+        [dict create Z [dict create direction output function $function three_state $condition]]
+}
+
+set ebufn_pins {A {direction input} TE_B {direction input} Z {direction output function "(A)" three_state "(TE_B)"}}
+set three_state_fields {related timing_type sense edge side start end id}
+set group_fields {related timing_type sense kind arc_ids when sdf_cond}
+
+test arcs-three-1 {ebufn_2 arcs} -body {
+    ::lagchar::arcs::enumerate sky130_fd_sc_hd__ebufn_2 $ebufn_pins
+} -result [list \
+    [dict create cell sky130_fd_sc_hd__ebufn_2 output Z related A sense positive_unate \
+        timing_type combinational side {TE_B 0} when !TE_B sdf_cond {TE_B == 1'b0} \
+        id Z_A_TE_B0 edge both levels {TE_B 0}] \
+    [dict create cell sky130_fd_sc_hd__ebufn_2 output Z related TE_B sense negative_unate \
+        timing_type three_state_enable side {A 0} when !A sdf_cond {A == 1'b0} \
+        id Z_TE_B_enable_A0 edge fall levels {A 0} start 1 end 0] \
+    [dict create cell sky130_fd_sc_hd__ebufn_2 output Z related TE_B sense negative_unate \
+        timing_type three_state_enable side {A 1} when A sdf_cond {A == 1'b1} \
+        id Z_TE_B_enable_A1 edge rise levels {A 1} start 1 end 0] \
+    [dict create cell sky130_fd_sc_hd__ebufn_2 output Z related TE_B sense positive_unate \
+        timing_type three_state_disable side {A 0} when !A sdf_cond {A == 1'b0} \
+        id Z_TE_B_disable_A0 edge rise levels {A 0} start 0 end 1] \
+    [dict create cell sky130_fd_sc_hd__ebufn_2 output Z related TE_B sense positive_unate \
+        timing_type three_state_disable side {A 1} when A sdf_cond {A == 1'b1} \
+        id Z_TE_B_disable_A1 edge fall levels {A 1} start 0 end 1]]
+
+test arcs-three-2 {ebufn_2 groups} -body {
+    ::lagchar::arcs::groups [::lagchar::arcs::enumerate sky130_fd_sc_hd__ebufn_2 $ebufn_pins]
+} -result [list \
+    [dict create output Z related A sense positive_unate timing_type combinational \
+        kind single arc_ids Z_A_TE_B0 when "" sdf_cond ""] \
+    [dict create output Z related TE_B sense positive_unate timing_type three_state_disable \
+        kind edges arc_ids {Z_TE_B_disable_A0 Z_TE_B_disable_A1} when "" sdf_cond ""] \
+    [dict create output Z related TE_B sense negative_unate timing_type three_state_enable \
+        kind edges arc_ids {Z_TE_B_enable_A1 Z_TE_B_enable_A0} when "" sdf_cond ""]]
+
+test arcs-three-3 {ebufn_2 group order does not depend on arc order} -body {
+    set arcs [::lagchar::arcs::enumerate sky130_fd_sc_hd__ebufn_2 $ebufn_pins]
+    expr {[::lagchar::arcs::groups $arcs] eq [::lagchar::arcs::groups [lreverse $arcs]]}
+} -result 1
+
+test arcs-three-4 {edges groups hold the same keys as the others} -body {
+    lsort -unique [lmap group [::lagchar::arcs::groups \
+        [::lagchar::arcs::enumerate sky130_fd_sc_hd__ebufn_2 $ebufn_pins]] {
+        lsort [dict keys $group]
+    }]
+} -result {{arc_ids kind output related sdf_cond sense timing_type when}}
+
+test arcs-three-5 {active-high enable} -body {
+    set arcs [::lagchar::arcs::enumerate t_test [three_state_pins A !EN A EN]]
+    list [fields_or_dash $arcs $three_state_fields] \
+        [arc_fields [::lagchar::arcs::groups $arcs] {related timing_type sense kind arc_ids}]
+} -result [list [list \
+    {A combinational positive_unate both {EN 1} - - Z_A_EN1} \
+    {EN three_state_enable positive_unate fall {A 0} 0 1 Z_EN_enable_A0} \
+    {EN three_state_enable positive_unate rise {A 1} 0 1 Z_EN_enable_A1} \
+    {EN three_state_disable negative_unate rise {A 0} 1 0 Z_EN_disable_A0} \
+    {EN three_state_disable negative_unate fall {A 1} 1 0 Z_EN_disable_A1}] [list \
+    {A combinational positive_unate single Z_A_EN1} \
+    {EN three_state_disable negative_unate edges {Z_EN_disable_A0 Z_EN_disable_A1}} \
+    {EN three_state_enable positive_unate edges {Z_EN_enable_A1 Z_EN_enable_A0}}]]
+
+test arcs-three-6 {einvp_1 pins as the kit gives them, inverting with postfix NOT} -body {
+    fields_or_dash [::lagchar::arcs::enumerate sky130_fd_sc_hd__einvp_1 \
+        {A {direction input} TE {direction input} Z {direction output function "(!A)" three_state "(TE')"}}] \
+        $three_state_fields
+} -result [list \
+    {A combinational negative_unate both {TE 1} - - Z_A_TE1} \
+    {TE three_state_enable positive_unate rise {A 0} 0 1 Z_TE_enable_A0} \
+    {TE three_state_enable positive_unate fall {A 1} 0 1 Z_TE_enable_A1} \
+    {TE three_state_disable negative_unate fall {A 0} 1 0 Z_TE_disable_A0} \
+    {TE three_state_disable negative_unate rise {A 1} 1 0 Z_TE_disable_A1}]
+
+test arcs-three-7 {two-input condition, either enable low gives high impedance} -body {
+    set arcs [::lagchar::arcs::enumerate t_test [three_state_pins A "!EN1 | !EN2" A EN1 EN2]]
+    list [fields_or_dash $arcs $three_state_fields] \
+        [arc_fields [::lagchar::arcs::groups $arcs] {related timing_type sense kind arc_ids}]
+} -result [list [list \
+    {A combinational positive_unate both {EN1 1 EN2 1} - - Z_A_EN11_EN21} \
+    {EN1 three_state_enable positive_unate fall {A 0 EN2 1} 0 1 Z_EN1_enable_A0_EN21} \
+    {EN1 three_state_enable positive_unate rise {A 1 EN2 1} 0 1 Z_EN1_enable_A1_EN21} \
+    {EN1 three_state_disable negative_unate rise {A 0 EN2 1} 1 0 Z_EN1_disable_A0_EN21} \
+    {EN1 three_state_disable negative_unate fall {A 1 EN2 1} 1 0 Z_EN1_disable_A1_EN21} \
+    {EN2 three_state_enable positive_unate fall {A 0 EN1 1} 0 1 Z_EN2_enable_A0_EN11} \
+    {EN2 three_state_enable positive_unate rise {A 1 EN1 1} 0 1 Z_EN2_enable_A1_EN11} \
+    {EN2 three_state_disable negative_unate rise {A 0 EN1 1} 1 0 Z_EN2_disable_A0_EN11} \
+    {EN2 three_state_disable negative_unate fall {A 1 EN1 1} 1 0 Z_EN2_disable_A1_EN11}] [list \
+    {A combinational positive_unate single Z_A_EN11_EN21} \
+    {EN1 three_state_disable negative_unate edges {Z_EN1_disable_A0_EN21 Z_EN1_disable_A1_EN21}} \
+    {EN1 three_state_enable positive_unate edges {Z_EN1_enable_A1_EN21 Z_EN1_enable_A0_EN21}} \
+    {EN2 three_state_disable negative_unate edges {Z_EN2_disable_A0_EN11 Z_EN2_disable_A1_EN11}} \
+    {EN2 three_state_enable positive_unate edges {Z_EN2_enable_A1_EN11 Z_EN2_enable_A0_EN11}}]]
+
+test arcs-three-8 {two-input condition, both enables low give high impedance} -body {
+    arc_fields [::lagchar::arcs::groups [::lagchar::arcs::enumerate t_test \
+        [three_state_pins A "!EN1 & !EN2" A EN1 EN2]]] $group_fields
+} -result [list \
+    {A combinational positive_unate when Z_A_EN10_EN21 !EN1&EN2 {EN1 == 1'b0 && EN2 == 1'b1}} \
+    {A combinational positive_unate when Z_A_EN11_EN20 EN1&!EN2 {EN1 == 1'b1 && EN2 == 1'b0}} \
+    {A combinational positive_unate when Z_A_EN11_EN21 EN1&EN2 {EN1 == 1'b1 && EN2 == 1'b1}} \
+    {A combinational positive_unate default {Z_A_EN10_EN21 Z_A_EN11_EN20 Z_A_EN11_EN21} {} {}} \
+    {EN1 three_state_disable negative_unate edges {Z_EN1_disable_A0_EN20 Z_EN1_disable_A1_EN20} {} {}} \
+    {EN1 three_state_enable positive_unate edges {Z_EN1_enable_A1_EN20 Z_EN1_enable_A0_EN20} {} {}} \
+    {EN2 three_state_disable negative_unate edges {Z_EN2_disable_A0_EN10 Z_EN2_disable_A1_EN10} {} {}} \
+    {EN2 three_state_enable positive_unate edges {Z_EN2_enable_A1_EN10 Z_EN2_enable_A0_EN10} {} {}}]
+
+test arcs-three-9 {XOR condition gives both senses on each enable pin} -body {
+    set arcs [::lagchar::arcs::enumerate t_test [three_state_pins A "EN1 ^ EN2" A EN1 EN2]]
+    set forward [arc_fields [::lagchar::arcs::groups $arcs] {related timing_type sense kind arc_ids}]
+    set backward [arc_fields [::lagchar::arcs::groups [lreverse $arcs]] {related timing_type sense kind arc_ids}]
+    list [expr {$forward eq $backward}] $forward
+} -result [list 1 [list \
+    {A combinational positive_unate when Z_A_EN10_EN20} \
+    {A combinational positive_unate when Z_A_EN11_EN21} \
+    {A combinational positive_unate default {Z_A_EN10_EN20 Z_A_EN11_EN21}} \
+    {EN1 three_state_disable negative_unate edges {Z_EN1_disable_A0_EN21 Z_EN1_disable_A1_EN21}} \
+    {EN1 three_state_disable positive_unate edges {Z_EN1_disable_A0_EN20 Z_EN1_disable_A1_EN20}} \
+    {EN1 three_state_enable negative_unate edges {Z_EN1_enable_A1_EN20 Z_EN1_enable_A0_EN20}} \
+    {EN1 three_state_enable positive_unate edges {Z_EN1_enable_A1_EN21 Z_EN1_enable_A0_EN21}} \
+    {EN2 three_state_disable negative_unate edges {Z_EN2_disable_A0_EN11 Z_EN2_disable_A1_EN11}} \
+    {EN2 three_state_disable positive_unate edges {Z_EN2_disable_A0_EN10 Z_EN2_disable_A1_EN10}} \
+    {EN2 three_state_enable negative_unate edges {Z_EN2_enable_A1_EN10 Z_EN2_enable_A0_EN10}} \
+    {EN2 three_state_enable positive_unate edges {Z_EN2_enable_A1_EN11 Z_EN2_enable_A0_EN11}}]]
+
+test arcs-three-10 {constant function gives one edge per group} -body {
+    set arcs [::lagchar::arcs::enumerate t_test [three_state_pins 1 EN EN]]
+    list [fields_or_dash $arcs $three_state_fields] \
+        [arc_fields [::lagchar::arcs::groups $arcs] {related timing_type sense kind arc_ids}]
+} -result [list [list \
+    {EN three_state_enable negative_unate rise {} 1 0 Z_EN_enable} \
+    {EN three_state_disable positive_unate fall {} 0 1 Z_EN_disable}] [list \
+    {EN three_state_disable positive_unate edges Z_EN_disable} \
+    {EN three_state_enable negative_unate edges Z_EN_enable}]]
+
+test arcs-three-11 {garbled three-state conditions fail} -body {
+    lmap condition {"(TE_B" "TE_B &" "" "   " "TE_B % A"} {
+        error_of {::lagchar::arcs::enumerate t_test [three_state_pins A $condition A TE_B]}
+    }
+} -result [list \
+    {arcs: cannot parse function "(TE_B": unbalanced parenthesis} \
+    {arcs: cannot parse function "TE_B &": missing operand after "&"} \
+    {arcs: cannot parse function "": empty} \
+    {arcs: cannot parse function "   ": empty} \
+    {arcs: cannot parse function "TE_B % A": unknown character "%"}]
+
+test arcs-three-12 {constant three-state conditions fail} -body {
+    lmap condition {0 1 "(1)" "EN | !EN" "EN & !EN" "EN & 0"} {
+        error_of {::lagchar::arcs::enumerate t_test [three_state_pins A $condition A EN]}
+    }
+} -result [lrepeat 6 {arcs: t_test Z: three-state condition is constant}]
+
+test arcs-three-13 {pin in both the function and the condition fails} -body {
+    list [error_of {::lagchar::arcs::enumerate t_test [three_state_pins "A & TE_B" TE_B A TE_B]}] \
+        [error_of {::lagchar::arcs::enumerate t_test [three_state_pins A "A | TE_B" A TE_B]}]
+} -result [list \
+    {arcs: t_test Z: pin TE_B is in both the function and the three-state condition, which is not built} \
+    {arcs: t_test Z: pin A is in both the function and the three-state condition, which is not built}]
+
+test arcs-three-14 {condition naming a pin that is not an input fails} -body {
+    list [error_of {::lagchar::arcs::enumerate t_test [three_state_pins A OE A TE_B]}] \
+        [error_of {::lagchar::arcs::enumerate t_test [three_state_pins A Z A TE_B]}]
+} -result [list \
+    {arcs: t_test Z: three-state condition uses OE, which is not an input of the cell} \
+    {arcs: t_test Z: three-state condition uses Z, which is not an input of the cell}]
+
+# EN1 matters wherever EN2 | EN3 holds, three side states for each level of A
+test arcs-three-15 {several side states on one output edge fail in groups} -body {
+    set arcs [::lagchar::arcs::enumerate t_test [three_state_pins A "EN1 & (EN2 | EN3)" A EN1 EN2 EN3]]
+    list [llength [lsearch -all [fields_or_dash $arcs {related timing_type edge}] \
+            {EN1 three_state_enable rise}]] \
+        [error_of {::lagchar::arcs::groups $arcs}] \
+        [error_of {::lagchar::arcs::groups [lreverse $arcs]}]
+} -result [list 3 \
+    {arcs: t_test Z from EN1 three_state_disable: several side states for one output edge are not built} \
+    {arcs: t_test Z from EN1 three_state_disable: several side states for one output edge are not built}]
+
+test arcs-three-16 {three-state arc without one output edge fails in groups} -body {
+    set arc [lindex [::lagchar::arcs::enumerate sky130_fd_sc_hd__ebufn_2 $ebufn_pins] 1]
+    error_of {::lagchar::arcs::groups [list [dict replace $arc edge both]]}
+} -result {arcs: Z_TE_B_enable_A0: three-state arc has edge "both"}
+
+test arcs-three-17 {unknown timing type fails in groups} -body {
+    set arc [lindex [::lagchar::arcs::enumerate sky130_fd_sc_hd__ebufn_2 $ebufn_pins] 0]
+    error_of {::lagchar::arcs::groups [list [dict replace $arc timing_type setup_rising]]}
+} -result {arcs: Z_A_TE_B0: unknown timing type "setup_rising"}
+
+# We split each cell at its timing () groups so that a group's related_pin,
+# timing_sense and timing_type stay together
+test arcs-kit-2 {every three-state cell in the kit gives the kit's timing groups} -body {
+    set path [::lagchar::kit_file liberty]
+    set text [::lagchar::read_text $path]
+    set names {}
+    set starts {}
+    foreach {whole name} [regexp -all -inline -indices {cell \("([^"]+)"\)} $text] {
+        lappend names [string range $text {*}$name]
+        lappend starts [lindex $whole 0]
+    }
+    lappend starts [string length $text]
+
+    set expected {}
+    foreach cell $names start [lrange $starts 0 end-1] end [lrange $starts 1 end] {
+        set block [string range $text $start $end-1]
+        if {![string match "*three_state :*" $block]} {
+            continue
+        }
+        set rows {}
+        foreach timing [lrange [split [string map {"timing ()" \x01} $block] \x01] 1 end] {
+            regexp {related_pin : "(\w+)"} $timing -> related
+            regexp {timing_sense : "(\w+)"} $timing -> sense
+            regexp {timing_type : "(\w+)"} $timing -> timing_type
+            set shape [expr {$timing_type eq "combinational" ? {single 1} : {edges 2}}]
+            lappend rows [list $related $timing_type $sense {*}$shape]
+        }
+        dict set expected $cell [lsort $rows]
+    }
+
+    set template [::lagchar::template::read $path [dict keys $expected]]
+    set mismatches {}
+    dict for {cell rows} $expected {
+        set groups [::lagchar::arcs::groups [::lagchar::arcs::enumerate $cell \
+            [dict get $template cells $cell pins]]]
+        set ours [lsort [lmap group $groups {
+            list {*}[lindex [arc_fields [list $group] {related timing_type sense kind}] 0] \
+                [llength [dict get $group arc_ids]]
+        }]]
+        if {$ours ne $rows} {
+            lappend mismatches $cell $ours $rows
+        }
+    }
+    list [dict size $expected] $mismatches
+} -result {13 {}}
 
 # Timing groups
 
@@ -294,6 +554,11 @@ test arcs-groups-5 {group order does not depend on arc order} -body {
 test arcs-groups-6 {no arcs give no groups} -body {
     ::lagchar::arcs::groups {}
 } -result {}
+
+test arcs-groups-7 {when groups do not depend on arc order} -body {
+    set arcs [::lagchar::arcs::enumerate mux_test $mux_pins]
+    expr {[::lagchar::arcs::groups $arcs] eq [::lagchar::arcs::groups [lreverse $arcs]]}
+} -result 1
 
 # Default arc tables
 

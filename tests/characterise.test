@@ -12,7 +12,7 @@ set arc [dict create cell cell_x output Y related A sense negative_unate timing_
     side {} when "" sdf_cond "" id Y_A]
 set plan [dict create cell_x [dict create \
     arcs [dict create Y_A [dict create arc $arc job cell_x/Y_A rows 1 columns 2]] \
-    pincap [dict create job cell_x/pin_capacitance pins {A}] \
+    capacitance [list [dict create job cell_x/pin_capacitance pins {A}]] \
     groups [list [dict create output Y related A sense negative_unate timing_type combinational \
         kind single arc_ids {Y_A} when "" sdf_cond ""]]]]
 set arc_values {

@@ -63,8 +63,16 @@ proc read_file {path} {
     return $text
 }
 
-proc library_files {directory} {
-    return [lsort [glob -nocomplain -directory $directory *.lib]]
+# Every Liberty file a run writes: release corners, corners left out and the
+# committed sample
+proc built_libraries {build} {
+    set found {}
+    foreach folder {lib left_out liberty} {
+        foreach path [lsort [glob -nocomplain -directory [file join $build $folder] *.lib]] {
+            lappend found $folder/[file tail $path]
+        }
+    }
+    return $found
 }
 
 stage clean {
@@ -79,9 +87,11 @@ stage unit {
 
 stage lib_cold {
     set built [run_command make_lib bin/lagchar run -build $build]
-    file mkdir [file join $results cold]
-    foreach path [concat [library_files [file join $build lib]] \
-            [glob -nocomplain -directory [file join $build report] *.summary]] {
+    foreach name [built_libraries $build] {
+        file mkdir [file join $results cold [file dirname $name]]
+        file copy -force [file join $build $name] [file join $results cold $name]
+    }
+    foreach path [glob -nocomplain -directory [file join $build report] *.summary] {
         file copy -force $path [file join $results cold]
     }
 }
@@ -93,11 +103,11 @@ stage lib_warm {
         incr misses [dict get [read_file $path] cache_misses]
     }
     check warm_cache_runs_no_ngspice [expr {$misses == 0}] "$misses decks ran"
-    set cold [library_files [file join $results cold]]
-    set warm [library_files [file join $build lib]]
-    set same [expr {[llength $cold] > 0 && [llength $cold] == [llength $warm]}]
-    foreach first $cold second $warm {
-        if {$same && [read_file $first] ne [read_file $second]} {
+    set names [built_libraries $build]
+    set same [expr {[llength $names] > 0}]
+    foreach name $names {
+        set cold [file join $results cold $name]
+        if {![file exists $cold] || [read_file $cold] ne [read_file [file join $build $name]]} {
             set same 0
         }
     }

@@ -1,6 +1,7 @@
 # Timing arcs from Liberty output functions
 namespace eval ::lagchar::arcs {
     variable table_pairs {cell_rise rise_transition cell_fall fall_transition}
+    variable timing_types {combinational three_state_disable three_state_enable}
 }
 
 # Boolean expressions
@@ -196,6 +197,121 @@ proc ::lagchar::arcs::evaluate {tree assignment} {
 
 # Arc list
 
+# Every assignment of the pins, counted up with the first pin as the high bit
+proc ::lagchar::arcs::assignments {pins} {
+    set count [llength $pins]
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set assignment {}
+        set bit [expr {$count - 1}]
+        foreach pin $pins {
+            dict set assignment $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend result $assignment
+    }
+    return $result
+}
+
+proc ::lagchar::arcs::check_inputs {cell output what names input_pins} {
+    foreach name $names {
+        if {$name ni $input_pins} {
+            ::lagchar::fail "arcs: $cell $output: $what uses $name,\
+                which is not an input of the cell"
+        }
+    }
+}
+
+# Decks read the pins to hold from levels, which repeats side
+proc ::lagchar::arcs::arc {cell output related sense timing_type side edge label} {
+    set literals {}
+    set conditions {}
+    set id_parts [list $output $related {*}$label]
+    dict for {pin value} $side {
+        lappend literals [expr {$value ? $pin : "!$pin"}]
+        lappend conditions "$pin == 1'b$value"
+        lappend id_parts $pin$value
+    }
+    return [dict create cell $cell output $output related $related \
+        sense $sense timing_type $timing_type side $side \
+        when [join $literals &] sdf_cond [join $conditions " && "] \
+        id [join $id_parts _] edge $edge levels $side]
+}
+
+# A plain output passes the condition {const 0}. On a three-state output the
+# side states also hold the condition's pins, kept where the output is driven.
+proc ::lagchar::arcs::combinational_arcs {cell output function condition} {
+    set used [inputs $function]
+    set controls [inputs $condition]
+    set arcs {}
+    foreach related $used {
+        set others [lsort [concat \
+            [lsearch -all -inline -exact -not $used $related] $controls]]
+        foreach side [assignments $others] {
+            if {[evaluate $condition $side]} {
+                continue
+            }
+            set low [evaluate $function [dict replace $side $related 0]]
+            set high [evaluate $function [dict replace $side $related 1]]
+            if {$low == $high} {
+                continue
+            }
+            set sense [expr {$high < $low ? "negative_unate" : "positive_unate"}]
+            lappend arcs [arc $cell $output $related $sense combinational \
+                $side both {}]
+        }
+    }
+    return $arcs
+}
+
+# Liberty files the 0->Z disable under rise and 1->Z under fall, so the
+# disable edge is the opposite of the level the output held.
+proc ::lagchar::arcs::three_state_arcs {cell output function condition} {
+    set used [inputs $function]
+    set controls [inputs $condition]
+    set arcs {}
+    foreach related $controls {
+        set others [lsort [concat \
+            [lsearch -all -inline -exact -not $controls $related] $used]]
+        set enables {}
+        set disables {}
+        foreach side [assignments $others] {
+            set low [evaluate $condition [dict replace $side $related 0]]
+            set high [evaluate $condition [dict replace $side $related 1]]
+            if {$low == $high} {
+                continue
+            }
+
+            # Enabling edge drives the condition false
+            if {$low} {
+                set enable_sense positive_unate
+                set disable_sense negative_unate
+                set enable_start 0
+            } else {
+                set enable_sense negative_unate
+                set disable_sense positive_unate
+                set enable_start 1
+            }
+            set enable_end [expr {!$enable_start}]
+
+            set driven [evaluate $function $side]
+            set enable [arc $cell $output $related $enable_sense \
+                three_state_enable $side [expr {$driven ? "rise" : "fall"}] enable]
+            dict set enable start $enable_start
+            dict set enable end $enable_end
+            lappend enables $enable
+
+            set disable [arc $cell $output $related $disable_sense \
+                three_state_disable $side [expr {$driven ? "fall" : "rise"}] disable]
+            dict set disable start $enable_end
+            dict set disable end $enable_start
+            lappend disables $disable
+        }
+        lappend arcs {*}$enables {*}$disables
+    }
+    return $arcs
+}
+
 proc ::lagchar::arcs::enumerate {cell pins} {
     set input_pins {}
     set outputs {}
@@ -214,95 +330,121 @@ proc ::lagchar::arcs::enumerate {cell pins} {
     }
 
     set arcs {}
-    set ids {}
     foreach output [lsort $outputs] {
         set info [dict get $pins $output]
         if {![regexp {^[A-Za-z0-9_]+$} $output]} {
             ::lagchar::fail "arcs: $cell $output: pin name is not safe in a file name"
         }
-        if {[dict exists $info three_state]
-                && [string trim [dict get $info three_state]] ne ""} {
-            ::lagchar::fail "arcs: $cell $output: three-state outputs are not built yet"
-        }
         if {![dict exists $info function]} {
             ::lagchar::fail "arcs: $cell $output: output has no function"
         }
-        set tree [parse [dict get $info function]]
-        set used [inputs $tree]
-        foreach name $used {
-            if {$name ni $input_pins} {
-                ::lagchar::fail "arcs: $cell $output: function uses $name,\
-                    which is not an input of the cell"
-            }
+        set function [parse [dict get $info function]]
+        set used [inputs $function]
+        check_inputs $cell $output function $used $input_pins
+
+        if {![dict exists $info three_state]} {
+            lappend arcs {*}[combinational_arcs $cell $output $function {const 0}]
+            continue
         }
 
-        foreach related $used {
-            set others [lsearch -all -inline -exact -not $used $related]
-            set count [llength $others]
-
-            # Side states count up with the first pin as the high bit
-            for {set code 0} {$code < (1 << $count)} {incr code} {
-                set side {}
-                set bit [expr {$count - 1}]
-                foreach pin $others {
-                    dict set side $pin [expr {($code >> $bit) & 1}]
-                    incr bit -1
-                }
-                set low [evaluate $tree [dict replace $side $related 0]]
-                set high [evaluate $tree [dict replace $side $related 1]]
-                if {$low == $high} {
-                    continue
-                }
-                set sense [expr {$high < $low ? "negative_unate" : "positive_unate"}]
-
-                set literals {}
-                set conditions {}
-                set id_parts [list $output $related]
-                dict for {pin value} $side {
-                    lappend literals [expr {$value ? $pin : "!$pin"}]
-                    lappend conditions "$pin == 1'b$value"
-                    lappend id_parts $pin$value
-                }
-                set id [join $id_parts _]
-                if {$id in $ids} {
-                    ::lagchar::fail "arcs: $cell: two arcs share the id $id"
-                }
-                lappend ids $id
-
-                lappend arcs [dict create cell $cell output $output \
-                    related $related sense $sense timing_type combinational \
-                    side $side when [join $literals &] \
-                    sdf_cond [join $conditions " && "] id $id]
+        # Three-state condition
+        set condition [parse [dict get $info three_state]]
+        set controls [inputs $condition]
+        check_inputs $cell $output "three-state condition" $controls $input_pins
+        foreach pin $controls {
+            if {$pin in $used} {
+                ::lagchar::fail "arcs: $cell $output: pin $pin is in both the function\
+                    and the three-state condition, which is not built"
             }
         }
+        set values {}
+        foreach assignment [assignments $controls] {
+            lappend values [evaluate $condition $assignment]
+        }
+        if {[llength [lsort -unique $values]] == 1} {
+            ::lagchar::fail "arcs: $cell $output: three-state condition is constant"
+        }
+
+        lappend arcs {*}[combinational_arcs $cell $output $function $condition]
+        lappend arcs {*}[three_state_arcs $cell $output $function $condition]
+    }
+
+    set ids {}
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        if {$id in $ids} {
+            ::lagchar::fail "arcs: $cell: two arcs share the id $id"
+        }
+        lappend ids $id
     }
     return $arcs
 }
 
 # Timing groups
 
+# One deck measures one edge of a three-state arc, so the group takes one
+# arc per output edge, rise first.
+proc ::lagchar::arcs::edges_group {base members} {
+    set by_edge [dict create]
+    foreach arc $members {
+        set edge [dict get $arc edge]
+        if {$edge ni {rise fall}} {
+            ::lagchar::fail "arcs: [dict get $arc id]: three-state arc has edge \"$edge\""
+        }
+        if {[dict exists $by_edge $edge]} {
+            ::lagchar::fail "arcs: [dict get $arc cell] [dict get $arc output] from\
+                [dict get $arc related] [dict get $arc timing_type]: several side\
+                states for one output edge are not built"
+        }
+        dict set by_edge $edge [dict get $arc id]
+    }
+    set ids {}
+    foreach edge {rise fall} {
+        if {[dict exists $by_edge $edge]} {
+            lappend ids [dict get $by_edge $edge]
+        }
+    }
+    return [dict merge $base [dict create kind edges arc_ids $ids when "" sdf_cond ""]]
+}
+
 # A pair with one side state for a sense gets a single group without a
 # when, since a when group identical to its default adds nothing.
 proc ::lagchar::arcs::groups {arcs} {
+    variable timing_types
     set buckets [dict create]
     foreach arc $arcs {
-        set key [list [dict get $arc output] [dict get $arc related] \
-            [dict get $arc sense] [dict get $arc timing_type]]
+        set rank [lsearch -exact $timing_types [dict get $arc timing_type]]
+        if {$rank < 0} {
+            ::lagchar::fail "arcs: [dict get $arc id]: unknown timing type\
+                \"[dict get $arc timing_type]\""
+        }
+        set key [list [dict get $arc output] [dict get $arc related] $rank \
+            [dict get $arc sense]]
         dict lappend buckets $key $arc
     }
 
     # lsort is stable, so sorting from the last field up gives the full order
     set keys [dict keys $buckets]
-    foreach field {3 2 1 0} {
-        set keys [lsort -index $field $keys]
+    foreach {field mode} {3 -ascii 2 -integer 1 -ascii 0 -ascii} {
+        set keys [lsort -index $field $mode $keys]
     }
 
     set result {}
     foreach key $keys {
-        lassign $key output related sense timing_type
-        set members [dict get $buckets $key]
+        lassign $key output related rank sense
+        set timing_type [lindex $timing_types $rank]
+
+        # Ids of one bucket differ only in their side state digits, so id
+        # order is side state order whatever order the arcs came in
+        set members [lmap pair [lsort -index 0 [lmap arc [dict get $buckets $key] {
+            list [dict get $arc id] $arc
+        }]] {lindex $pair 1}]
         set base [dict create output $output related $related sense $sense \
             timing_type $timing_type]
+        if {$timing_type ne "combinational"} {
+            lappend result [edges_group $base $members]
+            continue
+        }
         if {[llength $members] == 1} {
             lappend result [dict merge $base [dict create kind single \
                 arc_ids [list [dict get [lindex $members 0] id]] \

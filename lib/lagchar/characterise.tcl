@@ -67,6 +67,17 @@ proc ::lagchar::characterise::netlists {corner build} {
     }
 }
 
+# Table kinds that one arc's deck fills
+proc ::lagchar::characterise::arc_kinds {arc} {
+    set edge [expr {[dict exists $arc edge] ? [dict get $arc edge] : "both"}]
+    switch -- [dict get $arc timing_type] {
+        combinational       { return $::lagchar::liberty::kinds }
+        three_state_enable  { return [list cell_$edge ${edge}_transition] }
+        three_state_disable { return [list cell_$edge] }
+    }
+    ::lagchar::fail "grid: timing type [dict get $arc timing_type] is not built"
+}
+
 # Kit grid entry of one table kind of an arc. Where the kit has two groups
 # for one pin pair (a non-unate pair), the template keys them by sense.
 proc ::lagchar::characterise::grid_entry {template arc kind} {
@@ -84,7 +95,7 @@ proc ::lagchar::characterise::grid_entry {template arc kind} {
 # Kit grids of an arc with the corner's added points merged in
 proc ::lagchar::characterise::grid_by_kind {template corner arc} {
     set result {}
-    foreach kind $::lagchar::liberty::kinds {
+    foreach kind [arc_kinds $arc] {
         set entry [grid_entry $template $arc $kind]
         foreach refinement [dict get $corner refine] {
             lassign $refinement cell output related axis values
@@ -113,8 +124,7 @@ proc ::lagchar::characterise::merge_axis {kit added} {
     return $merged
 }
 
-# The grid of one arc. Both edges run in one deck, so all four table kinds
-# of the group must share it.
+# The grid of one arc. All table kinds of one deck must share it.
 proc ::lagchar::characterise::arc_grid {template corner arc} {
     set grid ""
     dict for {kind entry} [grid_by_kind $template $corner $arc] {
@@ -129,8 +139,8 @@ proc ::lagchar::characterise::arc_grid {template corner arc} {
     return $grid
 }
 
-# Input pins with the side state of their first arc, so the output switches
-# while the pin is measured
+# Measured pins with the side state of their first arc, so that an input is
+# measured while the output switches
 proc ::lagchar::characterise::pincap_states {arcs} {
     set states {}
     foreach arc $arcs {
@@ -142,9 +152,30 @@ proc ::lagchar::characterise::pincap_states {arcs} {
     return $states
 }
 
-# Decks of one corner: a delay deck per arc and a pin capacitance deck per cell
+# A three-state output is measured with its driver off: the side state of
+# its first disable arc, with the related pin at its disabling level
+proc ::lagchar::characterise::output_states {arcs} {
+    set states {}
+    foreach arc $arcs {
+        set output [dict get $arc output]
+        if {[dict get $arc timing_type] eq "three_state_disable" && ![dict exists $states $output]} {
+            dict set states $output [dict merge [dict get $arc side] \
+                [dict create [dict get $arc related] [dict get $arc end]]]
+        }
+    }
+    return $states
+}
+
+proc ::lagchar::characterise::arc_deck {template corner arc grid sizing} {
+    if {[dict get $arc timing_type] eq "combinational"} {
+        return [::lagchar::deck::delay $template $corner $arc $grid $sizing]
+    }
+    return [::lagchar::deck::three_state $template $corner $arc $grid $sizing]
+}
+
+# Decks of one corner: a deck per arc and side state, a pin capacitance deck
+# per cell and one more per cell with three-state outputs
 proc ::lagchar::characterise::jobs {template corner sizing} {
-    set time_scale [::lagchar::deck::time_scale $template]
     set capacitance_scale [::lagchar::deck::capacitance_scale $template]
     set jobs {}
     set plan {}
@@ -154,28 +185,50 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
         set loads {}
         foreach arc $arcs {
             set grid [arc_grid $template $corner $arc]
-            set deck [::lagchar::deck::delay $template $corner $arc $grid $sizing]
+            set deck [arc_deck $template $corner $arc $grid $sizing]
             set rows [llength [dict get $grid index_1]]
             set columns [llength [dict get $grid index_2]]
             set name "$cell/[dict get $arc id]"
             lappend jobs [dict create name $name deck $deck \
-                parse [list ::lagchar::measure::delay_deck $rows $columns [dict get $arc sense] [dict get $corner vdd]]]
+                parse [list ::lagchar::measure::deck_values $rows $columns [::lagchar::measure::deck_spec $arc] \
+                    [dict get $corner vdd] [dict get $sizing disable_minimum_current]]]
             dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job $name rows $rows columns $columns]
             lappend loads [expr {[lindex [dict get $grid index_2] 0] * $capacitance_scale}]
         }
-        set states [pincap_states $arcs]
+
+        set inputs {}
         set outputs {}
         dict for {pin facts} $pins {
-            if {[dict get $facts direction] eq "output"} {
-                lappend outputs $pin
+            switch -- [dict get $facts direction] {
+                input  { lappend inputs $pin }
+                output { lappend outputs $pin }
             }
         }
-        set deck [::lagchar::deck::pincap $template $corner $cell $states $outputs \
-            [tcl::mathfunc::min {*}$loads] [dict get $sizing pincap_slew] $sizing]
+        set load [tcl::mathfunc::min {*}$loads]
+        set slew [dict get $sizing pincap_slew]
+        set capacitance {}
+        set states [pincap_states $arcs]
         set name "$cell/pin_capacitance"
-        lappend jobs [dict create name $name deck $deck \
+        lappend jobs [dict create name $name \
+            deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $outputs $load $slew $sizing] \
             parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]
-        dict set plan $cell pincap [dict create job $name pins [dict keys $states]]
+        lappend capacitance [dict create job $name pins [dict keys $states]]
+
+        set states [output_states $arcs]
+        if {[dict size $states]} {
+            set loaded {}
+            foreach output $outputs {
+                if {![dict exists $states $output]} {
+                    lappend loaded $output
+                }
+            }
+            set name "$cell/output_capacitance"
+            lappend jobs [dict create name $name \
+                deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $loaded $load $slew $sizing] \
+                parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]
+            lappend capacitance [dict create job $name pins [dict keys $states]]
+        }
+        dict set plan $cell capacitance $capacitance
         dict set plan $cell groups [::lagchar::arcs::groups $arcs]
     }
     return [list $jobs $plan]
@@ -191,7 +244,10 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
     set left_out {}
     dict for {cell cell_plan} $plan {
         set failures {}
-        set jobs [list [dict get $cell_plan pincap job]]
+        set jobs {}
+        foreach deck [dict get $cell_plan capacitance] {
+            lappend jobs [dict get $deck job]
+        }
         dict for {id arc_plan} [dict get $cell_plan arcs] {
             lappend jobs [dict get $arc_plan job]
         }
@@ -215,25 +271,66 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
         set groups {}
         foreach group [dict get $cell_plan groups] {
             set ids [dict get $group arc_ids]
-            if {[dict get $group kind] eq "default"} {
+            set grid {}
+            foreach id $ids {
+                set grid [dict merge $grid [grid_by_kind $template $corner [dict get $cell_plan arcs $id arc]]]
+            }
+            set kind [dict get $group kind]
+            if {$kind eq "default"} {
                 set merged {}
                 foreach id $ids {
                     lappend merged [dict get $tables $id]
                 }
                 dict set group tables [::lagchar::arcs::merge_default $merged]
+            } elseif {$kind eq "edges"} {
+                set merged {}
+                foreach id $ids {
+                    set merged [dict merge $merged [dict get $tables $id]]
+                }
+                dict set group tables $merged
             } else {
                 dict set group tables [dict get $tables [lindex $ids 0]]
             }
-            set first_arc [dict get $cell_plan arcs [lindex $ids 0] arc]
-            dict set group grid [grid_by_kind $template $corner $first_arc]
+            dict set group grid $grid
             lappend groups $group
         }
-        set pincap [dict get $cell_plan pincap]
-        set pins [::lagchar::measure::pin_capacitances [dict get $results [dict get $pincap job] values] \
-            [dict get $pincap pins] [dict get $corner vdd] $capacitance_scale]
+        set pins {}
+        foreach deck [dict get $cell_plan capacitance] {
+            set pins [dict merge $pins [::lagchar::measure::pin_capacitances \
+                [dict get $results [dict get $deck job] values] [dict get $deck pins] \
+                [dict get $corner vdd] $capacitance_scale]]
+        }
         dict set cells $cell [dict create pins $pins groups $groups]
     }
     return [list $cells $left_out]
+}
+
+# Timing groups whose model missed one of our own checks are left out of the
+# written library, each with the reason the corner gives
+proc ::lagchar::characterise::leave_out_groups {corner cells} {
+    set rules [expr {[dict exists $corner leave_out] ? [dict get $corner leave_out] : {}}]
+    set dropped {}
+    dict for {cell data} $cells {
+        set kept {}
+        foreach group [dict get $data groups] {
+            set reason ""
+            foreach rule $rules {
+                lassign $rule rule_cell output related timing_type why
+                if {$rule_cell eq $cell && $output eq [dict get $group output]
+                        && $related eq [dict get $group related] && $timing_type eq [dict get $group timing_type]} {
+                    set reason $why
+                }
+            }
+            if {$reason eq ""} {
+                lappend kept $group
+            } else {
+                lappend dropped [list $cell [dict get $group output] [dict get $group related] \
+                    [dict get $group timing_type] $reason]
+            }
+        }
+        dict set cells $cell groups $kept
+    }
+    return [list $cells $dropped]
 }
 
 # Whole corner. Returns a summary dict for the run report.
@@ -248,12 +345,32 @@ proc ::lagchar::characterise::corner {config name build} {
     lassign [jobs $template $corner $sizing] jobs plan
     set results [::lagchar::pool::run $jobs -build $build]
     lassign [assemble $template $corner $plan $results] cells left_out
+    lassign [leave_out_groups $corner $cells] cells arcs_left_out
 
-    set library [file join $build lib $name.lib]
+    # A corner that missed its kit median is still built, so that its decks
+    # keep running, but its library goes beside the release ones.
+    set folder [expr {[dict exists $corner left_out] ? "left_out" : "lib"}]
+    set library [file join $build $folder $name.lib]
     if {[dict size $cells]} {
         ::lagchar::liberty::write $library $template $corner $cells
     } else {
         file delete $library
+    }
+
+    # small sample that signoff compares with its committed copy
+    if {[dict exists $corner sample]} {
+        set sample {}
+        foreach cell [dict get $corner sample] {
+            if {[dict exists $cells $cell]} {
+                dict set sample $cell [dict get $cells $cell]
+            }
+        }
+        set path [file join $build liberty $name.lib]
+        if {[dict size $sample]} {
+            ::lagchar::liberty::write $path $template $corner $sample
+        } else {
+            file delete $path
+        }
     }
 
     set cpu {}
@@ -269,9 +386,11 @@ proc ::lagchar::characterise::corner {config name build} {
         incr cached [dict get $result cached]
     }
     set summary [dict create corner $name library $library \
+        corner_left_out [expr {[dict exists $corner left_out] ? [dict get $corner left_out] : ""}] \
         cells_written [dict keys $cells] left_out $left_out \
         decks [llength $jobs] cache_hits $cached cache_misses [expr {[llength $jobs] - $cached}] \
         cache_garbled [dict get $::lagchar::cache::counts garbled] \
+        arcs_left_out $arcs_left_out \
         decks_per_cell $decks_per_cell cpu_seconds $cpu wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
     ::lagchar::write_atomic [file join $build report $name.summary] $summary
     return $summary

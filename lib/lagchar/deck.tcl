@@ -114,6 +114,16 @@ proc ::lagchar::deck::point_timing {slew load corner sizing} {
     return [dict create ramp $ramp tstop $tstop tend $tend tmax $tmax]
 }
 
+# A point whose output has not settled within 10% of its rail at the end of
+# the window runs again with the window grown, a limited number of times.
+# Cells such as fa_1 take longer inside than their output load suggests.
+proc ::lagchar::deck::window_tokens {vdd sizing} {
+    return [list \
+        SETTLED [number [expr {0.1 * $vdd}]] \
+        TRIES [dict get $sizing window_tries] \
+        GROWTH [dict get $sizing window_growth]]
+}
+
 # Common header tokens
 
 proc ::lagchar::deck::header_tokens {corner cell} {
@@ -147,13 +157,38 @@ proc ::lagchar::deck::threshold {template name vdd} {
     return [number [expr {[dict get $template thresholds $name] / 100.0 * $vdd}]]
 }
 
+# One rendered point block per grid point, slews down the rows and loads
+# along the columns
+proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens} {
+    set time_scale [time_scale $template]
+    set capacitance_scale [capacitance_scale $template]
+    set points {}
+    set row 0
+    foreach slew [dict get $grid index_1] {
+        set column 0
+        foreach load [dict get $grid index_2] {
+            set timing [point_timing [expr {$slew * $time_scale}] [expr {$load * $capacitance_scale}] \
+                $corner $sizing]
+            set tokens $point_tokens
+            dict set tokens P "p${row}_$column"
+            dict set tokens RAMP [number [dict get $timing ramp]]
+            dict set tokens LOAD [number [expr {$load * $capacitance_scale}]]
+            dict set tokens TSTOP [number [dict get $timing tstop]]
+            dict set tokens TEND [number [dict get $timing tend]]
+            dict set tokens TMAX [number [dict get $timing tmax]]
+            lappend points [render $point_template $tokens]
+            incr column
+        }
+        incr row
+    }
+    return [join $points ""]
+}
+
 # Delay deck: one arc at one side state, the whole grid, both output edges
 
 proc ::lagchar::deck::delay {template corner arc grid sizing} {
     set cell [dict get $arc cell]
     set vdd [dict get $corner vdd]
-    set time_scale [time_scale $template]
-    set capacitance_scale [capacitance_scale $template]
 
     if {[dict get $arc sense] eq "negative_unate"} {
         lassign {fall rise} first second
@@ -182,7 +217,10 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         IN_FALL_V [threshold $template input_threshold_pct_fall $vdd] \
         OUT_FIRST_V [threshold $template output_threshold_pct_$first $vdd] \
         OUT_SECOND_V [threshold $template output_threshold_pct_$second $vdd] \
+        FIRST_RAIL [number [expr {$first eq "rise" ? $vdd : 0.0}]] \
+        SECOND_RAIL [number [expr {$second eq "rise" ? $vdd : 0.0}]] \
         VDD [number $vdd]]
+    set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
     foreach edge [list $first $second] slot {FIRST SECOND} {
         if {$edge eq "rise"} {
             dict set point_tokens ${slot}_FROM_V [threshold $template slew_lower_threshold_pct_rise $vdd]
@@ -193,42 +231,80 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         }
     }
 
-    set points {}
-    set row 0
-    foreach slew [dict get $grid index_1] {
-        set column 0
-        foreach load [dict get $grid index_2] {
-            set timing [point_timing [expr {$slew * $time_scale}] [expr {$load * $capacitance_scale}] \
-                $corner $sizing]
-            set tokens_here $point_tokens
-            dict set tokens_here P "p${row}_$column"
-            dict set tokens_here RAMP [number [dict get $timing ramp]]
-            dict set tokens_here LOAD [number [expr {$load * $capacitance_scale}]]
-            dict set tokens_here TSTOP [number [dict get $timing tstop]]
-            dict set tokens_here TEND [number [dict get $timing tend]]
-            dict set tokens_here TMAX [number [dict get $timing tmax]]
-            lappend points [render $point_template $tokens_here]
-            incr column
-        }
-        incr row
-    }
-    dict set tokens POINTS [join $points ""]
+    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens]
     return [render [template_text delay.sp] $tokens]
 }
 
-# Pin capacitance deck: every input pin of one cell, swept up and then down,
-# each from its DC state, with the other inputs at a state under which the
-# output switches
+# Three-state deck: one enable or disable arc at one side state, one output
+# edge over the whole grid. The output starts at the opposite rail for an
+# enable, and is held near its driven rail for a disable.
 
-proc ::lagchar::deck::pincap {template corner cell states outputs load slew sizing} {
+proc ::lagchar::deck::three_state {template corner arc grid sizing} {
+    set cell [dict get $arc cell]
+    set vdd [dict get $corner vdd]
+    set edge [dict get $arc edge]
+    set input_edge [expr {[dict get $arc end] ? "rise" : "fall"}]
+
+    set sides {}
+    dict for {pin value} [dict get $arc side] {
+        lappend sides "v_$pin $pin 0 [number [expr {$value ? $vdd : 0.0}]]"
+    }
+    set tokens [header_tokens $corner $cell]
+    dict set tokens ARC [dict get $arc id]
+    dict set tokens RELATED [dict get $arc related]
+    dict set tokens OUTPUT [dict get $arc output]
+    dict set tokens TSTART [number [dict get $sizing tstart]]
+    dict set tokens START_V [number [expr {[dict get $arc start] ? $vdd : 0.0}]]
+    dict set tokens END_V [number [expr {[dict get $arc end] ? $vdd : 0.0}]]
+    dict set tokens SIDE_SOURCES [join $sides \n]
+
+    set point_tokens [dict create \
+        RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
+        EDGE $edge IN_EDGE $input_edge \
+        IN_V [threshold $template input_threshold_pct_$input_edge $vdd] \
+        TSTART [number [dict get $sizing tstart]]]
+    if {[dict get $arc timing_type] eq "three_state_enable"} {
+        set name enable
+        dict set tokens OPPOSITE_V [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
+        dict set point_tokens RAIL [number [expr {$edge eq "rise" ? $vdd : 0.0}]]
+        set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
+        dict set point_tokens OUT_V [threshold $template output_threshold_pct_$edge $vdd]
+        if {$edge eq "rise"} {
+            dict set point_tokens FROM_V [threshold $template slew_lower_threshold_pct_rise $vdd]
+            dict set point_tokens TO_V [threshold $template slew_upper_threshold_pct_rise $vdd]
+        } else {
+            dict set point_tokens FROM_V [threshold $template slew_upper_threshold_pct_fall $vdd]
+            dict set point_tokens TO_V [threshold $template slew_lower_threshold_pct_fall $vdd]
+        }
+    } else {
+        # a disable from 0 (edge rise, 0 to Z) holds the output above ground
+        set name disable
+        set offset [expr {[dict get $sizing disable_hold_fraction] * $vdd}]
+        dict set tokens HOLD_V [number [expr {$edge eq "rise" ? $offset : $vdd - $offset}]]
+        dict set point_tokens FRACTION [dict get $sizing disable_current_fraction]
+    }
+
+    set point_template [template_text ${name}_point.sp]
+    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens]
+    return [render [template_text $name.sp] $tokens]
+}
+
+# Pin capacitance deck: each measured pin is swept up and then down, each
+# from its DC state, with the other driven pins at its side state (0 where
+# the side state does not name them). Measured input pins take a side state
+# under which the output switches, and a three-state output one under which
+# its driver is off.
+
+proc ::lagchar::deck::pincap {template corner cell states driven outputs load slew sizing} {
     set vdd [dict get $corner vdd]
     set tokens [header_tokens $corner $cell]
-    set pins [dict keys $states]
+    set measured [dict keys $states]
+    set sourced [lsort -unique [concat $driven $measured]]
     set tstart [number [dict get $sizing tstart]]
 
     set levels {}
     set sources {}
-    foreach pin $pins {
+    foreach pin $sourced {
         lappend levels ".param start_$pin=0 end_$pin=0"
         lappend sources "v_$pin $pin 0 pwl(0 {start_$pin} $tstart {start_$pin} {$tstart+ramp} {end_$pin})"
     }
@@ -240,14 +316,19 @@ proc ::lagchar::deck::pincap {template corner cell states outputs load slew sizi
     dict set tokens INPUT_SOURCES [join $sources \n]
     dict set tokens OUTPUT_LOADS [join $loads \n]
 
+    # Internal nodes of a multi-stage cell may still move after the output
+    # window of its load, and their charge belongs to the pin, so the pin
+    # runs get a fixed extra window.
     set timing [point_timing $slew $load $corner $sizing]
+    dict set timing tstop [expr {[dict get $timing tstop] + [dict get $sizing pincap_extra_window]}]
+    dict set timing tend [expr {[dict get $timing tstop] + 2 * [dict get $timing tmax]}]
     set point_template [template_text pincap_point.sp]
     set points {}
-    foreach pin $pins {
+    foreach pin $measured {
         set side [dict get $states $pin]
         set rise {}
         set fall {}
-        foreach other $pins {
+        foreach other $sourced {
             if {$other eq $pin} {
                 lappend rise "alterparam start_$other=0" "alterparam end_$other=[number $vdd]"
                 lappend fall "alterparam start_$other=[number $vdd]" "alterparam end_$other=0"

@@ -176,6 +176,9 @@ proc ::lagchar::liberty::cell_group {template cell data} {
         }
         if {[dict exists $pin_facts function]} {
             lappend lines "            function : [quote [dict get $pin_facts function]];"
+            if {[dict exists $pin_facts three_state] && [dict get $pin_facts three_state] ne ""} {
+                lappend lines "            three_state : [quote [dict get $pin_facts three_state]];"
+            }
             set loads [axis_values $groups output $pin index_2]
             if {[llength $loads]} {
                 lappend lines "            max_capacitance : [plain [tcl::mathfunc::max {*}$loads]];"
@@ -217,6 +220,15 @@ proc ::lagchar::liberty::timing_group {group} {
         lappend lines "                sdf_cond : [quote [dict get $group sdf_cond]];"
     }
     foreach kind $kinds {
+        if {[dict get $group timing_type] eq "three_state_disable" && [string match *_transition $kind]
+                && [dict exists $group tables cell_[lindex [split $kind _] 0]]} {
+            # A disabled output floats, so it has no transition. OpenSTA asks for
+            # the table all the same, and a scalar zero says there is none.
+            lappend lines "                $kind (\"scalar\") \{"
+            lappend lines "                    values (\"0\");"
+            lappend lines "                \}"
+            continue
+        }
         if {![dict exists $group tables $kind]} {
             continue
         }

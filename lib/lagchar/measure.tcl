@@ -24,34 +24,68 @@ proc ::lagchar::measure::edges {sense} {
     return {rise fall}
 }
 
-# Checks every point of a delay deck and returns its values. A missing
-# measure or an output that has not settled within 10% of its rail fails
-# the whole deck.
-proc ::lagchar::measure::delay_deck {rows columns sense vdd output} {
+# What a deck measures at every point: a list of output edges, each with its
+# quantities. A combinational deck runs both edges, a three-state deck one.
+proc ::lagchar::measure::deck_spec {arc} {
+    switch -- [dict get $arc timing_type] {
+        combinational {
+            set spec {}
+            foreach edge [edges [dict get $arc sense]] {
+                lappend spec $edge {delay slew settle}
+            }
+            return $spec
+        }
+        three_state_enable  { return [list [dict get $arc edge] {delay slew settle}] }
+        three_state_disable { return [list [dict get $arc edge] {enabled delay}] }
+    }
+    ::lagchar::fail "measure: timing type [dict get $arc timing_type] is not built"
+}
+
+# Checks every point of a deck and returns its values. A missing measure,
+# an output that has not settled within 10% of its rail, a slew that is not
+# positive or a disable whose enabled current is too small to time fails the
+# whole deck.
+proc ::lagchar::measure::deck_values {rows columns spec vdd minimum_current output} {
     set printed [printed $output]
     set values {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            foreach edge [edges $sense] {
-                foreach quantity {delay slew settle} {
-                    set name "p${row}_${column}_${quantity}_$edge"
+            set point "p${row}_$column"
+            foreach {edge quantities} $spec {
+                foreach quantity $quantities {
+                    set name [expr {$quantity eq "enabled" ? "${point}_enabled" : "${point}_${quantity}_$edge"}]
                     if {![dict exists $printed $name]} {
                         ::lagchar::fail "point $row,$column: no $quantity for the output $edge"
                     }
                     dict set values $name [dict get $printed $name]
                 }
-                set settle [dict get $values "p${row}_${column}_settle_$edge"]
-                set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
-                if {abs($settle - $rail) > 0.1 * $vdd} {
-                    ::lagchar::fail "point $row,$column: output $edge settled at $settle V, not within 10% of $rail V"
+                if {"settle" in $quantities} {
+                    set settle [dict get $values "${point}_settle_$edge"]
+                    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+                    if {abs($settle - $rail) > 0.1 * $vdd} {
+                        ::lagchar::fail "point $row,$column: output $edge settled at $settle V, not within 10% of $rail V"
+                    }
                 }
-                if {[dict get $values "p${row}_${column}_slew_$edge"] <= 0} {
+                if {"slew" in $quantities && [dict get $values "${point}_slew_$edge"] <= 0} {
                     ::lagchar::fail "point $row,$column: output $edge slew is not positive"
+                }
+                if {"enabled" in $quantities && abs([dict get $values "${point}_enabled"]) < $minimum_current} {
+                    ::lagchar::fail "point $row,$column: enabled current [dict get $values ${point}_enabled] A\
+                        is below $minimum_current A"
                 }
             }
         }
     }
     return $values
+}
+
+# Both edges of a combinational arc
+proc ::lagchar::measure::delay_deck {rows columns sense vdd output} {
+    set spec {}
+    foreach edge [edges $sense] {
+        lappend spec $edge {delay slew settle}
+    }
+    return [deck_values $rows $columns $spec $vdd 0 $output]
 }
 
 # Liberty tables of one arc from checked values, in library units
@@ -68,14 +102,18 @@ proc ::lagchar::measure::delay_tables {values rows columns time_scale slew_derat
             set slew_row {}
             for {set column 0} {$column < $columns} {incr column} {
                 lappend delay_row [expr {[dict get $values "p${row}_${column}_delay_$edge"] / $time_scale}]
-                lappend slew_row [expr {[dict get $values "p${row}_${column}_slew_$edge"] \
-                    / $slew_derate / $time_scale}]
+                if {[dict exists $values "p${row}_${column}_slew_$edge"]} {
+                    lappend slew_row [expr {[dict get $values "p${row}_${column}_slew_$edge"] \
+                        / $slew_derate / $time_scale}]
+                }
             }
             lappend delays $delay_row
             lappend slews $slew_row
         }
         dict set tables cell_$edge $delays
-        dict set tables ${edge}_transition $slews
+        if {[dict exists $values p0_0_slew_$edge]} {
+            dict set tables ${edge}_transition $slews
+        }
     }
     return $tables
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 # slower; charge over swing must agree within 2%.
 set flow [flow_corner tt_025C_1v80]
 set cell sky130_fd_sc_hd__nor2_1
-set pincap [dict get $flow plan $cell pincap]
+set pincap [lindex [dict get $flow plan $cell capacitance] 0]
 set arcs {}
 dict for {id arc_plan} [dict get $flow plan $cell arcs] {
     lappend arcs [dict get $arc_plan arc]
@@ -14,7 +14,7 @@ set slow_slew [expr {10 * [dict get $flow sizing pincap_slew]}]
 set template [dict get $flow template]
 set load [expr {[lindex [dict get $template cells $cell grids {Y A combinational cell_rise} index_2] 0] \
     * [::lagchar::deck::capacitance_scale $template]}]
-set deck [::lagchar::deck::pincap $template [dict get $flow corner] $cell $states {Y} $load $slow_slew \
+set deck [::lagchar::deck::pincap $template [dict get $flow corner] $cell $states {A B} {Y} $load $slow_slew \
     [dict get $flow sizing]]
 set slow [::lagchar::pool::run [list [dict create name $cell/pin_capacitance/slow deck $deck \
     parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]] -build [dict get $flow build]]

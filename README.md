@@ -2,7 +2,7 @@
 
 lagchar characterises sky130_fd_sc_hd standard cells with ngspice and writes Liberty files for corners that the kit does not ship. The target corners are NBTI-aged corners and corners with reverse body bias on VPB and VNB, with derate files that OpenSTA can source next to them. Every table comes from our own ngspice runs on cells that we extract from the kit GDS with Magic. Only headers, index grids, functions and three-state conditions are read from the kit's Liberty.
 
-The first slice is built: sky130_fd_sc_hd__nor2_1, clkinv_8 and a21oi_2, fresh, at tt_025C_1v80. What is not built yet is listed in `signoff/pending`.
+The six cells of the first release are built fresh at tt_025C_1v80 and ss_100C_1v60: sky130_fd_sc_hd__nor2_1, a21oi_2, mux2i_1, fa_1, ebufn_2 and clkinv_8, with state-dependent, non-unate and three-state arcs. What is not built yet, and what misses its own check, is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -31,8 +31,9 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `magic/` | the Magic extraction script |
 | `config/corners.tcl` | corners, cells and deck sizing of the default run |
 | `signoff/` | `lagchar.toml`, the locked `lagchar.limits.toml` and `pending` |
+| `liberty/` | a small Liberty sample that signoff compares with the one just built |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and the flow tests in `flow/` |
 | `doc/` | method and the design review table |
-| `reports/` | short reports, each naming the run that made it |
+| `reports/` | short reports and their generators, each report naming the run that made it |
 
 Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
