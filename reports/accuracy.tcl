@@ -493,9 +493,10 @@ proc ::accuracy::spice_section {corner items types} {
 # Report
 
 proc ::accuracy::main {arguments} {
-    if {[llength $arguments] > 2} {
-        error "usage: tclsh reports/accuracy.tcl ?BUILD? ?OUTPUT?"
+    if {[llength $arguments] > 3} {
+        error "usage: tclsh reports/accuracy.tcl ?BUILD? ?OUTPUT? ?NOTE?"
     }
+    set note [expr {[llength $arguments] > 2 ? [lindex $arguments 2] : ""}]
     set root [file dirname [file dirname [file normalize [info script]]]]
     set build_label [expr {[llength $arguments] ? [lindex $arguments 0] : "build"}]
     set build [file normalize [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root build]}]]
@@ -550,11 +551,25 @@ proc ::accuracy::main {arguments} {
     set date [clock format [file mtime $report_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
     # Corners
+    set judged {}
+    if {[dict exists $report inputs]} {
+        foreach path [lsort [dict keys [dict get $report inputs]]] {
+            if {[string match *.lib $path]} {
+                lappend judged "\`$path\`"
+            }
+        }
+    }
+    if {![llength $judged]} {
+        error "report.json names no Liberty file among its inputs"
+    }
     set lines {}
-    lappend lines "Written by \`reports/accuracy.tcl\` from the \`make test\` run of commit $commit on $date, reading \`signoff/lagchar\` in \`$build_label\`."
-    lappend lines ""
     lappend lines "# Accuracy of the timing tables"
     lappend lines ""
+    lappend lines "Written by \`reports/accuracy.tcl\` from the signoff run of $date on commit $commit, reading \`signoff/lagchar\` in \`$build_label\`. That run judged [join_words $judged]."
+    lappend lines ""
+    if {$note ne ""} {
+        lappend lines $note ""
+    }
     lappend lines $verdict
     lappend lines ""
     lappend lines "We compare our tables with the kit's at every corner that has a \`reference.CORNER.csv\`, and with signoff's own ngspice runs at every corner named in the items of the \`arcs\` check. Corners: [join_words $corners]."

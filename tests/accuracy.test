@@ -277,7 +277,7 @@ test accuracy-items-4 {a report without the arcs items fails} -body {
 test accuracy-run-1 {the case build gives a report} -body {
     lassign [accuracy_run [file join $accuracy_cases build]] code message text
     list $code $message \
-        [string match "Written by `reports/accuracy.tcl` from the `make test` run of commit * on ????-??-?? ??:?? UTC,*" $text] \
+        [string match "# Accuracy of the timing tables\n\nWritten by `reports/accuracy.tcl` from the signoff run of ????-??-?? ??:?? UTC on commit *. That run judged `build/lib/tt_025C_1v80.lib`.*" $text] \
         [string match "*so we take the verdict from report.json: `OPEN`.*" $text] \
         [string match "*Signoff wrote no `reference.ss_100C_1v60.csv`*" $text] \
         [string match "*| three_state_enable delay rise | 1 | 20.00 | -20.00 | sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_rise \\\[0 0\\\], 80 against 100 ps |*" $text] \
