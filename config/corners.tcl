@@ -31,7 +31,7 @@ set corners {
         base tt_025C_1v80
         window_resistance 20e3
         sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}
-        leave_out {
+        groups_left_out {
             {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
                 "the disable delay moved 6.7 ps with A low and 5.5 ps with A high between Z held at\
                 10% and at 20% of the swing, past the 2% or 2 ps of its second simulation"}
@@ -56,7 +56,7 @@ set corners {
         window_resistance 40e3
         left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"
         refine {}
-        leave_out {
+        groups_left_out {
             {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
                 "the disable measurement missed its second simulation at tt_025C_1v80"}
         }

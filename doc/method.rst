@@ -23,6 +23,13 @@ Pin capacitance is the charge drawn through the pin's source over a full-swing r
 
 The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews.
 
+Corners
+-------
+
+tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but signoff measured a kit median error of 12.2% there against the 10% limit (the run named in ``reports/accuracy.md``), so its library is written to ``build/left_out`` and the corner stands on the pending list. We do not tune it toward the kit, because our tables follow ngspice on the extracted cells. Most of the gap is in the fall tables, which come out faster than the kit's.
+
+Signoff does not simulate three-state disable tables (its report says so in a note), so the second simulation of ``tests/flow/three_state.test`` is the only check on them. That check misses at tt, and the ebufn_2 disable groups are left out of both libraries until a measurement that holds it is found.
+
 Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of this first slice. The reason stands next to the points in ``config/corners.tcl``.
 
 Cache and pool

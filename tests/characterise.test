@@ -56,4 +56,24 @@ test characterise-assemble-3 {passing decks give tables in library units} -body 
     list $left_out $printed
 } -result {{} {0.020000 0.025000 0.020000 0.030000 0.002000}}
 
+test characterise-groups-left-out-1 {a rule drops the matching group only and says why} -body {
+    set cells [dict create cell_x [dict create pins {} groups [list \
+        [dict create output Z related A timing_type combinational] \
+        [dict create output Z related EN timing_type three_state_disable] \
+        [dict create output Z related EN timing_type three_state_enable]]]]
+    set corner [dict create groups_left_out {{cell_x Z EN three_state_disable "missed its check"}}]
+    lassign [::lagchar::characterise::leave_out_groups $corner $cells] kept dropped
+    set types {}
+    foreach group [dict get $kept cell_x groups] {
+        lappend types [dict get $group timing_type]
+    }
+    list $types $dropped
+} -result {{combinational three_state_enable} {{cell_x Z EN three_state_disable {missed its check}}}}
+
+test characterise-groups-left-out-2 {a corner without rules keeps every group} -body {
+    set cells [dict create cell_x [dict create pins {} groups [list [dict create output Z related A timing_type combinational]]]]
+    lassign [::lagchar::characterise::leave_out_groups {} $cells] kept dropped
+    list [llength [dict get $kept cell_x groups]] $dropped
+} -result {1 {}}
+
 cleanupTests

@@ -308,7 +308,7 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
 # Timing groups whose model missed one of our own checks are left out of the
 # written library, each with the reason the corner gives
 proc ::lagchar::characterise::leave_out_groups {corner cells} {
-    set rules [expr {[dict exists $corner leave_out] ? [dict get $corner leave_out] : {}}]
+    set rules [expr {[dict exists $corner groups_left_out] ? [dict get $corner groups_left_out] : {}}]
     set dropped {}
     dict for {cell data} $cells {
         set kept {}
