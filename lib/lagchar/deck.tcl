@@ -157,6 +157,32 @@ proc ::lagchar::deck::threshold {template name vdd} {
     return [number [expr {[dict get $template thresholds $name] / 100.0 * $vdd}]]
 }
 
+# Tokens every arc deck shares, the side inputs as DC sources
+proc ::lagchar::deck::arc_tokens {corner arc sizing} {
+    set vdd [dict get $corner vdd]
+    set sides {}
+    dict for {pin value} [dict get $arc side] {
+        lappend sides "v_$pin $pin 0 [number [expr {$value ? $vdd : 0.0}]]"
+    }
+    set tokens [header_tokens $corner [dict get $arc cell]]
+    dict set tokens ARC [dict get $arc id]
+    dict set tokens RELATED [dict get $arc related]
+    dict set tokens OUTPUT [dict get $arc output]
+    dict set tokens TSTART [number [dict get $sizing tstart]]
+    dict set tokens SIDE_SOURCES [join $sides \n]
+    return $tokens
+}
+
+# Output levels where the slew measure starts and ends, in the edge's order
+proc ::lagchar::deck::slew_levels {template edge vdd} {
+    if {$edge eq "rise"} {
+        return [list [threshold $template slew_lower_threshold_pct_rise $vdd] \
+            [threshold $template slew_upper_threshold_pct_rise $vdd]]
+    }
+    return [list [threshold $template slew_upper_threshold_pct_fall $vdd] \
+        [threshold $template slew_lower_threshold_pct_fall $vdd]]
+}
+
 # One rendered point block per grid point, slews down the rows and loads
 # along the columns
 proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens} {
@@ -187,7 +213,6 @@ proc ::lagchar::deck::grid_points {template corner grid sizing point_template po
 # Delay deck: one arc at one side state, the whole grid, both output edges
 
 proc ::lagchar::deck::delay {template corner arc grid sizing} {
-    set cell [dict get $arc cell]
     set vdd [dict get $corner vdd]
 
     if {[dict get $arc sense] eq "negative_unate"} {
@@ -196,17 +221,7 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         lassign {rise fall} first second
     }
 
-    set sides {}
-    dict for {pin value} [dict get $arc side] {
-        lappend sides "v_$pin $pin 0 [number [expr {$value ? $vdd : 0.0}]]"
-    }
-
-    set tokens [header_tokens $corner $cell]
-    dict set tokens ARC [dict get $arc id]
-    dict set tokens RELATED [dict get $arc related]
-    dict set tokens OUTPUT [dict get $arc output]
-    dict set tokens TSTART [number [dict get $sizing tstart]]
-    dict set tokens SIDE_SOURCES [join $sides \n]
+    set tokens [arc_tokens $corner $arc $sizing]
 
     set point_template [template_text delay_point.sp]
     set point_tokens [dict create \
@@ -222,13 +237,9 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         VDD [number $vdd]]
     set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
     foreach edge [list $first $second] slot {FIRST SECOND} {
-        if {$edge eq "rise"} {
-            dict set point_tokens ${slot}_FROM_V [threshold $template slew_lower_threshold_pct_rise $vdd]
-            dict set point_tokens ${slot}_TO_V [threshold $template slew_upper_threshold_pct_rise $vdd]
-        } else {
-            dict set point_tokens ${slot}_FROM_V [threshold $template slew_upper_threshold_pct_fall $vdd]
-            dict set point_tokens ${slot}_TO_V [threshold $template slew_lower_threshold_pct_fall $vdd]
-        }
+        lassign [slew_levels $template $edge $vdd] from to
+        dict set point_tokens ${slot}_FROM_V $from
+        dict set point_tokens ${slot}_TO_V $to
     }
 
     dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens]
@@ -240,23 +251,13 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
 # enable, and is held near its driven rail for a disable.
 
 proc ::lagchar::deck::three_state {template corner arc grid sizing} {
-    set cell [dict get $arc cell]
     set vdd [dict get $corner vdd]
     set edge [dict get $arc edge]
     set input_edge [expr {[dict get $arc end] ? "rise" : "fall"}]
 
-    set sides {}
-    dict for {pin value} [dict get $arc side] {
-        lappend sides "v_$pin $pin 0 [number [expr {$value ? $vdd : 0.0}]]"
-    }
-    set tokens [header_tokens $corner $cell]
-    dict set tokens ARC [dict get $arc id]
-    dict set tokens RELATED [dict get $arc related]
-    dict set tokens OUTPUT [dict get $arc output]
-    dict set tokens TSTART [number [dict get $sizing tstart]]
+    set tokens [arc_tokens $corner $arc $sizing]
     dict set tokens START_V [number [expr {[dict get $arc start] ? $vdd : 0.0}]]
     dict set tokens END_V [number [expr {[dict get $arc end] ? $vdd : 0.0}]]
-    dict set tokens SIDE_SOURCES [join $sides \n]
 
     set point_tokens [dict create \
         RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
@@ -269,13 +270,9 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
         dict set point_tokens RAIL [number [expr {$edge eq "rise" ? $vdd : 0.0}]]
         set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
         dict set point_tokens OUT_V [threshold $template output_threshold_pct_$edge $vdd]
-        if {$edge eq "rise"} {
-            dict set point_tokens FROM_V [threshold $template slew_lower_threshold_pct_rise $vdd]
-            dict set point_tokens TO_V [threshold $template slew_upper_threshold_pct_rise $vdd]
-        } else {
-            dict set point_tokens FROM_V [threshold $template slew_upper_threshold_pct_fall $vdd]
-            dict set point_tokens TO_V [threshold $template slew_lower_threshold_pct_fall $vdd]
-        }
+        lassign [slew_levels $template $edge $vdd] from to
+        dict set point_tokens FROM_V $from
+        dict set point_tokens TO_V $to
     } else {
         # a disable from 0 (edge rise, 0 to Z) holds the output above ground
         set name disable
