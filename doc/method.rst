@@ -10,7 +10,7 @@ Arcs
 
 Each output function gives the arcs. For every input we list the assignments of the other inputs under which the output depends on it (its side states), and each side state becomes one deck. A pin pair with one side state gets one timing group without ``when``. A pair with several gets a ``when`` group with ``sdf_cond`` for each, plus a default group whose delay at every point is the largest over the side states, with the slew of that same state. For sky130_fd_sc_hd__a21oi_2 that gives one side state each for A1 and A2 and three for B1. A non-unate pair, such as S of mux2i_1 or every input of the fa_1 SUM, gets its side states split by sense into a positive and a negative group, each with its own ``when`` groups and default.
 
-A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. The disable deck cannot use a pull resistor, because ebufn_2 drives only about 7.5 kOhm and any pull strong enough to move Z times its own RC. Instead an ideal source holds Z a tenth of the swing inside its driven rail, and the delay runs from the enable input's threshold until the cell's current into that source has fallen to a tenth of its enabled value. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``, and the disable groups carry no transition tables. The Z capacitance is measured with the driver off.
+A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. The disable deck cannot use a pull resistor, because a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). Instead an ideal source holds Z a tenth of the swing inside its driven rail, and the delay runs from the enable input's threshold until the cell's current into that source has fallen to a tenth of its enabled value. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``. A floating output has no transition, so the disable groups carry scalar zero transition tables, which OpenSTA asks for. The Z capacitance is measured with the driver off.
 
 Decks
 -----
@@ -21,7 +21,7 @@ The input is a straight ramp whose full swing takes the library slew divided by 
 
 Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted.
 
-The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews.
+The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``.
 
 Corners
 -------
@@ -29,8 +29,6 @@ Corners
 tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but signoff measured a kit median error of 12.2% there against the 10% limit (the run named in ``reports/accuracy.md``), so its library is written to ``build/left_out`` and the corner stands on the pending list. We do not tune it toward the kit, because our tables follow ngspice on the extracted cells. Most of the gap is in the fall tables, which come out faster than the kit's.
 
 Signoff does not simulate three-state disable tables (its report says so in a note), so the second simulation of ``tests/flow/three_state.test`` is the only check on them. That check misses at tt, and the ebufn_2 disable groups are left out of both libraries until a measurement that holds it is found.
-
-Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of this first slice. The reason stands next to the points in ``config/corners.tcl``.
 
 Cache and pool
 --------------
