@@ -97,12 +97,12 @@ proc ::lagchar::deck::ramp_factor {template} {
 # constants of the window resistance into the load, and the largest step is
 # a tenth of the faster of the ramp and the expected output edge, never more
 # than 10 ps.
-proc ::lagchar::deck::point_timing {slew load corner sizing} {
+proc ::lagchar::deck::point_timing {slew load corner sizing {extra 0.0}} {
     set ramp [expr {$slew * [dict get $corner ramp_factor]}]
     set capacitance [expr {$load + [dict get $sizing intrinsic_capacitance]}]
     set settle [expr {[dict get $sizing settle_tau] * [dict get $corner window_resistance] * $capacitance \
         + [dict get $sizing guard_time]}]
-    set tstop [expr {[dict get $sizing tstart] + $ramp + $settle}]
+    set tstop [expr {[dict get $sizing tstart] + $ramp + $settle + $extra}]
     set output_edge [expr {2.2 * [dict get $sizing edge_resistance] * $capacitance}]
     set tmax [expr {min(10e-12, min($ramp, $output_edge) / 10.0)}]
     if {[dict exists $sizing step_override]} {
@@ -316,9 +316,7 @@ proc ::lagchar::deck::pincap {template corner cell states driven outputs load sl
     # Internal nodes of a multi-stage cell may still move after the output
     # window of its load, and their charge belongs to the pin, so the pin
     # runs get a fixed extra window.
-    set timing [point_timing $slew $load $corner $sizing]
-    dict set timing tstop [expr {[dict get $timing tstop] + [dict get $sizing pincap_extra_window]}]
-    dict set timing tend [expr {[dict get $timing tstop] + 2 * [dict get $timing tmax]}]
+    set timing [point_timing $slew $load $corner $sizing [dict get $sizing pincap_extra_window]]
     set point_template [template_text pincap_point.sp]
     set points {}
     foreach pin $measured {

@@ -81,10 +81,7 @@ proc ::lagchar::measure::deck_values {rows columns spec vdd minimum_current outp
 
 # Both edges of a combinational arc
 proc ::lagchar::measure::delay_deck {rows columns sense vdd output} {
-    set spec {}
-    foreach edge [edges $sense] {
-        lappend spec $edge {delay slew settle}
-    }
+    set spec [deck_spec [dict create timing_type combinational sense $sense]]
     return [deck_values $rows $columns $spec $vdd 0 $output]
 }
 
