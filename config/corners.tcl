@@ -2,26 +2,36 @@
 
 # Window and step sizing. The window resistance is an upper bound on any
 # built cell's output resistance at the corner and sizes the settling time of
-# each point (settle_tau time constants after the input ramp). The edge
-# resistance sizes the expected output edge for the step rule. A point that
-# has not settled runs again with its window grown, up to window_tries runs.
-# The settle check and the convergence test catch a wrong bound.
+# each point (settle_tau time constants after the input ramp). A run stops
+# once its output has settled, so its first window is window_start times
+# that, and a point that has not settled runs again with its window grown,
+# up to window_tries runs.
+#
+# The step rule sizes each output edge from the devices that drive it, at
+# drive_resistance ohms per square (W/L) of the nfet or pfet network. Those
+# figures are about a 3.5th of what the slews of our own tt tables give (11
+# to 14 kOhm for nfets, 50 kOhm for pfets), because meas interpolates
+# linearly between time points and needs about ten of them in each output
+# time constant. The convergence test catches a wrong figure.
 #
 # A disable holds the output a tenth of the swing inside its driven rail and
-# ends when the cell's current has fallen to a tenth. A side state that
-# drives less than the minimum current cannot be timed that way.
+# ends when the cell's current has fallen to a tenth. Its run stops once the
+# current is below half that. A side state that drives less than the
+# minimum current cannot be timed that way.
 set sizing {
     tstart 20e-12
     settle_tau 4
     intrinsic_capacitance 2e-15
-    edge_resistance 2e3
+    drive_resistance {nfet 3.2e3 pfet 14e3}
     guard_time 50e-12
+    window_start 4
     window_tries 4
     window_growth 4
     pincap_slew 100e-12
     pincap_extra_window 2e-9
     disable_hold_fraction 0.1
     disable_current_fraction 0.1
+    disable_rest_fraction 0.5
     disable_minimum_current 1e-6
 }
 

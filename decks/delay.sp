@@ -1,17 +1,17 @@
 * lagchar delay @CELL@ @ARC@ @CORNER@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .temp @TEMP@
 .include "@NETLIST@"
+@OPTIONS@
 
-.param ramp=1n load=1f start=0 end=@VDD@
 vpwr VPWR 0 @VDD@
 vgnd VGND 0 0
 vpb VPB 0 @VPB@
 vnb VNB 0 @VNB@
-vin @RELATED@ 0 pwl(0 {start} @TSTART@ {start} {@TSTART@+ramp} {end})
+vin @RELATED@ 0 pwl(0 0 1 0)
 @SIDE_SOURCES@
 xdut @PORTS@ @CELL@
-cload @OUTPUT@ 0 {load}
+cload @OUTPUT@ 0 1f
 
 .control
 set noaskquit

@@ -1,19 +1,16 @@
-alterparam ramp=@RAMP@
-alterparam load=@LOAD@
-alterparam start=0
-alterparam end=@VDD@
-let @P@_stop = @TSTOP@
+alter cload @LOAD@
+alter @vin[pwl] = [ 0 0 @TSTART@ 0 @RAMP_END@ @VDD@ ]
+stop when v(@RELATED@) ge @VDD@ when v(@OUTPUT@) @FIRST_BAND@
+let @P@_end = @FIRST_TEND@
 let @P@_tries = 0
 while @P@_tries < @TRIES@
-  let @P@_end = @P@_stop + 2 * @TMAX@
-  reset
-  tran @TMAX@ $&@P@_end 0 @TMAX@
-  meas tran @P@_settle_@FIRST@ find v(@OUTPUT@) at=$&@P@_stop
+  tran @FIRST_TMAX@ $&@P@_end 0 @FIRST_TMAX@
+  let @P@_settle_@FIRST@ = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
   let @P@_off = abs(@P@_settle_@FIRST@ - @FIRST_RAIL@)
   if @P@_off <= @SETTLED@
     break
   end
-  let @P@_stop = @P@_stop * @GROWTH@
+  let @P@_end = @P@_end * @GROWTH@
   let @P@_tries = @P@_tries + 1
 end
 meas tran @P@_delay_@FIRST@ trig v(@RELATED@) val=@IN_RISE_V@ rise=1 targ v(@OUTPUT@) val=@OUT_FIRST_V@ @FIRST@=1
@@ -21,21 +18,20 @@ meas tran @P@_slew_@FIRST@ trig v(@OUTPUT@) val=@FIRST_FROM_V@ @FIRST@=1 targ v(
 print @P@_delay_@FIRST@
 print @P@_slew_@FIRST@
 print @P@_settle_@FIRST@
+delete all
 destroy all
-alterparam start=@VDD@
-alterparam end=0
-let @P@_stop = @TSTOP@
+alter @vin[pwl] = [ 0 @VDD@ @TSTART@ @VDD@ @RAMP_END@ 0 ]
+stop when v(@RELATED@) le 0 when v(@OUTPUT@) @SECOND_BAND@
+let @P@_end = @SECOND_TEND@
 let @P@_tries = 0
 while @P@_tries < @TRIES@
-  let @P@_end = @P@_stop + 2 * @TMAX@
-  reset
-  tran @TMAX@ $&@P@_end 0 @TMAX@
-  meas tran @P@_settle_@SECOND@ find v(@OUTPUT@) at=$&@P@_stop
+  tran @SECOND_TMAX@ $&@P@_end 0 @SECOND_TMAX@
+  let @P@_settle_@SECOND@ = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
   let @P@_off = abs(@P@_settle_@SECOND@ - @SECOND_RAIL@)
   if @P@_off <= @SETTLED@
     break
   end
-  let @P@_stop = @P@_stop * @GROWTH@
+  let @P@_end = @P@_end * @GROWTH@
   let @P@_tries = @P@_tries + 1
 end
 meas tran @P@_delay_@SECOND@ trig v(@RELATED@) val=@IN_FALL_V@ fall=1 targ v(@OUTPUT@) val=@OUT_SECOND_V@ @SECOND@=1
@@ -43,4 +39,5 @@ meas tran @P@_slew_@SECOND@ trig v(@OUTPUT@) val=@SECOND_FROM_V@ @SECOND@=1 targ
 print @P@_delay_@SECOND@
 print @P@_slew_@SECOND@
 print @P@_settle_@SECOND@
+delete all
 destroy all

@@ -1,21 +1,21 @@
 * lagchar three-state disable @CELL@ @ARC@ @CORNER@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .temp @TEMP@
 .include "@NETLIST@"
+@OPTIONS@
 
-.param ramp=1n load=1f
 vpwr VPWR 0 @VDD@
 vgnd VGND 0 0
 vpb VPB 0 @VPB@
 vnb VNB 0 @VNB@
-vin @RELATED@ 0 pwl(0 @START_V@ @TSTART@ @START_V@ {@TSTART@+ramp} @END_V@)
+vin @RELATED@ 0 pwl(0 @START_V@ 1 @START_V@)
 @SIDE_SOURCES@
 xdut @PORTS@ @CELL@
-cload @OUTPUT@ 0 {load}
+cload @OUTPUT@ 0 1f
 
 * An ideal source holds the output a little inside its driven rail, and the
-* delay ends when the cell's current into it has fallen to a tenth. A pull
-* resistor would time its own RC instead of the cell.
+* delay ends when the cell's current into it has fallen to a fraction of its
+* enabled value. A pull resistor would time its own RC instead of the cell.
 vhold @OUTPUT@ 0 @HOLD_V@
 
 .control

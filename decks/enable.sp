@@ -1,17 +1,17 @@
 * lagchar three-state enable @CELL@ @ARC@ @CORNER@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .temp @TEMP@
 .include "@NETLIST@"
+@OPTIONS@
 
-.param ramp=1n load=1f
 vpwr VPWR 0 @VDD@
 vgnd VGND 0 0
 vpb VPB 0 @VPB@
 vnb VNB 0 @VNB@
-vin @RELATED@ 0 pwl(0 @START_V@ @TSTART@ @START_V@ {@TSTART@+ramp} @END_V@)
+vin @RELATED@ 0 pwl(0 @START_V@ 1 @START_V@)
 @SIDE_SOURCES@
 xdut @PORTS@ @CELL@
-cload @OUTPUT@ 0 {load}
+cload @OUTPUT@ 0 1f
 
 * the disabled output starts at the rail opposite to where it is driven
 .ic v(@OUTPUT@)=@OPPOSITE_V@

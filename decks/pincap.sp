@@ -1,10 +1,9 @@
 * lagchar pin capacitance @CELL@ @CORNER@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .temp @TEMP@
 .include "@NETLIST@"
+@OPTIONS@
 
-.param ramp=1n
-@LEVEL_PARAMS@
 vpwr VPWR 0 @VDD@
 vgnd VGND 0 0
 vpb VPB 0 @VPB@

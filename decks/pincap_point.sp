@@ -1,12 +1,9 @@
 @RISE_LEVELS@
-alterparam ramp=@RAMP@
-reset
 tran @TMAX@ @TEND@ 0 @TMAX@
 meas tran @P@_charge_rise integ i(v_@PIN@) from=0 to=@TSTOP@
 print @P@_charge_rise
 destroy all
 @FALL_LEVELS@
-reset
 tran @TMAX@ @TEND@ 0 @TMAX@
 meas tran @P@_charge_fall integ i(v_@PIN@) from=0 to=@TSTOP@
 print @P@_charge_fall

@@ -222,5 +222,31 @@ test cache-entry-9 {fetch after a garbled entry is a plain miss} -body {
     list [::lagchar::cache::fetch $cache_entries $cache_entry_key] [expr {[cache_count garbled] - $garbled}]
 } -result {{} 0}
 
+# Deck with the model lines of one section
+
+test cache-models-1 {key follows the files of the section and no other} -body {
+    cache_write models/fet_tt.spice ".param vth_tt=0.4\n"
+    cache_write models/shared.spice ".param tox=4n\n"
+    cache_write models/fet_ss.spice ".param vth_ss=0.5\n"
+    set library [cache_write models/library.spice [join {
+        ".lib tt" ".include fet_tt.spice" ".include \"shared.spice\"" ".endl tt"
+        ".lib ss" ".include fet_ss.spice" ".include shared.spice" ".endl ss"} \n]]
+    set deck "* deck\n[::lagchar::deck::model_lines $library tt]\n.end\n"
+
+    set own [cache_change $deck {
+        cache_write models/fet_tt.spice ".param vth_tt=0.41\n"
+    }]
+    set shared [cache_change $deck {
+        cache_write models/shared.spice ".param tox=4.1n\n"
+    }]
+    set other [cache_change $deck {
+        cache_write models/fet_ss.spice ".param vth_ss=0.51\n"
+    }]
+    set files [lsort [dict keys [::lagchar::cache::closure $deck ""]]]
+    list $own $shared $other [expr {$files eq [lsort [list \
+        [file normalize [file join $cache_scratch models fet_tt.spice]] \
+        [file normalize [file join $cache_scratch models shared.spice]]]]}]
+} -result {{1 1} {1 1} {1 0} 1}
+
 file delete -force $cache_scratch
 cleanupTests

@@ -76,4 +76,94 @@ test characterise-groups-left-out-2 {a corner without rules keeps every group} -
     list [llength [dict get $kept cell_x groups]] $dropped
 } -result {1 {}}
 
+# Edge resistance from the output drive
+
+set sizing_folder [file join /tmp lagchar_sizing_test[pid]]
+file mkdir $sizing_folder
+file copy -force [file join $::cases_dir two_output_cell.spice] $sizing_folder
+set sizing_corner [dict create netlist_dir $sizing_folder]
+set sizing_base {tstart 20e-12 drive_resistance {nfet 12e3 pfet 30e3}}
+
+proc sizing_arc {output side {cell two_output_cell}} {
+    dict create cell $cell output $output side $side
+}
+
+proc edge_resistance {arcs} {
+    set sizing [::lagchar::characterise::drive_sizing $::sizing_corner $::sizing_base $arcs]
+    return [format %.6g [dict get $sizing edge_resistance]]
+}
+
+# Y has nfet 2 and pfet 12 squares, Z nfet 6 and pfet 10. Y: 12e3 / 2 = 6000
+# and 30e3 / 12 = 2500. Z: 12e3 / 6 = 2000 and 30e3 / 10 = 3000.
+test characterise-sizing-1 {least resistance over kinds and arcs, in either order} -body {
+    set y [sizing_arc Y {}]
+    set z [sizing_arc Z {}]
+    list [edge_resistance [list $y]] [edge_resistance [list $z]] \
+        [edge_resistance [list $y $z]] [edge_resistance [list $z $y]]
+} -result {2500 2000 2000 2000}
+
+# A at 1 turns the pfet X0 off, 30e3 / 6 = 5000 against the nfet 6000. A at
+# 0 turns the nfet X2 off, and Y keeps the pfet 2500 with no division by zero.
+test characterise-sizing-2 {side state that turns a device off} -body {
+    set off [sizing_arc Y {A 1}]
+    set on [sizing_arc Y {}]
+    list [edge_resistance [list $off]] [edge_resistance [list $off $on]] \
+        [edge_resistance [list $on $off]] [edge_resistance [list [sizing_arc Y {A 0}]]]
+} -result {5000 2500 2500 2500}
+
+test characterise-sizing-3 {other sizing keys kept} -body {
+    set sizing [::lagchar::characterise::drive_sizing $sizing_corner $sizing_base [list [sizing_arc Y {}]]]
+    list [dict get $sizing tstart] [dict get $sizing drive_resistance]
+} -result {20e-12 {nfet 12e3 pfet 30e3}}
+
+test characterise-sizing-4 {arcs of two cells or none, missing netlist and missing output} -body {
+    list [error_of {edge_resistance [list [sizing_arc Y {}] [sizing_arc Y {} other_cell]]}] \
+        [error_of {edge_resistance {}}] \
+        [error_of {edge_resistance [list [sizing_arc Y {} absent_cell]]}] \
+        [error_of {edge_resistance [list [sizing_arc Y {}] [sizing_arc Q {}]]}]
+} -result [list {sizing: arcs of 2 cells given, not one} {sizing: arcs of 0 cells given, not one} \
+    "netlist: [file join $sizing_folder absent_cell.spice] is missing" \
+    {netlist: two_output_cell has no port Q}]
+
+# Resistances of each edge and of the faster, as set
+proc edge_resistances {arcs {base ""}} {
+    if {$base eq ""} {
+        set base $::sizing_base
+    }
+    set sizing [::lagchar::characterise::drive_sizing $::sizing_corner $base $arcs]
+    lmap key {rise_resistance fall_resistance edge_resistance} {dict get $sizing $key}
+}
+
+# The rise is least at Y (pfet 2500 against 3000 at Z), the fall at Z (nfet
+# 2000 against 6000 at Y).
+test characterise-sizing-5 {rise from the pfets and fall from the nfets, least over arcs in either order} -body {
+    set y [sizing_arc Y {}]
+    set z [sizing_arc Z {}]
+    list [edge_resistances [list $y]] [edge_resistances [list $z]] \
+        [edge_resistances [list $y $z]] [edge_resistances [list $z $y]]
+} -result {{2500.0 6000.0 2500.0} {3000.0 2000.0 2000.0} {2500.0 2000.0 2000.0} {2500.0 2000.0 2000.0}}
+
+# A and B at 1 turn both pfets of Y off, A at 0 its series nfet X2.
+test characterise-sizing-6 {edge that no arc drives} -body {
+    set no_pfet [sizing_arc Y {A 1 B 1}]
+    set no_nfet [sizing_arc Y {A 0}]
+    list [edge_resistances [list $no_pfet]] [edge_resistances [list $no_nfet]] \
+        [edge_resistances [list $no_pfet $no_nfet]] [edge_resistances [list $no_nfet $no_pfet]]
+} -result {{Inf 6000.0 6000.0} {2500.0 Inf 2500.0} {2500.0 6000.0 2500.0} {2500.0 6000.0 2500.0}}
+
+# A pfet of 0.15 / 150 = 1e-3 squares still drives, 30e3 / 1e-3 = 3e7.
+test characterise-sizing-7 {weakest drive just above none} -body {
+    set channel [open [file join $sizing_folder weak_cell.spice] w]
+    puts $channel ".subckt weak_cell A Y VGND VNB VPB VPWR\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.15 l=150\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15\n.ends"
+    close $channel
+    lmap value [edge_resistances [list [sizing_arc Y {} weak_cell]]] {format %.6g $value}
+} -result {3e+07 3000 3000}
+
+test characterise-sizing-8 {drive resistance of a conducting kind missing or garbled} -body {
+    list [catch {edge_resistances [list [sizing_arc Y {}]] {drive_resistance {nfet 12e3}}}] \
+        [catch {edge_resistances [list [sizing_arc Y {}]] {drive_resistance {nfet 12e3 pfet 30k}}}] \
+        [edge_resistances [list [sizing_arc Y {A 1 B 1}]] {drive_resistance {nfet 12e3}}]
+} -result {1 1 {Inf 6000.0 6000.0}}
+
+file delete -force $sizing_folder
 cleanupTests

@@ -36,14 +36,16 @@ test deck-render-4 {point template leaves no token with every token given} -body
         dict set tokens [string trim $token @] 1
     }
     set full [::lagchar::deck::render $point $tokens]
-    dict unset tokens TSTOP
-    list [regexp {@} $full] [deck_stop {::lagchar::deck::render $point $tokens}]
-} -result {0 {deck: token @TSTOP@ has no value}}
+    list [regexp {@[A-Z0-9_]+@} $full] [lsearch -all -inline -regexp [dict keys $tokens] {(TEND|TMAX)$}] \
+        [deck_stop {::lagchar::deck::render $point [dict remove $tokens FIRST_TEND]}] \
+        [deck_stop {::lagchar::deck::render $point [dict remove $tokens SECOND_TMAX]}]
+} -result {0 {FIRST_TEND FIRST_TMAX SECOND_TEND SECOND_TMAX} {deck: token @FIRST_TEND@ has no value} {deck: token @SECOND_TMAX@ has no value}}
 
 # Window and step of a point
 
 set deck_config [::lagchar::characterise::load_config [file join $::lagchar::root config corners.tcl]]
-set deck_sizing [dict get $deck_config sizing]
+set deck_sizing [dict replace [dict get $deck_config sizing] intrinsic_capacitance 2e-15 \
+    rise_resistance 6e3 fall_resistance 2e3 edge_resistance 2e3]
 set deck_corner [dict get $deck_config corners tt_025C_1v80]
 dict set deck_corner ramp_factor [expr {1 / 0.6}]
 
@@ -105,6 +107,83 @@ test deck-timing-6 {window is the ramp and the settling, and runs two steps past
     list [deck_close [dict get $timing tstop] $tstop] \
         [deck_close [dict get $timing tend] [expr {$tstop + 2 * [dict get $timing tmax]}]]
 } -result {1 1}
+
+test deck-timing-7 {stopped run starts window_start settled windows long} -body {
+    set windows {}
+    foreach start {4 2} {
+        set sizing [dict replace $deck_sizing window_start $start]
+        set timing [::lagchar::deck::point_timing 10e-12 0.5e-15 $deck_corner $sizing]
+        lappend windows [deck_close [dict get $timing window] \
+            [expr {$start * [dict get $timing tstop] + 2 * [dict get $timing tmax]}]]
+    }
+    set windows
+} -result {1 1}
+
+# Largest step of a point with options, as the deck prints it
+proc deck_step {slew load sizing args} {
+    ::lagchar::deck::number [dict get [::lagchar::deck::point_timing $slew $load $::deck_corner $sizing {*}$args] tmax]
+}
+
+# The ramp of 1.5 ns / 0.6 = 2.5 ns is slower than every output edge here.
+# At 1 fF the edge is 2.2 * 6e3 * 3f = 39.6 ps or 2.2 * 2e3 * 3f = 13.2 ps.
+test deck-timing-8 {each output edge steps by its own resistance} -body {
+    set swapped [dict replace $deck_sizing rise_resistance 2e3 fall_resistance 6e3]
+    lmap sizing [list $deck_sizing $swapped] {
+        lmap edge {rise fall} {deck_step 1.5e-9 1e-15 $sizing -edge $edge}
+    }
+} -result {{3.960000e-12 1.320000e-12} {1.320000e-12 3.960000e-12}}
+
+# 2.2 * 4e3 * 3f = 26.4 ps and 2.2 * 1e3 * 3f = 6.6 ps
+test deck-timing-9 {no edge named, edge_resistance alone sets the step} -body {
+    list [deck_step 1.5e-9 1e-15 [dict replace $deck_sizing edge_resistance 4e3]] \
+        [deck_step 1.5e-9 1e-15 [dict replace $deck_sizing edge_resistance 1e3]]
+} -result {2.640000e-12 6.600000e-13}
+
+test deck-timing-10 {rise edge just past its own cap point, fall well inside} -body {
+    set cap_load [expr {100e-12 / (2.2 * 6e3) - 2e-15}]
+    set above [expr {$cap_load * 1.001}]
+    set below [expr {$cap_load * 0.999}]
+    list [deck_step 1.5e-9 $above $deck_sizing -edge rise] \
+        [expr {[deck_step 1.5e-9 $below $deck_sizing -edge rise] < 10e-12}] \
+        [expr {[deck_step 1.5e-9 $above $deck_sizing -edge fall] < 10e-12}]
+} -result {1.000000e-11 1 1}
+
+# Held output: 2.2 * 2e3 * 2f = 8.8 ps whatever the load, against 13.2 ps at
+# 1 fF and 2.2 * 2e3 * 12f = 52.8 ps at 10 fF
+test deck-timing-11 {step load in place of the load, which still sets the window} -body {
+    set small [::lagchar::deck::point_timing 1.5e-9 1e-15 $deck_corner $deck_sizing -step_load 0.0]
+    set large [::lagchar::deck::point_timing 1.5e-9 10e-15 $deck_corner $deck_sizing -step_load 0.0]
+    list [::lagchar::deck::number [dict get $small tmax]] [::lagchar::deck::number [dict get $large tmax]] \
+        [deck_step 1.5e-9 1e-15 $deck_sizing] [deck_step 1.5e-9 10e-15 $deck_sizing] \
+        [expr {[dict get $large tstop] > [dict get $small tstop]}]
+} -result {8.800000e-13 8.800000e-13 1.320000e-12 5.280000e-12 1}
+
+test deck-timing-12 {step load just past the cap point, with a tiny load} -body {
+    list [deck_step 1.5e-9 1e-15 $deck_sizing -step_load [expr {$deck_cap_load * 1.001}]] \
+        [expr {[deck_step 1.5e-9 1e-15 $deck_sizing -step_load [expr {$deck_cap_load * 0.999}]] < 10e-12}]
+} -result {1.000000e-11 1}
+
+test deck-timing-13 {extra window moves tstop and the window, not the step} -body {
+    set plain [::lagchar::deck::point_timing 1.5e-9 1e-15 $deck_corner $deck_sizing -edge rise]
+    set extra [::lagchar::deck::point_timing 1.5e-9 1e-15 $deck_corner $deck_sizing -edge rise -extra 2e-9]
+    list [deck_close [expr {[dict get $extra tstop] - [dict get $plain tstop]}] 2e-9] \
+        [deck_close [expr {[dict get $extra tend] - [dict get $plain tend]}] 2e-9] \
+        [deck_close [expr {[dict get $extra window] - [dict get $plain window]}] \
+            [expr {[dict get $deck_sizing window_start] * 2e-9}]] \
+        [expr {[dict get $extra tmax] == [dict get $plain tmax]}] \
+        [catch {::lagchar::deck::point_timing 1.5e-9 1e-15 $deck_corner $deck_sizing -extra 2ns}]
+} -result {1 1 1 1 1}
+
+test deck-timing-14 {missing edge resistance, unknown edge and option with no value} -body {
+    set no_rise [dict remove $deck_sizing rise_resistance]
+    list [catch {deck_step 1.5e-9 1e-15 $no_rise -edge rise}] [deck_step 1.5e-9 1e-15 $no_rise -edge fall] \
+        [catch {deck_step 1.5e-9 1e-15 $deck_sizing -edge up}] [catch {deck_step 1.5e-9 1e-15 $deck_sizing -edge}]
+} -result {1 1.320000e-12 1 1}
+
+# A misspelt option would otherwise leave a disable stepped by its load.
+test deck-timing-15 {unknown option} -body {
+    catch {deck_step 1.5e-9 1e-15 $deck_sizing -stepload 0.0}
+} -result 1
 
 # Ramp factor of the driver waveform
 
@@ -202,4 +281,253 @@ test deck-merge-6 {point that is not finite} -body {
         [deck_stop {::lagchar::characterise::merge_axis $deck_kit_axis {NaN}}]
 } -result {{config: added grid point "Inf" is not a positive number} {config: added grid point "1e400" is not a positive number} {config: added grid point "NaN" is not a positive number}}
 
+# Stop conditions and options
+
+test deck-stop-1 {settle band of each output edge} -body {
+    list [::lagchar::deck::band rise 1.8] [::lagchar::deck::band fall 1.8] [::lagchar::deck::band rise 1.6]
+} -result {{gt 1.620000e+00} {lt 1.800000e-01} {gt 1.440000e+00}}
+
+test deck-stop-2 {end of each input ramp} -body {
+    list [::lagchar::deck::ramp_done rise 1.8] [::lagchar::deck::ramp_done fall 1.8]
+} -result {{ge 1.800000e+00} {le 0}}
+
+test deck-options-1 {no options, empty options and two options} -body {
+    list [::lagchar::deck::options_line {tstart 20e-12}] \
+        [::lagchar::deck::options_line {simulator_options {}}] \
+        [::lagchar::deck::options_line {simulator_options {reltol 1e-4 gmin 1e-15}}]
+} -result {{} {} {.options reltol=1e-4 gmin=1e-15}}
+
+test deck-options-2 {option with no value} -body {
+    catch {::lagchar::deck::options_line {simulator_options {reltol}}}
+} -result 1
+
+# Model section lines
+
+set deck_models [::lagchar::kit_file models]
+set deck_models_dir [file dirname [file normalize $deck_models]]
+
+# Files of the tt section of the kit library, in its order
+set deck_tt_files {
+    continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+    continuous/parameters_cap_nom.spice continuous/models_global.spice
+    continuous/models_fet.spice continuous/models_bjt.spice
+    continuous/models_diodes.spice continuous/models_resistors.spice
+    continuous/models_capacitors.spice corners/tt.spice
+    corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
+    rescap/res_typical__cap_typical__lin.spice
+}
+
+# Quoted file of each .include line, and the other lines
+proc deck_model_split {text} {
+    set files {}
+    set others {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include "([^"]+)"$} $line -> path]} {
+            lappend files $path
+        } else {
+            lappend others $line
+        }
+    }
+    return [list $files $others]
+}
+
+proc deck_kit_paths {names} {
+    lmap name $names {file join $::deck_models_dir $name}
+}
+
+test deck-models-1 {kit tt section names its own files by absolute path} -body {
+    lassign [deck_model_split [::lagchar::deck::model_lines $deck_models tt]] files others
+    list [expr {$files eq [deck_kit_paths $deck_tt_files]}] \
+        [llength [lsearch -all -regexp $others {^\.param }]] \
+        [lsearch -all -inline -regexp $others {^\.(lib|endl|inc)}] \
+        [lsearch -all -inline [lmap path $files {file exists $path}] 0]
+} -result {1 5 {} {}}
+
+test deck-models-2 {kit ss section differs from tt in its corner files only} -body {
+    lassign [deck_model_split [::lagchar::deck::model_lines $deck_models ss]] files others
+    set expected [string map {_tt. _ss. /tt. /ss. /tt/ /ss/} $deck_tt_files]
+    list [expr {$files eq [deck_kit_paths $expected]}] [lsearch -all -regexp $files {tt}]
+} -result {1 {}}
+
+set deck_made_up [file join $::cases_dir models_sections.lib.spice]
+
+test deck-models-3 {made-up section with relative, quoted, absolute and nested files} -body {
+    ::lagchar::deck::model_lines $deck_made_up tt
+} -result [join [list \
+    ".param corner_factor=1" \
+    ".include \"[file join $::cases_dir parts fet_tt.spice]\"" \
+    ".inc \"[file join $::cases_dir parts shared.spice]\"" \
+    ".include \"[file join $::cases_dir parts res_tt.spice]\"" \
+    ".lib \"[file join $::cases_dir parts legacy.lib.spice]\" tt" \
+    ".include \"/tmp/made_up_models/absolute.spice\""] \n]
+
+# tt_mm comes first in the file and must not match tt
+test deck-models-4 {made-up sections before and after the one asked for stay out} -body {
+    list [::lagchar::deck::model_lines $deck_made_up ss] [::lagchar::deck::model_lines $deck_made_up tt_mm]
+} -result [list ".param corner_factor=2\n.include \"[file join $::cases_dir parts fet_ss.spice]\"" \
+    ".param mismatch_factor=1\n.include \"[file join $::cases_dir parts fet_tt_mm.spice]\""]
+
+test deck-models-5 {missing library and missing section} -body {
+    set absent [file join $::cases_dir models_absent.lib.spice]
+    list [deck_stop {::lagchar::deck::model_lines $absent tt}] \
+        [deck_stop {::lagchar::deck::model_lines $deck_made_up nokit}] \
+        [deck_stop {::lagchar::deck::model_lines $deck_models nokit}]
+} -result [list "deck: model library [file join $::cases_dir models_absent.lib.spice] is missing" \
+    "deck: model library $deck_made_up has no section nokit" \
+    "deck: model library $deck_models has no section nokit"]
+
+test deck-models-6 {section with no .endl, and one that runs into the next} -body {
+    set unended [file join $::cases_dir models_no_endl.lib.spice]
+    set overlap [file join $::cases_dir models_overlap.lib.spice]
+    list [deck_stop {::lagchar::deck::model_lines $unended tt}] \
+        [llength [split [::lagchar::deck::model_lines $unended ss] \n]] \
+        [deck_stop {::lagchar::deck::model_lines $overlap tt}] \
+        [llength [split [::lagchar::deck::model_lines $overlap ss] \n]]
+} -result [list "deck: section tt of [file join $::cases_dir models_no_endl.lib.spice] has no .endl" 1 \
+    "deck: section tt of [file join $::cases_dir models_overlap.lib.spice] has no .endl before .lib ss" 1]
+
+# The library folder itself would otherwise go into the deck as a model file.
+test deck-models-7 {include line that names no file} -body {
+    deck_stop {::lagchar::deck::model_lines [file join $::cases_dir models_no_path.lib.spice] tt}
+} -match glob -result {deck: *}
+
+# Rendered arc decks
+
+set deck_folder [file join /tmp lagchar_deck_test[pid]]
+file mkdir $deck_folder
+set channel [open [file join $deck_folder cell_t.spice] w]
+puts $channel ".subckt cell_t A TE_B VGND VNB VPB VPWR Z\nX0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends"
+close $channel
+
+set deck_arc_corner [dict create name made_up vdd 1.8 vpb 1.8 vnb 0.0 temp 25 process tt \
+    netlist_dir $deck_folder ramp_factor [expr {1 / 0.6}] window_resistance 20e3]
+set deck_arc_template [dict create units {time 1ns capacitive_load {1.0 pf}} slew_derate_from_library 1.0 \
+    thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}]
+set deck_arc_sizing [dict replace $deck_sizing edge_resistance 2e3 intrinsic_capacitance 2e-15 \
+    tstart 20e-12 settle_tau 4 guard_time 50e-12 window_start 4]
+dict unset deck_arc_sizing simulator_options
+dict unset deck_arc_sizing step_override
+set deck_grid {index_1 {0.5} index_2 {0.001 0.005}}
+
+# Delay deck of A to Z, and enable and disable decks of TE_B with the input
+# falling (start 1, end 0) or rising (start 0, end 1)
+proc deck_arc {kind {start 1} {sizing ""} {sense positive_unate}} {
+    if {$sizing eq ""} {
+        set sizing $::deck_arc_sizing
+    }
+    set arc [dict create cell cell_t id Z_$kind output Z side {A 1}]
+    if {$kind eq "delay"} {
+        dict set arc related A
+        dict set arc side {TE_B 0}
+        dict set arc sense $sense
+        return [::lagchar::deck::delay $::deck_arc_template $::deck_arc_corner $arc $::deck_grid $sizing]
+    }
+    dict set arc related TE_B
+    dict set arc start $start
+    dict set arc end [expr {!$start}]
+    dict set arc edge rise
+    dict set arc timing_type three_state_$kind
+    return [::lagchar::deck::three_state $::deck_arc_template $::deck_arc_corner $arc $::deck_grid $sizing]
+}
+
+# Each stop line checked against the last ramp of vin before it: "ok" where
+# it stops only once that ramp has ended and then on a further condition
+proc deck_stop_lines {deck related} {
+    set ramp_done ""
+    set verdicts {}
+    foreach line [split $deck \n] {
+        if {[regexp {^alter @vin\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \]$} $line -> from to]} {
+            set ramp_done [expr {$to > $from ? "ge 1.800000e+00" : "le 0"}]
+        }
+        if {[string match "stop *" $line]} {
+            set parts [split [string map {" when " \x01} $line] \x01]
+            if {[lindex $parts 0] eq "stop" && [lindex $parts 1] eq "v($related) $ramp_done"
+                    && [regexp {^(v\(Z\)|i\(vhold\)) } [lindex $parts 2]]} {
+                lappend verdicts ok
+            } else {
+                lappend verdicts $line
+            }
+            set ramp_done ""
+        }
+    }
+    return [list [llength $verdicts] [lsort -unique $verdicts]]
+}
+
+test deck-arc-1 {every stop waits for the end of its input ramp} -body {
+    list [deck_stop_lines [deck_arc delay] A] \
+        [deck_stop_lines [deck_arc enable 1] TE_B] [deck_stop_lines [deck_arc enable 0] TE_B] \
+        [deck_stop_lines [deck_arc disable 1] TE_B] [deck_stop_lines [deck_arc disable 0] TE_B]
+} -result {{4 ok} {2 ok} {2 ok} {2 ok} {2 ok}}
+
+# Largest step of each point's tran lines, in point order
+proc deck_steps {deck} {
+    set steps {}
+    foreach line [split $deck \n] {
+        if {[regexp {^\s*tran \S+ \$&(p[0-9_]+)_end 0 (\S+)$} $line -> point step]} {
+            dict lappend steps $point $step
+        }
+    }
+    dict map {point values} $steps {lsort -unique $values}
+}
+
+# The ramp of 0.5 ns / 0.6 = 833 ps is slower than every output edge. The
+# fall is 2.2 * 2e3 * (1f + 2f) = 13.2 ps at 1 fF and 2.2 * 2e3 * (5f + 2f) =
+# 30.8 ps at 5 fF, the rise three times that, and the step a tenth of each.
+# The enable rises. A disable takes the edge of edge_resistance without
+# load, 2.2 * 2e3 * 2f = 8.8 ps.
+test deck-arc-2 {step grows with the load, except in a disable} -body {
+    list [deck_steps [deck_arc delay]] [deck_steps [deck_arc enable]] [deck_steps [deck_arc disable]]
+} -result {{p0_0 {1.320000e-12 3.960000e-12} p0_1 {3.080000e-12 9.240000e-12}} {p0_0 3.960000e-12 p0_1 9.240000e-12} {p0_0 8.800000e-13 p0_1 8.800000e-13}}
+
+# .options lines of a deck, and whether each comes before .control
+proc deck_options {deck} {
+    set lines [split $deck \n]
+    set control [lsearch -exact $lines .control]
+    lmap index [lsearch -all -regexp $lines {^\.options}] {
+        list [lindex $lines $index] [expr {$index < $control}]
+    }
+}
+
+test deck-arc-3 {options line with simulator_options, none without} -body {
+    set sizing [dict replace $deck_arc_sizing simulator_options {reltol 1e-4 method gear}]
+    list [deck_options [deck_arc delay 1 $sizing]] [deck_options [deck_arc enable 1 $sizing]] \
+        [deck_options [deck_arc disable 1 $sizing]] [deck_options [deck_arc delay]] [deck_options [deck_arc disable]]
+} -result {{{{.options reltol=1e-4 method=gear} 1}} {{{.options reltol=1e-4 method=gear} 1}} {{{.options reltol=1e-4 method=gear} 1}} {} {}}
+
+test deck-arc-4 {missing netlist and missing subcircuit} -body {
+    set absent [dict replace $deck_arc_corner netlist_dir [file join $deck_folder absent]]
+    set arc {cell cell_u id Z_A related A output Z side {} sense positive_unate}
+    file copy -force [file join $deck_folder cell_t.spice] [file join $deck_folder cell_u.spice]
+    list [deck_stop {::lagchar::deck::delay $deck_arc_template $absent $arc $deck_grid $deck_arc_sizing}] \
+        [deck_stop {::lagchar::deck::delay $deck_arc_template $deck_arc_corner $arc $deck_grid $deck_arc_sizing}]
+} -result [list "deck: netlist [file join $deck_folder absent cell_u.spice] is missing" \
+    "deck: no subcircuit cell_u in [file join $deck_folder cell_u.spice]"]
+
+# tran lines of one point, in deck order
+proc deck_tran_lines {deck point} {
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[string match "tran * \$&${point}_end *" [string trim $line]]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}
+
+# At 1 fF the fall steps by 13.2 ps / 10 and the rise by 39.6 ps / 10.
+test deck-arc-5 {negative-unate deck runs the fall first, positive-unate the rise} -body {
+    list [deck_tran_lines [deck_arc delay 1 "" negative_unate] p0_0] \
+        [deck_tran_lines [deck_arc delay 1 "" positive_unate] p0_0]
+} -result {{{tran 1.320000e-12 $&p0_0_end 0 1.320000e-12} {tran 3.960000e-12 $&p0_0_end 0 3.960000e-12}} {{tran 3.960000e-12 $&p0_0_end 0 3.960000e-12} {tran 1.320000e-12 $&p0_0_end 0 1.320000e-12}}}
+
+# Settled window 20 + 833.3 + 4 * 20k * 3f + 50 = 1143.3 ps at 1 fF, four of
+# them and two steps, 4573.3 + 2 * 1.32 and 4573.3 + 2 * 3.96 ps
+test deck-arc-6 {each run of a negative-unate point starts from its own window} -body {
+    lsearch -all -inline [split [deck_arc delay 1 "" negative_unate] \n] {let p0_0_end = *}
+} -result {{let p0_0_end = 4.575973e-09} {let p0_0_end = 4.581253e-09}}
+
+file delete -force $deck_folder
 cleanupTests

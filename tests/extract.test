@@ -311,4 +311,118 @@ test extract-canonical-2 {a capacitor line with a missing field fails} -body {
     ::lagchar::extract::canonical_capacitors {{C0 Y 0.04707f}}
 } -returnCodes error -match glob -result {extract: capacitor line "C0 Y 0.04707f"*}
 
+# Output drive
+
+# Squares of output_drive rounded to six digits
+proc drive {text cell output {state {}}} {
+    set squares [::lagchar::netlist::output_drive $text $cell $output $state]
+    dict map {kind value} $squares {format %.6g $value}
+}
+
+# Made-up cell from {kind drain gate source squares} devices, each with
+# L = 1 so that W is its squares
+proc drive_cell {devices {ports {A B Y VGND VNB VPB VPWR}}} {
+    set lines {}
+    foreach device $devices {
+        lassign $device kind drain gate source squares
+        set bulk [dict get {nfet VNB pfet VPB} $kind]
+        set model [dict get {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8_hvt} $kind]
+        lappend lines "X[llength $lines] $drain $gate $source $bulk $model w=$squares l=1"
+    }
+    return ".subckt cell $ports\n[join $lines \n]\n.ends\n"
+}
+
+proc cell_drive {devices {state {}}} {
+    drive [drive_cell $devices] cell Y $state
+}
+
+# nor2_1 Y: nfets X1 and X2 in parallel, 2 * 0.65 / 0.15 = 8.66667. pfets
+# X3 and X0 in series, 1 / 0.15 = 6.66667 each, 6.66667 / 2 = 3.33333.
+# With B at 0 the nfet X2 is off, 0.65 / 0.15 = 4.33333, and X3 stays on.
+test extract-drive-1 {nor2_1 Y from the kit and from the extraction} -body {
+    set kit [::lagchar::read_text [::lagchar::kit_file spice]]
+    set magic [case_text nor2_1_extracted.spice]
+    list [drive $kit $nor2 Y] [drive $magic $nor2 Y] [drive $kit $nor2 Y {B 0}] [drive $magic $nor2 Y {B 0}]
+} -result {{nfet 8.66667 pfet 3.33333} {nfet 8.66667 pfet 3.33333} {nfet 4.33333 pfet 3.33333} {nfet 4.33333 pfet 3.33333}}
+
+# nor2_1 with B at 1 turns X3 off, with A and B at 0 both nfets
+test extract-drive-2 {nor2_1 Y with a side input off either network} -body {
+    set kit [::lagchar::read_text [::lagchar::kit_file spice]]
+    list [drive $kit $nor2 Y {B 1}] [drive $kit $nor2 Y {A 0 B 0}] [drive $kit $nor2 Y {A 1 B 1}]
+} -result {{nfet 8.66667 pfet 0} {nfet 0 pfet 3.33333} {nfet 8.66667 pfet 0}}
+
+# Y: pfets X0 and X1 in parallel, 2 * 0.9 / 0.15 = 12. nfets X2 and X3 in
+# series, 0.6 / 0.15 = 4 each, 4 / 2 = 2. Z: pfet 1.5 / 0.15 = 10, nfet
+# 1.8 / 0.3 = 6. The gates of X4 and X5 on Y do not count.
+test extract-drive-3 {made-up cell with two outputs} -body {
+    set text [case_text two_output_cell.spice]
+    list [drive $text two_output_cell Y] [drive $text two_output_cell Z]
+} -result {{nfet 2 pfet 12} {nfet 6 pfet 10}}
+
+# nfet bridge: Y-a 1, Y-b 2, a-VGND 2, b-VGND 1, a-b 1. At a, 4 Va - Vb = 1,
+# at b, 4 Vb - Va = 2, so Va = 0.4, Vb = 0.6 and the current out of Y is
+# 1 * 0.6 + 2 * 0.4 = 1.4. Without a-b the two arms give 2/3 each, 1.33333.
+# pfets: series pairs 4 and 4 (2) and 2 and 6 (1.5) in parallel, 3.5.
+test extract-drive-4 {bridge and two series pairs in parallel} -body {
+    set arms {
+        {nfet Y A a 1} {nfet Y A b 2} {nfet a A VGND 2} {nfet b A VGND 1}
+        {pfet Y A p 4} {pfet p A VPWR 4} {pfet Y B q 2} {pfet q B VPWR 6}
+    }
+    list [cell_drive [list {*}$arms {nfet a B b 1}]] [cell_drive $arms]
+} -result {{nfet 1.4 pfet 3.5} {nfet 1.33333 pfet 3.5}}
+
+# Y-m 4 and m-VGND 4 give 2 in every case
+test extract-drive-5 {dead-end branches add nothing} -body {
+    set pair {{nfet Y A m 4} {nfet m A VGND 4}}
+    list [cell_drive [list {*}$pair {nfet Y A dead 3}]] \
+        [cell_drive [list {*}$pair {nfet m B dead 5}]] \
+        [cell_drive [list {*}$pair {nfet Y A d1 3} {nfet d1 A d2 3}]]
+} -result {{nfet 2 pfet 0} {nfet 2 pfet 0} {nfet 2 pfet 0}}
+
+test extract-drive-6 {floating nodes do not change the answer} -body {
+    set pair {{nfet Y A m 4} {nfet m A VGND 4}}
+    list [cell_drive [list {nfet f1 A f2 3} {nfet f2 B f3 2} {*}$pair]] \
+        [cell_drive [list {*}$pair {nfet VGND A f4 5}]] \
+        [cell_drive [list {*}$pair {pfet f5 A m 7}]]
+} -result {{nfet 2 pfet 0} {nfet 2 pfet 0} {nfet 2 pfet 0}}
+
+test extract-drive-7 {device with drain equal to source is ignored} -body {
+    set pair {{nfet Y A m 4} {nfet m A VGND 4}}
+    list [cell_drive [list {nfet Y A Y 5} {*}$pair {nfet m B m 5} {nfet VGND A VGND 5}]] \
+        [cell_drive {{nfet Y A Y 5} {pfet Y A VPWR 2}}]
+} -result {{nfet 2 pfet 0} {nfet 0 pfet 2}}
+
+# direct 3 in parallel with a series pair of 4 and 4 (2) gives 5
+test extract-drive-8 {unequal parallel branches in either order} -body {
+    list [cell_drive {{nfet Y A VGND 3} {nfet Y B m 4} {nfet m B VGND 4}}] \
+        [cell_drive {{nfet Y B m 4} {nfet m B VGND 4} {nfet Y A VGND 3}}]
+} -result {{nfet 5 pfet 0} {nfet 5 pfet 0}}
+
+test extract-drive-9 {missing output or rail port} -body {
+    set inverter {{nfet Y A VGND 2} {pfet Y A VPWR 3}}
+    list [error_of {drive [case_text two_output_cell.spice] two_output_cell Q}] \
+        [error_of {drive [drive_cell $inverter {A Y VNB VPB VPWR}] cell Y}] \
+        [error_of {drive [drive_cell $inverter {A Y VGND VNB VPB}] cell Y}]
+} -result {{netlist: two_output_cell has no port Q} {netlist: cell has no port VGND} {netlist: cell has no port VPWR}}
+
+test extract-drive-10 {device that is neither an nfet nor a pfet} -body {
+    error_of {drive ".subckt cell A Y VGND VNB VPB VPWR\nX0 Y A VGND VNB nokit w=0.65 l=0.15\n.ends\n" cell Y}
+} -result {netlist: cell: device X0 is neither an nfet nor a pfet (nokit)}
+
+# One kind missing gives 0 for it, both missing fail. The nfet from VPWR
+# to n1 does not reach Y.
+test extract-drive-11 {one kind missing, and neither} -body {
+    list [cell_drive {{nfet Y A VGND 2}}] [cell_drive {{pfet Y A VPWR 3}}] \
+        [cell_drive {{pfet Y A VPWR 3} {nfet VPWR A n1 2}}] \
+        [error_of {cell_drive {{nfet VPWR A n1 2} {nfet Y A dead 2}}}]
+} -result {{nfet 2 pfet 0} {nfet 0 pfet 3} {nfet 0 pfet 3} {netlist: cell: nothing drives Y}}
+
+# A disabled driver: nfet gate A and pfet gate B both off fails, and either
+# one turned back on drives
+test extract-drive-12 {side state that turns both networks off} -body {
+    set driver {{nfet Y A VGND 2} {pfet Y B VPWR 3}}
+    list [error_of {cell_drive $driver {A 0 B 1}}] [cell_drive $driver {A 1 B 1}] \
+        [cell_drive $driver {A 0 B 0}] [error_of {cell_drive $driver {B}}]
+} -result {{netlist: cell: nothing drives Y} {nfet 2 pfet 0} {nfet 0 pfet 3} {missing value to go with key}}
+
 cleanupTests

@@ -148,4 +148,54 @@ test measure-printed-3 {value that is not finite} -body {
         [measure_stop {::lagchar::measure::printed "p0_0_slew_rise = inf\n"}]
 } -result {{measure: p0_0_slew_rise printed as "nan"} {measure: p0_0_slew_rise printed as "inf"}}
 
+# Disable decks
+
+set measure_limits {minimum_current 1e-6 current_fraction 0.1}
+
+# One point of a disable, edge rise, with the given printed values
+proc measure_disable {values {limits ""}} {
+    if {$limits eq ""} {
+        set limits $::measure_limits
+    }
+    set output [measure_output $values]
+    return [measure_stop {::lagchar::measure::deck_values 1 1 {rise {enabled delay rest}} 1.8 $limits $output}]
+}
+
+test measure-limits-1 {limits come from the sizing} -body {
+    ::lagchar::measure::limits {tstart 20e-12 disable_current_fraction 0.2 disable_minimum_current 3e-6}
+} -result {minimum_current 3e-6 current_fraction 0.2}
+
+test measure-disable-1 {values read under their names} -body {
+    ::lagchar::measure::deck_values 1 1 {rise {enabled delay rest}} 1.8 $measure_limits \
+        [measure_output {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11 p0_0_rest 1e-6}]
+} -result {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11 p0_0_rest 1e-6}
+
+# The limit is a tenth of 2e-4 A, 2e-5 A either way
+test measure-disable-2 {current left just past and just inside its fraction} -body {
+    list [measure_disable {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11 p0_0_rest 2.0001e-5}] \
+        [measure_disable {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11 p0_0_rest 1.9999e-5}] \
+        [measure_disable {p0_0_enabled -2e-4 p0_0_delay_rise 3e-11 p0_0_rest -2.0001e-5}] \
+        [measure_disable {p0_0_enabled -2e-4 p0_0_delay_rise 3e-11 p0_0_rest -1.9999e-5}] \
+        [measure_disable {p0_0_enabled -2e-4 p0_0_delay_rise 3e-11 p0_0_rest 2.0001e-5}]
+} -result [list {point 0,0: current still 2.0001e-5 A of 2e-4 A enabled when the run ended} {no error} \
+    {point 0,0: current still -2.0001e-5 A of -2e-4 A enabled when the run ended} {no error} \
+    {point 0,0: current still 2.0001e-5 A of -2e-4 A enabled when the run ended}]
+
+test measure-disable-3 {fraction taken from the limits} -body {
+    set values {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11 p0_0_rest 3e-5}
+    list [measure_disable $values] [measure_disable $values {minimum_current 1e-6 current_fraction 0.2}]
+} -result {{point 0,0: current still 3e-5 A of 2e-4 A enabled when the run ended} {no error}}
+
+test measure-disable-4 {enabled current just below and just above the minimum} -body {
+    list [measure_disable {p0_0_enabled -0.9999e-6 p0_0_delay_rise 3e-11 p0_0_rest 0}] \
+        [measure_disable {p0_0_enabled -1.0001e-6 p0_0_delay_rise 3e-11 p0_0_rest 0}] \
+        [measure_disable {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11 p0_0_rest 0} {minimum_current 3e-4 current_fraction 0.1}]
+} -result {{point 0,0: enabled current -0.9999e-6 A is below 1e-6 A} {no error} {point 0,0: enabled current 2e-4 A is below 3e-4 A}}
+
+test measure-disable-5 {missing rest, enabled or delay} -body {
+    list [measure_disable {p0_0_enabled 2e-4 p0_0_delay_rise 3e-11}] \
+        [measure_disable {p0_0_delay_rise 3e-11 p0_0_rest 0}] \
+        [measure_disable {p0_0_enabled 2e-4 p0_0_rest 0}]
+} -result {{point 0,0: no rest for the output rise} {point 0,0: no enabled for the output rise} {point 0,0: no delay for the output rise}}
+
 cleanupTests

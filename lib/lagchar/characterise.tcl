@@ -16,6 +16,18 @@ proc ::lagchar::characterise::load_config {path} {
     } finally {
         interp delete $scope
     }
+
+    # Shape of the tables
+    foreach {name value} [list sizing $sizing corners $corners] {
+        if {[catch {dict size $value}]} {
+            ::lagchar::fail "config: $path: $name is not a dict"
+        }
+    }
+    dict for {name corner} $corners {
+        if {![dict exists $corner cells] || [catch {llength [dict get $corner cells]}]} {
+            ::lagchar::fail "config: $path: corner $name has no cells list"
+        }
+    }
     return [dict create corners $corners sizing $sizing]
 }
 
@@ -166,6 +178,37 @@ proc ::lagchar::characterise::output_states {arcs} {
     return $states
 }
 
+# Deck sizing of some arcs of one cell: the edge resistances of the step
+# rule from the devices that can drive each arc's output in its side state,
+# the fastest arc's where there are several. The pfets set the rise, the
+# nfets the fall, and the faster of the two serves a run that times neither.
+proc ::lagchar::characterise::drive_sizing {corner sizing arcs} {
+    set cells [lsort -unique [lmap arc $arcs {dict get $arc cell}]]
+    if {[llength $cells] != 1} {
+        ::lagchar::fail "sizing: arcs of [llength $cells] cells given, not one"
+    }
+    set cell [lindex $cells 0]
+    set netlist [file join [dict get $corner netlist_dir] $cell.spice]
+    if {![file exists $netlist]} {
+        ::lagchar::fail "netlist: $netlist is missing"
+    }
+    set text [::lagchar::read_text $netlist]
+    set resistance {rise Inf fall Inf}
+    foreach arc $arcs {
+        set squares [::lagchar::netlist::output_drive $text $cell [dict get $arc output] [dict get $arc side]]
+        foreach kind {nfet pfet} edge {fall rise} {
+            if {[dict get $squares $kind] > 0} {
+                set value [expr {[dict get $sizing drive_resistance $kind] / [dict get $squares $kind]}]
+                dict set resistance $edge [expr {min([dict get $resistance $edge], $value)}]
+            }
+        }
+    }
+    dict set sizing rise_resistance [dict get $resistance rise]
+    dict set sizing fall_resistance [dict get $resistance fall]
+    dict set sizing edge_resistance [expr {min([dict get $resistance rise], [dict get $resistance fall])}]
+    return $sizing
+}
+
 proc ::lagchar::characterise::arc_deck {template corner arc grid sizing} {
     if {[dict get $arc timing_type] eq "combinational"} {
         return [::lagchar::deck::delay $template $corner $arc $grid $sizing]
@@ -178,6 +221,7 @@ proc ::lagchar::characterise::arc_deck {template corner arc grid sizing} {
 proc ::lagchar::characterise::jobs {template corner sizing} {
     set capacitance_scale [::lagchar::deck::capacitance_scale $template]
     set jobs {}
+    set short_jobs {}
     set plan {}
     foreach cell [dict get $corner cells] {
         set pins [dict get $template cells $cell pins]
@@ -185,13 +229,14 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
         set loads {}
         foreach arc $arcs {
             set grid [arc_grid $template $corner $arc]
-            set deck [arc_deck $template $corner $arc $grid $sizing]
+            set arc_sizing [drive_sizing $corner $sizing [list $arc]]
+            set deck [arc_deck $template $corner $arc $grid $arc_sizing]
             set rows [llength [dict get $grid index_1]]
             set columns [llength [dict get $grid index_2]]
             set name "$cell/[dict get $arc id]"
             lappend jobs [dict create name $name deck $deck \
                 parse [list ::lagchar::measure::deck_values $rows $columns [::lagchar::measure::deck_spec $arc] \
-                    [dict get $corner vdd] [dict get $sizing disable_minimum_current]]]
+                    [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
             dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job $name rows $rows columns $columns]
             lappend loads [expr {[lindex [dict get $grid index_2] 0] * $capacitance_scale}]
         }
@@ -206,11 +251,12 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
         }
         set load [tcl::mathfunc::min {*}$loads]
         set slew [dict get $sizing pincap_slew]
+        set cell_sizing [drive_sizing $corner $sizing $arcs]
         set capacitance {}
         set states [pincap_states $arcs]
         set name "$cell/pin_capacitance"
-        lappend jobs [dict create name $name \
-            deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $outputs $load $slew $sizing] \
+        lappend short_jobs [dict create name $name \
+            deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $outputs $load $slew $cell_sizing] \
             parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]
         lappend capacitance [dict create job $name pins [dict keys $states]]
 
@@ -223,15 +269,16 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
                 }
             }
             set name "$cell/output_capacitance"
-            lappend jobs [dict create name $name \
-                deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $loaded $load $slew $sizing] \
+            lappend short_jobs [dict create name $name \
+                deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $loaded $load $slew $cell_sizing] \
                 parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]
             lappend capacitance [dict create job $name pins [dict keys $states]]
         }
         dict set plan $cell capacitance $capacitance
         dict set plan $cell groups [::lagchar::arcs::groups $arcs]
     }
-    return [list $jobs $plan]
+    # The short capacitance decks go last, where they fill the pool's tail.
+    return [list [concat $jobs $short_jobs] $plan]
 }
 
 # Tables of every cell whose decks all passed. A cell with a failed deck is
@@ -374,6 +421,7 @@ proc ::lagchar::characterise::corner {config name build} {
     }
 
     set cpu {}
+    set deck_wall {}
     set decks_per_cell {}
     set cached 0
     foreach job $jobs {
@@ -382,6 +430,9 @@ proc ::lagchar::characterise::corner {config name build} {
         set result [dict get $results $name_here]
         dict set cpu $cell [expr {([dict exists $cpu $cell] ? [dict get $cpu $cell] : 0) \
             + [dict get $result cpu_seconds]}]
+        # A cached deck comes back from the pool without a wall time, as it ran no ngspice.
+        set wall [expr {[dict exists $result wall_seconds] ? [dict get $result wall_seconds] : 0}]
+        dict set deck_wall $cell [expr {([dict exists $deck_wall $cell] ? [dict get $deck_wall $cell] : 0) + $wall}]
         dict incr decks_per_cell $cell
         incr cached [dict get $result cached]
     }
@@ -391,7 +442,8 @@ proc ::lagchar::characterise::corner {config name build} {
         decks [llength $jobs] cache_hits $cached cache_misses [expr {[llength $jobs] - $cached}] \
         cache_garbled [dict get $::lagchar::cache::counts garbled] \
         arcs_left_out $arcs_left_out \
-        decks_per_cell $decks_per_cell cpu_seconds $cpu wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+        decks_per_cell $decks_per_cell cpu_seconds $cpu deck_wall_seconds $deck_wall \
+        wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
     ::lagchar::write_atomic [file join $build report $name.summary] $summary
     return $summary
 }

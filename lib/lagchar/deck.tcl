@@ -92,36 +92,141 @@ proc ::lagchar::deck::ramp_factor {template} {
 
 # Window and step of one point
 
-# Each edge starts from the DC state before it, so internal nodes begin where
-# a long-held input leaves them. The window is the ramp plus settle_tau time
-# constants of the window resistance into the load, and the largest step is
-# a tenth of the faster of the ramp and the expected output edge, never more
-# than 10 ps.
-proc ::lagchar::deck::point_timing {slew load corner sizing {extra 0.0}} {
+# The settled window is the ramp plus settle_tau time constants of the window
+# resistance into the load. The largest step is a tenth of the faster of the
+# ramp and the output edge expected from the cell's own drive, never more
+# than 10 ps. The edge is that of the output's rise or fall where -edge
+# names one, and of the faster of the two where it does not. A held output
+# (-step_load) sizes the edge with another load than the window's. A run
+# that stops once its output has settled starts with a window window_start
+# times longer, which costs nothing when it stops early.
+proc ::lagchar::deck::point_timing {slew load corner sizing args} {
+    set options {-extra 0.0 -edge "" -step_load ""}
+    if {[llength $args] % 2} {
+        ::lagchar::fail "deck: point timing options [list $args] are not name and value pairs"
+    }
+    dict for {name value} $args {
+        if {![dict exists $options $name]} {
+            ::lagchar::fail "deck: point timing has no option $name"
+        }
+        dict set options $name $value
+    }
     set ramp [expr {$slew * [dict get $corner ramp_factor]}]
-    set capacitance [expr {$load + [dict get $sizing intrinsic_capacitance]}]
+    set intrinsic [dict get $sizing intrinsic_capacitance]
+    set capacitance [expr {$load + $intrinsic}]
     set settle [expr {[dict get $sizing settle_tau] * [dict get $corner window_resistance] * $capacitance \
         + [dict get $sizing guard_time]}]
-    set tstop [expr {[dict get $sizing tstart] + $ramp + $settle + $extra}]
-    set output_edge [expr {2.2 * [dict get $sizing edge_resistance] * $capacitance}]
+    set tstop [expr {[dict get $sizing tstart] + $ramp + $settle + [dict get $options -extra]}]
+
+    set edge [dict get $options -edge]
+    set resistance [dict get $sizing [expr {$edge eq "" ? "edge_resistance" : "${edge}_resistance"}]]
+    set step_load [dict get $options -step_load]
+    set step_capacitance [expr {$step_load eq "" ? $capacitance : $step_load + $intrinsic}]
+    set output_edge [expr {2.2 * $resistance * $step_capacitance}]
     set tmax [expr {min(10e-12, min($ramp, $output_edge) / 10.0)}]
     if {[dict exists $sizing step_override]} {
         set tmax [dict get $sizing step_override]
     }
 
-    # two steps past tstop, so that a measure at tstop lies inside the run
+    # two steps past the window, so that a measure at its end lies inside the run
     set tend [expr {$tstop + 2 * $tmax}]
-    return [dict create ramp $ramp tstop $tstop tend $tend tmax $tmax]
+    set window [expr {[dict get $sizing window_start] * $tstop + 2 * $tmax}]
+    return [dict create ramp $ramp tstop $tstop tend $tend window $window tmax $tmax]
 }
 
-# A point whose output has not settled within 10% of its rail at the end of
-# the window runs again with the window grown, a limited number of times.
+# A point whose output has not settled within 10% of its rail when its
+# window ends runs again with the window grown, a limited number of times.
 # Cells such as fa_1 take longer inside than their output load suggests.
 proc ::lagchar::deck::window_tokens {vdd sizing} {
     return [list \
         SETTLED [number [expr {0.1 * $vdd}]] \
         TRIES [dict get $sizing window_tries] \
         GROWTH [dict get $sizing window_growth]]
+}
+
+# Stop condition of an output that settles at a rail, inside its 10% band
+proc ::lagchar::deck::band {edge vdd} {
+    if {$edge eq "rise"} {
+        return "gt [number [expr {0.9 * $vdd}]]"
+    }
+    return "lt [number [expr {0.1 * $vdd}]]"
+}
+
+# Stop condition of an input ramp that has ended
+proc ::lagchar::deck::ramp_done {edge vdd} {
+    if {$edge eq "rise"} {
+        return "ge [number $vdd]"
+    }
+    return "le 0"
+}
+
+# Simulator options of a deck, one .options line or none
+proc ::lagchar::deck::options_line {sizing} {
+    if {![dict exists $sizing simulator_options] || ![dict size [dict get $sizing simulator_options]]} {
+        return ""
+    }
+    set words {}
+    dict for {name value} [dict get $sizing simulator_options] {
+        lappend words "$name=$value"
+    }
+    return ".options [join $words " "]"
+}
+
+# Model section as its own lines
+
+# ngspice reads every section of the combined library on a .lib line, which
+# costs about 9.5 s a deck at tt against 0.35 s for one section. So a deck
+# gets the lines of its corner's section, copied from the library when the
+# deck is rendered, with each file named by its absolute path. A .lib line
+# inside the section would load the same way, and is kept as it stands.
+proc ::lagchar::deck::model_lines {library section} {
+    if {![file exists $library]} {
+        ::lagchar::fail "deck: model library $library is missing"
+    }
+    set directory [file dirname [file normalize $library]]
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split [::lagchar::read_text $library] \n] {
+        set line [string trimright $line \r]
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            set inside 0
+            break
+        }
+        if {$keyword eq ".lib" && [llength $words] == 2} {
+            ::lagchar::fail "deck: section $section of $library has no .endl before .lib [lindex $words 1]"
+        }
+        if {$keyword in {.include .inc .lib}} {
+            set target [string trim [lindex $words 1] {"'}]
+            if {$target eq ""} {
+                ::lagchar::fail "deck: section $section of $library has a $keyword line with no file"
+            }
+            if {[file pathtype $target] ne "absolute"} {
+                set target [file join $directory $target]
+            }
+            set line "$keyword \"[file normalize $target]\" [join [lrange $words 2 end] " "]"
+            set line [string trimright $line]
+        }
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {!$found} {
+        ::lagchar::fail "deck: model library $library has no section $section"
+    }
+    if {$inside} {
+        ::lagchar::fail "deck: section $section of $library has no .endl"
+    }
+    return [join $lines \n]
 }
 
 # Common header tokens
@@ -131,8 +236,7 @@ proc ::lagchar::deck::header_tokens {corner cell} {
     return [dict create \
         CELL $cell \
         CORNER [dict get $corner name] \
-        MODELS [::lagchar::kit_file models] \
-        PROCESS [dict get $corner process] \
+        MODELS [model_lines [::lagchar::kit_file models] [dict get $corner process]] \
         TEMP [dict get $corner temp] \
         NETLIST $netlist \
         VDD [number [dict get $corner vdd]] \
@@ -170,6 +274,7 @@ proc ::lagchar::deck::arc_tokens {corner arc sizing} {
     dict set tokens OUTPUT [dict get $arc output]
     dict set tokens TSTART [number [dict get $sizing tstart]]
     dict set tokens SIDE_SOURCES [join $sides \n]
+    dict set tokens OPTIONS [options_line $sizing]
     return $tokens
 }
 
@@ -184,24 +289,29 @@ proc ::lagchar::deck::slew_levels {template edge vdd} {
 }
 
 # One rendered point block per grid point, slews down the rows and loads
-# along the columns
-proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens} {
+# along the columns. Each run of a point gets its own window and step
+# (tokens PREFIX_TEND and PREFIX_TMAX), from the output edge it times.
+proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens runs} {
     set time_scale [time_scale $template]
     set capacitance_scale [capacitance_scale $template]
+    set tstart [dict get $sizing tstart]
     set points {}
     set row 0
     foreach slew [dict get $grid index_1] {
         set column 0
         foreach load [dict get $grid index_2] {
-            set timing [point_timing [expr {$slew * $time_scale}] [expr {$load * $capacitance_scale}] \
-                $corner $sizing]
+            set slew_seconds [expr {$slew * $time_scale}]
+            set load_farads [expr {$load * $capacitance_scale}]
             set tokens $point_tokens
+            foreach {prefix timing_options} $runs {
+                set timing [point_timing $slew_seconds $load_farads $corner $sizing {*}$timing_options]
+                dict set tokens ${prefix}TEND [number [dict get $timing window]]
+                dict set tokens ${prefix}TMAX [number [dict get $timing tmax]]
+            }
             dict set tokens P "p${row}_$column"
-            dict set tokens RAMP [number [dict get $timing ramp]]
-            dict set tokens LOAD [number [expr {$load * $capacitance_scale}]]
-            dict set tokens TSTOP [number [dict get $timing tstop]]
-            dict set tokens TEND [number [dict get $timing tend]]
-            dict set tokens TMAX [number [dict get $timing tmax]]
+            dict set tokens TSTART [number $tstart]
+            dict set tokens RAMP_END [number [expr {$tstart + [dict get $timing ramp]}]]
+            dict set tokens LOAD [number $load_farads]
             lappend points [render $point_template $tokens]
             incr column
         }
@@ -234,6 +344,8 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         OUT_SECOND_V [threshold $template output_threshold_pct_$second $vdd] \
         FIRST_RAIL [number [expr {$first eq "rise" ? $vdd : 0.0}]] \
         SECOND_RAIL [number [expr {$second eq "rise" ? $vdd : 0.0}]] \
+        FIRST_BAND [band $first $vdd] \
+        SECOND_BAND [band $second $vdd] \
         VDD [number $vdd]]
     set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
     foreach edge [list $first $second] slot {FIRST SECOND} {
@@ -242,7 +354,8 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         dict set point_tokens ${slot}_TO_V $to
     }
 
-    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens]
+    set runs [list FIRST_ [list -edge $first] SECOND_ [list -edge $second]]
+    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens $runs]
     return [render [template_text delay.sp] $tokens]
 }
 
@@ -256,33 +369,42 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
     set input_edge [expr {[dict get $arc end] ? "rise" : "fall"}]
 
     set tokens [arc_tokens $corner $arc $sizing]
-    dict set tokens START_V [number [expr {[dict get $arc start] ? $vdd : 0.0}]]
-    dict set tokens END_V [number [expr {[dict get $arc end] ? $vdd : 0.0}]]
+    set start [number [expr {[dict get $arc start] ? $vdd : 0.0}]]
+    dict set tokens START_V $start
 
     set point_tokens [dict create \
         RELATED [dict get $arc related] OUTPUT [dict get $arc output] \
         EDGE $edge IN_EDGE $input_edge \
-        IN_V [threshold $template input_threshold_pct_$input_edge $vdd] \
-        TSTART [number [dict get $sizing tstart]]]
+        START_V $start \
+        END_V [number [expr {[dict get $arc end] ? $vdd : 0.0}]] \
+        RAMP_DONE [ramp_done $input_edge $vdd] \
+        IN_V [threshold $template input_threshold_pct_$input_edge $vdd]]
     if {[dict get $arc timing_type] eq "three_state_enable"} {
         set name enable
         dict set tokens OPPOSITE_V [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
         dict set point_tokens RAIL [number [expr {$edge eq "rise" ? $vdd : 0.0}]]
+        dict set point_tokens BAND [band $edge $vdd]
         set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
         dict set point_tokens OUT_V [threshold $template output_threshold_pct_$edge $vdd]
         lassign [slew_levels $template $edge $vdd] from to
         dict set point_tokens FROM_V $from
         dict set point_tokens TO_V $to
+        set runs [list "" [list -edge $edge]]
     } else {
         # a disable from 0 (edge rise, 0 to Z) holds the output above ground
         set name disable
         set offset [expr {[dict get $sizing disable_hold_fraction] * $vdd}]
         dict set tokens HOLD_V [number [expr {$edge eq "rise" ? $offset : $vdd - $offset}]]
-        dict set point_tokens FRACTION [dict get $sizing disable_current_fraction]
+        set fraction [dict get $sizing disable_current_fraction]
+        dict set point_tokens FRACTION $fraction
+        dict set point_tokens REST [number [expr {$fraction * [dict get $sizing disable_rest_fraction]}]]
+        dict set point_tokens TRIES [dict get $sizing window_tries]
+        dict set point_tokens GROWTH [dict get $sizing window_growth]
+        set runs [list "" {-step_load 0.0}]
     }
 
     set point_template [template_text ${name}_point.sp]
-    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens]
+    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens $runs]
     return [render [template_text $name.sp] $tokens]
 }
 
@@ -295,28 +417,27 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
 proc ::lagchar::deck::pincap {template corner cell states driven outputs load slew sizing} {
     set vdd [dict get $corner vdd]
     set tokens [header_tokens $corner $cell]
+    dict set tokens OPTIONS [options_line $sizing]
     set measured [dict keys $states]
     set sourced [lsort -unique [concat $driven $measured]]
-    set tstart [number [dict get $sizing tstart]]
+    set tstart [dict get $sizing tstart]
 
-    set levels {}
     set sources {}
     foreach pin $sourced {
-        lappend levels ".param start_$pin=0 end_$pin=0"
-        lappend sources "v_$pin $pin 0 pwl(0 {start_$pin} $tstart {start_$pin} {$tstart+ramp} {end_$pin})"
+        lappend sources "v_$pin $pin 0 pwl(0 0 1 0)"
     }
     set loads {}
     foreach output $outputs {
         lappend loads "cload_$output $output 0 [number $load]"
     }
-    dict set tokens LEVEL_PARAMS [join $levels \n]
     dict set tokens INPUT_SOURCES [join $sources \n]
     dict set tokens OUTPUT_LOADS [join $loads \n]
 
     # Internal nodes of a multi-stage cell may still move after the output
     # window of its load, and their charge belongs to the pin, so the pin
     # runs get a fixed extra window.
-    set timing [point_timing $slew $load $corner $sizing [dict get $sizing pincap_extra_window]]
+    set timing [point_timing $slew $load $corner $sizing -extra [dict get $sizing pincap_extra_window]]
+    set ramp_end [expr {$tstart + [dict get $timing ramp]}]
     set point_template [template_text pincap_point.sp]
     set points {}
     foreach pin $measured {
@@ -325,22 +446,26 @@ proc ::lagchar::deck::pincap {template corner cell states driven outputs load sl
         set fall {}
         foreach other $sourced {
             if {$other eq $pin} {
-                lappend rise "alterparam start_$other=0" "alterparam end_$other=[number $vdd]"
-                lappend fall "alterparam start_$other=[number $vdd]" "alterparam end_$other=0"
+                lappend rise [pwl_line $other 0.0 $vdd $tstart $ramp_end]
+                lappend fall [pwl_line $other $vdd 0.0 $tstart $ramp_end]
                 continue
             }
             set value [expr {[dict exists $side $other] && [dict get $side $other] ? $vdd : 0.0}]
-            lappend rise "alterparam start_$other=[number $value]" "alterparam end_$other=[number $value]"
+            lappend rise [pwl_line $other $value $value $tstart $ramp_end]
         }
         lappend points [render $point_template [dict create \
             RISE_LEVELS [join $rise \n] \
             FALL_LEVELS [join $fall \n] \
             P "c_$pin" PIN $pin \
-            RAMP [number [dict get $timing ramp]] \
             TSTOP [number [dict get $timing tstop]] \
             TEND [number [dict get $timing tend]] \
             TMAX [number [dict get $timing tmax]]]]
     }
     dict set tokens POINTS [join $points ""]
     return [render [template_text pincap.sp] $tokens]
+}
+
+# The source of a pin ramping from one level to another
+proc ::lagchar::deck::pwl_line {pin from to tstart ramp_end} {
+    return "alter @v_$pin\[pwl\] = \[ 0 [number $from] [number $tstart] [number $from] [number $ramp_end] [number $to] \]"
 }

@@ -36,16 +36,24 @@ proc ::lagchar::measure::deck_spec {arc} {
             return $spec
         }
         three_state_enable  { return [list [dict get $arc edge] {delay slew settle}] }
-        three_state_disable { return [list [dict get $arc edge] {enabled delay}] }
+        three_state_disable { return [list [dict get $arc edge] {enabled delay rest}] }
     }
     ::lagchar::fail "measure: timing type [dict get $arc timing_type] is not built"
 }
 
+# Limits of the point checks, from the deck sizing
+proc ::lagchar::measure::limits {sizing} {
+    return [dict create \
+        minimum_current [dict get $sizing disable_minimum_current] \
+        current_fraction [dict get $sizing disable_current_fraction]]
+}
+
 # Checks every point of a deck and returns its values. A missing measure,
 # an output that has not settled within 10% of its rail, a slew that is not
-# positive or a disable whose enabled current is too small to time fails the
-# whole deck.
-proc ::lagchar::measure::deck_values {rows columns spec vdd minimum_current output} {
+# positive, a disable whose enabled current is too small to time or whose
+# current had not fallen to its fraction when the run ended fails the whole
+# deck.
+proc ::lagchar::measure::deck_values {rows columns spec vdd limits output} {
     set printed [printed $output]
     set values {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -53,7 +61,7 @@ proc ::lagchar::measure::deck_values {rows columns spec vdd minimum_current outp
             set point "p${row}_$column"
             foreach {edge quantities} $spec {
                 foreach quantity $quantities {
-                    set name [expr {$quantity eq "enabled" ? "${point}_enabled" : "${point}_${quantity}_$edge"}]
+                    set name [expr {$quantity in {enabled rest} ? "${point}_$quantity" : "${point}_${quantity}_$edge"}]
                     if {![dict exists $printed $name]} {
                         ::lagchar::fail "point $row,$column: no $quantity for the output $edge"
                     }
@@ -69,9 +77,20 @@ proc ::lagchar::measure::deck_values {rows columns spec vdd minimum_current outp
                 if {"slew" in $quantities && [dict get $values "${point}_slew_$edge"] <= 0} {
                     ::lagchar::fail "point $row,$column: output $edge slew is not positive"
                 }
-                if {"enabled" in $quantities && abs([dict get $values "${point}_enabled"]) < $minimum_current} {
-                    ::lagchar::fail "point $row,$column: enabled current [dict get $values ${point}_enabled] A\
-                        is below $minimum_current A"
+                if {"enabled" in $quantities} {
+                    set enabled [dict get $values "${point}_enabled"]
+                    if {abs($enabled) < [dict get $limits minimum_current]} {
+                        ::lagchar::fail "point $row,$column: enabled current $enabled A\
+                            is below [dict get $limits minimum_current] A"
+                    }
+                }
+                if {"rest" in $quantities} {
+                    set enabled [dict get $values "${point}_enabled"]
+                    set rest [dict get $values "${point}_rest"]
+                    if {abs($rest) > [dict get $limits current_fraction] * abs($enabled)} {
+                        ::lagchar::fail "point $row,$column: current still $rest A of $enabled A enabled\
+                            when the run ended"
+                    }
                 }
             }
         }
@@ -82,7 +101,7 @@ proc ::lagchar::measure::deck_values {rows columns spec vdd minimum_current outp
 # Both edges of a combinational arc
 proc ::lagchar::measure::delay_deck {rows columns sense vdd output} {
     set spec [deck_spec [dict create timing_type combinational sense $sense]]
-    return [deck_values $rows $columns $spec $vdd 0 $output]
+    return [deck_values $rows $columns $spec $vdd {minimum_current 0 current_fraction 0} $output]
 }
 
 # Liberty tables of one arc from checked values, in library units

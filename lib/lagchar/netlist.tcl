@@ -310,3 +310,153 @@ proc ::lagchar::netlist::check_cell {cell netlist_path} {
     set schematic [parse_subckt [::lagchar::read_text $kit_path] $cell]
     return [compare $extracted $schematic]
 }
+
+# Drive of one output
+
+# Conductance in squares (W/L) between an output and its rail through the
+# nfets (to VGND) or the pfets (to VPWR) that can conduct in one input
+# state. A device whose gate is an input held at a level that turns it off
+# is left out. Every other device counts as fully on, the related input's
+# and those on internal nodes alike, so the figure can only overstate the
+# drive. Series and parallel devices combine as resistors would.
+proc ::lagchar::netlist::output_squares {parsed cell output kind state} {
+    set rail [dict get {nfet VGND pfet VPWR} $kind]
+    set ports [dict get $parsed ports]
+    foreach port [list $output $rail] {
+        if {[lsearch -exact -nocase $ports $port] < 0} {
+            ::lagchar::fail "netlist: $cell has no port $port"
+        }
+    }
+    set output [string tolower $output]
+    set rail [string tolower $rail]
+
+    # conducting devices as branches between nodes
+    set branches {}
+    foreach device [dict get $parsed devices] {
+        set model [string tolower [dict get $device model]]
+        if {[string match *nfet* $model]} {
+            set type nfet
+        } elseif {[string match *pfet* $model]} {
+            set type pfet
+        } else {
+            ::lagchar::fail "netlist: $cell: device [dict get $device name] is neither an nfet nor a pfet ($model)"
+        }
+        if {$type ne $kind} {
+            continue
+        }
+        set gate [dict get $device g]
+        set held ""
+        dict for {pin value} $state {
+            if {[string equal -nocase $pin $gate]} {
+                set held $value
+            }
+        }
+        if {$held ne "" && $held == ($kind eq "pfet")} {
+            continue
+        }
+        set ends [list [string tolower [dict get $device d]] [string tolower [dict get $device s]]]
+        if {[lindex $ends 0] ne [lindex $ends 1]} {
+            lappend branches [list {*}$ends [expr {[dict get $device w] / [dict get $device l]}]]
+        }
+    }
+
+    # nodal equations with the output at 1 and the rail at 0
+    set inner {}
+    foreach branch $branches {
+        foreach node [lrange $branch 0 1] {
+            if {$node ni [list $output $rail] && ![dict exists $inner $node]} {
+                dict set inner $node [dict size $inner]
+            }
+        }
+    }
+    set size [dict size $inner]
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend matrix [lrepeat [expr {$size + 1}] 0.0]
+    }
+    foreach branch $branches {
+        lassign $branch first second conductance
+        foreach {here there} [list $first $second $second $first] {
+            if {![dict exists $inner $here]} {
+                continue
+            }
+            set row [dict get $inner $here]
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + $conductance}]
+            if {[dict exists $inner $there]} {
+                set column [dict get $inner $there]
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $conductance}]
+            } elseif {$there eq $output} {
+                lset matrix $row $size [expr {[lindex $matrix $row $size] + $conductance}]
+            }
+        }
+    }
+    set voltages [solve $matrix $size]
+
+    # current out of the output node
+    set total 0.0
+    foreach branch $branches {
+        lassign $branch first second conductance
+        foreach {here there} [list $first $second $second $first] {
+            if {$here ne $output || $there eq $output} {
+                continue
+            }
+            set voltage [expr {$there eq $rail ? 0.0 : [dict exists $inner $there]
+                ? [lindex $voltages [dict get $inner $there]] : 0.0}]
+            set total [expr {$total + $conductance * (1.0 - $voltage)}]
+        }
+    }
+    return $total
+}
+
+# Gaussian elimination with partial pivoting on an augmented matrix. A node
+# with no path to either end has a zero row, and is left at 0 V.
+proc ::lagchar::netlist::solve {matrix size} {
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
+            continue
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            if {$factor == 0.0} {
+                continue
+            }
+            for {set index $column} {$index <= $size} {incr index} {
+                lset matrix $row $index [expr {[lindex $matrix $row $index] \
+                    - $factor * [lindex $matrix $column $index]}]
+            }
+        }
+    }
+    set voltages {}
+    for {set row 0} {$row < $size} {incr row} {
+        set diagonal [lindex $matrix $row $row]
+        lappend voltages [expr {abs($diagonal) < 1e-12 ? 0.0 : [lindex $matrix $row $size] / $diagonal}]
+    }
+    return $voltages
+}
+
+# Squares of the nfet and pfet networks on one output in one input state
+proc ::lagchar::netlist::output_drive {text cell output {state {}}} {
+    set parsed [parse_subckt $text $cell]
+    set squares {}
+    foreach kind {nfet pfet} {
+        dict set squares $kind [output_squares $parsed $cell $output $kind $state]
+    }
+    if {[dict get $squares nfet] <= 0 && [dict get $squares pfet] <= 0} {
+        ::lagchar::fail "netlist: $cell: nothing drives $output"
+    }
+    return $squares
+}

@@ -6,10 +6,10 @@ namespace eval ::lagchar::pool {
 }
 
 # Runs every job and returns a dict name -> {status ok|failed values {...}
-# reason "..." cached 0|1 cpu_seconds N}. A job is a dict with name, deck
-# (the text) and parse, a command prefix that takes the ngspice output and
-# returns a dict of values or fails with the reason. Only parsed results
-# enter the cache.
+# reason "..." cached 0|1 cpu_seconds N wall_seconds N}. A job is a dict
+# with name, deck (the text) and parse, a command prefix that takes the
+# ngspice output and returns a dict of values or fails with the reason. Only
+# parsed results enter the cache.
 proc ::lagchar::pool::run {jobs args} {
     variable state
     variable spiceinit
@@ -27,7 +27,7 @@ proc ::lagchar::pool::run {jobs args} {
     foreach job $jobs {
         set name [dict get $job name]
         if {[catch {::lagchar::cache::key [dict get $job deck] $spiceinit [dict get $options -stress]} key]} {
-            dict set state(results) $name [dict create status failed cached 0 values {} reason $key cpu_seconds 0]
+            dict set state(results) $name [dict create status failed cached 0 values {} reason $key cpu_seconds 0 wall_seconds 0]
             dict incr state(counts) failed
             progress $name "failed: $key"
             continue
@@ -36,7 +36,7 @@ proc ::lagchar::pool::run {jobs args} {
         set entry [::lagchar::cache::fetch $cache_dir $key]
         if {$entry ne ""} {
             dict set state(results) $name [dict create status ok cached 1 \
-                values [dict get $entry values] reason "" cpu_seconds 0]
+                values [dict get $entry values] reason "" cpu_seconds 0 wall_seconds 0]
             dict incr state(counts) cached
             progress $name cached
             continue
@@ -80,7 +80,7 @@ proc ::lagchar::pool::launch {job worker folder} {
     # worker's folder only for the open.
     set here [pwd]
     cd $folder
-    set command [list env OMP_NUM_THREADS=1 /usr/bin/time -f "lagchar_cpu %U %S" ngspice -b deck.sp]
+    set command [list env OMP_NUM_THREADS=1 /usr/bin/time -f "lagchar_cpu %U %S %e" ngspice -b deck.sp]
     set channel [open |[list {*}$command 2>@1] r]
     cd $here
 
@@ -118,10 +118,14 @@ proc ::lagchar::pool::finish {job output exit_status} {
     variable state
     set name [dict get $job name]
     set cpu 0
-    if {[regexp {lagchar_cpu ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+    set wall 0
+    if {[regexp {lagchar_cpu ([0-9.]+) ([0-9.]+)(?: ([0-9.]+))?} $output -> user system elapsed]} {
         set cpu [expr {$user + $system}]
+        if {$elapsed ne ""} {
+            set wall $elapsed
+        }
     }
-    set result [dict create status failed cached 0 values {} reason "" cpu_seconds $cpu]
+    set result [dict create status failed cached 0 values {} reason "" cpu_seconds $cpu wall_seconds $wall]
     # ngspice skips a line it cannot read and carries on, so such a run
     # simulated another circuit than the deck describes.
     if {$exit_status} {

@@ -1,45 +1,140 @@
 source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
-# At the fastest grid point of every arc, the delay of the built table must
-# lie within 0.05 ps of a run whose largest step is 0.5 ps.
 set flow [flow_corner tt_025C_1v80]
-set fine_sizing [dict get $flow sizing]
-dict set fine_sizing step_override 0.5e-12
+set template [dict get $flow template]
+set corner [dict get $flow corner]
 
+# Single-point deck of one built arc with the step rule of the build, or
+# with the sizing changed as given
+proc point_job {flow cell id row column name changes} {
+    set arc [dict get $flow plan $cell arcs $id arc]
+    set template [dict get $flow template]
+    set corner [dict get $flow corner]
+    set grid [::lagchar::characterise::arc_grid $template $corner $arc]
+    set point [dict create index_1 [lrange [dict get $grid index_1] $row $row] \
+        index_2 [lrange [dict get $grid index_2] $column $column]]
+    set sizing [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] [list $arc]]
+    set sizing [dict merge $sizing $changes]
+    set deck [::lagchar::characterise::arc_deck $template $corner $arc $point $sizing]
+    return [dict create name $name deck $deck \
+        parse [list ::lagchar::measure::deck_values 1 1 [::lagchar::measure::deck_spec $arc] \
+            [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
+}
+
+proc built_point {flow cell id row column quantity edge} {
+    set result [dict get $flow results [dict get $flow plan $cell arcs $id job]]
+    if {[dict get $result status] ne "ok"} {
+        error "built deck failed: [dict get $result reason]"
+    }
+    return [dict get $result values p${row}_${column}_${quantity}_$edge]
+}
+
+# Fastest point of every arc
+
+# The delay of the built table must lie within 0.05 ps of a run whose
+# largest step is 0.5 ps.
 set fine_jobs {}
-set checks {}
+set fastest {}
 dict for {cell cell_plan} [dict get $flow plan] {
     dict for {id arc_plan} [dict get $cell_plan arcs] {
         set arc [dict get $arc_plan arc]
-        set grid [::lagchar::characterise::arc_grid [dict get $flow template] [dict get $flow corner] $arc]
-        set fastest [dict create index_1 [lrange [dict get $grid index_1] 0 0] \
-            index_2 [lrange [dict get $grid index_2] 0 0]]
-        set deck [::lagchar::characterise::arc_deck [dict get $flow template] [dict get $flow corner] $arc \
-            $fastest $fine_sizing]
         set name "$cell/$id/fine"
-        set spec [::lagchar::measure::deck_spec $arc]
-        lappend fine_jobs [dict create name $name deck $deck \
-            parse [list ::lagchar::measure::deck_values 1 1 $spec [dict get $flow corner vdd] \
-                [dict get $fine_sizing disable_minimum_current]]]
-        foreach {edge quantities} $spec {
-            lappend checks $cell $id $edge [dict get $arc_plan job] $name
+        lappend fine_jobs [point_job $flow $cell $id 0 0 $name {step_override 0.5e-12}]
+        foreach {edge quantities} [::lagchar::measure::deck_spec $arc] {
+            lappend fastest $cell $id $edge $name
         }
     }
 }
 set fine_results [::lagchar::pool::run $fine_jobs -build [dict get $flow build]]
 
-foreach {cell id edge job fine} $checks {
+foreach {cell id edge fine} $fastest {
     test convergence-$cell-$id-$edge "$cell $id output $edge at the fastest point against a 0.5 ps step" -body {
-        set built [dict get $flow results $job]
         set refined [dict get $fine_results $fine]
         if {[dict get $refined status] ne "ok"} {
             error "fine run failed: [dict get $refined reason]"
         }
-        set difference [expr {abs([dict get $built values p0_0_delay_$edge] \
+        set difference [expr {abs([built_point $flow $cell $id 0 0 delay $edge] \
             - [dict get $refined values p0_0_delay_$edge])}]
         puts [format "convergence %s %s %s: %.4f ps" $cell $id $edge [expr {$difference * 1e12}]]
         expr {$difference <= 0.05e-12 ? "within" : "off by [expr {$difference * 1e12}] ps"}
     } -result within
+}
+
+# Fixed points against a reference run
+
+# The four grid corners and the middle point of one arc of every cell, the
+# points where a single 2 kOhm edge bound missed the reference, and the
+# ebufn_2 disable at the middle slew and 128 fF from both levels. The
+# reference has a 0.1 ps step and tight simulator tolerances, and delay and
+# slew must agree with the built table within 0.05 ps or 0.1%.
+set reference {step_override 0.1e-12 simulator_options {reltol 1e-5 abstol 1e-14 vntol 1e-8 trtol 1}}
+set one_arc {
+    sky130_fd_sc_hd__nor2_1  Y_A_B0
+    sky130_fd_sc_hd__a21oi_2 Y_A1_A20_B10
+    sky130_fd_sc_hd__mux2i_1 Y_A0_A10_S0
+    sky130_fd_sc_hd__fa_1    SUM_A_B0_CIN0
+    sky130_fd_sc_hd__ebufn_2 Z_A_TE_B0
+    sky130_fd_sc_hd__clkinv_8 Y_A
+}
+set points {}
+foreach {cell id} $one_arc {
+    set rows [dict get $flow plan $cell arcs $id rows]
+    set columns [dict get $flow plan $cell arcs $id columns]
+    foreach {row column} [list 0 0 0 end end 0 end end mid mid] {
+        set row [expr {$row eq "end" ? $rows - 1 : $row eq "mid" ? $rows / 2 : $row}]
+        set column [expr {$column eq "end" ? $columns - 1 : $column eq "mid" ? $columns / 2 : $column}]
+        lappend points $cell $id $row $column
+    }
+}
+lappend points \
+    sky130_fd_sc_hd__clkinv_8 Y_A 2 3 \
+    sky130_fd_sc_hd__nor2_1 Y_A_B0 3 4 \
+    sky130_fd_sc_hd__nor2_1 Y_B_A0 3 4 \
+    sky130_fd_sc_hd__nor2_1 Y_A_B0 2 4 \
+    sky130_fd_sc_hd__ebufn_2 Z_TE_B_disable_A0 3 6 \
+    sky130_fd_sc_hd__ebufn_2 Z_TE_B_disable_A1 3 6
+
+set reference_jobs {}
+set listed {}
+foreach {cell id row column} $points {
+    set name "$cell/$id/$row/$column/reference"
+    if {[dict exists $listed $name]} {
+        continue
+    }
+    dict set listed $name [list $cell $id $row $column]
+    lappend reference_jobs [point_job $flow $cell $id $row $column $name $reference]
+}
+set reference_results [::lagchar::pool::run $reference_jobs -build [dict get $flow build]]
+
+test convergence-list-count {the fixed list holds 35 distinct points} -body {
+    dict size $listed
+} -result 35
+
+dict for {name place} $listed {
+    lassign $place cell id row column
+    set arc [dict get $flow plan $cell arcs $id arc]
+    foreach {edge quantities} [::lagchar::measure::deck_spec $arc] {
+        foreach quantity $quantities {
+            if {$quantity ni {delay slew}} {
+                continue
+            }
+            test convergence-reference-$cell-$id-$row-$column-$quantity-$edge \
+                "$cell $id point $row,$column output $edge $quantity against the reference" -body {
+                set result [dict get $reference_results $name]
+                if {[dict get $result status] ne "ok"} {
+                    error "reference run failed: [dict get $result reason]"
+                }
+                set built [built_point $flow $cell $id $row $column $quantity $edge]
+                set other [dict get $result values p0_0_${quantity}_$edge]
+                set difference [expr {abs($built - $other)}]
+                set allowed [expr {max(0.05e-12, 1e-3 * abs($other))}]
+                puts [format "reference %s %s %d,%d %s %s: %.4f ps built, %.4f ps reference, %.4f ps apart" \
+                    $cell $id $row $column $edge $quantity [expr {$built * 1e12}] [expr {$other * 1e12}] \
+                    [expr {$difference * 1e12}]]
+                expr {$difference <= $allowed ? "within" : "off by [expr {$difference * 1e12}] ps"}
+            } -result within
+        }
+    }
 }
 
 cleanupTests

@@ -15,7 +15,7 @@ set template [dict get $flow template]
 set load [expr {[lindex [dict get $template cells $cell grids {Y A combinational cell_rise} index_2] 0] \
     * [::lagchar::deck::capacitance_scale $template]}]
 set deck [::lagchar::deck::pincap $template [dict get $flow corner] $cell $states {A B} {Y} $load $slow_slew \
-    [dict get $flow sizing]]
+    [::lagchar::characterise::drive_sizing [dict get $flow corner] [dict get $flow sizing] $arcs]]
 set slow [::lagchar::pool::run [list [dict create name $cell/pin_capacitance/slow deck $deck \
     parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]] -build [dict get $flow build]]
 

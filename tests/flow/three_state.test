@@ -10,8 +10,6 @@ set template [dict get $flow template]
 set corner [dict get $flow corner]
 set build [dict get $flow build]
 set time_scale [::lagchar::deck::time_scale $template]
-set second_sizing [dict get $flow sizing]
-dict set second_sizing disable_hold_fraction 0.2
 
 proc built_value {flow cell id row column edge} {
     set arc_plan [dict get $flow plan $cell arcs $id]
@@ -32,13 +30,15 @@ dict for {id arc_plan} [dict get $flow plan $cell arcs] {
         continue
     }
     set grid [::lagchar::characterise::arc_grid $template $corner $arc]
+    set second_sizing [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] [list $arc]]
+    dict set second_sizing disable_hold_fraction 0.2
     set row [expr {[llength [dict get $grid index_1]] / 2}]
     set point [dict create index_1 [lrange [dict get $grid index_1] $row $row] \
         index_2 [lrange [dict get $grid index_2] end end]]
     set deck [::lagchar::deck::three_state $template $corner $arc $point $second_sizing]
     set name "$cell/$id/second"
     lappend jobs [dict create name $name deck $deck parse [list ::lagchar::measure::deck_values 1 1 \
-        [::lagchar::measure::deck_spec $arc] [dict get $corner vdd] [dict get $second_sizing disable_minimum_current]]]
+        [::lagchar::measure::deck_spec $arc] [dict get $corner vdd] [::lagchar::measure::limits $second_sizing]]]
     lappend checks $id [dict get $arc edge] $row [expr {[llength [dict get $grid index_2]] - 1}] $name
 }
 set second [::lagchar::pool::run $jobs -build $build]
@@ -75,6 +75,22 @@ foreach {id edge row last name} $checks {
     } -result {within 2%}
 }
 
+# A disable from 1 at the slowest slew has its current at a tenth before
+# the input's 50% point. Its run may stop only after the ramp has ended, so
+# the built deck must hold a negative delay there, not a failed measure.
+test three_state-disable-negative-delay {ebufn_2 disable from 1 at the slowest slew is timed before its trigger} -body {
+    set id Z_TE_B_disable_A1
+    set arc_plan [dict get $flow plan $cell arcs $id]
+    set last [expr {[dict get $arc_plan rows] - 1}]
+    set delay [built_value $flow $cell $id $last 0 fall]
+    set result [dict get $flow results [dict get $arc_plan job]]
+    set rest [dict get $result values p${last}_0_rest]
+    set enabled [dict get $result values p${last}_0_enabled]
+    puts [format "disable %s at the slowest slew: %.2f ps, current %.3g A of %.3g A when the run stopped" \
+        $id [expr {$delay * 1e12}] $rest $enabled]
+    list [expr {$delay < 0}] [expr {abs($rest) <= [dict get $flow sizing disable_current_fraction] * abs($enabled)}]
+} -result {1 1}
+
 # Z capacitance with the driver off
 set capacitance [lindex [dict get $flow plan $cell capacitance] 1]
 set arcs {}
@@ -85,7 +101,8 @@ set states [::lagchar::characterise::output_states $arcs]
 set load [expr {[lindex [dict get [::lagchar::characterise::arc_grid $template $corner [lindex $arcs 0]] index_2] 0] \
     * [::lagchar::deck::capacitance_scale $template]}]
 set deck [::lagchar::deck::pincap $template $corner $cell $states {A TE_B} {} $load \
-    [expr {10 * [dict get $flow sizing pincap_slew]}] [dict get $flow sizing]]
+    [expr {10 * [dict get $flow sizing pincap_slew]}] \
+    [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] $arcs]]
 set slow [::lagchar::pool::run [list [dict create name $cell/output_capacitance/slow deck $deck \
     parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]] -build $build]
 

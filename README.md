@@ -15,6 +15,8 @@ make test    # unit tests, a characterisation from a clean build/, the flow test
 
 `make test` ends with one line, `N passed, M failed`.
 
+`make bench` times a cold and a warm run of tt_025C_1v80 and writes `reports/runtime.md`. It is a benchmark, and nothing in CI fails on its times.
+
 ## Tools
 
 lagchar is Tcl 8.6 with tcllib. It runs Magic 8.3 for extraction and ngspice 45 in batch mode, and reads the sky130A kit from `$PDK_ROOT` (default `/opt/pdk`). GNU `time` reports the CPU seconds of each ngspice run. `.ci/run` installs the Debian packages it needs (`tcl-dev`, `tcllib`, `time`) and checks that ngspice, magic, sta, yosys and signoff answer.
