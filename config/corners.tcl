@@ -8,11 +8,11 @@
 # up to window_tries runs.
 #
 # The step rule sizes each output edge from the devices that drive it, at
-# drive_resistance ohms per square (W/L) of the nfet or pfet network. Those
-# figures are about a 3.5th of what the slews of our own tt tables give (11
-# to 14 kOhm for nfets, 50 kOhm for pfets), because meas interpolates
-# linearly between time points and needs about ten of them in each output
-# time constant. The convergence test catches a wrong figure.
+# the corner's drive_resistance in ohms per square (W/L) of the nfet or pfet
+# network. Those figures are about a 3.5th of the least that the slews of
+# our own tables give at the corner, because meas interpolates linearly
+# between time points and needs about ten of them in each output time
+# constant. The convergence test catches a figure that is too large.
 #
 # A disable holds the output a tenth of the swing inside its driven rail and
 # ends when the cell's current has fallen to a tenth. Its run stops once the
@@ -22,7 +22,6 @@ set sizing {
     tstart 20e-12
     settle_tau 4
     intrinsic_capacitance 2e-15
-    drive_resistance {nfet 3.2e3 pfet 14e3}
     guard_time 50e-12
     window_start 4
     window_tries 4
@@ -40,10 +39,11 @@ set corners {
         process tt vdd 1.8 temp 25 rbb 0
         base tt_025C_1v80
         window_resistance 20e3
+        drive_resistance {nfet 3.2e3 pfet 14e3}
         sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}
         groups_left_out {
             {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
-                "the disable delay moved 6.7 ps with A low and 5.5 ps with A high between Z held at\
+                "the disable delay moved 6.4 ps with A low and 5.9 ps with A high between Z held at\
                 10% and at 20% of the swing, past the 2% or 2 ps of its second simulation"}
         }
         refine {
@@ -64,6 +64,7 @@ set corners {
         process ss vdd 1.6 temp 100 rbb 0
         base ss_100C_1v60
         window_resistance 40e3
+        drive_resistance {nfet 5.3e3 pfet 19.6e3}
         left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"
         refine {}
         groups_left_out {

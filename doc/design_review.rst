@@ -36,7 +36,12 @@ Findings of the design review
      - The budget allowed 100 s a corner, but a step of one fiftieth of the faster edge took 750 CPU seconds, and a fixed 8 ns window was too short at 1.5 ns into 86 fF.
      - serious
      - Largest step a tenth of the faster edge and at most 10 ps, window sized per point, a settle check that fails the deck, fault rebuilds limited to their corner, stage times printed.
-     - Step rule and window in ``lib/lagchar/deck.tcl``, settle check in ``measure::delay_deck`` (``tests/measure.test``), ``tests/flow/convergence.test`` at the fastest point of every built arc against a 0.5 ps step, stage times in ``tests/run.tcl`` and ``.ci/run``. The fault rebuilds come with step 3.
+     - Step rule and window in ``lib/lagchar/deck.tcl``, settle check in ``measure::deck_values`` (``tests/measure.test``), ``tests/flow/convergence.test`` at the fastest point of every built arc against a 0.5 ps step, stage times in ``tests/run.tcl`` and ``.ci/run``. The fault rebuilds come with step 3. The rule and the cost were repaired later (next row).
+   * - 4 (repair)
+     - The first full build cost ten times the estimate. Our run of main at fc79bf2 took 910 s of wall time and 1729 ngspice CPU seconds at tt (fa_1 1118 of them) and 1677 s of wall time at ss, on a machine busy with other runs. Against a reference with a 0.1 ps step and tight tolerances, the single 2 kOhm edge bound missed at 56 of 588 delay and slew values of nor2_1 and clkinv_8, worst the clkinv_8 rise slew at the third slew and fourth load (34.11 ps against 33.16 ps, 2.9%).
+     - other
+     - The corner's model section as its own lines, ``alter`` of the load and the input ``pwl``, a ``stop when`` after the ramp in every delay, enable and disable run, and a step from each output edge's own drive network (3.2 kOhm per nfet square, 14 kOhm per pfet square). The old rule on the new decks gave the old tables within 0.0008 ps at 6832 delay and slew values, so every larger change comes from the step.
+     - ``tests/flow/convergence.test`` on a fixed list of 36 points against the reference (0.05 ps or 0.1%), ``tests/deck.test``, ``tests/extract.test`` and ``tests/characterise.test`` for the rule. The measured corner cost is in ``reports/runtime.md`` (``make bench``). The corner misses its 200 s target, see ``signoff/pending``.
    * - 5
      - With ``vg gate`` the ring's stressed pfet sees 1.8 V at every bias, so S is flat at constant supply, and with ``vg overdrive`` constant speed is flat.
      - serious
@@ -90,7 +95,7 @@ Found while building
      - fix
      - covered by
    * - B1
-     - The ebufn_2 disable delay, measured as the plan says, depends on how far inside its rail Z is held. At tt and the middle slew, the delay from 0 is 88.6 ps with Z at 10% of the swing and 82.0 ps at 20%, and from 1 it is 21.7 ps against 16.2 ps. A tenth of the enabled current is reached at a higher gate drive when the driver sees a larger drain voltage, so the two holds cannot agree within 2% or 2 ps. Lower and higher current fractions (1%, 50%) were run as well and do not remove the dependence.
+     - The ebufn_2 disable delay, measured as the plan says, depends on how far inside its rail Z is held. At tt and the middle slew, the delay from 0 is 88.63 ps with Z at 10% of the swing and 82.24 ps at 20% (128 fF), and from 1 it is 21.74 ps against 15.81 ps, in the flow tests of the corner-cost repair. The first build, with a load-sized step, had 88.6 against 82.0 ps and 21.7 against 16.2 ps. A tenth of the enabled current is reached at a higher gate drive when the driver sees a larger drain voltage, so the two holds cannot agree within 2% or 2 ps. Lower and higher current fractions (1%, 50%) were run as well and do not remove the dependence.
      - None yet. The disable groups of ebufn_2 are left out of both libraries, and the failing cases stand as misses until a measurement that holds its second simulation is found.
      - ``tests/flow/three_state.test``. Pending: the two ``miss:three_state-disable-second`` rows.
    * - B2
@@ -127,3 +132,43 @@ Cases from the second reading of the plan
      - The constant-speed library is written and would ship, but no run of ``make test`` gives ``signoff/constant_speed.toml`` to signoff, so a wrong supply would go unseen.
      - ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the budget.
      - Not built yet (step 4). Pending: ``plan:signoff:constant_speed``.
+
+Findings of the second design review
+------------------------------------
+
+The second review read the changed plan and worked its cases with short runs. Findings R2 and R3 are covered by the repair of the corner cost. The others bind parts that are not built yet and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - No factor bounds a delay below the ratio floor. A factor works backwards on a negative delay and cannot carry a delay across zero, which nor2_1 B to Y fall does when its pfets age. Not measured here yet, because the aged corners are not built.
+     - serious
+     - Factors come from points at or above the floor. The ratio file records the largest difference left uncovered below it, and the path checks add it to their bound or list the cell.
+     - Step 5. Pending: ``plan:stage:derate_files``, ``plan:check:early_derated_path``.
+   * - R2
+     - The budget came to about 55 minutes, not 50, because an ss deck costs more than a tt one and signoff takes about half a minute a corner.
+     - other
+     - ss corners are budgeted at 1.7 times tt, signoff at 30 s a corner, and the plan names what gives if CI does not fit.
+     - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. The step that converges everywhere costs more than the review assumed, so the corner misses its 200 s target and stands on the pending list with its measured time.
+   * - R3
+     - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table has -46.47 ps there). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
+     - other
+     - Every stop waits for the end of its input ramp, the disable step leaves out the load, and disable points join the convergence list.
+     - The negative-delay case ``three_state-disable-negative-delay`` in ``tests/flow/three_state.test`` (ebufn_2 disable from 1 at the slowest slew), the stop lines checked in ``tests/deck.test`` (``deck-arc-1``), the load-free disable step in ``deck-arc-2`` and ``deck-timing-11``, and the disable at the middle slew and 128 fF from both levels in ``tests/flow/convergence.test``.
+   * - R4
+     - Constant-speed mode came before the ring that its bisection needs.
+     - other
+     - The ring deck is built with constant-speed mode.
+     - Step 5. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
+   * - R5
+     - Nothing locked the constant-speed corner, and signoff's ``lock`` check passed an unlocked limits file with a note.
+     - other
+     - ``constant_speed.limits.toml`` and ``ring.limits.toml`` are locked, and a test checks the generated supply, bias and temperature against the bisection's report.
+     - Step 5. Pending: ``plan:signoff:constant_speed``.

@@ -81,8 +81,8 @@ test characterise-groups-left-out-2 {a corner without rules keeps every group} -
 set sizing_folder [file join /tmp lagchar_sizing_test[pid]]
 file mkdir $sizing_folder
 file copy -force [file join $::cases_dir two_output_cell.spice] $sizing_folder
-set sizing_corner [dict create netlist_dir $sizing_folder]
-set sizing_base {tstart 20e-12 drive_resistance {nfet 12e3 pfet 30e3}}
+set sizing_corner [dict create netlist_dir $sizing_folder drive_resistance {nfet 12e3 pfet 30e3}]
+set sizing_base {tstart 20e-12}
 
 proc sizing_arc {output side {cell two_output_cell}} {
     dict create cell $cell output $output side $side
@@ -113,8 +113,8 @@ test characterise-sizing-2 {side state that turns a device off} -body {
 
 test characterise-sizing-3 {other sizing keys kept} -body {
     set sizing [::lagchar::characterise::drive_sizing $sizing_corner $sizing_base [list [sizing_arc Y {}]]]
-    list [dict get $sizing tstart] [dict get $sizing drive_resistance]
-} -result {20e-12 {nfet 12e3 pfet 30e3}}
+    list [dict get $sizing tstart] [lsort [dict keys $sizing]]
+} -result {20e-12 {edge_resistance fall_resistance rise_resistance tstart}}
 
 test characterise-sizing-4 {arcs of two cells or none, missing netlist and missing output} -body {
     list [error_of {edge_resistance [list [sizing_arc Y {}] [sizing_arc Y {} other_cell]]}] \
@@ -125,12 +125,14 @@ test characterise-sizing-4 {arcs of two cells or none, missing netlist and missi
     "netlist: [file join $sizing_folder absent_cell.spice] is missing" \
     {netlist: two_output_cell has no port Q}]
 
-# Resistances of each edge and of the faster, as set
-proc edge_resistances {arcs {base ""}} {
-    if {$base eq ""} {
-        set base $::sizing_base
+# Resistances of each edge and of the faster, as set, with the corner's
+# drive resistance per square replaced where one is given
+proc edge_resistances {arcs {drive ""}} {
+    set corner $::sizing_corner
+    if {$drive ne ""} {
+        dict set corner drive_resistance $drive
     }
-    set sizing [::lagchar::characterise::drive_sizing $::sizing_corner $base $arcs]
+    set sizing [::lagchar::characterise::drive_sizing $corner $::sizing_base $arcs]
     lmap key {rise_resistance fall_resistance edge_resistance} {dict get $sizing $key}
 }
 
@@ -160,9 +162,9 @@ test characterise-sizing-7 {weakest drive just above none} -body {
 } -result {3e+07 3000 3000}
 
 test characterise-sizing-8 {drive resistance of a conducting kind missing or garbled} -body {
-    list [catch {edge_resistances [list [sizing_arc Y {}]] {drive_resistance {nfet 12e3}}}] \
-        [catch {edge_resistances [list [sizing_arc Y {}]] {drive_resistance {nfet 12e3 pfet 30k}}}] \
-        [edge_resistances [list [sizing_arc Y {A 1 B 1}]] {drive_resistance {nfet 12e3}}]
+    list [catch {edge_resistances [list [sizing_arc Y {}]] {nfet 12e3}}] \
+        [catch {edge_resistances [list [sizing_arc Y {}]] {nfet 12e3 pfet 30k}}] \
+        [edge_resistances [list [sizing_arc Y {A 1 B 1}]] {nfet 12e3}]
 } -result {1 1 {Inf 6000.0 6000.0}}
 
 file delete -force $sizing_folder

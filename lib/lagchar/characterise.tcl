@@ -198,7 +198,12 @@ proc ::lagchar::characterise::drive_sizing {corner sizing arcs} {
         set squares [::lagchar::netlist::output_drive $text $cell [dict get $arc output] [dict get $arc side]]
         foreach kind {nfet pfet} edge {fall rise} {
             if {[dict get $squares $kind] > 0} {
-                set value [expr {[dict get $sizing drive_resistance $kind] / [dict get $squares $kind]}]
+                if {![dict exists $corner drive_resistance $kind]
+                        || ![::lagchar::finite [dict get $corner drive_resistance $kind]]} {
+                    ::lagchar::fail "config: corner [expr {[dict exists $corner name] ? [dict get $corner name] : ""}]\
+                        has no drive_resistance for the ${kind}s"
+                }
+                set value [expr {[dict get $corner drive_resistance $kind] / [dict get $squares $kind]}]
                 dict set resistance $edge [expr {min([dict get $resistance $edge], $value)}]
             }
         }

@@ -70,7 +70,7 @@ foreach {cell id edge fine} $fastest {
 set reference {step_override 0.1e-12 simulator_options {reltol 1e-5 abstol 1e-14 vntol 1e-8 trtol 1}}
 set one_arc {
     sky130_fd_sc_hd__nor2_1  Y_A_B0
-    sky130_fd_sc_hd__a21oi_2 Y_A1_A20_B10
+    sky130_fd_sc_hd__a21oi_2 Y_A1_A21_B10
     sky130_fd_sc_hd__mux2i_1 Y_A0_A10_S0
     sky130_fd_sc_hd__fa_1    SUM_A_B0_CIN0
     sky130_fd_sc_hd__ebufn_2 Z_A_TE_B0
@@ -106,9 +106,9 @@ foreach {cell id row column} $points {
 }
 set reference_results [::lagchar::pool::run $reference_jobs -build [dict get $flow build]]
 
-test convergence-list-count {the fixed list holds 35 distinct points} -body {
+test convergence-list-count {the fixed list holds 36 distinct points} -body {
     dict size $listed
-} -result 35
+} -result 36
 
 dict for {name place} $listed {
     lassign $place cell id row column
