@@ -26,6 +26,7 @@ set sizing {
     window_start 4
     window_tries 4
     window_growth 4
+    slew_steps 25
     pincap_slew 100e-12
     pincap_extra_window 2e-9
     disable_hold_fraction 0.1

@@ -1,10 +1,11 @@
 alter cload @LOAD@
 alter @vin[pwl] = [ 0 0 @TSTART@ 0 @RAMP_END@ @VDD@ ]
 stop when v(@RELATED@) ge @VDD@ when v(@OUTPUT@) @FIRST_BAND@
+@FIRST_STEP@
 let @P@_end = @FIRST_TEND@
 let @P@_tries = 0
 while @P@_tries < @TRIES@
-  tran @FIRST_TMAX@ $&@P@_end 0 @FIRST_TMAX@
+  tran $&@P@_step $&@P@_end 0 $&@P@_step
   let @P@_settle_@FIRST@ = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
   let @P@_off = abs(@P@_settle_@FIRST@ - @FIRST_RAIL@)
   if @P@_off <= @SETTLED@
@@ -15,6 +16,7 @@ while @P@_tries < @TRIES@
 end
 meas tran @P@_delay_@FIRST@ trig v(@RELATED@) val=@IN_RISE_V@ rise=1 targ v(@OUTPUT@) val=@OUT_FIRST_V@ @FIRST@=1
 meas tran @P@_slew_@FIRST@ trig v(@OUTPUT@) val=@FIRST_FROM_V@ @FIRST@=1 targ v(@OUTPUT@) val=@FIRST_TO_V@ @FIRST@=1
+@FIRST_KEEP@
 print @P@_delay_@FIRST@
 print @P@_slew_@FIRST@
 print @P@_settle_@FIRST@
@@ -22,10 +24,11 @@ delete all
 destroy all
 alter @vin[pwl] = [ 0 @VDD@ @TSTART@ @VDD@ @RAMP_END@ 0 ]
 stop when v(@RELATED@) le 0 when v(@OUTPUT@) @SECOND_BAND@
+@SECOND_STEP@
 let @P@_end = @SECOND_TEND@
 let @P@_tries = 0
 while @P@_tries < @TRIES@
-  tran @SECOND_TMAX@ $&@P@_end 0 @SECOND_TMAX@
+  tran $&@P@_step $&@P@_end 0 $&@P@_step
   let @P@_settle_@SECOND@ = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
   let @P@_off = abs(@P@_settle_@SECOND@ - @SECOND_RAIL@)
   if @P@_off <= @SETTLED@
@@ -36,6 +39,7 @@ while @P@_tries < @TRIES@
 end
 meas tran @P@_delay_@SECOND@ trig v(@RELATED@) val=@IN_FALL_V@ fall=1 targ v(@OUTPUT@) val=@OUT_SECOND_V@ @SECOND@=1
 meas tran @P@_slew_@SECOND@ trig v(@OUTPUT@) val=@SECOND_FROM_V@ @SECOND@=1 targ v(@OUTPUT@) val=@SECOND_TO_V@ @SECOND@=1
+@SECOND_KEEP@
 print @P@_delay_@SECOND@
 print @P@_slew_@SECOND@
 print @P@_settle_@SECOND@

@@ -2,6 +2,7 @@ alter cload @LOAD@
 alter @vin[pwl] = [ 0 @START_V@ @TSTART@ @START_V@ @RAMP_END@ @END_V@ ]
 let @P@_band = 0
 let @P@_low = 0
+@STEP@
 let @P@_end = @TEND@
 let @P@_tries = 0
 op
@@ -9,7 +10,7 @@ let @P@_band = abs(@REST@ * i(vhold))
 let @P@_low = -@P@_band
 stop when v(@RELATED@) @RAMP_DONE@ when i(vhold) gt $&@P@_low when i(vhold) lt $&@P@_band
 while @P@_tries < @TRIES@
-  tran @TMAX@ $&@P@_end 0 @TMAX@
+  tran $&@P@_step $&@P@_end 0 $&@P@_step
   let @P@_rest = i(vhold)[length(i(vhold)) - 1]
   let @P@_left = abs(@P@_rest) - @P@_band
   if @P@_left <= 0

@@ -21,13 +21,13 @@ The circuit is parsed once. Each point sets the load capacitor and the input ``p
 
 The input is a straight ramp whose full swing takes the library slew divided by 0.6, which we derive from the driver waveform and check against the thresholds. Each transient stops (``stop when``) once its input ramp has ended and its output is inside the 10% band of the rail it is heading for. The stop waits for the ramp because some delays are negative: an ebufn_2 disable from 1 at the slowest slew has its current at a tenth before the enable input's 50% point, and a stop on the current alone would end the run before the trigger of its ``meas``. The settled window of a point is the ramp plus four time constants of a bound on the output resistance into the load (20 kOhm at tt, 40 kOhm at ss), and a run starts with four times that, which costs nothing when it stops early. The load alone does not size every window, because fa_1 takes about 0.4 ns inside before SUM moves at all. A point whose output is not in its band when its window ends runs again with the window four times longer, up to four runs in all. A point whose measure fails, or whose output is still unsettled after the last run, fails the whole deck, and its cell is left out of the corner with the deck and reason printed.
 
-The largest time step of a transient is a tenth of the shorter of the input ramp and the output edge expected from the cell's own drive, never more than 10 ps. The expected edge is 2.2 R C, with C the load plus 2 fF. R comes from the extracted netlist. The nfets between the output and VGND form a resistor network for the falling edge, and the pfets between the output and VPWR one for the rising edge, each device counted in squares (W/L). A device whose gate is a side input held at the level that turns it off is left out, and every other device counts as fully on, so R can only come out low. Series and parallel devices combine as resistors do, which puts the two stacked pullup pfets of nor2_1 at 3.3 squares and its one switching nfet at 4.3. R is 3.2 kOhm per nfet square and 14 kOhm per pfet square divided by the squares, about a 3.5th of the resistance that the slews of our tt tables give (11.1 to 13.7 kOhm per nfet square and 49.5 to 50.4 kOhm per pfet square over every built arc). The margin is needed because ``meas`` interpolates linearly between time points, so a crossing needs about ten points in each output time constant. The rising and falling transients of a point each take the step of their own edge. ngspice's own tolerances stay at their defaults. In our study (below), tighter ones (``chgtol`` of 1e-16 and 1e-17, ``trtol`` of 1) moved no value toward the reference, and a larger step with ``reltol`` 1e-5 and ``chgtol`` 1e-17 converged at about the same cost.
+The largest time step of a transient is a tenth of the shorter of the input ramp and the output edge expected from the cell's own drive, never more than 10 ps. The expected edge is 2.2 R C, with C the load plus 2 fF. R comes from the extracted netlist. The nfets between the output and VGND form a resistor network for the falling edge, and the pfets between the output and VPWR one for the rising edge, each device counted in squares (W/L). A device whose gate is a side input held at the level that turns it off is left out, and every other device counts as fully on, so R can only come out low. Series and parallel devices combine as resistors do, which puts the two stacked pullup pfets of nor2_1 at 3.3 squares and its one switching nfet at 4.3. R is the corner's resistance per square divided by the squares. At tt that is 3.2 kOhm per nfet square and 14 kOhm per pfet square, about a 3.5th of the least that the slews of our tt tables give (11.1 to 13.7 kOhm per nfet square and 49.5 to 50.4 kOhm per pfet square over every built arc, from the slope of the slew over the two largest loads at the fastest input). At ss it is 5.3 and 19.6 kOhm, a 3.5th of the least there (18.5 and 68.6 kOhm). The margin is needed because ``meas`` interpolates linearly between time points, so a crossing needs about ten points in each output time constant. The rising and falling transients of a point each take the step of their own edge. For slow inputs the drive estimate is far too short, because the output then follows its input, and at ss, whose slews reach 5 ns, it made the corner cost eight times tt. So the rows after the first step by a 25th of the output slew that the same load and edge gave at the fastest slew, where that is longer than the drive rule's step, and never by more than the ramp rule's. The first row keeps its slews in ngspice variables for the others. An output edge never got much faster as its input slowed: the least ratio of any output slew in our tt and ss tables to the one at the fastest slew was 0.94. A bound from the row just before is tighter still, and it moved small delays at the slowest slew past 0.05 ps (mux2i_1 A0 fall at 1.5 ns, 0.14 ps off), so we do not use it. ngspice's own tolerances stay at their defaults. In the study of this repair, tighter ones (``chgtol`` of 1e-16 and 1e-17, ``trtol`` of 1) moved no value toward the reference, and a larger step with ``reltol`` 1e-5 and ``chgtol`` 1e-17 converged at about the same cost.
 
 A disable holds its output, so the load does not matter to it. Its step uses the same rule with the load left out, which follows the enable ramp and the cell's own edge. At the middle slew and 128 fF the disable from 0 read 89.34 ps with a 10 ps step, 88.66 ps with 2 ps and 88.627 ps against a 0.1 ps step with tight tolerances (study run of this repair, Z held at 10% of the swing).
 
-Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the four grid corners and the middle point of one arc of every cell, the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), and the ebufn_2 disable at the middle slew and 128 fF from both levels. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.77 of the bound (clkinv_8 rise delay at the second slew and fifth load, 83.26 ps against 83.33 ps). The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
+Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the four grid corners and the middle point of one arc of every cell, the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), and the ebufn_2 disable at the middle slew and 128 fF from both levels. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
 
-Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted.
+Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted. These runs keep their fixed window and do not stop early, because the charge integral needs every internal node settled, which no output condition shows.
 
 The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``.
 

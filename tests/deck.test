@@ -36,10 +36,19 @@ test deck-render-4 {point template leaves no token with every token given} -body
         dict set tokens [string trim $token @] 1
     }
     set full [::lagchar::deck::render $point $tokens]
-    list [regexp {@[A-Z0-9_]+@} $full] [lsearch -all -inline -regexp [dict keys $tokens] {(TEND|TMAX)$}] \
+    list [regexp {@[A-Z0-9_]+@} $full] [lsearch -all -inline -regexp [dict keys $tokens] {(TEND|TMAX|STEP|KEEP)$}] \
         [deck_stop {::lagchar::deck::render $point [dict remove $tokens FIRST_TEND]}] \
-        [deck_stop {::lagchar::deck::render $point [dict remove $tokens SECOND_TMAX]}]
-} -result {0 {FIRST_TEND FIRST_TMAX SECOND_TEND SECOND_TMAX} {deck: token @FIRST_TEND@ has no value} {deck: token @SECOND_TMAX@ has no value}}
+        [deck_stop {::lagchar::deck::render $point [dict remove $tokens SECOND_STEP]}] \
+        [deck_stop {::lagchar::deck::render $point [dict remove $tokens FIRST_KEEP]}]
+} -result {0 {FIRST_KEEP FIRST_STEP FIRST_TEND SECOND_KEEP SECOND_STEP SECOND_TEND} {deck: token @FIRST_TEND@ has no value} {deck: token @SECOND_STEP@ has no value} {deck: token @FIRST_KEEP@ has no value}}
+
+# A disable keeps no output slew, having none
+test deck-render-5 {window and step tokens of the three-state point templates} -body {
+    lmap name {enable_point.sp disable_point.sp} {
+        set text [::lagchar::deck::template_text $name]
+        lsearch -all -inline -regexp [lsort -unique [regexp -all -inline {@[A-Z0-9_]+@} $text]] {(TEND|TMAX|STEP|KEEP)@$}
+    }
+} -result {{@KEEP@ @STEP@ @TEND@} {@STEP@ @TEND@}}
 
 # Window and step of a point
 
@@ -184,6 +193,17 @@ test deck-timing-14 {missing edge resistance, unknown edge and option with no va
 test deck-timing-15 {unknown option} -body {
     catch {deck_step 1.5e-9 1e-15 $deck_sizing -stepload 0.0}
 } -result 1
+
+# Just past the 100 ps points: a 99.9 ps ramp and a 100.09 ps edge step by
+# 9.99 ps and 10.009 ps, a 100.1 ps ramp and a 99.909 ps edge by the 10 ps
+# cap and 9.99088 ps. Only the ramp step is capped.
+test deck-timing-16 {ramp and drive steps, tmax the smaller} -body {
+    lmap {slew load} [list [expr {$deck_cap_slew * 0.999}] [expr {$deck_cap_load * 1.001}] \
+            [expr {$deck_cap_slew * 1.001}] [expr {$deck_cap_load * 0.999}]] {
+        set timing [deck_timing $slew $load]
+        lmap key {ramp_step drive_step tmax} {::lagchar::deck::number [dict get $timing $key]}
+    }
+} -result {{9.990000e-12 1.000912e-11 9.990000e-12} {1.000000e-11 9.990880e-12 9.990880e-12}}
 
 # Ramp factor of the driver waveform
 
@@ -414,23 +434,26 @@ set deck_grid {index_1 {0.5} index_2 {0.001 0.005}}
 
 # Delay deck of A to Z, and enable and disable decks of TE_B with the input
 # falling (start 1, end 0) or rising (start 0, end 1)
-proc deck_arc {kind {start 1} {sizing ""} {sense positive_unate}} {
+proc deck_arc {kind {start 1} {sizing ""} {sense positive_unate} {grid ""} {edge rise}} {
     if {$sizing eq ""} {
         set sizing $::deck_arc_sizing
+    }
+    if {$grid eq ""} {
+        set grid $::deck_grid
     }
     set arc [dict create cell cell_t id Z_$kind output Z side {A 1}]
     if {$kind eq "delay"} {
         dict set arc related A
         dict set arc side {TE_B 0}
         dict set arc sense $sense
-        return [::lagchar::deck::delay $::deck_arc_template $::deck_arc_corner $arc $::deck_grid $sizing]
+        return [::lagchar::deck::delay $::deck_arc_template $::deck_arc_corner $arc $grid $sizing]
     }
     dict set arc related TE_B
     dict set arc start $start
     dict set arc end [expr {!$start}]
-    dict set arc edge rise
+    dict set arc edge $edge
     dict set arc timing_type three_state_$kind
-    return [::lagchar::deck::three_state $::deck_arc_template $::deck_arc_corner $arc $::deck_grid $sizing]
+    return [::lagchar::deck::three_state $::deck_arc_template $::deck_arc_corner $arc $grid $sizing]
 }
 
 # Each stop line checked against the last ramp of vin before it: "ok" where
@@ -462,11 +485,11 @@ test deck-arc-1 {every stop waits for the end of its input ramp} -body {
         [deck_stop_lines [deck_arc disable 1] TE_B] [deck_stop_lines [deck_arc disable 0] TE_B]
 } -result {{4 ok} {2 ok} {2 ok} {2 ok} {2 ok}}
 
-# Largest step of each point's tran lines, in point order
+# Fixed steps of each point, in point order
 proc deck_steps {deck} {
     set steps {}
     foreach line [split $deck \n] {
-        if {[regexp {^\s*tran \S+ \$&(p[0-9_]+)_end 0 (\S+)$} $line -> point step]} {
+        if {[regexp {^let (p[0-9]+_[0-9]+)_step = ([0-9.e+-]+)$} $line -> point step]} {
             dict lappend steps $point $step
         }
     }
@@ -506,12 +529,13 @@ test deck-arc-4 {missing netlist and missing subcircuit} -body {
 } -result [list "deck: netlist [file join $deck_folder absent cell_u.spice] is missing" \
     "deck: no subcircuit cell_u in [file join $deck_folder cell_u.spice]"]
 
-# tran lines of one point, in deck order
+# Step and tran lines of one point, in deck order
 proc deck_tran_lines {deck point} {
     set lines {}
     foreach line [split $deck \n] {
-        if {[string match "tran * \$&${point}_end *" [string trim $line]]} {
-            lappend lines [string trim $line]
+        set line [string trim $line]
+        if {[string match "let ${point}_step = *" $line] || [string match "tran * \$&${point}_end *" $line]} {
+            lappend lines $line
         }
     }
     return $lines
@@ -521,13 +545,160 @@ proc deck_tran_lines {deck point} {
 test deck-arc-5 {negative-unate deck runs the fall first, positive-unate the rise} -body {
     list [deck_tran_lines [deck_arc delay 1 "" negative_unate] p0_0] \
         [deck_tran_lines [deck_arc delay 1 "" positive_unate] p0_0]
-} -result {{{tran 1.320000e-12 $&p0_0_end 0 1.320000e-12} {tran 3.960000e-12 $&p0_0_end 0 3.960000e-12}} {{tran 3.960000e-12 $&p0_0_end 0 3.960000e-12} {tran 1.320000e-12 $&p0_0_end 0 1.320000e-12}}}
+} -result {{{let p0_0_step = 1.320000e-12} {tran $&p0_0_step $&p0_0_end 0 $&p0_0_step} {let p0_0_step = 3.960000e-12} {tran $&p0_0_step $&p0_0_end 0 $&p0_0_step}} {{let p0_0_step = 3.960000e-12} {tran $&p0_0_step $&p0_0_end 0 $&p0_0_step} {let p0_0_step = 1.320000e-12} {tran $&p0_0_step $&p0_0_end 0 $&p0_0_step}}}
 
 # Settled window 20 + 833.3 + 4 * 20k * 3f + 50 = 1143.3 ps at 1 fF, four of
 # them and two steps, 4573.3 + 2 * 1.32 and 4573.3 + 2 * 3.96 ps
 test deck-arc-6 {each run of a negative-unate point starts from its own window} -body {
     lsearch -all -inline [split [deck_arc delay 1 "" negative_unate] \n] {let p0_0_end = *}
 } -result {{let p0_0_end = 4.575973e-09} {let p0_0_end = 4.581253e-09}}
+
+# Step of the slower rows
+
+# Row 0 is a 16.7 ps ramp, 1.67 ps a step, row 1 an 833 ps ramp held at the
+# 10 ps cap. The drive steps are 2.2 * 6e3 * 3f / 10 = 3.96 ps (rise) and
+# 1.32 ps (fall) at 1 fF, and 2.2 * 6e3 * 12f / 10 = 15.84 ps and 5.28 ps at
+# 10 fF.
+set deck_row_grid {index_1 {0.01 0.5} index_2 {0.001 0.01}}
+
+proc deck_rows {kind args} {
+    set options [dict merge {-start 1 -sizing "" -sense positive_unate -edge rise} $args]
+    deck_arc $kind [dict get $options -start] [dict get $options -sizing] [dict get $options -sense] \
+        $::deck_row_grid [dict get $options -edge]
+}
+
+# Keep variable, divisor and bounds of each run's step at one point, in
+# deck order
+proc deck_step_bounds {deck point} {
+    set bounds {}
+    foreach line [lsearch -all -inline [split $deck \n] "let ${point}_step = *"] {
+        lappend bounds {*}[lsort -unique [regexp -all -inline {\$keep_\w+|/ \S+|\d\.\d+e[-+]\d+} $line]]
+    }
+    return $bounds
+}
+
+# Keep lines of a deck, each with the line before it
+proc deck_keeps {deck} {
+    set lines [split $deck \n]
+    lmap index [lsearch -all $lines {set keep_*}] {
+        list [lindex $lines $index] [lindex [lindex $lines [expr {$index - 1}]] 2]
+    }
+}
+
+# Rise min(1.67, 3.96) and fall min(1.67, 1.32) at 1 fF, the ramp step for
+# both at 10 fF
+test deck-step-1 {row 0 steps by the fixed rule and keeps each edge's slew} -body {
+    set deck [deck_rows delay]
+    list [deck_step_bounds $deck p0_0] [deck_step_bounds $deck p0_1] [deck_keeps $deck]
+} -result {{1.666667e-12 1.320000e-12} {1.666667e-12 1.666667e-12} {{{set keep_rise_0 = $&p0_0_slew_rise} p0_0_slew_rise} {{set keep_fall_0 = $&p0_0_slew_fall} p0_0_slew_fall} {{set keep_rise_1 = $&p0_1_slew_rise} p0_1_slew_rise} {{set keep_fall_1 = $&p0_1_slew_fall} p0_1_slew_fall}}}
+
+# Bounds are the run's own drive step, 15.84 ps for the rise at 10 fF above
+# the cap, and the 10 ps ramp step.
+test deck-step-2 {row 1 steps from its column's kept slew of the same edge} -body {
+    set positive [deck_rows delay]
+    set negative [deck_rows delay -sense negative_unate]
+    list [lsearch -all -inline [split $positive \n] "let p1_0_step = *"] \
+        [deck_step_bounds $positive p1_1] [deck_step_bounds $negative p1_0] [deck_step_bounds $negative p1_1]
+} -result {{{let p1_0_step = $keep_rise_0 / 25} {let p1_0_step = (p1_0_step gt 3.960000e-12) * p1_0_step + (p1_0_step le 3.960000e-12) * 3.960000e-12} {let p1_0_step = (p1_0_step lt 1.000000e-11) * p1_0_step + (p1_0_step ge 1.000000e-11) * 1.000000e-11} {let p1_0_step = $keep_fall_0 / 25} {let p1_0_step = (p1_0_step gt 1.320000e-12) * p1_0_step + (p1_0_step le 1.320000e-12) * 1.320000e-12} {let p1_0_step = (p1_0_step lt 1.000000e-11) * p1_0_step + (p1_0_step ge 1.000000e-11) * 1.000000e-11}} {{$keep_rise_1} {/ 25} 1.584000e-11 1.000000e-11 {$keep_fall_1} {/ 25} 5.280000e-12 1.000000e-11} {{$keep_fall_0} {/ 25} 1.320000e-12 1.000000e-11 {$keep_rise_0} {/ 25} 3.960000e-12 1.000000e-11} {{$keep_fall_1} {/ 25} 5.280000e-12 1.000000e-11 {$keep_rise_1} {/ 25} 1.584000e-11 1.000000e-11}}
+
+# The step lines of one run worked in Tcl, with a kept slew in place of the
+# variable and ngspice's comparisons as Tcl's
+proc deck_step_value {lines slew} {
+    set step ""
+    foreach line $lines {
+        regexp {^let (\S+) = (.*)$} $line -> name expression
+        regsub {\$keep_\w+} $expression $slew expression
+        set step [expr [string map [list $name $step gt > lt < ge >= le <=] $expression]]
+    }
+    return [::lagchar::deck::number $step]
+}
+
+# The p1_0 rise steps by the 3.96 ps drive step up to a 99 ps kept slew and
+# by the 10 ps ramp step from 250 ps, by a 25th of the slew between.
+test deck-step-3 {slower rows step by a 25th of the kept slew within the two bounds} -body {
+    set lines [lrange [lsearch -all -inline [split [deck_rows delay] \n] "let p1_0_step = *"] 0 2]
+    lmap slew {50e-12 98.9e-12 99e-12 99.1e-12 150e-12 249e-12 251e-12 500e-12} {deck_step_value $lines $slew}
+} -result {3.960000e-12 3.960000e-12 3.960000e-12 3.964000e-12 6.000000e-12 9.960000e-12 1.000000e-11 1.000000e-11}
+
+# 2 ps against the 1.67 ps and 10 ps of the rule on the two rows
+test deck-step-4 {step_override keeps nothing and sets every step} -body {
+    set sizing [dict replace $deck_arc_sizing step_override 2e-12]
+    lmap deck [list [deck_rows delay -sizing $sizing] [deck_rows enable -sizing $sizing]] {
+        set lines [split $deck \n]
+        list [llength [lsearch -all $lines {*keep*}]] [lsort -unique [lsearch -all -inline $lines {let *_step = *}]] \
+            [llength [lsearch -all $lines {let *_step = 2.000000e-12}]]
+    }
+} -result {{0 {{let p0_0_step = 2.000000e-12} {let p0_1_step = 2.000000e-12} {let p1_0_step = 2.000000e-12} {let p1_1_step = 2.000000e-12}} 8} {0 {{let p0_0_step = 2.000000e-12} {let p0_1_step = 2.000000e-12} {let p1_0_step = 2.000000e-12} {let p1_1_step = 2.000000e-12}} 4}}
+
+# Unloaded edge 2.2 * 2e3 * 2f / 10 = 0.88 ps, below both ramp steps
+test deck-step-5 {disable keeps nothing and every row steps by the fixed rule} -body {
+    lmap start {1 0} {
+        set deck [deck_rows disable -start $start]
+        list [llength [lsearch -all [split $deck \n] {*keep*}]] [deck_steps $deck]
+    }
+} -result {{0 {p0_0 8.800000e-13 p0_1 8.800000e-13 p1_0 8.800000e-13 p1_1 8.800000e-13}} {0 {p0_0 8.800000e-13 p0_1 8.800000e-13 p1_0 8.800000e-13 p1_1 8.800000e-13}}}
+
+test deck-step-6 {enable keeps and uses its one edge} -body {
+    lmap edge {rise fall} {
+        set deck [deck_rows enable -edge $edge]
+        list [deck_keeps $deck] [deck_step_bounds $deck p0_0] [deck_step_bounds $deck p1_0] [deck_step_bounds $deck p1_1]
+    }
+} -result {{{{{set keep_rise_0 = $&p0_0_slew_rise} p0_0_slew_rise} {{set keep_rise_1 = $&p0_1_slew_rise} p0_1_slew_rise}} 1.666667e-12 {{$keep_rise_0} {/ 25} 3.960000e-12 1.000000e-11} {{$keep_rise_1} {/ 25} 1.584000e-11 1.000000e-11}} {{{{set keep_fall_0 = $&p0_0_slew_fall} p0_0_slew_fall} {{set keep_fall_1 = $&p0_1_slew_fall} p0_1_slew_fall}} 1.320000e-12 {{$keep_fall_0} {/ 25} 1.320000e-12 1.000000e-11} {{$keep_fall_1} {/ 25} 5.280000e-12 1.000000e-11}}}
+
+test deck-step-7 {no slew_steps: one row renders, a second row does not} -body {
+    set sizing [dict remove $deck_arc_sizing slew_steps]
+    list [llength [deck_keeps [deck_arc delay 1 $sizing]]] [llength [deck_keeps [deck_arc enable 1 $sizing]]] \
+        [catch {deck_rows delay -sizing $sizing}] [catch {deck_rows enable -sizing $sizing}]
+} -result {4 2 1 1}
+
+# A bad divisor would only show in ngspice, after the first row had run, or
+# not at all (a negative one leaves the drive step).
+test deck-step-8 {slew_steps that is not a positive number} -body {
+    lmap steps {abc 0 -25 1} {
+        set sizing [dict replace $deck_arc_sizing slew_steps $steps]
+        list [catch {deck_rows delay -sizing $sizing}] [catch {deck_rows enable -sizing $sizing}]
+    }
+} -result {{1 1} {1 1} {1 1} {0 0}}
+
+# Uses of keep variables, and how many of them were not last set by row 0
+# from their own column and edge
+proc deck_keep_order {deck} {
+    set kept {}
+    set uses 0
+    set faults 0
+    foreach line [split $deck \n] {
+        if {[regexp {^set (keep_(\w+)_(\d+)) = \$&p(\d+)_(\d+)_slew_(\w+)$} $line -> name edge column row point slew_edge]} {
+            if {$edge eq $slew_edge && $column eq $point} {
+                dict set kept $name $row
+            } else {
+                dict unset kept $name
+            }
+            continue
+        }
+        if {![regexp {^let p(\d+)_\d+_step = } $line -> row]} {
+            continue
+        }
+        foreach name [regexp -all -inline {\$keep_\w+} $line] {
+            incr uses
+            set name [string range $name 1 end]
+            if {![dict exists $kept $name] || [dict get $kept $name] != 0} {
+                incr faults
+            }
+        }
+    }
+    return [list $uses $faults]
+}
+
+# Two slower rows to show that every use counts, and the same deck with its
+# lines reversed to show that the order is read
+test deck-step-9 {every kept slew is set on row 0 before its first use} -body {
+    set grid {index_1 {0.01 0.1 0.5} index_2 {0.001 0.01}}
+    set delay [deck_arc delay 1 "" negative_unate $grid]
+    list [deck_keep_order $delay] [deck_keep_order [deck_arc delay 1 "" positive_unate $grid]] \
+        [deck_keep_order [deck_arc enable 1 "" positive_unate $grid fall]] \
+        [deck_keep_order [deck_arc enable 0 "" positive_unate $grid rise]] \
+        [deck_keep_order [join [lreverse [split $delay \n]] \n]]
+} -result {{8 0} {8 0} {4 0} {4 0} {8 8}}
 
 file delete -force $deck_folder
 cleanupTests

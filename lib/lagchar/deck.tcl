@@ -123,15 +123,19 @@ proc ::lagchar::deck::point_timing {slew load corner sizing args} {
     set step_load [dict get $options -step_load]
     set step_capacitance [expr {$step_load eq "" ? $capacitance : $step_load + $intrinsic}]
     set output_edge [expr {2.2 * $resistance * $step_capacitance}]
-    set tmax [expr {min(10e-12, min($ramp, $output_edge) / 10.0)}]
+    set ramp_step [expr {min(10e-12, $ramp / 10.0)}]
+    set drive_step [expr {$output_edge / 10.0}]
+    set tmax [expr {min($ramp_step, $drive_step)}]
     if {[dict exists $sizing step_override]} {
         set tmax [dict get $sizing step_override]
     }
 
-    # two steps past the window, so that a measure at its end lies inside the run
+    # two steps past the settled window, so that a measure at its end lies
+    # inside a run that does not stop early
     set tend [expr {$tstop + 2 * $tmax}]
     set window [expr {[dict get $sizing window_start] * $tstop + 2 * $tmax}]
-    return [dict create ramp $ramp tstop $tstop tend $tend window $window tmax $tmax]
+    return [dict create ramp $ramp tstop $tstop tend $tend window $window tmax $tmax \
+        ramp_step $ramp_step drive_step $drive_step]
 }
 
 # A point whose output has not settled within 10% of its rail when its
@@ -289,12 +293,28 @@ proc ::lagchar::deck::slew_levels {template edge vdd} {
 }
 
 # One rendered point block per grid point, slews down the rows and loads
-# along the columns. Each run of a point gets its own window and step
-# (tokens PREFIX_TEND and PREFIX_TMAX), from the output edge it times.
+# along the columns. Each run of a point gets its own window and step, from
+# the output edge it times (tokens PREFIX_TEND, PREFIX_STEP and PREFIX_KEEP).
+#
+# An output edge never got much faster as its input slowed: over every
+# point of our tt and ss tables, the least ratio of an output slew to the
+# one that the same load gave at the fastest slew was 0.94. So that first
+# slew bounds the edge of the slower rows, which step at a slew_steps-th of
+# it where that is longer than the drive rule's step. The first row keeps
+# its output slews in ngspice variables for the others. A bound from the
+# row just before, which is tighter still, moved small delays at the
+# slowest slews past 0.05 ps.
 proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens runs} {
     set time_scale [time_scale $template]
     set capacitance_scale [capacitance_scale $template]
     set tstart [dict get $sizing tstart]
+    set measured [expr {![dict exists $sizing step_override]}]
+    if {$measured && [llength [dict get $grid index_1]] > 1} {
+        set steps [expr {[dict exists $sizing slew_steps] ? [dict get $sizing slew_steps] : ""}]
+        if {![::lagchar::finite $steps] || $steps <= 0} {
+            ::lagchar::fail "deck: slew_steps \"$steps\" is not a positive number"
+        }
+    }
     set points {}
     set row 0
     foreach slew [dict get $grid index_1] {
@@ -302,13 +322,30 @@ proc ::lagchar::deck::grid_points {template corner grid sizing point_template po
         foreach load [dict get $grid index_2] {
             set slew_seconds [expr {$slew * $time_scale}]
             set load_farads [expr {$load * $capacitance_scale}]
+            set point "p${row}_$column"
             set tokens $point_tokens
             foreach {prefix timing_options} $runs {
                 set timing [point_timing $slew_seconds $load_farads $corner $sizing {*}$timing_options]
+                set edge [expr {[dict exists $timing_options -edge] ? [dict get $timing_options -edge] : ""}]
+                set keep "keep_${edge}_$column"
+                set step [list "let ${point}_step = [number [dict get $timing tmax]]"]
+                set kept ""
+                if {$measured && $edge ne "" && $row == 0} {
+                    set kept "set $keep = \$&${point}_slew_$edge"
+                } elseif {$measured && $edge ne ""} {
+                    set drive [number [dict get $timing drive_step]]
+                    set ramp [number [dict get $timing ramp_step]]
+                    set name ${point}_step
+                    set step [list \
+                        "let $name = \$$keep / [dict get $sizing slew_steps]" \
+                        "let $name = ($name gt $drive) * $name + ($name le $drive) * $drive" \
+                        "let $name = ($name lt $ramp) * $name + ($name ge $ramp) * $ramp"]
+                }
                 dict set tokens ${prefix}TEND [number [dict get $timing window]]
-                dict set tokens ${prefix}TMAX [number [dict get $timing tmax]]
+                dict set tokens ${prefix}STEP [join $step \n]
+                dict set tokens ${prefix}KEEP $kept
             }
-            dict set tokens P "p${row}_$column"
+            dict set tokens P $point
             dict set tokens TSTART [number $tstart]
             dict set tokens RAMP_END [number [expr {$tstart + [dict get $timing ramp]}]]
             dict set tokens LOAD [number $load_farads]

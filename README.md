@@ -15,7 +15,7 @@ make test    # unit tests, a characterisation from a clean build/, the flow test
 
 `make test` ends with one line, `N passed, M failed`.
 
-`make bench` times a cold and a warm run of tt_025C_1v80 and writes `reports/runtime.md`. It is a benchmark, and nothing in CI fails on its times.
+`make bench` times a cold and a warm run of tt_025C_1v80 (`BENCH_CORNERS` names other corners) and writes `reports/runtime.md`. It is a benchmark, and nothing in CI fails on its times.
 
 ## Tools
 
