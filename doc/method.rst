@@ -27,6 +27,8 @@ A disable holds its output, so the load does not matter to it. Its step uses the
 
 Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the four grid corners and the middle point of one arc of every cell, the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), and the ebufn_2 disable at the middle slew and 128 fF from both levels. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
 
+The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit e44ad86 a cold tt corner took 204.8 s of wall time on two workers (394 ngspice CPU seconds, model loading 4.5% of them) and ss took 2366.7 s (4297 CPU seconds), against 910 s and 1677 s for the decks before this repair on a busier machine. The ss grid reaches 5 ns slews and 341 fF loads, where the ramp term of the step holds the fastest rows at a tenth of their ramp long after it has ended. Both figures miss their targets and stand on the pending list.
+
 Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted. These runs keep their fixed window and do not stop early, because the charge integral needs every internal node settled, which no output condition shows.
 
 The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``.
