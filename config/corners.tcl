@@ -14,10 +14,10 @@
 # between time points and needs about ten of them in each output time
 # constant. The convergence test catches a figure that is too large.
 #
-# A disable holds the output a tenth of the swing inside its driven rail and
-# ends when the cell's current has fallen to a tenth. Its run stops once the
-# current is below half that. A side state that drives less than the
-# minimum current cannot be timed that way.
+# A disable holds the output at half the swing, where the output devices stay
+# saturated through the turn-off, and ends when the cell's current has fallen
+# to a tenth. Its run stops once the current is below half that. A side state
+# that drives less than the minimum current cannot be timed that way.
 set sizing {
     tstart 20e-12
     settle_tau 4
@@ -29,7 +29,7 @@ set sizing {
     slew_steps 25
     pincap_slew 100e-12
     pincap_extra_window 2e-9
-    disable_hold_fraction 0.1
+    disable_hold_fraction 0.5
     disable_current_fraction 0.1
     disable_rest_fraction 0.5
     disable_minimum_current 1e-6
@@ -42,11 +42,6 @@ set corners {
         window_resistance 20e3
         drive_resistance {nfet 3.2e3 pfet 14e3}
         sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}
-        groups_left_out {
-            {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
-                "the disable delay moved 6.4 ps with A low and 5.9 ps with A high between Z held at\
-                10% and at 20% of the swing, past the 2% or 2 ps of its second simulation"}
-        }
         refine {
             {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
                 "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\
@@ -68,10 +63,6 @@ set corners {
         drive_resistance {nfet 5.3e3 pfet 19.6e3}
         left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"
         refine {}
-        groups_left_out {
-            {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_disable
-                "the disable measurement missed its second simulation at tt_025C_1v80"}
-        }
         cells {
             sky130_fd_sc_hd__nor2_1
             sky130_fd_sc_hd__a21oi_2

@@ -13,9 +13,10 @@ vin @RELATED@ 0 pwl(0 @START_V@ 1 @START_V@)
 xdut @PORTS@ @CELL@
 cload @OUTPUT@ 0 1f
 
-* An ideal source holds the output a little inside its driven rail, and the
-* delay ends when the cell's current into it has fallen to a fraction of its
-* enabled value. A pull resistor would time its own RC instead of the cell.
+* An ideal source holds the output between the rails, at half the swing in
+* the libraries, and the delay ends when the cell's current into it has
+* fallen to a fraction of its enabled value. A pull resistor would time its
+* own RC instead of the cell.
 vhold @OUTPUT@ 0 @HOLD_V@
 
 .control

@@ -20,8 +20,8 @@ Findings of the design review
    * - 1
      - ebufn_2 drives about 7.5 kOhm, so a 10 kOhm pull holds Z at 1.03 V at tt and the disable delay came out as the pull's RC (3.9 ps at 3 fF, 253 ps at 128 fF).
      - serious
-     - Hold Z with an ideal source 10% of the swing from the driven rail and end the delay when the cell's current into it has fallen to 10% of its enabled value. A second simulation at 20% and another load must agree within 2% or 2 ps.
-     - ``decks/disable.sp`` and ``tests/flow/three_state.test``, which also checks the delay across the smallest and largest loads. The second simulation misses at tt (see the case found while building, below), so the disable group is left out of both libraries. Pending: the two ``miss:three_state-disable-second`` rows.
+     - Hold Z with an ideal source and end the delay when the cell's current into it has fallen to 10% of its enabled value. A second simulation of the same definition at one point must agree within 2% or 2 ps. The hold was first 10% of the swing from the driven rail and is now half the swing (B1).
+     - ``decks/disable.sp`` and ``tests/flow/three_state.test``: the second simulation with the largest load and a step four times finer (``three_state-disable-rerun-*``), the delay across the smallest and largest loads, and the hold sensitivity at every slew (``three_state-disable-hold60-*``).
    * - 2
      - With every input low the fa_1 output pfets are not stressed, and a weaker pfet moves slow-input fall arcs either way, so the planned NMOS-fault rule failed on a correct design.
      - serious
@@ -95,9 +95,9 @@ Found while building
      - fix
      - covered by
    * - B1
-     - The ebufn_2 disable delay, measured as the plan says, depends on how far inside its rail Z is held. At tt and the middle slew, the delay from 0 is 88.63 ps with Z at 10% of the swing and 82.24 ps at 20% (128 fF), and from 1 it is 21.74 ps against 15.81 ps, in the flow tests of the corner-cost repair. The first build, with a load-sized step, had 88.6 against 82.0 ps and 21.7 against 16.2 ps. A tenth of the enabled current is reached at a higher gate drive when the driver sees a larger drain voltage, so the two holds cannot agree within 2% or 2 ps. Lower and higher current fractions (1%, 50%) were run as well and do not remove the dependence.
-     - None yet. The disable groups of ebufn_2 are left out of both libraries, and the failing cases stand as misses until a measurement that holds its second simulation is found.
-     - ``tests/flow/three_state.test``. Pending: the two ``miss:three_state-disable-second`` rows.
+     - The ebufn_2 disable delay, measured with Z held near its rail, depends on how far inside the rail Z is held. At tt and the middle slew, the delay from 0 is 88.63 ps with Z at 10% of the swing and 82.24 ps at 20% (128 fF), and from 1 it is 21.74 ps against 15.81 ps. A tenth of the enabled current is reached at a higher gate drive when the driver sees a larger drain voltage, so the two holds cannot agree within 2% or 2 ps. Lower and higher current fractions (1%, 50%) were run as well and do not remove the dependence.
+     - Z is held at half the swing, where the output devices stay saturated through the turn-off. The second simulation (largest load, a step four times finer) repeats the middle-slew delays within 0.01 ps at tt, and the disable groups are back in both libraries. Against a 60% hold the delay from 0 moves by at most 0.90 ps at any slew, and from 1 by up to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at the three slowest (``reports/disable.md``).
+     - ``tests/flow/three_state.test``: ``three_state-disable-rerun-*`` and ``three_state-disable-hold60-*``. The two ``three_state-disable-second-*`` cases still compare the 10% and 20% holds, which the test runs itself. They and the three slowest 60% cases from 1 stand on the pending list as misses.
    * - B2
      - Starting the falling input of a delay deck from the end of the rising run left the node between the a21oi_2 pull-up pfets partly discharged, 65.8 ps against 71.4 ps from the DC state (A1 to Y rise, 10 ps, 1.26 fF).
      - Each edge of every point runs from its own DC state.
@@ -107,6 +107,10 @@ Found while building
      - A point that has not settled runs again with its window four times longer, up to four runs.
      - ``decks/delay_point.sp``, and the settle check in ``measure::deck_values``.
 
+   * - B4
+     - The a21oi_2 B1 tables at tt have two added slews (9 by 7), but named the kit's 7 by 7 template ``del_1_7_7``. OpenSTA reads that, while ``yosys-abc`` and ``abc -liberty`` in Yosys stop on an assertion in ``Scl_LibertyScanTable``, so the library could not be used for synthesis.
+     - The writer declares a ``lu_table_template`` for each table size it writes (``del_1_9_7`` for those tables), with the kit's variables and the indices of the first table that names it.
+     - ``tests/liberty.test`` (a table with an added slew names a template of its own size). The Yosys mapping check in ``tests/flow/mapping.test`` reads every written library with ``yosys-abc`` and maps ``synth/adder_mux.v`` with it, and the case ``tests/cases/mapping_template_size.lib`` must fail.
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 
 Cases from the second reading of the plan
@@ -158,7 +162,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - ss corners are budgeted at 1.7 times tt, signoff at 30 s a corner, and the plan names what gives if CI does not fit.
      - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. In the CI run of commit e44ad86 the stages took: packages 5 s, tools 2 s, unit tests 18 s, cold characterisation 2350 s (tt 219 s, ss 2123 s), warm rerun 9 s, flow tests 91 s, signoff 7 s, 2482 s in all. The plan allows about 3.3 minutes for a tt-like corner, 5.7 for ss and 4 for the flow tests. The flow tests fit. tt took 219 s against 200 s, with the benchmark sharing the machine for its first minutes, and ss costs six times its budget. Its grid reaches 5 ns slews and 341 fF loads, and in one fa_1 deck the rising runs into the two largest loads take most of the time points (131366 at the fastest slew and 341 fF), where the ramp term holds the step at a tenth of a 17 ps ramp long after the ramp has ended. That stands on the pending list (``miss:budget:ss_corner_cost``).
    * - R3
-     - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table has -46.47 ps there). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
+     - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table had -46.47 ps there with Z held at 10% of the swing, and has -101.21 ps at half the swing). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
      - other
      - Every stop waits for the end of its input ramp, the disable step leaves out the load, and disable points join the convergence list.
      - The negative-delay case ``three_state-disable-negative-delay`` in ``tests/flow/three_state.test`` (ebufn_2 disable from 1 at the slowest slew), the stop lines checked in ``tests/deck.test`` (``deck-arc-1``), the load-free disable step in ``deck-arc-2`` and ``deck-timing-11``, and the disable at the middle slew and 128 fF from both levels in ``tests/flow/convergence.test``.

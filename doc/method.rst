@@ -10,7 +10,16 @@ Arcs
 
 Each output function gives the arcs. For every input we list the assignments of the other inputs under which the output depends on it (its side states), and each side state becomes one deck. A pin pair with one side state gets one timing group without ``when``. A pair with several gets a ``when`` group with ``sdf_cond`` for each, plus a default group whose delay at every point is the largest over the side states, with the slew of that same state. For sky130_fd_sc_hd__a21oi_2 that gives one side state each for A1 and A2 and three for B1. A non-unate pair, such as S of mux2i_1 or every input of the fa_1 SUM, gets its side states split by sense into a positive and a negative group, each with its own ``when`` groups and default.
 
-A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. The disable deck cannot use a pull resistor, because a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). Instead an ideal source holds Z a tenth of the swing inside its driven rail, and the delay runs from the enable input's threshold until the cell's current into that source has fallen to a tenth of its enabled value. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``. A floating output has no transition, so the disable groups carry scalar zero transition tables, which OpenSTA asks for. The Z capacitance is measured with the driver off.
+A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``. A floating output has no transition, so the disable groups carry scalar zero transition tables, which OpenSTA asks for. The Z capacitance is measured with the driver off.
+
+Disable delay
+-------------
+
+The disable deck holds Z with an ideal source at half the swing, and the delay runs from the enable input's 50% point until the cell's current into that source has fallen to a tenth of its value while enabled. A pull resistor cannot define the delay, because ebufn_2 drives only about 7.5 kOhm, so a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). Held at half the swing, the output devices stay saturated through the whole turn-off, so their current follows the gate and hardly depends on the level at which Z is held. The first definition held Z a tenth of the swing inside its driven rail, where the output devices start in their linear region. There the tenth is reached at a gate voltage that depends on the drain voltage, and holds of 10% and 20% gave 88.63 and 82.24 ps for the disable from 0 at tt and the middle slew, 6.39 ps apart (finding B1). The held output makes the delay independent of the load.
+
+``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.21 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. SS_SENSITIVITY
+
+The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.08 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. KIT_DISABLE
 
 Decks
 -----
@@ -37,8 +46,6 @@ Corners
 -------
 
 tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but signoff measured a kit median error of 12.2% there against the 10% limit (the run named in ``reports/accuracy.md``), so its library is written to ``build/left_out`` and the corner stands on the pending list. We do not tune it toward the kit, because our tables follow ngspice on the extracted cells. Most of the gap is in the fall tables, which come out faster than the kit's.
-
-Signoff does not simulate three-state disable tables (its report says so in a note), so the second simulation of ``tests/flow/three_state.test`` is the only check on them. That check misses at tt, and the ebufn_2 disable groups are left out of both libraries until a measurement that holds it is found.
 
 Cache and pool
 --------------

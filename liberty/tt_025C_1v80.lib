@@ -158,6 +158,39 @@ library ("lagchar_tt_025C_1v80") {
             }
             timing () {
                 related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                cell_rise ("del_1_7_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
+                    values ("0.046664, 0.046664, 0.046664, 0.046664, 0.046664, 0.046664, 0.046664", \
+                        "0.051333, 0.051333, 0.051333, 0.051333, 0.051333, 0.051333, 0.051333", \
+                        "0.062325, 0.062325, 0.062325, 0.062325, 0.062325, 0.062325, 0.062325", \
+                        "0.081070, 0.081070, 0.081070, 0.081070, 0.081070, 0.081070, 0.081070", \
+                        "0.100323, 0.100323, 0.100323, 0.100323, 0.100323, 0.100323, 0.100323", \
+                        "0.120912, 0.120912, 0.120912, 0.120912, 0.120912, 0.120912, 0.120912", \
+                        "0.121809, 0.121809, 0.121809, 0.121809, 0.121809, 0.121809, 0.121809");
+                }
+                rise_transition ("scalar") {
+                    values ("0");
+                }
+                cell_fall ("del_1_7_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
+                    values ("0.036147, 0.036147, 0.036147, 0.036147, 0.036147, 0.036147, 0.036147", \
+                        "0.033739, 0.033739, 0.033739, 0.033739, 0.033739, 0.033739, 0.033739", \
+                        "0.033018, 0.033018, 0.033018, 0.033018, 0.033018, 0.033018, 0.033018", \
+                        "0.026430, 0.026430, 0.026430, 0.026430, 0.026430, 0.026430, 0.026430", \
+                        "0.010369, 0.010369, 0.010369, 0.010369, 0.010369, 0.010369, 0.010369", \
+                        "-0.023447, -0.023447, -0.023447, -0.023447, -0.023447, -0.023447, -0.023447", \
+                        "-0.101214, -0.101214, -0.101214, -0.101214, -0.101214, -0.101214, -0.101214");
+                }
+                fall_transition ("scalar") {
+                    values ("0");
+                }
+            }
+            timing () {
+                related_pin : "TE_B";
                 timing_sense : "negative_unate";
                 timing_type : "three_state_enable";
                 cell_rise ("del_1_7_7") {

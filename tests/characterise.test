@@ -168,4 +168,49 @@ test characterise-sizing-8 {drive resistance of a conducting kind missing or gar
 } -result {1 1 {Inf 6000.0 6000.0}}
 
 file delete -force $sizing_folder
+# made-up disable arc on a 2 by 2 grid
+set disable_template [dict create units {time 1ns capacitive_load {1.0 pf}} slew_derate_from_library 1.0 \
+    cells {cell_z {grids {
+        {Z EN three_state_disable cell_rise} {template del index_1 {0.01 0.1} index_2 {0.001 0.002}}}}}]
+set disable_arc [dict create cell cell_z output Z related EN sense positive_unate \
+    timing_type three_state_disable edge rise side {} when "" sdf_cond "" id Z_EN_disable]
+set disable_corner [dict create name made_up vdd 1.8 refine {}]
+
+test characterise-disable-job-1 {a disable job of an arc that is no disable stops} -body {
+    error_of {::lagchar::characterise::disable_job $template $disable_corner {} $arc 0 0 0.5 1 name}
+} -result {disable: cell_x A to Y is not a disable arc}
+
+test characterise-disable-job-2 {a hold at or just past either rail, or garbled, stops} -body {
+    lmap hold {0 1 1.0001 -0.0001 half} {
+        error_of {::lagchar::characterise::disable_job $disable_template $disable_corner {} $disable_arc 0 0 $hold 1 name}
+    }
+} -result [list \
+    {disable: hold "0" is not a share of the swing between 0 and 1} \
+    {disable: hold "1" is not a share of the swing between 0 and 1} \
+    {disable: hold "1.0001" is not a share of the swing between 0 and 1} \
+    {disable: hold "-0.0001" is not a share of the swing between 0 and 1} \
+    {disable: hold "half" is not a share of the swing between 0 and 1}]
+
+test characterise-disable-job-3 {a step divisor under 1 or garbled stops} -body {
+    lmap divisor {0.999 four} {
+        error_of {::lagchar::characterise::disable_job $disable_template $disable_corner {} $disable_arc 0 0 0.5 $divisor name}
+    }
+} -result {{disable: step divisor "0.999" is not a number of at least 1} {disable: step divisor "four" is not a number of at least 1}}
+
+test characterise-disable-job-4 {a row or column just past the grid stops} -body {
+    list \
+        [error_of {::lagchar::characterise::disable_job $disable_template $disable_corner {} $disable_arc {0 2} 0 0.5 1 name}] \
+        [error_of {::lagchar::characterise::disable_job $disable_template $disable_corner {} $disable_arc -1 0 0.5 1 name}] \
+        [error_of {::lagchar::characterise::disable_job $disable_template $disable_corner {} $disable_arc 1 2 0.5 1 name}]
+} -result {{disable: slew row "2" is not on the grid} {disable: slew row "-1" is not on the grid} {disable: load column "2" is not on the grid}}
+
+test characterise-disable-job-5 {a divided step over two slew rows stops} -body {
+    error_of {::lagchar::characterise::disable_job $disable_template $disable_corner {} $disable_arc {0 1} 1 0.5 4 name}
+} -result {disable: a divided step needs one slew row, not 2}
+
+test characterise-disable-job-6 {inside every limit it reaches the netlist} -body {
+    set inside [dict merge $disable_corner {netlist_dir /nonexistent}]
+    error_of {::lagchar::characterise::disable_job $disable_template $inside {} $disable_arc 1 1 0.5 4 name}
+} -result {netlist: /nonexistent/cell_z.spice is missing}
+
 cleanupTests

@@ -307,9 +307,39 @@ test deck-stop-1 {settle band of each output edge} -body {
     list [::lagchar::deck::band rise 1.8] [::lagchar::deck::band fall 1.8] [::lagchar::deck::band rise 1.6]
 } -result {{gt 1.620000e+00} {lt 1.800000e-01} {gt 1.440000e+00}}
 
-test deck-stop-2 {end of each input ramp} -body {
-    list [::lagchar::deck::ramp_done rise 1.8] [::lagchar::deck::ramp_done fall 1.8]
-} -result {{ge 1.800000e+00} {le 0}}
+test deck-stop-2 {end of each input ramp, a millionth of the supply from its rail} -body {
+    list [::lagchar::deck::ramp_done rise 1.8] [::lagchar::deck::ramp_done fall 1.8] \
+        [::lagchar::deck::ramp_done rise 1.6] [::lagchar::deck::ramp_done fall 1.6]
+} -result {{ge 1.799998e+00} {le 1.800000e-06} {ge 1.599998e+00} {le 1.600000e-06}}
+
+# ngspice reads 1.600000e+00 a rounding step below 1.6, so a stop on the
+# rail itself never fired and ss runs went to the end of their windows
+proc deck_stop_time {vdd edge} {
+    set folder [file join [::tcltest::temporaryDirectory] deck_stop_$edge]
+    file mkdir $folder
+    set rail [::lagchar::deck::number $vdd]
+    lassign [expr {$edge eq "rise" ? [list 0 $rail gt] : [list $rail 0 lt]}] from to sense
+    set deck [join [list "* ramp stop at $vdd V" \
+        "vin in 0 pwl(0 0 1 0)" \
+        "rout in out 1k" "cout out 0 10f" \
+        ".control" \
+        "alter @vin\[pwl\] = \[ 0 $from 2.000000e-11 $from 3.666667e-11 $to \]" \
+        "stop when v(in) [::lagchar::deck::ramp_done $edge $vdd] when v(out) $sense [expr {$vdd / 2}]" \
+        "tran 1p 100n 0 1p" \
+        "print time\[length(time) - 1\]" \
+        ".endc" ".end"] \n]
+    ::lagchar::write_atomic [file join $folder deck.sp] $deck\n
+    set output [exec ngspice -b [file join $folder deck.sp] 2>@1]
+    file delete -force $folder
+    if {![regexp {time\[length\(time\) - 1\] = (\S+)} $output -> stopped]} {
+        error "no stop time in: $output"
+    }
+    return [expr {$stopped < 1e-9 ? "stopped" : "ran to $stopped s"}]
+}
+
+test deck-stop-3 {a run whose ramp ends at 1.6 or 1.8 V stops once the output is past half the swing} -body {
+    list [deck_stop_time 1.6 rise] [deck_stop_time 1.6 fall] [deck_stop_time 1.8 rise] [deck_stop_time 1.8 fall]
+} -result {stopped stopped stopped stopped}
 
 test deck-options-1 {no options, empty options and two options} -body {
     list [::lagchar::deck::options_line {tstart 20e-12}] \
@@ -463,7 +493,7 @@ proc deck_stop_lines {deck related} {
     set verdicts {}
     foreach line [split $deck \n] {
         if {[regexp {^alter @vin\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \]$} $line -> from to]} {
-            set ramp_done [expr {$to > $from ? "ge 1.800000e+00" : "le 0"}]
+            set ramp_done [expr {$to > $from ? "ge 1.799998e+00" : "le 1.800000e-06"}]
         }
         if {[string match "stop *" $line]} {
             set parts [split [string map {" when " \x01} $line] \x01]

@@ -221,6 +221,51 @@ proc ::lagchar::characterise::arc_deck {template corner arc grid sizing} {
     return [::lagchar::deck::three_state $template $corner $arc $grid $sizing]
 }
 
+# A disable deck apart from the corner's run: some slew rows of the arc's
+# grid at one load column, with Z held at the given share of the swing and
+# the step divided by the given factor (1 keeps the corner's rule)
+proc ::lagchar::characterise::disable_job {template corner sizing arc rows column hold divisor name} {
+    if {[dict get $arc timing_type] ne "three_state_disable"} {
+        ::lagchar::fail "disable: [dict get $arc cell] [dict get $arc related] to [dict get $arc output] is not a disable arc"
+    }
+    if {![::lagchar::finite $hold] || $hold <= 0 || $hold >= 1} {
+        ::lagchar::fail "disable: hold \"$hold\" is not a share of the swing between 0 and 1"
+    }
+    if {![::lagchar::finite $divisor] || $divisor < 1} {
+        ::lagchar::fail "disable: step divisor \"$divisor\" is not a number of at least 1"
+    }
+    set grid [arc_grid $template $corner $arc]
+    set slews {}
+    foreach row $rows {
+        if {![string is integer -strict $row] || $row < 0 || $row >= [llength [dict get $grid index_1]]} {
+            ::lagchar::fail "disable: slew row \"$row\" is not on the grid"
+        }
+        lappend slews [lindex [dict get $grid index_1] $row]
+    }
+    if {![string is integer -strict $column] || $column < 0 || $column >= [llength [dict get $grid index_2]]} {
+        ::lagchar::fail "disable: load column \"$column\" is not on the grid"
+    }
+    set load [lindex [dict get $grid index_2] $column]
+    if {$divisor != 1 && [llength $slews] != 1} {
+        ::lagchar::fail "disable: a divided step needs one slew row, not [llength $slews]"
+    }
+
+    set sizing [drive_sizing $corner $sizing [list $arc]]
+    dict set sizing disable_hold_fraction $hold
+    if {$divisor != 1} {
+        set timing [::lagchar::deck::point_timing \
+            [expr {[lindex $slews 0] * [::lagchar::deck::time_scale $template]}] \
+            [expr {$load * [::lagchar::deck::capacitance_scale $template]}] \
+            $corner $sizing -step_load 0.0]
+        dict set sizing step_override [expr {[dict get $timing tmax] / $divisor}]
+    }
+    set deck [::lagchar::deck::three_state $template $corner $arc \
+        [dict create index_1 $slews index_2 [list $load]] $sizing]
+    return [dict create name $name deck $deck parse [list ::lagchar::measure::deck_values \
+        [llength $slews] 1 [::lagchar::measure::deck_spec $arc] [dict get $corner vdd] \
+        [::lagchar::measure::limits $sizing]]]
+}
+
 # Decks of one corner: a deck per arc and side state, a pin capacitance deck
 # per cell and one more per cell with three-state outputs
 proc ::lagchar::characterise::jobs {template corner sizing} {

@@ -156,12 +156,14 @@ proc ::lagchar::deck::band {edge vdd} {
     return "lt [number [expr {0.1 * $vdd}]]"
 }
 
-# Stop condition of an input ramp that has ended
+# Stop condition of an input ramp that has ended. The rail is met within a
+# millionth of the supply, because a ramp to 1.6 V can end a rounding step
+# below it and then the stop never fires.
 proc ::lagchar::deck::ramp_done {edge vdd} {
     if {$edge eq "rise"} {
-        return "ge [number $vdd]"
+        return "ge [number [expr {$vdd * (1 - 1e-6)}]]"
     }
-    return "le 0"
+    return "le [number [expr {$vdd * 1e-6}]]"
 }
 
 # Simulator options of a deck, one .options line or none
@@ -375,6 +377,8 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         RELATED [dict get $arc related] \
         OUTPUT [dict get $arc output] \
         FIRST $first SECOND $second \
+        RISE_DONE [ramp_done rise $vdd] \
+        FALL_DONE [ramp_done fall $vdd] \
         IN_RISE_V [threshold $template input_threshold_pct_rise $vdd] \
         IN_FALL_V [threshold $template input_threshold_pct_fall $vdd] \
         OUT_FIRST_V [threshold $template output_threshold_pct_$first $vdd] \

@@ -38,7 +38,8 @@ proc ::lagchar::liberty::write {path template corner cells} {
     lappend lines "   the driver waveform, functions and index grids are read from the kit's $name Liberty"
     lappend lines "   headers ([dict get $template library]); no kit table value is used. */"
     lappend lines "library ([quote lagchar_$name]) \{"
-    lappend lines {*}[header $template $corner $cells]
+    lassign [sized_templates $template $cells] cells templates
+    lappend lines {*}[header $template $corner $templates]
     foreach cell [lsort [dict keys $cells]] {
         lappend lines {*}[cell_group $template $cell [dict get $cells $cell]]
     }
@@ -46,7 +47,7 @@ proc ::lagchar::liberty::write {path template corner cells} {
     ::lagchar::write_atomic $path "[join $lines \n]\n"
 }
 
-proc ::lagchar::liberty::header {template corner cells} {
+proc ::lagchar::liberty::header {template corner templates} {
     set name [dict get $corner name]
     set units [dict get $template units]
     set lines {}
@@ -76,25 +77,14 @@ proc ::lagchar::liberty::header {template corner cells} {
         lappend lines "    voltage_map ([quote $supply], [plain $value]);"
     }
 
-    set used [list [dict get $template driver_waveform name]]
-    dict for {cell data} $cells {
-        foreach group [dict get $data groups] {
-            dict for {kind grid} [dict get $group grid] {
-                lappend used [dict get $grid template]
-            }
-        }
-    }
-    dict for {table_name table} [dict get $template lu_table_templates] {
-        if {$table_name ni $used} {
-            continue
-        }
+    dict for {table_name table} $templates {
         lappend lines "    lu_table_template ([quote $table_name]) \{"
-        foreach field {variable_1 variable_2} {
+        foreach field {variable_1 variable_2 variable_3} {
             if {[dict exists $table $field]} {
                 lappend lines "        $field : [quote [dict get $table $field]];"
             }
         }
-        foreach field {index_1 index_2} {
+        foreach field {index_1 index_2 index_3} {
             if {[dict exists $table $field]} {
                 lappend lines "        $field ([vector [dict get $table $field]]);"
             }
@@ -110,6 +100,94 @@ proc ::lagchar::liberty::header {template corner cells} {
     lappend lines {*}[values_lines [dict get $waveform values] "        " plain]
     lappend lines "    \}"
     return $lines
+}
+
+# Table templates of the written tables. A table whose grid has gained points
+# names a template of its own size, because ABC stops on a table whose index
+# is longer than its template's. The kit's templates keep their own indices,
+# and a new one takes the indices of the first table that names it.
+proc ::lagchar::liberty::sized_templates {template cells} {
+    set kit [dict get $template lu_table_templates]
+    set sized {}
+    set waveform [dict get $template driver_waveform name]
+    if {[dict exists $kit $waveform]} {
+        dict set sized $waveform [dict get $kit $waveform]
+    }
+    set renamed {}
+    foreach cell [lsort [dict keys $cells]] {
+        set data [dict get $cells $cell]
+        set groups {}
+        foreach group [dict get $data groups] {
+            dict for {kind grid} [dict get $group grid] {
+                lassign [template_of_size $kit $grid] name entry
+                if {![dict exists $sized $name]} {
+                    dict set sized $name $entry
+                }
+                dict set group grid $kind template $name
+            }
+            lappend groups $group
+        }
+        dict set data groups $groups
+        dict set renamed $cell $data
+    }
+
+    set ordered {}
+    foreach name [dict keys $kit] {
+        if {[dict exists $sized $name]} {
+            dict set ordered $name [dict get $sized $name]
+        }
+    }
+    foreach name [lsort [dict keys $sized]] {
+        if {![dict exists $ordered $name]} {
+            dict set ordered $name [dict get $sized $name]
+        }
+    }
+    return [list $renamed $ordered]
+}
+
+# Name and contents of the template that fits one table grid
+proc ::lagchar::liberty::template_of_size {kit grid} {
+    set base [dict get $grid template]
+    if {![dict exists $kit $base]} {
+        ::lagchar::fail "liberty: table template $base is not in the kit library"
+    }
+    set entry [dict get $kit $base]
+    set sizes {}
+    set kit_sizes {}
+    foreach axis {index_1 index_2 index_3} {
+        if {[dict exists $grid $axis] != [dict exists $entry $axis]} {
+            ::lagchar::fail "liberty: a table under $base has another number of axes than its template"
+        }
+        if {[dict exists $grid $axis]} {
+            lappend sizes [llength [dict get $grid $axis]]
+            lappend kit_sizes [llength [dict get $entry $axis]]
+        }
+    }
+    if {$sizes eq $kit_sizes} {
+        return [list $base $entry]
+    }
+
+    set stem $base
+    set pattern "^(.*)_[join $kit_sizes _]\$"
+    regexp $pattern $base -> stem
+    set name ${stem}_[join $sizes _]
+    foreach axis {index_1 index_2 index_3} {
+        if {[dict exists $grid $axis]} {
+            dict set entry $axis [dict get $grid $axis]
+        }
+    }
+    if {[dict exists $kit $name]} {
+        set other [dict get $kit $name]
+        foreach axis {index_1 index_2 index_3} {
+            if {[dict exists $other $axis] != [dict exists $entry $axis]
+                    || ([dict exists $other $axis]
+                        && [llength [dict get $other $axis]] != [llength [dict get $entry $axis]])} {
+                ::lagchar::fail "liberty: the kit's table template $name is not of size [join $sizes x]"
+            }
+        }
+        return [list $name $other]
+    }
+    return [list $name $entry]
 }
 
 proc ::lagchar::liberty::values_lines {rows indent format} {

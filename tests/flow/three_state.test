@@ -1,15 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
-# ebufn_2 three-state checks at tt: the disable delay against a second
-# simulation that holds Z at 20% of the swing with another load, the disable
-# delay across the smallest and largest loads, and the Z capacitance with the
-# driver off against a ramp ten times slower.
+# ebufn_2 three-state checks at tt
 set flow [flow_corner tt_025C_1v80]
 set cell sky130_fd_sc_hd__ebufn_2
 set template [dict get $flow template]
 set corner [dict get $flow corner]
 set build [dict get $flow build]
-set time_scale [::lagchar::deck::time_scale $template]
+set sizing [dict get $flow sizing]
 
 proc built_value {flow cell id row column edge} {
     set arc_plan [dict get $flow plan $cell arcs $id]
@@ -20,8 +17,29 @@ proc built_value {flow cell id row column edge} {
     return [dict get $result values p${row}_${column}_delay_$edge]
 }
 
-# second simulations: the middle slew, with the largest load where the
-# built table has the smallest one
+proc disable_job {flow arc rows column hold divisor name} {
+    return [::lagchar::characterise::disable_job [dict get $flow template] [dict get $flow corner] \
+        [dict get $flow sizing] $arc $rows $column $hold $divisor $name]
+}
+
+proc disable_value {results name point edge} {
+    set result [dict get $results $name]
+    if {[dict get $result status] ne "ok"} {
+        error "$name failed: [dict get $result reason]"
+    }
+    return [dict get $result values ${point}_delay_$edge]
+}
+
+proc disable_within {built other} {
+    set difference [expr {abs($built - $other)}]
+    set allowed [expr {max(0.02 * abs($other), 2e-12)}]
+    return [expr {$difference <= $allowed ? "within" : [format "off by %.2f ps" [expr {$difference * 1e12}]]}]
+}
+
+# Decks of the checks: the definition again with the largest load and a
+# step four times finer, Z held at 60% at every slew, and the 10% and 20%
+# holds of the first definition
+set hold [dict get $sizing disable_hold_fraction]
 set checks {}
 set jobs {}
 dict for {id arc_plan} [dict get $flow plan $cell arcs] {
@@ -30,36 +48,54 @@ dict for {id arc_plan} [dict get $flow plan $cell arcs] {
         continue
     }
     set grid [::lagchar::characterise::arc_grid $template $corner $arc]
-    set second_sizing [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] [list $arc]]
-    dict set second_sizing disable_hold_fraction 0.2
-    set row [expr {[llength [dict get $grid index_1]] / 2}]
-    set point [dict create index_1 [lrange [dict get $grid index_1] $row $row] \
-        index_2 [lrange [dict get $grid index_2] end end]]
-    set deck [::lagchar::deck::three_state $template $corner $arc $point $second_sizing]
-    set name "$cell/$id/second"
-    lappend jobs [dict create name $name deck $deck parse [list ::lagchar::measure::deck_values 1 1 \
-        [::lagchar::measure::deck_spec $arc] [dict get $corner vdd] [::lagchar::measure::limits $second_sizing]]]
-    lappend checks $id [dict get $arc edge] $row [expr {[llength [dict get $grid index_2]] - 1}] $name
+    set rows [llength [dict get $grid index_1]]
+    set middle [expr {$rows / 2}]
+    set slowest [expr {$rows - 1}]
+    set last [expr {[llength [dict get $grid index_2]] - 1}]
+    lappend jobs [disable_job $flow $arc $middle $last $hold 4 $cell/$id/rerun] \
+        [disable_job $flow $arc [lsearch -all [dict get $grid index_1] *] 0 0.6 1 $cell/$id/hold60] \
+        [disable_job $flow $arc $middle 0 0.1 1 $cell/$id/hold10] \
+        [disable_job $flow $arc $middle $last 0.2 1 $cell/$id/hold20]
+    lappend checks $id [dict get $arc edge] $rows $middle $slowest $last
 }
 set second [::lagchar::pool::run $jobs -build $build]
 
 test three_state-count {ebufn_2 has one disable arc per output edge} -body {
-    expr {[llength $checks] / 5}
+    expr {[llength $checks] / 6}
 } -result 2
 
-foreach {id edge row last name} $checks {
-    test three_state-disable-second-$id "$id against Z held at 20% of the swing with the largest load" -body {
-        set result [dict get $second $name]
-        if {[dict get $result status] ne "ok"} {
-            error "second run failed: [dict get $result reason]"
-        }
-        set built [built_value $flow $cell $id $row 0 $edge]
-        set other [dict get $result values p0_0_delay_$edge]
-        set difference [expr {abs($built - $other)}]
-        set allowed [expr {max(0.02 * abs($other), 2e-12)}]
-        puts [format "disable %s: %.2f ps built, %.2f ps at 20%% of the swing, %.2f ps apart" \
-            $id [expr {$built * 1e12}] [expr {$other * 1e12}] [expr {$difference * 1e12}]]
-        expr {$difference <= $allowed ? "within" : "off by [expr {$difference * 1e12}] ps"}
+test three_state-hold {the built disable holds Z at half the swing} -body {
+    set hold
+} -result 0.5
+
+foreach {id edge rows middle slowest last} $checks {
+    test three_state-disable-rerun-$id "$id again with the largest load and a step four times finer" -body {
+        set built [built_value $flow $cell $id $middle 0 $edge]
+        set other [disable_value $second $cell/$id/rerun p0_0 $edge]
+        puts [format "disable %s: %.2f ps built, %.2f ps with the largest load and a finer step" \
+            $id [expr {$built * 1e12}] [expr {$other * 1e12}]]
+        disable_within $built $other
+    } -result within
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set label [expr {$row == $middle ? "the middle slew" : $row == $slowest ? "the slowest slew" : "slew $row"}]
+        test three_state-disable-hold60-$id-slew$row "$id with Z held at 60% of the swing at $label" -body {
+            set built [built_value $flow $cell $id $row 0 $edge]
+            set other [disable_value $second $cell/$id/hold60 p${row}_0 $edge]
+            puts [format "disable %s at %s: %.2f ps at half the swing, %.2f ps at 60%%" \
+                $id $label [expr {$built * 1e12}] [expr {$other * 1e12}]]
+            disable_within $built $other
+        } -result within
+    }
+
+    # The first definition held Z near its rail, where the result depends on
+    # the hold. Both holds run here and the case stays a listed miss.
+    test three_state-disable-second-$id "$id held at 10% against 20% of the swing with the largest load" -body {
+        set built [disable_value $second $cell/$id/hold10 p0_0 $edge]
+        set other [disable_value $second $cell/$id/hold20 p0_0 $edge]
+        puts [format "disable %s: %.2f ps at 10%% of the swing, %.2f ps at 20%%, %.2f ps apart" \
+            $id [expr {$built * 1e12}] [expr {$other * 1e12}] [expr {abs($built - $other) * 1e12}]]
+        disable_within $built $other
     } -result within
 
     test three_state-disable-loads-$id "$id across the smallest and largest loads" -body {
