@@ -3,6 +3,8 @@
 
 package require json
 package require csv
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require lagchar
 
 namespace eval ::accuracy {
     variable kit_edges {-20 -10 -5 -2 0 2 5 10 20}
@@ -11,6 +13,7 @@ namespace eval ::accuracy {
     variable type_order {combinational three_state_enable three_state_disable}
     variable quantity_order {delay slew constraint}
     variable reference_header {cell arc timing_type table index own_ps kit_ps}
+    variable disable_cell sky130_fd_sc_hd__ebufn_2
 }
 
 # Bins and statistics
@@ -490,9 +493,198 @@ proc ::accuracy::spice_section {corner items types} {
     return $lines
 }
 
+# Disable tables
+
+# Signoff neither simulates three-state disable tables nor compares them with
+# the kit's, so we read both Liberty files for them.
+
+# Index of the brace that closes the one at open
+proc ::accuracy::brace_end {text open} {
+    set depth 0
+    set length [string length $text]
+    for {set index $open} {$index < $length} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" { incr depth }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return $index
+                }
+            }
+        }
+    }
+    error "a group opened at character $open is never closed"
+}
+
+# Argument and body of every KIND (ARGUMENT) { ... } group in text
+proc ::accuracy::groups {text kind} {
+    set found {}
+    foreach {match argument} [regexp -all -indices -inline "\\m$kind\\s*\\((\[^)\]*)\\)\\s*\\\{" $text] {
+        set open [lindex $match 1]
+        set close [brace_end $text $open]
+        lappend found [string trim [string range $text {*}$argument] " \""] \
+            [string range $text [expr {$open + 1}] [expr {$close - 1}]]
+    }
+    return $found
+}
+
+proc ::accuracy::quoted_numbers {text label} {
+    set values {}
+    foreach {all inside} [regexp -all -inline {"([^"]*)"} $text] {
+        set row {}
+        foreach field [split $inside ,] {
+            set field [string trim $field]
+            if {![string is double -strict $field]} {
+                error "$label: \"$field\" is not a number"
+            }
+            lappend row $field
+        }
+        lappend values $row
+    }
+    return $values
+}
+
+# cell_rise and cell_fall of the one three_state_disable group of a cell, in ps
+proc ::accuracy::disable_tables {text cell label} {
+    if {![regexp {\mtime_unit\s*:\s*"([^"]*)"} $text -> unit] || $unit ne "1ns"} {
+        error "$label: time_unit is not 1ns"
+    }
+    set cells {}
+    foreach {name body} [groups $text cell] {
+        if {$name eq $cell} {
+            lappend cells $body
+        }
+    }
+    if {[llength $cells] != 1} {
+        error "$label: [llength $cells] cell groups of $cell"
+    }
+    set tables {}
+    foreach {argument body} [groups [lindex $cells 0] timing] {
+        if {![regexp {\mtiming_type\s*:\s*"three_state_disable"} $body]} {
+            continue
+        }
+        foreach kind {cell_rise cell_fall} {
+            foreach {template table} [groups $body $kind] {
+                if {[dict exists $tables $kind]} {
+                    error "$label: $cell has two three_state_disable $kind tables"
+                }
+                set entry {}
+                foreach axis {index_1 index_2 values} {
+                    if {![regexp "\\m$axis\\s*\\((\[^)\]*)\\)" $table -> inside]} {
+                        error "$label: $cell three_state_disable $kind has no $axis"
+                    }
+                    dict set entry $axis [quoted_numbers $inside "$label $cell $kind $axis"]
+                }
+                set rows [dict get $entry values]
+                set slews [lindex [dict get $entry index_1] 0]
+                set loads [lindex [dict get $entry index_2] 0]
+                if {[llength $rows] != [llength $slews]
+                        || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+                        || [llength [lindex $rows 0]] != [llength $loads]} {
+                    error "$label: $cell three_state_disable $kind values are not [llength $slews] by [llength $loads]"
+                }
+                dict set tables $kind [dict create index_1 $slews index_2 $loads \
+                    values [lmap row $rows {lmap value $row {expr {$value * 1000.0}}}]]
+            }
+        }
+    }
+    foreach kind {cell_rise cell_fall} {
+        if {![dict exists $tables $kind]} {
+            error "$label: $cell has no three_state_disable $kind table"
+        }
+    }
+    return $tables
+}
+
+# One row per grid point and table, as read_reference gives them
+proc ::accuracy::disable_rows {own kit cell} {
+    set rows {}
+    foreach kind {cell_rise cell_fall} {
+        set ours [dict get $own $kind]
+        set theirs [dict get $kit $kind]
+        foreach axis {index_1 index_2} {
+            if {[llength [dict get $ours $axis]] != [llength [dict get $theirs $axis]]} {
+                error "$cell $kind: our $axis has [llength [dict get $ours $axis]] points and the kit's [llength [dict get $theirs $axis]]"
+            }
+            foreach a [dict get $ours $axis] b [dict get $theirs $axis] {
+                if {abs($a - $b) > 1e-6 * max(abs($b), 1e-9)} {
+                    error "$cell $kind: our $axis differs from the kit's ($a against $b)"
+                }
+            }
+        }
+        lassign [table_class $kind] quantity edge
+        set row_index 0
+        foreach own_row [dict get $ours values] kit_row [dict get $theirs values] {
+            set column 0
+            foreach own_value $own_row kit_value $kit_row {
+                lappend rows [dict create cell $cell arc TE_B-Z type three_state_disable table $kind \
+                    index "$row_index $column" quantity $quantity edge $edge \
+                    own $own_value kit $kit_value error [kit_error $own_value $kit_value]]
+                incr column
+            }
+            incr row_index
+        }
+    }
+    return $rows
+}
+
+proc ::accuracy::disable_section {corner own_path kit_path cell} {
+    variable kit_edges
+    set lines [list "### Disable tables against the kit's" ""]
+    if {$own_path eq ""} {
+        lappend lines "Signoff judged no library of ours at this corner, so its disable tables were not compared." ""
+        return $lines
+    }
+    set own [disable_tables [read_text $own_path] $cell [file tail $own_path]]
+    set kit [disable_tables [read_text $kit_path] $cell [file tail $kit_path]]
+    set rows [disable_rows $own $kit $cell]
+
+    set statistics {}
+    set bins {}
+    foreach kind {cell_rise cell_fall} {
+        set members [lmap row $rows {expr {[dict get $row table] eq $kind ? $row : [continue]}}]
+        set errors [lmap row $members {dict get $row error}]
+        set differences [lmap row $members {expr {[dict get $row own] - [dict get $row kit]}}]
+        set row [lindex $members [worst_index $errors]]
+        set label [class_label [class_key three_state_disable delay [dict get $row edge]]]
+        lappend statistics [list $label [llength $errors] \
+            [format %.2f [median [absolute $differences]]] [format %.2f [median [absolute $errors]]] \
+            [format %+.2f [dict get $row error]] \
+            [format "%s \[%s\], %.4g against %.4g ps" $kind [dict get $row index] [dict get $row own] [dict get $row kit]]]
+        lappend bins [list $label {*}[histogram $errors $kit_edges]]
+    }
+    lappend lines "We read the three_state_disable tables of $cell from \`[file tail $own_path]\` and from the kit's \`[file tail $kit_path]\`, on the same grid. The error is (own − kit) / |kit|, and the worst entry is the one of largest |error|, shown with its sign." ""
+    lappend lines {*}[table_lines {class entries "median |own − kit| (ps)" "median |error| (%)" "worst error (%)" "worst entry"} $statistics] ""
+    lappend lines "Entries per bin of error in percent, a value on an edge counted in the bin above it:" ""
+    lappend lines {*}[table_lines [list class {*}[bin_labels $kit_edges]] $bins] ""
+    return $lines
+}
+
+# Our library of a corner among those signoff judged, under build/lib or
+# build/left_out, as a path in the build folder
+proc ::accuracy::judged_library {build judged corner} {
+    foreach folder {lib left_out} {
+        if {"build/$folder/$corner.lib" in $judged} {
+            return [file join $build $folder $corner.lib]
+        }
+    }
+    return ""
+}
+
+# The kit's Liberty of the corner's base
+proc ::accuracy::kit_library {root corner} {
+    set config [::lagchar::characterise::load_config [file join $root config corners.tcl]]
+    set base $corner
+    if {[dict exists $config corners $corner base]} {
+        set base [dict get $config corners $corner base]
+    }
+    return [::lagchar::kit_file liberty $base]
+}
+
 # Report
 
 proc ::accuracy::main {arguments} {
+    variable disable_cell
     if {[llength $arguments] > 3} {
         error "usage: tclsh reports/accuracy.tcl ?BUILD? ?OUTPUT? ?NOTE?"
     }
@@ -562,6 +754,7 @@ proc ::accuracy::main {arguments} {
     if {![llength $judged]} {
         error "report.json names no Liberty file among its inputs"
     }
+    set judged_paths [lmap path $judged {string trim $path "`"}]
     set lines {}
     lappend lines "# Accuracy of the timing tables"
     lappend lines ""
@@ -578,6 +771,8 @@ proc ::accuracy::main {arguments} {
         lappend lines "## $corner" ""
         lassign [expr {[dict exists $references $corner] ? [dict get $references $corner] : {"" {}}}] path rows
         lappend lines {*}[kit_section $corner $path $rows $figures]
+        lappend lines {*}[disable_section $corner [judged_library $build $judged_paths $corner] \
+            [kit_library $root $corner] $disable_cell]
         set here {}
         foreach item $items {
             if {[dict get $item corner] eq $corner} {

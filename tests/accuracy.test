@@ -272,6 +272,72 @@ test accuracy-items-4 {a report without the arcs items fails} -body {
     error_of {::accuracy::timing_items [::json::json2dict {{"checks": {"lock": {"items": []}}}}]}
 } -result {report.json has no checks.arcs.items}
 
+# Disable tables read from Liberty text
+
+proc accuracy_disable_text {rise fall {unit 1ns} {extra ""}} {
+    return "library (x) \{
+    time_unit : \"$unit\";
+    cell (\"other\") \{ pin (\"Z\") \{ timing () \{ timing_type : \"three_state_disable\";
+        cell_rise (\"t\") \{ index_1 (\"1, 2\"); index_2 (\"3, 4\"); values (\"9, 9\", \"9, 9\"); \} \} \} \}
+    cell (\"sky130_fd_sc_hd__ebufn_2\") \{
+        pin (\"Z\") \{
+            timing () \{ timing_type : \"three_state_enable\";
+                cell_rise (\"t\") \{ index_1 (\"1, 2\"); index_2 (\"3, 4\"); values (\"7, 7\", \"7, 7\"); \} \}
+            timing () \{
+                timing_type : \"three_state_disable\";
+                cell_rise (\"t\") \{ index_1 (\"0.01, 1.5\"); index_2 (\"0.003, 0.128\"); values ($rise); \}
+                rise_transition (\"scalar\") \{ values (\"0\"); \}
+                cell_fall (\"t\") \{ index_1 (\"0.01, 1.5\"); index_2 (\"0.003, 0.128\"); values ($fall); \}
+                $extra
+            \}
+        \}
+    \}
+\}"
+}
+
+test accuracy-disable-1 {the disable group's tables in ps, other groups and cells passed over} -body {
+    set tables [::accuracy::disable_tables [accuracy_disable_text {"0.1, 0.2", "0.3, 0.4"} {"-0.01, 0.02", "0.03, 0.04"}] \
+        sky130_fd_sc_hd__ebufn_2 own]
+    list [dict get $tables cell_rise values] [dict get $tables cell_fall values] [dict get $tables cell_rise index_2]
+} -result {{{100.0 200.0} {300.0 400.0}} {{-10.0 20.0} {30.0 40.0}} {0.003 0.128}}
+
+test accuracy-disable-2 {a garbled value, a short row, another time unit and a missing cell fail} -body {
+    list \
+        [error_of {::accuracy::disable_tables [accuracy_disable_text {"0.1, O.2", "0.3, 0.4"} {"1, 2", "3, 4"}] sky130_fd_sc_hd__ebufn_2 own}] \
+        [error_of {::accuracy::disable_tables [accuracy_disable_text {"0.1", "0.3, 0.4"} {"1, 2", "3, 4"}] sky130_fd_sc_hd__ebufn_2 own}] \
+        [error_of {::accuracy::disable_tables [accuracy_disable_text {"0.1, 0.2", "0.3, 0.4"} {"1, 2", "3, 4"} 1ps] sky130_fd_sc_hd__ebufn_2 own}] \
+        [error_of {::accuracy::disable_tables [accuracy_disable_text {"0.1, 0.2", "0.3, 0.4"} {"1, 2", "3, 4"}] nokit_cell own}]
+} -result {{own sky130_fd_sc_hd__ebufn_2 cell_rise values: "O.2" is not a number} {own: sky130_fd_sc_hd__ebufn_2 three_state_disable cell_rise values are not 2 by 2} {own: time_unit is not 1ns} {own: 0 cell groups of nokit_cell}}
+
+test accuracy-disable-3 {a second cell_fall in the group and a group without cell_fall fail} -body {
+    set twice [accuracy_disable_text {"0.1, 0.2", "0.3, 0.4"} {"1, 2", "3, 4"} 1ns \
+        {cell_fall ("t") { index_1 ("0.01, 1.5"); index_2 ("0.003, 0.128"); values ("1, 2", "3, 4"); }}]
+    set text [accuracy_disable_text {"0.1, 0.2", "0.3, 0.4"} {"1, 2", "3, 4"}]
+    regsub {cell_fall \("t"\) \{[^\}]*\}} $text "" without
+    list [error_of {::accuracy::disable_tables $twice sky130_fd_sc_hd__ebufn_2 own}] \
+        [error_of {::accuracy::disable_tables $without sky130_fd_sc_hd__ebufn_2 own}]
+} -result {{own: sky130_fd_sc_hd__ebufn_2 has two three_state_disable cell_fall tables} {own: sky130_fd_sc_hd__ebufn_2 has no three_state_disable cell_fall table}}
+
+# Hand values: 110 against 100 ps is +10%, 90 against 100 is -10%, -15
+# against -10 is -50% (own - kit over |kit|), 30 against 40 is -25%
+test accuracy-disable-4 {errors against the kit worked by hand, with their edges} -body {
+    set own [::accuracy::disable_tables [accuracy_disable_text {"0.110, 0.090", "0.200, 0.300"} {"-0.015, 0.030", "0.050, 0.060"}] \
+        sky130_fd_sc_hd__ebufn_2 own]
+    set kit [::accuracy::disable_tables [accuracy_disable_text {"0.100, 0.100", "0.200, 0.300"} {"-0.010, 0.040", "0.050, 0.060"}] \
+        sky130_fd_sc_hd__ebufn_2 kit]
+    lmap row [::accuracy::disable_rows $own $kit sky130_fd_sc_hd__ebufn_2] {
+        if {[dict get $row error] == 0} continue
+        list [dict get $row table] [dict get $row edge] [dict get $row index] [format %.3f [dict get $row error]]
+    }
+} -result {{cell_rise rise {0 0} 10.000} {cell_rise rise {0 1} -10.000} {cell_fall fall {0 0} -50.000} {cell_fall fall {0 1} -25.000}}
+
+test accuracy-disable-5 {a grid other than the kit's fails} -body {
+    set own [::accuracy::disable_tables [accuracy_disable_text {"0.1, 0.2", "0.3, 0.4"} {"1, 2", "3, 4"}] sky130_fd_sc_hd__ebufn_2 own]
+    set kit $own
+    dict set kit cell_fall index_2 {0.003 0.2}
+    error_of {::accuracy::disable_rows $own $kit sky130_fd_sc_hd__ebufn_2}
+} -result {sky130_fd_sc_hd__ebufn_2 cell_fall: our index_2 differs from the kit's (0.128 against 0.2)}
+
 # Whole runs
 
 test accuracy-run-1 {the case build gives a report} -body {
@@ -287,8 +353,9 @@ test accuracy-run-1 {the case build gives a report} -body {
         [string match "*| `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise` | fail | 80.00 | 100.00 | -20.00 | -20.00 |*" $text] \
         [string match "*| `sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/slew/B1-Y@!A1&A2/fall/between` | pass | 291.84 | 299.11 | -7.27 | -2.43 |*" $text] \
         [string match "*- `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/TE_B-Z~neg/fall` (fail)*" $text] \
-        [string match "*/delay/A-Y/fall` |*" $text]
-} -result {0 {} 1 1 1 1 1 1 1 1 1 1 0}
+        [string match "*/delay/A-Y/fall` |*" $text] \
+        [string match "*### Disable tables against the kit's*| three_state_disable delay rise | 49 |*| three_state_disable delay fall | 49 |*" $text]
+} -result {0 {} 1 1 1 1 1 1 1 1 1 1 0 1}
 
 test accuracy-run-2 {a build without report.json fails in one line and writes nothing} -body {
     lassign [accuracy_run [file join $accuracy_cases no_report]] code message text
