@@ -17,9 +17,9 @@ Disable delay
 
 The disable deck holds Z with an ideal source at half the swing, and the delay runs from the enable input's 50% point until the cell's current into that source has fallen to a tenth of its value while enabled. A pull resistor cannot define the delay, because ebufn_2 drives only about 7.5 kOhm, so a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). Held at half the swing, the output devices stay saturated through the whole turn-off, so their current follows the gate and hardly depends on the level at which Z is held. The first definition held Z a tenth of the swing inside its driven rail, where the output devices start in their linear region. There the tenth is reached at a gate voltage that depends on the drain voltage, and holds of 10% and 20% gave 88.63 and 82.24 ps for the disable from 0 at tt and the middle slew, 6.39 ps apart (finding B1). The held output makes the delay independent of the load.
 
-``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.21 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. SS_SENSITIVITY
+``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.21 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. At ss_100C_1v60 the 60% hold moves the disable from 0 by at most 1.00 ps (0.5%) at any slew, and the disable from 1 by 1.08 to 1.80 ps at the three fastest slews and by 2.25 to 16.29 ps (6.2% and 3.3%) at the four slowest. The flow tests run at tt only, so those ss points are in the report and not in a test case.
 
-The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.08 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. KIT_DISABLE
+The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.08 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. Against the kit's disable tables over the 7 by 7 grid at tt (``reports/accuracy.md``), the median |error| is 2.44 ps (2.92%) from 0 and 5.53 ps (14.35%) from 1. The largest gap is in the kit's two slowest rows from 0, which read 137.0 ps and 157.1 to 159.3 ps where ours read 120.9 and 121.8 ps at every load. At ss the medians are 22.5 ps (12.7%) from 0 and 19.5 ps (21.8%) from 1, and the ss corner is left out of the release on its kit median in any case.
 
 Decks
 -----
@@ -36,11 +36,11 @@ A disable holds its output, so the load does not matter to it. Its step uses the
 
 Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the four grid corners and the middle point of one arc of every cell, the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), and the ebufn_2 disable at the middle slew and 128 fF from both levels. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
 
-The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit e44ad86 a cold tt corner took 204.8 s of wall time on two workers (394 ngspice CPU seconds, model loading 4.5% of them) and ss took 2366.7 s (4297 CPU seconds), against 910 s and 1677 s for the decks before this repair on a busier machine. The ss grid reaches 5 ns slews and 341 fF loads, where the ramp term of the step holds the fastest rows at a tenth of their ramp long after it has ended. Both figures miss their targets and stand on the pending list.
+The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit f392f24 a cold tt corner took 226.0 s of wall time on two workers (438 ngspice CPU seconds, model loading 2.3% of them) and ss took 294.4 s (572 CPU seconds), against 910 s and 1677 s for the decks before the corner-cost repair on a busier machine. The same tt decks took 193.8 s and 209.2 s in two other runs of that day, so the machine moves the figure by about a tenth, and tt stands on the pending list against its 200 s. Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
 
 Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted. These runs keep their fixed window and do not stop early, because the charge integral needs every internal node settled, which no output condition shows.
 
-The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``.
+The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``. A table with added points names a ``lu_table_template`` of its own size (``del_1_9_7`` for those B1 tables, with the kit's variables and the indices of the first table that names it). OpenSTA reads a table under a template of another size, but ``yosys-abc`` stops on an assertion there, so the library could not be used for synthesis.
 
 Corners
 -------

@@ -13,7 +13,7 @@ make lib     # the default characterisation, build/lib/CORNER.lib
 make test    # unit tests, a characterisation from a clean build/, the flow tests and the sign-off
 ```
 
-`make test` ends with one line, `N passed, M failed`.
+`make test` ends with one line, `N passed, M failed`. Its flow tests include the Yosys mapping check: every written library, the corners left out included, must be read by `yosys-abc` and must map `synth/adder_mux.v` into a netlist that Yosys proves equal to the RTL (see `synth/README.md`).
 
 `make bench` times a cold and a warm run of tt_025C_1v80 (`BENCH_CORNERS` names other corners) and writes `reports/runtime.md`. It is a benchmark, and nothing in CI fails on its times.
 
@@ -33,6 +33,7 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `magic/` | the Magic extraction script |
 | `config/corners.tcl` | corners, cells and deck sizing of the default run |
 | `signoff/` | `lagchar.toml`, the locked `lagchar.limits.toml` and `pending` |
+| `synth/` | the design and ABC script of the Yosys mapping check |
 | `liberty/` | a small Liberty sample that signoff compares with the one just built |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and the flow tests in `flow/` |
 | `doc/` | method and the design review table |
