@@ -15,7 +15,7 @@ A three-state output carries the kit's ``three_state`` condition. Its combinatio
 Disable delay
 -------------
 
-The disable deck holds Z with an ideal source at half the swing, and the delay runs from the enable input's 50% point until the cell's current into that source has fallen to a tenth of its value while enabled. A pull resistor cannot define the delay, because ebufn_2 drives only about 7.5 kOhm, so a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). Held at half the swing, the output devices stay saturated through the whole turn-off, so their current follows the gate and hardly depends on the level at which Z is held. The first definition held Z a tenth of the swing inside its driven rail, where the output devices start in their linear region. There the tenth is reached at a gate voltage that depends on the drain voltage, and holds of 10% and 20% gave 88.63 and 82.24 ps for the disable from 0 at tt and the middle slew, 6.39 ps apart (finding B1). The held output makes the delay independent of the load.
+The disable deck holds Z with an ideal source at half the swing, and the delay runs from the enable input's 50% point until the cell's current into that source has fallen to a tenth of its value while enabled. A pull resistor cannot define the delay, because ebufn_2 drives only about 7.5 kOhm, so a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). At half the swing the output devices are in saturation when the turn-off starts, so their current follows the gate more than the level at which Z is held. The first definition held Z a tenth of the swing inside its driven rail, where the output devices start in their linear region. There the tenth is reached at a gate voltage that depends on the drain voltage, and holds of 10% and 20% gave 88.63 and 82.24 ps for the disable from 0 at tt and the middle slew, 6.39 ps apart (finding B1). The held output makes the delay independent of the load.
 
 ``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.21 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. At ss_100C_1v60 the 60% hold moves the disable from 0 by at most 1.00 ps (0.5%) at any slew, and the disable from 1 by 1.08 to 1.80 ps at the three fastest slews and by 2.25 to 16.29 ps (6.2% and 3.3%) at the four slowest. The flow tests run at tt only, so those ss points are in the report and not in a test case.
 

@@ -318,9 +318,9 @@ test accuracy-disable-3 {a second cell_fall in the group and a group without cel
         [error_of {::accuracy::disable_tables $without sky130_fd_sc_hd__ebufn_2 own}]
 } -result {{own: sky130_fd_sc_hd__ebufn_2 has two three_state_disable cell_fall tables} {own: sky130_fd_sc_hd__ebufn_2 has no three_state_disable cell_fall table}}
 
-# Hand values: 110 against 100 ps is +10%, 90 against 100 is -10%, -15
-# against -10 is -50% (own - kit over |kit|), 30 against 40 is -25%
-test accuracy-disable-4 {errors against the kit worked by hand, with their edges} -body {
+# Expected errors, (own - kit) / |kit|: 110 against 100 ps is +10%, 90
+# against 100 is -10%, -15 against -10 is -50%, 30 against 40 is -25%
+test accuracy-disable-4 {errors against the kit at points whose errors are worked out above, with their edges} -body {
     set own [::accuracy::disable_tables [accuracy_disable_text {"0.110, 0.090", "0.200, 0.300"} {"-0.015, 0.030", "0.050, 0.060"}] \
         sky130_fd_sc_hd__ebufn_2 own]
     set kit [::accuracy::disable_tables [accuracy_disable_text {"0.100, 0.100", "0.200, 0.300"} {"-0.010, 0.040", "0.050, 0.060"}] \

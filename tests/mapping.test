@@ -183,6 +183,16 @@ test mapping-read-4 {missing tool} -setup {
     unset -nocomplain ::auto_execs(yosys-abc)
 } -result {mapping: yosys-abc is not on the PATH}
 
+test mapping-temporary-1 {each Yosys run gets a fresh TMPDIR short enough for yosys-abc} -body {
+    set first [::lagchar::mapping::temporary_folder]
+    close [open [file join $first stale] w]
+    set second [::lagchar::mapping::temporary_folder]
+    set result [list [expr {$first ne $second}] [expr {[string length $second] <= 35}] \
+        [llength [glob -nocomplain -directory $second *]] [file isdirectory $second]]
+    file delete -force $first $second
+    set result
+} -result {1 1 0 1}
+
 test mapping-map-1 {adder and mux mapped and proven equal} -body {
     set result [::lagchar::mapping::map_check $good_library [file join $mapping_scratch good]]
     list [dict get $result verdict] [dict get $result points] [lsort [dict keys [dict get $result cells]]] \

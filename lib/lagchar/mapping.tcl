@@ -4,6 +4,7 @@ package require json
 namespace eval ::lagchar::mapping {
     variable adder_mux [file join $::lagchar::root synth adder_mux.v]
     variable abc_script [file join $::lagchar::root synth abc.script]
+    variable runs 0
 
     # Lines that ABC prints on a good read_lib. None of our cells is a
     # buffer, so the buffer warning is expected.
@@ -148,23 +149,37 @@ proc ::lagchar::mapping::first_error {log} {
     return ""
 }
 
-# Run one Yosys script quietly with its own log. With -q, Yosys prints only
-# warnings and errors, so any console line fails the step. TMPDIR points at
-# a fresh folder because Yosys keeps a converted copy of each Liberty file
+# Fresh folder for TMPDIR. Yosys keeps a converted copy of each Liberty file
 # there, found by path and trusted while it is no older than the file by
 # whole seconds, so a library rewritten in place could be mapped from the
-# previous copy.
+# previous copy. The path is kept short, because yosys-abc hung with a TMPDIR
+# of 36 characters or more when TERM was unset (Yosys 0.69).
+proc ::lagchar::mapping::temporary_folder {} {
+    variable runs
+    incr runs
+    set path [file join /tmp lagchar-yosys-[pid]-$runs]
+    if {[string length $path] > 35} {
+        ::lagchar::fail "mapping: temporary folder $path is longer than yosys-abc takes"
+    }
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# Run one Yosys script quietly with its own log. With -q, Yosys prints only
+# warnings and errors, so any console line fails the step.
 proc ::lagchar::mapping::run_yosys {label folder step script} {
     set yosys [tool yosys]
     set script_path [file join $folder $step.ys]
     set log [file join $folder $step.log]
-    set temporary [file join $folder tmp]
     ::lagchar::write_atomic $script_path $script
-    file delete -force $log $temporary
-    file mkdir $temporary
+    file delete -force $log
+    set temporary [temporary_folder]
 
-    if {[catch {exec env TMPDIR=$temporary {*}$yosys -q -l $log -s $script_path < /dev/null 2>@1} \
-            output options]} {
+    set failed [catch {exec env TMPDIR=$temporary {*}$yosys -q -l $log -s $script_path < /dev/null 2>@1} \
+        output options]
+    file delete -force $temporary
+    if {$failed} {
         set error [first_error $log]
         if {$error ne ""} {
             set error ": [shown $error]"
@@ -184,7 +199,6 @@ proc ::lagchar::mapping::run_yosys {label folder step script} {
     if {!$ended} {
         ::lagchar::fail "mapping: $label: yosys $step stopped before the end, see $log"
     }
-    file delete -force $temporary
 }
 
 # Cell names of a write_json dump after read_liberty -lib

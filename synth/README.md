@@ -31,6 +31,6 @@ ABC leaves out ebufn_2 because it skips three-state cells, and `map` does not us
 
 ## Notes
 
-Yosys converts each Liberty file to a binary SCL copy in `$TMPDIR/yosys-liberty-scl-cache-*`, found by path and reused while it is no older than the file, in whole seconds. A library rewritten at the same path within the same second would be mapped from the old copy, so every Yosys run gets a fresh `TMPDIR` inside its output folder.
+Yosys converts each Liberty file to a binary SCL copy in `$TMPDIR/yosys-liberty-scl-cache-*`, found by path and reused while it is no older than the file, in whole seconds. A library rewritten at the same path within the same second would be mapped from the old copy, so every Yosys run gets a fresh `TMPDIR`. That folder is a short one under `/tmp` (`/tmp/lagchar-yosys-PID-N`), because with `TERM` unset `yosys-abc` hung when `TMPDIR` was 36 characters or longer.
 
 For the equivalence, the whole library is read with `read_liberty` and without `-ignore_miss_func`, so a cell written without a function stops the check. ebufn_2 is read as a `$tribuf`, which has no SAT model, so a netlist using it would fail rather than pass. fa_1 is read as a module with two outputs and proves like any other cell.
