@@ -35,14 +35,16 @@ proc ::lagchar::extract::run {cells outdir} {
     file delete -force $run_dir
     file mkdir $run_dir
     set log [file join $run_dir magic.log]
+    # the kit's magicrc finds its technology file through PDK_ROOT, so magic
+    # gets the kit that we read even where PDK_ROOT is unset
     set saved [array get ::env LAGCHAR_*]
     set ::env(LAGCHAR_GDS) $gds
     set ::env(LAGCHAR_CELLS) [join $cells " "]
     set ::env(LAGCHAR_RUN_DIR) $run_dir
     try {
         set status [catch {
-            exec {*}$magic -dnull -noconsole -rcfile $magicrc $script \
-                < /dev/null >& $log
+            exec env PDK_ROOT=[file dirname [::lagchar::kit_root]] \
+                {*}$magic -dnull -noconsole -rcfile $magicrc $script < /dev/null >& $log
         } message]
     } finally {
         foreach name {LAGCHAR_GDS LAGCHAR_CELLS LAGCHAR_RUN_DIR} {
