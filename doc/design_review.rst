@@ -160,7 +160,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - The budget came to about 55 minutes, not 50, because an ss deck costs more than a tt one and signoff takes about half a minute a corner.
      - other
      - ss corners are budgeted at 1.7 times tt, signoff at 30 s a corner, and the plan names what gives if CI does not fit.
-     - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. In the CI run of commit e44ad86 the stages took: packages 5 s, tools 2 s, unit tests 18 s, cold characterisation 2350 s (tt 219 s, ss 2123 s), warm rerun 9 s, flow tests 91 s, signoff 7 s, 2482 s in all. The plan allows about 3.3 minutes for a tt-like corner, 5.7 for ss and 4 for the flow tests. The flow tests fit. tt took 219 s against 200 s, with the benchmark sharing the machine for its first minutes, and ss cost six times its budget. The cause was found with the disable repair: at 1.6 V the stop after a rising ramp never fired, because ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run at ss went on to the end of its window (131366 time points in one fa_1 point where 4801 suffice). With the rail taken within a millionth of the supply, ``make bench`` of commit f392f24 took 294.4 s at ss and 226.0 s at tt, and the tables did not move. CI_STAGES
+     - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. In the CI run of commit e44ad86 the stages took: packages 5 s, tools 2 s, unit tests 18 s, cold characterisation 2350 s (tt 219 s, ss 2123 s), warm rerun 9 s, flow tests 91 s, signoff 7 s, 2482 s in all. The plan allows about 3.3 minutes for a tt-like corner, 5.7 for ss and 4 for the flow tests. The flow tests fit. tt took 219 s against 200 s, with the benchmark sharing the machine for its first minutes, and ss cost six times its budget. The cause was found with the disable repair: at 1.6 V the stop after a rising ramp never fired, because ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run at ss went on to the end of its window (131366 time points in one fa_1 point where 4801 suffice). With the rail taken within a millionth of the supply, ``make bench`` of commit f392f24 took 294.4 s at ss and 226.0 s at tt, and the tables did not move. In the CI run of commit 985594e, on a machine shared with other runs, the stages took: packages 4 s, tools 1 s, unit tests 23 s, cold characterisation 511 s (tt and ss), warm rerun 14 s, flow tests 140 s, signoff 11 s, 704 s in all against the plan's 60 minutes.
    * - R3
      - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table had -46.47 ps there with Z held at 10% of the swing, and has -101.21 ps at half the swing). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
      - other
