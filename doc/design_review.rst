@@ -56,7 +56,7 @@ Findings of the design review
      - 373 K against 373.15 K moves dVt by 81 uV at 50 mV, so a 1 uV hand check passes only a copy of the code.
      - other
      - Compare with a value worked from constants stated in the test, to 0.1%.
-     - Step 3. Pending: ``plan:check:dvt_hand_value``.
+     - ``tests/stress.test``: ``stress-law-1`` against 43.969 mV worked from the stated constants, ``stress-law-3`` (0.11% off fails, 0.09% passes, both signs), ``stress-kelvin-1`` (100 C is 373.15 K, and 373 K misses the 0.1%), and ``stress-law-4`` (dVt rises with temperature). The planted fault ``tests/faults/ea_sign.patch`` inverts Ea's sign and fails these tests on values in signoff's ``faults`` check.
    * - 8
      - The ring's own nor2_1 Liberty was judged by no configuration.
      - other
@@ -81,7 +81,7 @@ Findings of the design review
      - The two shift methods on one pfet_01v8_hvt are 1.5% apart in strong inversion and 6% near 1 nA, so a test of their agreement could pass neither.
      - other
      - Compare each method with the fresh I-V curve moved by dVt along Vgs.
-     - Step 3. Pending: ``plan:study:pfet_iv``.
+     - ``decks/pfet_iv.sp`` and ``lib/lagchar/shift.tcl``, with ``reports/shift_method.md`` and ``tests/flow/shift_method.test``: the series source gives the moved curve to rounding error, and the instance ``delvto`` misses by 4.1 to 4.2 mV and 5.6 to 6.4% of Id at 50 mV, so the netlists use the series source. ``tests/shift.test`` covers the measurement.
 
 Found while building
 --------------------

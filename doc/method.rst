@@ -47,6 +47,21 @@ Corners
 
 tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but signoff measured a kit median error of 12.2% there against the 10% limit (the run named in ``reports/accuracy.md``), so its library is written to ``build/left_out`` and the corner stands on the pending list. We do not tune it toward the kit, because our tables follow ngspice on the extracted cells. Most of the gap is in the fall tables, which come out faster than the kit's.
 
+Threshold shift
+---------------
+
+Every transistor of a per-corner netlist is driven through a voltage source in series with its gate, valued by a subcircuit parameter named after the device (``dvt_X0``, 0 by default). A positive value raises the threshold magnitude, so the source raises a pfet gate by it and lowers an nfet gate. NMOS values stay at 0 until PBTI is added. ``build/netlists/CORNER/CELL.spice`` carries the corner's values as the parameter defaults, so a plain ``.include`` of it gives the aged cell, and the fresh corners use these netlists with every default at 0. The parser reads a device behind its source as it reads the plain device, so the extraction check and the drive estimate of the step rule see the same cell.
+
+We chose the series source over an instance ``delvto`` by simulating one sky130_fd_pr__pfet_01v8_hvt of the most common size in the six cells (W = 1 um, L = 0.15 um) with each (``decks/pfet_iv.sp``, ``reports/shift_method.md``). A shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs, so each way is judged against the fresh curve moved that way. Id must agree within 1% wherever it is above 1 nA, and the constant-current threshold, taken where |Id| is 100 nA times W/L, must move by dVt within 1 mV. The series source gives the moved curve to rounding error at 50 and 150 mV and both drain voltages. The ``delvto`` of the BSIM4 device inside the kit's subcircuit, set with ``alter``, moves the threshold by 92 to 93% of dVt, so it misses by 4.1 to 4.2 mV and 5.6 to 6.4% of Id at 50 mV and by 10.3 to 11.1 mV and 15.2 to 18.1% at 150 mV. ``tests/flow/shift_method.test`` runs the study again.
+
+The instrumented netlists should leave the fresh tables where they were. ``tests/flow/instrument.test`` compares one arc of every cell at four grid points of tt and ss with the plain extracted netlist, against 0.01 ps. Nine of the twelve cases pass. mux2i_1 at tt (0.015 ps) and fa_1 at tt (0.028 ps) and ss (0.064 ps) move further, because the added gate nodes change the time steps that ngspice takes. Over whole libraries 65 of 12094 tt values and 398 of 11808 ss values moved by more than 0.01 ps, the largest 0.041 ps at tt and 0.083 ps at ss, inside the step rule's own 0.05 ps or 0.1%. The three cases stand on the pending list.
+
+The shift follows the reaction-diffusion law of "Forecast of Aging Impact on High-Frequency Circuit due to Performance Degradation" (section 2.2, equation 1), in ``lib/lagchar/stress.tcl``::
+
+    dVt = A * Vg^gamma * exp(-Ea / (k * T)) * t^n
+
+with t in seconds, T in kelvin (Celsius plus 273.15), Ea in eV, k = 8.617333e-5 eV/K and n = 1/6 unless the profile gives another. A stress profile (``config/stress.tcl``) gives A, gamma, Ea, n, the stress time in years (365.25 days) or seconds, the temperature in Celsius, the stress supply and body bias, and the state: ``all`` for every static input state, or one named state per cell. A missing or unknown key, a value that is not a number, a negative time, a temperature at or below absolute zero and a state of another form each stop the run with one line. The example profile is 10 years at 100 C and 1.8 V with gamma = 3 and Ea = 0.13 eV, and A = 0.0187 gives 49.9 mV on a pfet stressed at Vg = 1.8 V. These are example inputs, because the kit carries no ageing data.
+
 Cache and pool
 --------------
 

@@ -114,12 +114,12 @@ library ("lagchar_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.108586, 0.115131, 0.131329, 0.170944, 0.267305, 0.504564, 1.096592", \
-                        "0.113322, 0.119858, 0.136037, 0.175653, 0.272048, 0.509329, 1.101352", \
-                        "0.124291, 0.130782, 0.146873, 0.186361, 0.282799, 0.520286, 1.112460", \
-                        "0.148629, 0.155002, 0.170859, 0.210093, 0.306568, 0.544587, 1.137252", \
-                        "0.188481, 0.194762, 0.210391, 0.249284, 0.345423, 0.583699, 1.177006", \
-                        "0.239584, 0.245909, 0.261413, 0.299648, 0.395137, 0.633272, 1.226872", \
+                    values ("0.108585, 0.115130, 0.131329, 0.170944, 0.267304, 0.504564, 1.096592", \
+                        "0.113322, 0.119858, 0.136037, 0.175653, 0.272047, 0.509328, 1.101352", \
+                        "0.124291, 0.130782, 0.146873, 0.186362, 0.282801, 0.520288, 1.112460", \
+                        "0.148629, 0.155002, 0.170859, 0.210093, 0.306568, 0.544586, 1.137252", \
+                        "0.188481, 0.194761, 0.210390, 0.249284, 0.345426, 0.583701, 1.177009", \
+                        "0.239584, 0.245909, 0.261413, 0.299648, 0.395137, 0.633273, 1.226873", \
                         "0.288904, 0.296087, 0.312736, 0.351167, 0.445229, 0.682092, 1.275795");
                 }
                 rise_transition ("del_1_7_7") {
@@ -137,12 +137,12 @@ library ("lagchar_tt_025C_1v80") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
                     values ("0.130893, 0.134324, 0.142227, 0.159435, 0.196125, 0.279003, 0.481536", \
-                        "0.136072, 0.139507, 0.147419, 0.164638, 0.201306, 0.284190, 0.486721", \
-                        "0.148972, 0.152403, 0.160311, 0.177535, 0.214234, 0.297018, 0.499552", \
+                        "0.136072, 0.139507, 0.147419, 0.164638, 0.201306, 0.284189, 0.486721", \
+                        "0.148972, 0.152403, 0.160311, 0.177535, 0.214234, 0.297018, 0.499551", \
                         "0.180387, 0.183805, 0.191690, 0.208905, 0.245647, 0.328574, 0.531148", \
                         "0.253082, 0.256522, 0.264451, 0.281769, 0.318713, 0.401855, 0.604549", \
                         "0.384109, 0.388299, 0.397742, 0.417425, 0.456990, 0.541780, 0.744427", \
-                        "0.592522, 0.598006, 0.610309, 0.635388, 0.681996, 0.771490, 0.974959");
+                        "0.592524, 0.598007, 0.610309, 0.635388, 0.681996, 0.771490, 0.974959");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -169,7 +169,7 @@ library ("lagchar_tt_025C_1v80") {
                         "0.081070, 0.081070, 0.081070, 0.081070, 0.081070, 0.081070, 0.081070", \
                         "0.100323, 0.100323, 0.100323, 0.100323, 0.100323, 0.100323, 0.100323", \
                         "0.120912, 0.120912, 0.120912, 0.120912, 0.120912, 0.120912, 0.120912", \
-                        "0.121809, 0.121809, 0.121809, 0.121809, 0.121809, 0.121809, 0.121809");
+                        "0.121808, 0.121808, 0.121808, 0.121808, 0.121808, 0.121808, 0.121808");
                 }
                 rise_transition ("scalar") {
                     values ("0");
@@ -181,9 +181,9 @@ library ("lagchar_tt_025C_1v80") {
                         "0.033739, 0.033739, 0.033739, 0.033739, 0.033739, 0.033739, 0.033739", \
                         "0.033018, 0.033018, 0.033018, 0.033018, 0.033018, 0.033018, 0.033018", \
                         "0.026430, 0.026430, 0.026430, 0.026430, 0.026430, 0.026430, 0.026430", \
-                        "0.010369, 0.010369, 0.010369, 0.010369, 0.010369, 0.010369, 0.010369", \
-                        "-0.023447, -0.023447, -0.023447, -0.023447, -0.023447, -0.023447, -0.023447", \
-                        "-0.101214, -0.101214, -0.101214, -0.101214, -0.101214, -0.101214, -0.101214");
+                        "0.010365, 0.010365, 0.010365, 0.010365, 0.010365, 0.010365, 0.010365", \
+                        "-0.023449, -0.023449, -0.023449, -0.023449, -0.023449, -0.023449, -0.023449", \
+                        "-0.101237, -0.101237, -0.101237, -0.101237, -0.101237, -0.101237, -0.101237");
                 }
                 fall_transition ("scalar") {
                     values ("0");
@@ -196,11 +196,11 @@ library ("lagchar_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.072581, 0.078472, 0.093273, 0.130542, 0.224314, 0.459738, 1.050804", \
-                        "0.078768, 0.084658, 0.099448, 0.136719, 0.230495, 0.465918, 1.056982", \
+                    values ("0.072582, 0.078473, 0.093274, 0.130542, 0.224314, 0.459739, 1.050804", \
+                        "0.078770, 0.084658, 0.099448, 0.136719, 0.230495, 0.465918, 1.056983", \
                         "0.092721, 0.098622, 0.113443, 0.150707, 0.244412, 0.479836, 1.070899", \
-                        "0.121443, 0.127408, 0.142298, 0.179633, 0.273453, 0.508887, 1.099960", \
-                        "0.175032, 0.182525, 0.200362, 0.241216, 0.335691, 0.571387, 1.162588", \
+                        "0.121443, 0.127408, 0.142298, 0.179634, 0.273456, 0.508890, 1.099963", \
+                        "0.175032, 0.182525, 0.200362, 0.241217, 0.335691, 0.571387, 1.162588", \
                         "0.264414, 0.275725, 0.301759, 0.357747, 0.472356, 0.713541, 1.305546", \
                         "0.397104, 0.416425, 0.460043, 0.549945, 0.718847, 1.024253, 1.633047");
                 }
@@ -220,11 +220,11 @@ library ("lagchar_tt_025C_1v80") {
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
                     values ("0.099330, 0.102110, 0.108753, 0.124143, 0.159253, 0.241598, 0.444175", \
                         "0.104152, 0.106933, 0.113579, 0.128970, 0.164048, 0.246391, 0.448966", \
-                        "0.117111, 0.119892, 0.126542, 0.141940, 0.177043, 0.259338, 0.461905", \
+                        "0.117111, 0.119892, 0.126542, 0.141940, 0.177043, 0.259338, 0.461906", \
                         "0.149088, 0.151872, 0.158526, 0.173933, 0.209057, 0.291436, 0.494020", \
-                        "0.214397, 0.217360, 0.224351, 0.240268, 0.275866, 0.358465, 0.561096", \
+                        "0.214397, 0.217360, 0.224351, 0.240268, 0.275866, 0.358466, 0.561097", \
                         "0.320691, 0.324276, 0.332481, 0.350208, 0.387874, 0.472021, 0.675230", \
-                        "0.490417, 0.495141, 0.505798, 0.527879, 0.570814, 0.658839, 0.863183");
+                        "0.490409, 0.495135, 0.505793, 0.527875, 0.570814, 0.658839, 0.863183");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -235,7 +235,7 @@ library ("lagchar_tt_025C_1v80") {
                         "0.029832, 0.032748, 0.039846, 0.057069, 0.099044, 0.204660, 0.473595", \
                         "0.032423, 0.035188, 0.042032, 0.058679, 0.099916, 0.204879, 0.473593", \
                         "0.040372, 0.042990, 0.049396, 0.065012, 0.104338, 0.207193, 0.474178", \
-                        "0.055181, 0.057888, 0.064359, 0.079495, 0.116047, 0.213049, 0.475877");
+                        "0.055183, 0.057889, 0.064360, 0.079496, 0.116047, 0.213049, 0.475877");
                 }
             }
         }
@@ -292,23 +292,23 @@ library ("lagchar_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.063888, 0.074847, 0.100078, 0.158263, 0.293797, 0.612096, 1.362024", \
-                        "0.068546, 0.079428, 0.104720, 0.163266, 0.299314, 0.618004, 1.368152", \
-                        "0.081026, 0.091732, 0.116760, 0.175190, 0.311605, 0.630851, 1.381408", \
-                        "0.108354, 0.119076, 0.143856, 0.201909, 0.338107, 0.657718, 1.408857", \
+                    values ("0.063887, 0.074846, 0.100078, 0.158263, 0.293798, 0.612097, 1.362025", \
+                        "0.068547, 0.079428, 0.104720, 0.163266, 0.299314, 0.618004, 1.368153", \
+                        "0.081027, 0.091734, 0.116760, 0.175190, 0.311605, 0.630851, 1.381408", \
+                        "0.108354, 0.119076, 0.143857, 0.201909, 0.338107, 0.657718, 1.408857", \
                         "0.156955, 0.171346, 0.201595, 0.262901, 0.398835, 0.718285, 1.469837", \
-                        "0.237837, 0.259910, 0.303793, 0.385746, 0.538751, 0.858866, 1.610551", \
+                        "0.237837, 0.259910, 0.303793, 0.385746, 0.538752, 0.858867, 1.610552", \
                         "0.373867, 0.408135, 0.476349, 0.600189, 0.811080, 1.180958, 1.936202");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.051800, 0.065965, 0.099327, 0.177896, 0.363025, 0.799501, 1.828885", \
-                        "0.051813, 0.065976, 0.099355, 0.177907, 0.363031, 0.799508, 1.828892", \
+                    values ("0.051800, 0.065965, 0.099327, 0.177896, 0.363025, 0.799505, 1.828888", \
+                        "0.051813, 0.065976, 0.099355, 0.177907, 0.363031, 0.799508, 1.828894", \
                         "0.051860, 0.065996, 0.099353, 0.177957, 0.363073, 0.799520, 1.828899", \
                         "0.055583, 0.068564, 0.100052, 0.177950, 0.363090, 0.799537, 1.828906", \
                         "0.074570, 0.087242, 0.115248, 0.185153, 0.363203, 0.799529, 1.828903", \
-                        "0.116882, 0.131212, 0.162462, 0.230106, 0.387068, 0.801255, 1.828906", \
+                        "0.116882, 0.131212, 0.162462, 0.230106, 0.387067, 0.801255, 1.828906", \
                         "0.197133, 0.216196, 0.256579, 0.337063, 0.498484, 0.862580, 1.833722");
                 }
                 cell_fall ("del_1_7_7") {
@@ -316,11 +316,11 @@ library ("lagchar_tt_025C_1v80") {
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values ("0.018112, 0.020651, 0.026342, 0.039097, 0.068254, 0.136146, 0.295615", \
                         "0.023028, 0.025502, 0.031147, 0.043904, 0.073056, 0.140936, 0.300409", \
-                        "0.033267, 0.036373, 0.042656, 0.055290, 0.084439, 0.152289, 0.311704", \
+                        "0.033267, 0.036373, 0.042656, 0.055290, 0.084439, 0.152289, 0.311703", \
                         "0.046672, 0.051503, 0.061281, 0.079453, 0.111035, 0.178792, 0.338174", \
-                        "0.060869, 0.068455, 0.083874, 0.112531, 0.161435, 0.240449, 0.399419", \
+                        "0.060868, 0.068455, 0.083874, 0.112531, 0.161435, 0.240449, 0.399419", \
                         "0.067092, 0.079072, 0.103510, 0.149044, 0.226542, 0.350177, 0.541848", \
-                        "0.039546, 0.058474, 0.097215, 0.169672, 0.293212, 0.489381, 0.789462");
+                        "0.039537, 0.058467, 0.097209, 0.169672, 0.293212, 0.489381, 0.789462");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -329,9 +329,9 @@ library ("lagchar_tt_025C_1v80") {
                         "0.013306, 0.016087, 0.022833, 0.038883, 0.076490, 0.165274, 0.374759", \
                         "0.018433, 0.020735, 0.025956, 0.039896, 0.076487, 0.165282, 0.374784", \
                         "0.029686, 0.033131, 0.040040, 0.052909, 0.082259, 0.165361, 0.374774", \
-                        "0.049851, 0.055194, 0.065710, 0.084753, 0.117302, 0.183064, 0.375246", \
+                        "0.049852, 0.055194, 0.065710, 0.084753, 0.117302, 0.183064, 0.375246", \
                         "0.085712, 0.094323, 0.111032, 0.140535, 0.189253, 0.267918, 0.419870", \
-                        "0.149744, 0.163984, 0.191319, 0.238649, 0.314575, 0.432959, 0.618992");
+                        "0.149754, 0.163993, 0.191325, 0.238649, 0.314575, 0.432959, 0.618992");
                 }
             }
             timing () {
@@ -341,24 +341,24 @@ library ("lagchar_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.051154, 0.062366, 0.087950, 0.146468, 0.282221, 0.600635, 1.350616", \
-                        "0.054331, 0.065422, 0.091053, 0.150041, 0.286456, 0.605372, 1.355634", \
+                    values ("0.051155, 0.062367, 0.087951, 0.146469, 0.282222, 0.600636, 1.350617", \
+                        "0.054331, 0.065422, 0.091053, 0.150042, 0.286457, 0.605373, 1.355635", \
                         "0.065599, 0.076401, 0.101647, 0.160420, 0.297267, 0.616895, 1.367672", \
                         "0.094353, 0.105494, 0.130063, 0.188165, 0.324634, 0.644671, 1.396164", \
                         "0.143450, 0.160618, 0.194412, 0.256196, 0.391437, 0.710770, 1.462553", \
-                        "0.223402, 0.249469, 0.301021, 0.393996, 0.550394, 0.867451, 1.617904", \
+                        "0.223401, 0.249469, 0.301021, 0.393996, 0.550394, 0.867451, 1.617904", \
                         "0.363356, 0.400855, 0.476774, 0.617177, 0.854568, 1.235616, 1.981700");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.051763, 0.065945, 0.099327, 0.177897, 0.363025, 0.799501, 1.828885", \
-                        "0.051717, 0.065954, 0.099333, 0.177909, 0.363029, 0.799511, 1.828891", \
+                    values ("0.051763, 0.065945, 0.099327, 0.177897, 0.363025, 0.799505, 1.828888", \
+                        "0.051717, 0.065954, 0.099333, 0.177909, 0.363029, 0.799511, 1.828893", \
                         "0.051375, 0.065797, 0.099345, 0.177934, 0.363042, 0.799529, 1.828902", \
                         "0.060605, 0.071916, 0.101264, 0.177896, 0.363048, 0.799527, 1.828902", \
                         "0.088330, 0.101779, 0.127648, 0.189915, 0.363143, 0.799537, 1.828906", \
-                        "0.134482, 0.153412, 0.190576, 0.259257, 0.399933, 0.800738, 1.828905", \
-                        "0.208296, 0.236810, 0.293307, 0.394115, 0.563446, 0.892996, 1.832414");
+                        "0.134483, 0.153412, 0.190576, 0.259257, 0.399933, 0.800738, 1.828905", \
+                        "0.208297, 0.236810, 0.293307, 0.394115, 0.563446, 0.892996, 1.832414");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -368,8 +368,8 @@ library ("lagchar_tt_025C_1v80") {
                         "0.027735, 0.031455, 0.038635, 0.051644, 0.080493, 0.148091, 0.307295", \
                         "0.036243, 0.042224, 0.053754, 0.073937, 0.107019, 0.174584, 0.333803", \
                         "0.042272, 0.051837, 0.070302, 0.102595, 0.154791, 0.236137, 0.395002", \
-                        "0.035252, 0.050543, 0.080048, 0.131661, 0.214874, 0.342833, 0.537265", \
-                        "-0.013790, 0.010571, 0.057654, 0.140116, 0.273079, 0.476641, 0.781713");
+                        "0.035247, 0.050541, 0.080048, 0.131661, 0.214874, 0.342833, 0.537265", \
+                        "-0.013798, 0.010564, 0.057649, 0.140116, 0.273079, 0.476641, 0.781713");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -379,8 +379,8 @@ library ("lagchar_tt_025C_1v80") {
                         "0.016127, 0.018588, 0.023522, 0.036662, 0.072708, 0.161503, 0.370942", \
                         "0.027262, 0.030835, 0.037914, 0.051019, 0.079367, 0.161633, 0.370958", \
                         "0.047553, 0.053092, 0.063783, 0.082895, 0.115522, 0.180258, 0.371466", \
-                        "0.084205, 0.093000, 0.109812, 0.139187, 0.187621, 0.266187, 0.417083", \
-                        "0.151909, 0.165946, 0.192678, 0.238937, 0.313760, 0.431391, 0.617194");
+                        "0.084207, 0.093002, 0.109812, 0.139187, 0.187621, 0.266187, 0.417083", \
+                        "0.151921, 0.165955, 0.192679, 0.238937, 0.313760, 0.431391, 0.617194");
                 }
             }
         }

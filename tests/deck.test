@@ -557,7 +557,7 @@ test deck-arc-4 {missing netlist and missing subcircuit} -body {
     list [deck_stop {::lagchar::deck::delay $deck_arc_template $absent $arc $deck_grid $deck_arc_sizing}] \
         [deck_stop {::lagchar::deck::delay $deck_arc_template $deck_arc_corner $arc $deck_grid $deck_arc_sizing}]
 } -result [list "deck: netlist [file join $deck_folder absent cell_u.spice] is missing" \
-    "deck: no subcircuit cell_u in [file join $deck_folder cell_u.spice]"]
+    "deck: no subcircuit cell_u in [file join $deck_folder cell_u.spice] (netlist: no .subckt cell_u)"]
 
 # Step and tran lines of one point, in deck order
 proc deck_tran_lines {deck point} {

@@ -30,6 +30,76 @@ proc one_line_netlist {line} {
     return ".subckt cell A Y VGND VNB\n$line\n.ends\n"
 }
 
+# Instrumented netlists
+
+test extract-instrument-1 {every gate behind its own source, a pfet raised and an nfet lowered} -body {
+    set text [::lagchar::netlist::instrument [case_text nor2_1_extracted.spice] $nor2 {X0 0.05 X2 0.15}]
+    lsearch -all -inline -regexp [split $text \n] {^(\.subckt|X0 |VX0 |X1 |VX1 |VX2 )}
+} -result [list \
+    ".subckt $nor2 A B VGND VNB VPB VPWR Y dvt_X0=0.05 dvt_X1=0 dvt_X2=0.15 dvt_X3=0" \
+    "X0 VPWR X0_g a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.105 ps=1.21 w=1 l=0.15" \
+    "VX0 X0_g A {dvt_X0}" \
+    "X1 VGND X1_g Y VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15" \
+    "VX1 X1_g A {-dvt_X1}" \
+    "VX2 X2_g B {dvt_X2}"]
+
+test extract-instrument-2 {the instrumented cell parses back to the plain devices, each with its shift} -body {
+    set plain [::lagchar::netlist::parse_subckt [case_text nor2_1_extracted.spice] $nor2]
+    set text [::lagchar::netlist::instrument [case_text nor2_1_extracted.spice] $nor2]
+    set parsed [::lagchar::netlist::parse_subckt $text $nor2]
+    set shifts {}
+    set stripped {}
+    foreach device [dict get $parsed devices] {
+        lappend shifts [dict get $device name] [dict get $device shift]
+        lappend stripped [dict remove $device shift]
+    }
+    list [expr {$stripped eq [dict get $plain devices]}] [dict get $parsed ports] [dict get $parsed parameters] $shifts
+} -result [list 1 {A B VGND VNB VPB VPWR Y} {dvt_X0 0.0 dvt_X1 0.0 dvt_X2 0.0 dvt_X3 0.0} \
+    {X0 {parameter dvt_X0 sign 1} X1 {parameter dvt_X1 sign -1} X2 {parameter dvt_X2 sign 1} X3 {parameter dvt_X3 sign -1}}]
+
+test extract-instrument-3 {drive of the instrumented cell equals the plain one} -body {
+    set text [case_text nor2_1_extracted.spice]
+    set instrumented [::lagchar::netlist::instrument $text $nor2 {X0 0.05}]
+    expr {[::lagchar::netlist::output_drive $instrumented $nor2 Y {B 0}] eq [::lagchar::netlist::output_drive $text $nor2 Y {B 0}]}
+} -result 1
+
+test extract-instrument-4 {an unknown device, a garbled shift and a second instrumentation stop} -body {
+    set text [case_text nor2_1_extracted.spice]
+    list [error_of {::lagchar::netlist::instrument $text $nor2 {X9 0.05}}] \
+        [error_of {::lagchar::netlist::instrument $text $nor2 {X0 5Omv}}] \
+        [error_of {::lagchar::netlist::instrument [::lagchar::netlist::instrument $text $nor2] $nor2}]
+} -result [list "netlist: $nor2 has no device X9 to shift" "netlist: $nor2: shift of X0 is not a number: 5Omv" \
+    "netlist: $nor2 is instrumented already"]
+
+test extract-instrument-5 {a node that the inner gate name would take stops} -body {
+    error_of {::lagchar::netlist::instrument \
+        ".subckt cell A Y VGND VNB\nX0 Y A X0_g VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n" cell}
+} -result {netlist: cell already has a node X0_g}
+
+test extract-instrument-6 {a device that is neither an nfet nor a pfet stops} -body {
+    error_of {::lagchar::netlist::instrument \
+        ".subckt cell A Y VGND VNB\nX0 Y A VGND VNB sky130_fd_pr__res_generic w=0.65 l=0.15\n.ends\n" cell}
+} -result {netlist: cell: X0 is neither an nfet nor a pfet (sky130_fd_pr__res_generic)}
+
+test extract-instrument-7 {shift sources that do not fit their devices stop} -body {
+    set device "X0 Y X0_g VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
+    list \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y dvt_X0=0\n$device\nVX0 X0_g A {dvt_X1}\n.ends\n" cell}] \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y dvt_X0=0\n$device\nVX0 X0_g A {dvt_X0}\nVX1 X0_g A {dvt_X0}\n.ends\n" cell}] \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y dvt_X0=0\n$device\nVX0 X9_g A {dvt_X0}\n.ends\n" cell}] \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y dvt_X0=0\n$device\nVX0 X0_g A 0.1\n.ends\n" cell}] \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y w=1\n$device\n.ends\n" cell}] \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A dvt_X0=0 Y\n$device\n.ends\n" cell}] \
+        [error_of {::lagchar::netlist::parse_subckt ".subckt cell A Y dvt_X0=fifty\n$device\n.ends\n" cell}]
+} -result [list \
+    {netlist: cell: dvt_X1 has no default on the .subckt line} \
+    {netlist: cell: two shift sources drive X0_g} \
+    {netlist: cell: shift source VX0 drives no gate} \
+    {netlist: cell: cannot parse shift source line: VX0 X0_g A 0.1} \
+    {netlist: cell has the parameter w=1 on its .subckt line} \
+    {netlist: cell has a port after its parameters} \
+    {netlist: cell: parameter dvt_X0 is not a number: fifty}]
+
 # Parsing
 test extract-parse-1 {kit and Magic units give the same metres} -body {
     set kit [::lagchar::netlist::parse_subckt [one_line_netlist \

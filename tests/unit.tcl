@@ -25,7 +25,13 @@ proc ::tcltest::test {name args} {
 }
 
 configure -testdir $directory -file $pattern -singleproc 1 -verbose e
-foreach file [lsort [glob -nocomplain -directory $directory $pattern]] {
+set files [lsort [glob -nocomplain -directory $directory $pattern]]
+if {![llength $files]} {
+    puts "ERROR: no file matches $pattern in $directory"
+    lappend failed_names no_test_file
+    incr ::counts(failed)
+}
+foreach file $files {
     puts "== [file tail $file]"
     if {[catch {source $file} message]} {
         puts "ERROR in [file tail $file]: $message"
@@ -45,3 +51,6 @@ if {$result_path ne ""} {
     puts $channel "counts $passed $failed $skipped"
     close $channel
 }
+
+# A failed test fails the command, for callers that judge its exit status
+exit [expr {$failed > 0}]

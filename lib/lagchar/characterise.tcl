@@ -62,7 +62,9 @@ proc ::lagchar::characterise::template {corner} {
     return $template
 }
 
-# Per-corner netlists are the extracted cells, self-contained
+# Per-corner netlists are the extracted cells, instrumented with a gate
+# source per device and self-contained. The corner's shifts, where it has
+# any, are the parameter defaults, so a plain .include gives the aged cell.
 proc ::lagchar::characterise::netlists {corner build} {
     set directory [dict get $corner netlist_dir]
     file mkdir $directory
@@ -71,7 +73,8 @@ proc ::lagchar::characterise::netlists {corner build} {
         if {![file exists $source]} {
             ::lagchar::fail "netlist: $source is missing (run the extraction first)"
         }
-        set text [::lagchar::read_text $source]
+        set shifts [expr {[dict exists $corner shifts $cell] ? [dict get $corner shifts $cell] : {}}]
+        set text [::lagchar::netlist::instrument [::lagchar::read_text $source] $cell $shifts]
         set target [file join $directory $cell.spice]
         if {![file exists $target] || [::lagchar::read_text $target] ne $text} {
             ::lagchar::write_atomic $target $text

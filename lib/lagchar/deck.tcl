@@ -255,12 +255,10 @@ proc ::lagchar::deck::subckt_ports {netlist cell} {
     if {![file exists $netlist]} {
         ::lagchar::fail "deck: netlist $netlist is missing"
     }
-    foreach line [split [::lagchar::read_text $netlist] \n] {
-        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
-            return [lrange $line 2 end]
-        }
+    if {[catch {::lagchar::netlist::ports [::lagchar::read_text $netlist] $cell} ports]} {
+        ::lagchar::fail "deck: no subcircuit $cell in $netlist ($ports)"
     }
-    ::lagchar::fail "deck: no subcircuit $cell in $netlist"
+    return $ports
 }
 
 proc ::lagchar::deck::threshold {template name vdd} {

@@ -92,29 +92,61 @@ proc ::lagchar::netlist::ports {text cell} {
 }
 
 proc ::lagchar::netlist::port_list {start cell} {
-    set ports [lrange [split_words $start] 2 end]
-    foreach port $ports {
-        if {[string first = $port] >= 0} {
-            ::lagchar::fail "netlist: $cell has parameters on its .subckt line"
+    return [lindex [subckt_header $start $cell] 0]
+}
+
+# Ports and parameter defaults of a .subckt line. The only parameters are the
+# threshold shifts of an instrumented netlist (dvt_X0=0).
+proc ::lagchar::netlist::subckt_header {start cell} {
+    set ports {}
+    set parameters {}
+    foreach word [lrange [split_words $start] 2 end] {
+        if {[string first = $word] < 0} {
+            if {[dict size $parameters]} {
+                ::lagchar::fail "netlist: $cell has a port after its parameters"
+            }
+            lappend ports $word
+            continue
         }
+        if {![regexp {^(dvt_\S+)=(\S+)$} $word -> name value]} {
+            ::lagchar::fail "netlist: $cell has the parameter $word on its .subckt line"
+        }
+        if {[catch {number $value} number]} {
+            ::lagchar::fail "netlist: $cell: parameter $name is not a number: $value"
+        }
+        dict set parameters $name $number
     }
     if {[llength $ports] == 0} {
         ::lagchar::fail "netlist: $cell has no ports"
     }
-    return $ports
+    return [list $ports $parameters]
 }
 
 proc ::lagchar::netlist::parse_subckt {text cell} {
     lassign [subckt_lines $text $cell] start body
-    set ports [port_list $start $cell]
+    lassign [subckt_header $start $cell] ports parameters
     set devices {}
     set capacitors {}
+    set sources {}
     foreach line $body {
         set words [split_words $line]
         set name [lindex $words 0]
         switch -- [string tolower [string index $name 0]] {
             x - m {
                 lappend devices [parse_transistor $cell $line $words]
+            }
+            v {
+                if {[llength $words] != 4 || ![regexp {^\{(-?)(dvt_\S+)\}$} [lindex $words 3] -> minus parameter]} {
+                    ::lagchar::fail "netlist: $cell: cannot parse shift source line: $line"
+                }
+                if {![dict exists $parameters $parameter]} {
+                    ::lagchar::fail "netlist: $cell: $parameter has no default on the .subckt line"
+                }
+                if {[dict exists $sources [lindex $words 1]]} {
+                    ::lagchar::fail "netlist: $cell: two shift sources drive [lindex $words 1]"
+                }
+                dict set sources [lindex $words 1] [dict create name $name gate [lindex $words 2] \
+                    parameter $parameter sign [expr {$minus eq "-" ? -1 : 1}]]
             }
             c {
                 if {[llength $words] != 4 || [catch {number [lindex $words 3]} value]} {
@@ -128,7 +160,101 @@ proc ::lagchar::netlist::parse_subckt {text cell} {
             }
         }
     }
-    return [dict create ports $ports devices $devices capacitors $capacitors]
+    set devices [resolve_shifts $cell $devices $sources]
+    return [dict create ports $ports devices $devices capacitors $capacitors parameters $parameters]
+}
+
+# A device gate behind a shift source takes the source's outer node, so that
+# the device reads as it does in the plain netlist, with its shift noted
+proc ::lagchar::netlist::resolve_shifts {cell devices sources} {
+    set used {}
+    set resolved {}
+    foreach device $devices {
+        set gate [dict get $device g]
+        if {[dict exists $sources $gate]} {
+            if {[dict exists $used $gate]} {
+                ::lagchar::fail "netlist: $cell: shift source [dict get $sources $gate name] drives two gates"
+            }
+            dict set used $gate 1
+            set source [dict get $sources $gate]
+            dict set device g [dict get $source gate]
+            dict set device shift [dict create parameter [dict get $source parameter] sign [dict get $source sign]]
+        }
+        lappend resolved $device
+    }
+    dict for {node source} $sources {
+        if {![dict exists $used $node]} {
+            ::lagchar::fail "netlist: $cell: shift source [dict get $source name] drives no gate"
+        }
+    }
+    return $resolved
+}
+
+# Instrumented netlist: every transistor gets a source in series with its
+# gate, valued by the parameter dvt_NAME with the given shifts as defaults
+# (0 where none is given). A positive shift raises the threshold magnitude,
+# so a pfet gate is raised by it and an nfet gate lowered.
+proc ::lagchar::netlist::instrument {text cell {shifts {}}} {
+    lassign [subckt_lines $text $cell] start body
+    set parsed [parse_subckt $text $cell]
+    if {[dict size [dict get $parsed parameters]]} {
+        ::lagchar::fail "netlist: $cell is instrumented already"
+    }
+    set names [lmap device [dict get $parsed devices] {dict get $device name}]
+    dict for {name value} $shifts {
+        if {$name ni $names} {
+            ::lagchar::fail "netlist: $cell has no device $name to shift"
+        }
+        if {![::lagchar::finite $value]} {
+            ::lagchar::fail "netlist: $cell: shift of $name is not a number: $value"
+        }
+    }
+    set nodes {}
+    foreach device [dict get $parsed devices] {
+        foreach terminal {d g s b} {
+            dict set nodes [dict get $device $terminal] 1
+        }
+    }
+    foreach port [dict get $parsed ports] {
+        dict set nodes $port 1
+    }
+
+    set defaults {}
+    foreach name $names {
+        lappend defaults dvt_$name=[expr {[dict exists $shifts $name] ? [format %.6g [dict get $shifts $name]] : 0}]
+    }
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            break
+        }
+        if {[string match {\**} $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines "* every gate is driven through a source valued by dvt_NAME, which raises the threshold magnitude"
+    lappend lines "$start [join $defaults " "]"
+    foreach line $body {
+        set words [split_words $line]
+        set name [lindex $words 0]
+        if {[string tolower [string index $name 0]] ni {x m}} {
+            lappend lines $line
+            continue
+        }
+        set device [lindex [dict get $parsed devices] [lsearch -exact $names $name]]
+        set inner ${name}_g
+        if {[dict exists $nodes $inner]} {
+            ::lagchar::fail "netlist: $cell already has a node $inner"
+        }
+        set sign [expr {[string match *pfet* [dict get $device model]] ? "" : "-"}]
+        if {$sign eq "-" && ![string match *nfet* [dict get $device model]]} {
+            ::lagchar::fail "netlist: $cell: $name is neither an nfet nor a pfet ([dict get $device model])"
+        }
+        lappend lines [join [lreplace $words 2 2 $inner] " "]
+        lappend lines "V$name $inner [dict get $device g] \{${sign}dvt_$name\}"
+    }
+    lappend lines ".ends"
+    return "[join $lines \n]\n"
 }
 
 # Transistor line, as an X subcircuit call or an M device

@@ -32,6 +32,7 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `decks/` | ngspice deck templates |
 | `magic/` | the Magic extraction script |
 | `config/corners.tcl` | corners, cells and deck sizing of the default run |
+| `config/stress.tcl` | the example NBTI stress profile |
 | `signoff/` | `lagchar.toml`, the locked `lagchar.limits.toml` and `pending` |
 | `synth/` | the design and ABC script of the Yosys mapping check |
 | `liberty/` | a small Liberty sample that signoff compares with the one just built |
