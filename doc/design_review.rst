@@ -96,7 +96,7 @@ Found while building
      - covered by
    * - B1
      - The ebufn_2 disable delay, measured with Z held near its rail, depends on how far inside the rail Z is held. At tt and the middle slew, the delay from 0 is 88.63 ps with Z at 10% of the swing and 82.24 ps at 20% (128 fF), and from 1 it is 21.74 ps against 15.81 ps. A tenth of the enabled current is reached at a higher gate drive when the driver sees a larger drain voltage, so the two holds cannot agree within 2% or 2 ps. Lower and higher current fractions (1%, 50%) were run as well and do not remove the dependence.
-     - Z is held at half the swing, where the output devices stay saturated through the turn-off. The second simulation (largest load, a step four times finer) repeats the middle-slew delays within 0.01 ps at tt, and the disable groups are back in both libraries. Against a 60% hold the delay from 0 moves by at most 0.90 ps at any slew, and from 1 by up to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at the three slowest (``reports/disable.md``).
+     - Z is held at half the swing, where the output devices are in saturation when the turn-off starts. The second simulation (largest load, a step four times finer) repeats the middle-slew delays within 0.01 ps at tt, and the disable groups are back in both libraries. Against a 60% hold the delay from 0 moves by at most 0.90 ps at any slew, and from 1 by up to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.74 ps at the three slowest (``reports/disable.md``).
      - ``tests/flow/three_state.test``: ``three_state-disable-rerun-*`` and ``three_state-disable-hold60-*``. The two ``three_state-disable-second-*`` cases still compare the 10% and 20% holds, which the test runs itself. They and the three slowest 60% cases from 1 stand on the pending list as misses.
    * - B2
      - Starting the falling input of a delay deck from the end of the rising run left the node between the a21oi_2 pull-up pfets partly discharged, 65.8 ps against 71.4 ps from the DC state (A1 to Y rise, 10 ps, 1.26 fF).
@@ -162,7 +162,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - ss corners are budgeted at 1.7 times tt, signoff at 30 s a corner, and the plan names what gives if CI does not fit.
      - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. In the CI run of commit e44ad86 the stages took: packages 5 s, tools 2 s, unit tests 18 s, cold characterisation 2350 s (tt 219 s, ss 2123 s), warm rerun 9 s, flow tests 91 s, signoff 7 s, 2482 s in all. The plan allows about 3.3 minutes for a tt-like corner, 5.7 for ss and 4 for the flow tests. The flow tests fit. tt took 219 s against 200 s, with the benchmark sharing the machine for its first minutes, and ss cost six times its budget. The cause was found with the disable repair: at 1.6 V the stop after a rising ramp never fired, because ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run at ss went on to the end of its window (131366 time points in one fa_1 point where 4801 suffice). With the rail taken within a millionth of the supply, ``make bench`` of commit f392f24 took 294.4 s at ss and 226.0 s at tt, and the tables did not move. In the CI run of commit 985594e, on a machine shared with other runs, the stages took: packages 4 s, tools 1 s, unit tests 23 s, cold characterisation 511 s (tt and ss), warm rerun 14 s, flow tests 140 s, signoff 11 s, 704 s in all against the plan's 60 minutes.
    * - R3
-     - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table had -46.47 ps there with Z held at 10% of the swing, and has -101.21 ps at half the swing). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
+     - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table had -46.47 ps there with Z held at 10% of the swing, and has -101.24 ps at half the swing). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
      - other
      - Every stop waits for the end of its input ramp, the disable step leaves out the load, and disable points join the convergence list.
      - The negative-delay case ``three_state-disable-negative-delay`` in ``tests/flow/three_state.test`` (ebufn_2 disable from 1 at the slowest slew), the stop lines checked in ``tests/deck.test`` (``deck-arc-1``), the load-free disable step in ``deck-arc-2`` and ``deck-timing-11``, and the disable at the middle slew and 128 fF from both levels in ``tests/flow/convergence.test``.

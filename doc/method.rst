@@ -17,9 +17,9 @@ Disable delay
 
 The disable deck holds Z with an ideal source at half the swing, and the delay runs from the enable input's 50% point until the cell's current into that source has fallen to a tenth of its value while enabled. A pull resistor cannot define the delay, because ebufn_2 drives only about 7.5 kOhm, so a pull weak enough to let the cell hold Z near its rail times its own RC rather than the cell (finding 1 of the design review). At half the swing the output devices are in saturation when the turn-off starts, so their current follows the gate more than the level at which Z is held. The first definition held Z a tenth of the swing inside its driven rail, where the output devices start in their linear region. There the tenth is reached at a gate voltage that depends on the drain voltage, and holds of 10% and 20% gave 88.63 and 82.24 ps for the disable from 0 at tt and the middle slew, 6.39 ps apart (finding B1). The held output makes the delay independent of the load.
 
-``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.75 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.21 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. At ss_100C_1v60 the 60% hold moves the disable from 0 by at most 1.00 ps (0.5%) at any slew, and the disable from 1 by 1.08 to 1.80 ps at the three fastest slews and by 2.25 to 16.29 ps (6.2% and 3.3%) at the four slowest. The flow tests run at tt only, so those ss points are in the report and not in a test case.
+``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.74 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.24 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. At ss_100C_1v60 the 60% hold moves the disable from 0 by at most 1.00 ps (0.5%) at any slew, and the disable from 1 by 1.08 to 1.80 ps at the three fastest slews and by 2.25 to 16.29 ps (6.2% and 3.3%) at the four slowest. The flow tests run at tt only, so those ss points are in the report and not in a test case.
 
-The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.08 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. Against the kit's disable tables over the 7 by 7 grid at tt (``reports/accuracy.md``), the median |error| is 2.44 ps (2.92%) from 0 and 5.53 ps (14.35%) from 1. The largest gap is in the kit's two slowest rows from 0, which read 137.0 ps and 157.1 to 159.3 ps where ours read 120.9 and 121.8 ps at every load. At ss the medians are 22.5 ps (12.7%) from 0 and 19.5 ps (21.8%) from 1, and the ss corner is left out of the release on its kit median in any case.
+The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.07 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. Against the kit's disable tables over the 7 by 7 grid at tt (``reports/accuracy.md``), the median |error| is 2.44 ps (2.92%) from 0 and 5.53 ps (14.35%) from 1. The largest gap is in the kit's two slowest rows from 0, which read 137.0 ps and 157.1 to 159.3 ps where ours read 120.9 and 121.8 ps at every load. At ss the medians are 22.5 ps (12.7%) from 0 and 19.5 ps (21.8%) from 1, and the ss corner is left out of the release on its kit median in any case.
 
 Decks
 -----

@@ -1,6 +1,6 @@
 # Disable delay against the hold level
 
-Written by `reports/disable.tcl` from its own ngspice runs of 2026-12-20 14:09 UTC on commit 431cf5a with uncommitted changes, with the extracted netlists in `build`. Each row is one transient of the disable deck with Z held at the given share of the swing from its driven rail, timed from the TE_B 50% point until the current into the hold source has fallen to a tenth of its enabled value. The libraries hold Z at half the swing.
+Written by `reports/disable.tcl` from its own ngspice runs of 2026-12-20 15:05 UTC on commit e79ed17 with uncommitted changes, with the extracted netlists in `build`. Each row is one transient of the disable deck with Z held at the given share of the swing from its driven rail, timed from the TE_B 50% point until the current into the hold source has fallen to a tenth of its enabled value. The libraries hold Z at half the swing.
 
 ## tt_025C_1v80
 
@@ -24,9 +24,9 @@ Disable from 1 (`Z_TE_B_disable_A1`), smallest load. Delays in ps.
 | 0.02305 | 19.99 | 20.57 | 33.74 | 32.86 | -0.88 | -2.6 | yes |
 | 0.05313 | 24.21 | 22.52 | 33.02 | 31.70 | -1.32 | -4.0 | yes |
 | 0.1225 | 21.74 | 15.81 | 26.43 | 24.59 | -1.84 | -7.0 | yes |
-| 0.2823 | 11.35 | 0.82 | 10.37 | 8.22 | -2.15 | -20.8 | no |
+| 0.2823 | 11.35 | 0.82 | 10.37 | 8.21 | -2.15 | -20.8 | no |
 | 0.6507 | -7.33 | -27.67 | -23.45 | -26.66 | -3.21 | -13.7 | no |
-| 1.5 | -46.47 | -90.33 | -101.21 | -106.97 | -5.75 | -5.7 | no |
+| 1.5 | -46.48 | -90.33 | -101.24 | -106.97 | -5.74 | -5.7 | no |
 
 ## ss_100C_1v60
 
@@ -38,9 +38,9 @@ Disable from 0 (`Z_TE_B_disable_A0`), smallest load. Delays in ps.
 | 0.02817 | 88.96 | 81.24 | 82.95 | 82.72 | -0.23 | -0.3 | yes |
 | 0.07937 | 110.64 | 102.94 | 104.67 | 104.44 | -0.23 | -0.2 | yes |
 | 0.2236 | 168.73 | 157.50 | 154.36 | 153.64 | -0.72 | -0.5 | yes |
-| 0.63 | 266.70 | 223.81 | 228.15 | 228.00 | -0.15 | -0.1 | yes |
-| 1.775 | 353.55 | 338.67 | 343.34 | 342.98 | -0.36 | -0.1 | yes |
-| 5 | 474.86 | 452.77 | 455.98 | 454.98 | -1.00 | -0.2 | yes |
+| 0.63 | 266.70 | 223.80 | 228.15 | 228.00 | -0.15 | -0.1 | yes |
+| 1.775 | 353.55 | 338.67 | 343.34 | 342.97 | -0.36 | -0.1 | yes |
+| 5 | 474.85 | 452.77 | 455.98 | 454.98 | -1.00 | -0.2 | yes |
 
 Disable from 1 (`Z_TE_B_disable_A1`), smallest load. Delays in ps.
 
@@ -50,7 +50,7 @@ Disable from 1 (`Z_TE_B_disable_A1`), smallest load. Delays in ps.
 | 0.02817 | 30.10 | 32.04 | 52.69 | 51.61 | -1.08 | -2.0 | yes |
 | 0.07937 | 39.33 | 36.11 | 51.08 | 49.59 | -1.49 | -2.9 | yes |
 | 0.2236 | 35.73 | 20.93 | 36.54 | 34.29 | -2.25 | -6.2 | no |
-| 0.63 | 13.52 | -17.33 | -9.41 | -12.90 | -3.49 | -37.1 | no |
-| 1.775 | -35.99 | -111.85 | -134.78 | -141.44 | -6.66 | -4.9 | no |
+| 0.63 | 13.52 | -17.33 | -9.43 | -12.92 | -3.49 | -37.1 | no |
+| 1.775 | -35.99 | -111.85 | -134.78 | -141.46 | -6.68 | -5.0 | no |
 | 5 | -168.61 | -372.68 | -488.88 | -505.17 | -16.29 | -3.3 | no |
 

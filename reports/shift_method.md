@@ -1,6 +1,6 @@
 # Threshold shift method
 
-Written by `reports/shift_method.tcl` from its own ngspice run of 2026-12-20 14:58 UTC on commit 39d69b4 with uncommitted changes (deck `decks/pfet_iv.sp`). One sky130_fd_pr__pfet_01v8_hvt with W = 1 um and L = 0.15 um was simulated at tt_025C_1v80 (tt models, 25 C) with source and body at 0 V. Vgs was swept from 0 to -1.8 V in 1 mV steps at Vds of -0.05 V and -1.8 V, for shifts dVt of 0, 50, 150 mV. Each shift was applied in two ways. The series source sits between the gate terminal and the device and raises the inner gate by dVt. The instance `delvto` of the BSIM4 device inside the kit's subcircuit is set with `alter @m.x0.msky130_fd_pr__pfet_01v8_hvt[delvto]` to the kit's own value (-0.014 V at this size) less dVt. A pfet's vth0 is negative, so a lower delvto makes its threshold magnitude larger.
+Written by `reports/shift_method.tcl` from the cached result of its own ngspice run, read on 2026-12-20 15:05 UTC on commit e79ed17 (deck `decks/pfet_iv.sp`). One sky130_fd_pr__pfet_01v8_hvt with W = 1 um and L = 0.15 um was simulated at tt_025C_1v80 (tt models, 25 C) with source and body at 0 V. Vgs was swept from 0 to -1.8 V in 1 mV steps at Vds of -0.05 V and -1.8 V, for shifts dVt of 0, 50, 150 mV. Each shift was applied in two ways. The series source sits between the gate terminal and the device and raises the inner gate by dVt. The instance `delvto` of the BSIM4 device inside the kit's subcircuit is set with `alter @m.x0.msky130_fd_pr__pfet_01v8_hvt[delvto]` to the kit's own value (-0.014 V at this size) less dVt. A pfet's vth0 is negative, so a lower delvto makes its threshold magnitude larger.
 
 A threshold shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs, so each curve is compared with the fresh one moved that way, Id_ref(Vgs) = Id_fresh(Vgs + dVt). The fresh curve is swept up to +0.2 V so that this reference is simulated at every point.
 
