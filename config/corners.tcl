@@ -62,7 +62,64 @@ set corners {
         window_resistance 40e3
         drive_resistance {nfet 5.3e3 pfet 19.6e3}
         left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"
-        refine {}
+        refine {
+            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}
+                "signoff arcs at ss read the kit grid 6.3% low between slews 0.63 and 1.77 ns\
+                (B1 fall with A1 high) and 5.6% to 8.9% low between 1.77 and 5 ns (B1 rise with\
+                A1 and A2 low, B1 fall)"}
+            {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
+                "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
+                1.77 and 5 ns (A0 fall with A1 and S low)"}
+        }
+        cells {
+            sky130_fd_sc_hd__nor2_1
+            sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__mux2i_1
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__ebufn_2
+            sky130_fd_sc_hd__clkinv_8
+        }
+    }
+    tt_025C_1v80_nbti10y {
+        process tt vdd 1.8 temp 25 rbb 0
+        base tt_025C_1v80
+        stress config/stress.tcl
+        window_resistance 20e3
+        drive_resistance {nfet 3.2e3 pfet 14e3}
+        refine {
+            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
+                "the tt grid with the slews added at tt_025C_1v80"}
+        }
+        cells {
+            sky130_fd_sc_hd__nor2_1
+            sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__mux2i_1
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__ebufn_2
+            sky130_fd_sc_hd__clkinv_8
+        }
+    }
+    ss_100C_1v60_nbti10y {
+        process ss vdd 1.6 temp 100 rbb 0
+        base ss_100C_1v60
+        stress config/stress.tcl
+        window_resistance 40e3
+        drive_resistance {nfet 5.3e3 pfet 19.6e3}
+        refine {
+            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}
+                "signoff arcs at ss read the kit grid 6.3% low between slews 0.63 and 1.77 ns\
+                (B1 fall with A1 high) and 5.6% to 8.9% low between 1.77 and 5 ns (B1 rise with\
+                A1 and A2 low, B1 fall)"}
+            {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
+                "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
+                1.77 and 5 ns (A0 fall with A1 and S low)"}
+        }
+        groups_left_out {
+            {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable
+                "signoff arcs read the enable rise slew 324.6 ps against 347.4 ps (-6.6%) at 1.775 ns\
+                and 6.6 fF; our enable starts from the DC state of a driver disabled for long, and\
+                signoff's 1.56 ns after the bus was pulled to the other rail"}
+        }
         cells {
             sky130_fd_sc_hd__nor2_1
             sky130_fd_sc_hd__a21oi_2

@@ -10,7 +10,7 @@ vpb VPB 0 @VPB@
 vnb VNB 0 @VNB@
 vin @RELATED@ 0 pwl(0 @START_V@ 1 @START_V@)
 @SIDE_SOURCES@
-xdut @PORTS@ @CELL@
+xdut @PORTS@ @CELL@@SHIFTS@
 cload @OUTPUT@ 0 1f
 
 * the disabled output starts at the rail opposite to where it is driven

@@ -9,7 +9,7 @@ vgnd VGND 0 0
 vpb VPB 0 @VPB@
 vnb VNB 0 @VNB@
 @INPUT_SOURCES@
-xdut @PORTS@ @CELL@
+xdut @PORTS@ @CELL@@SHIFTS@
 @OUTPUT_LOADS@
 
 .control

@@ -111,6 +111,15 @@ Found while building
      - The a21oi_2 B1 tables at tt have two added slews (9 by 7), but named the kit's 7 by 7 template ``del_1_7_7``. OpenSTA reads that, while ``yosys-abc`` and ``abc -liberty`` in Yosys stop on an assertion in ``Scl_LibertyScanTable``, so the library could not be used for synthesis.
      - The writer declares a ``lu_table_template`` for each table size it writes (``del_1_9_7`` for those tables), with the kit's variables and the indices of the first table that names it.
      - ``tests/liberty.test`` (a table with an added slew names a template of its own size). The Yosys mapping check in ``tests/flow/mapping.test`` reads every written library with ``yosys-abc`` and maps ``synth/adder_mux.v`` with it, and the case ``tests/cases/mapping_template_size.lib`` must fail.
+   * - B5
+     - The ebufn_2 enable tables start from the DC state with Z held at the opposite rail, while signoff's run starts 1.56 ns after pulling Z there. At ss the node ``a_320_309#`` between the TE_B headers and the output pfets sits 0.32 V lower in the DC start, which costs about 35 ps at a 1.775 ns slew (571.6 against 536.5 ps).
+     - We keep the DC start, the state of a driver disabled for long and the later of the two, and leave the enable group out of a corner where signoff's check misses on it (ss_100C_1v60_nbti10y, rise slew -6.6%). ``doc/method.rst`` gives the node, the cost and how it relaxes with the time the bus is held.
+     - Pending: ``miss:enable_start:ss_100C_1v60_nbti10y/sky130_fd_sc_hd__ebufn_2``.
+   * - B6
+     - ngspice writes model warnings to stderr during an operating point, and with stdout and stderr in one pipe a warning landed inside a printed line of the fa_1 stress deck at ss, so the line could not be read.
+     - The pool sends stderr to a file of its own. The parse reads stdout alone, and errors, warnings and the CPU time line are looked for in both.
+     - ``pool-streams-1`` in ``tests/pool.test``, and the stress records of every cell at both aged corners.
+
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 
 Cases from the second reading of the plan
@@ -131,7 +140,7 @@ Cases from the second reading of the plan
    * - 5.2
      - The library corners stress every cell with all inputs low. A DC operating point of the kit's fa_1 at tt (``tests/cases/fa_1_output_gates.sp``) puts the gates of both output pfets at 1.8 V in that state, so they are not aged, while with A and B high the COUT pfet gate sits at 0 V and is stressed. The aged COUT rise is then optimistic.
      - The aged library corners shift every pfet that some static input state stresses. The ring and user profiles keep single-state stress.
-     - Not built yet (step 3). Pending: ``plan:stage:stress_all_stressing_states``.
+     - ``lib/lagchar/stress.tcl`` takes the largest shift over every static state (``stress-select-1`` in ``tests/stress.test``), and ``aged-fa_1-cout`` in ``tests/flow/aged.test`` checks that the fa_1 COUT pfet is shifted in the library record and unstressed with every input low.
    * - 5.3
      - The constant-speed library is written and would ship, but no run of ``make test`` gives ``signoff/constant_speed.toml`` to signoff, so a wrong supply would go unseen.
      - ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the budget.

@@ -12,6 +12,11 @@ Each output function gives the arcs. For every input we list the assignments of 
 
 A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``. A floating output has no transition, so the disable groups carry scalar zero transition tables, which OpenSTA asks for. The Z capacitance is measured with the driver off.
 
+Enable start
+------------
+
+The enable deck starts from the DC state with Z held at the rail opposite to where it will be driven, which is the state of a driver that has been disabled for long while another driver held the bus. Signoff's own run starts 1.56 ns after pulling Z to that rail, and at ss the two differ by about 35 ps at a 1.775 ns slew and 3.1 fF (571.6 against 536.5 ps). In a study at fresh ss the difference was traced to one node, ``a_320_309#``, between the TE_B-gated header pfets and the output pfets. From the DC state it sits at its leakage balance of 0.377 V (0.479 V at tt), and after a short pull it is left at 0.697 V, where it stopped draining through the output pfets. The headers must first lift it before Z moves, and with a slow TE_B ramp they are only weakly on. Forcing 0.698 V into the DC start recovered 30 of the 36 ps. The node relaxes with the logarithm of the time the bus is held, and the delay with it (534.7, 551.1, 566.4 and 570.8 ps after 1.56 ns, 20 ns, 2 us and 50 us). We keep the DC start, because it is the later of the two and so the safe one for late timing, and because a driver on a bus is disabled for far longer than a few nanoseconds. A bus turned around within a few nanoseconds enables up to 10% earlier at ss (5 ns slew) and 5.2% at tt (1.5 ns), at the smallest loads. Where signoff's check misses on this, the enable group is left out of that corner and listed. That is the case at ss_100C_1v60_nbti10y (rise slew 324.6 against 347.4 ps, -6.6%).
+
 Disable delay
 -------------
 
@@ -19,7 +24,7 @@ The disable deck holds Z with an ideal source at half the swing, and the delay r
 
 ``reports/disable.md`` gives the delay at every slew of the grid for holds of 10%, 20%, 50% and 60% of the swing. At tt_025C_1v80 the 60% hold moves the disable from 0 by at most 0.90 ps (0.9%) at any slew. From 1 it moves by 0.88 to 1.84 ps at the four fastest slews and by 2.15, 3.21 and 5.74 ps at 0.28, 0.65 and 1.5 ns. Those three points miss the 2% or 2 ps of the sensitivity case in ``tests/flow/three_state.test`` and stand on the pending list. From 1 at slow slews the delay is negative (-101.24 ps at 1.5 ns), because the current falls to a tenth before TE_B reaches its 50% point. At ss_100C_1v60 the 60% hold moves the disable from 0 by at most 1.00 ps (0.5%) at any slew, and the disable from 1 by 1.08 to 1.80 ps at the three fastest slews and by 2.25 to 16.29 ps (6.2% and 3.3%) at the four slowest. The flow tests run at tt only, so those ss points are in the report and not in a test case.
 
-The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.07 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. Against the kit's disable tables over the 7 by 7 grid at tt (``reports/accuracy.md``), the median |error| is 2.44 ps (2.92%) from 0 and 5.53 ps (14.35%) from 1. The largest gap is in the kit's two slowest rows from 0, which read 137.0 ps and 157.1 to 159.3 ps where ours read 120.9 and 121.8 ps at every load. At ss the medians are 22.5 ps (12.7%) from 0 and 19.5 ps (21.8%) from 1, and the ss corner is left out of the release on its kit median in any case.
+The same definition in a deck rendered apart, with the largest load and a step four times finer, repeats the middle-slew delays within 0.01 ps at tt (81.07 against 81.07 ps from 0, 26.43 against 26.43 ps from 1), against 2% or 2 ps. Signoff does not simulate disable tables (its report says so in a note), so that second simulation and the kit comparison in ``reports/accuracy.md`` are the checks on them. Against the kit's disable tables over the 7 by 7 grid at tt (``reports/accuracy.md``), the median absolute error is 2.44 ps (2.92%) from 0 and 5.53 ps (14.35%) from 1. The largest gap is in the kit's two slowest rows from 0, which read 137.0 ps and 157.1 to 159.3 ps where ours read 120.9 and 121.8 ps at every load. At ss the medians are 22.5 ps (12.7%) from 0 and 19.5 ps (21.8%) from 1, and the ss corner is left out of the release on its kit median in any case.
 
 Decks
 -----
@@ -52,7 +57,7 @@ Threshold shift
 
 Every transistor of a per-corner netlist is driven through a voltage source in series with its gate, valued by a subcircuit parameter named after the device (``dvt_X0``, 0 by default). A positive value raises the threshold magnitude, so the source raises a pfet gate by it and lowers an nfet gate. NMOS values stay at 0 until PBTI is added. ``build/netlists/CORNER/CELL.spice`` carries the corner's values as the parameter defaults, so a plain ``.include`` of it gives the aged cell, and the fresh corners use these netlists with every default at 0. The parser reads a device behind its source as it reads the plain device, so the extraction check and the drive estimate of the step rule see the same cell.
 
-We chose the series source over an instance ``delvto`` by simulating one sky130_fd_pr__pfet_01v8_hvt of the most common size in the six cells (W = 1 um, L = 0.15 um) with each (``decks/pfet_iv.sp``, ``reports/shift_method.md``). A shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs, so each way is judged against the fresh curve moved that way. Id must agree within 1% wherever it is above 1 nA, and the constant-current threshold, taken where |Id| is 100 nA times W/L, must move by dVt within 1 mV. The series source gives the moved curve to rounding error at 50 and 150 mV and both drain voltages. The ``delvto`` of the BSIM4 device inside the kit's subcircuit, set with ``alter``, moves the threshold by 92 to 93% of dVt, so it misses by 4.1 to 4.2 mV and 5.6 to 6.4% of Id at 50 mV and by 10.3 to 11.1 mV and 15.2 to 18.1% at 150 mV. ``tests/flow/shift_method.test`` runs the study again.
+We chose the series source over an instance ``delvto`` by simulating one sky130_fd_pr__pfet_01v8_hvt of the most common size in the six cells (W = 1 um, L = 0.15 um) with each (``decks/pfet_iv.sp``, ``reports/shift_method.md``). A shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs, so each way is judged against the fresh curve moved that way. Id must agree within 1% wherever it is above 1 nA, and the constant-current threshold, taken where the drain current is 100 nA times W/L, must move by dVt within 1 mV. The series source gives the moved curve to rounding error at 50 and 150 mV and both drain voltages. The ``delvto`` of the BSIM4 device inside the kit's subcircuit, set with ``alter``, moves the threshold by 92 to 93% of dVt, so it misses by 4.1 to 4.2 mV and 5.6 to 6.4% of Id at 50 mV and by 10.3 to 11.1 mV and 15.2 to 18.1% at 150 mV. ``tests/flow/shift_method.test`` runs the study again.
 
 The instrumented netlists should leave the fresh tables where they were. ``tests/flow/instrument.test`` compares one arc of every cell at four grid points of tt and ss with the plain extracted netlist, against 0.01 ps. Nine of the twelve cases pass. mux2i_1 at tt (0.015 ps) and fa_1 at tt (0.028 ps) and ss (0.064 ps) move further, because the added gate nodes change the time steps that ngspice takes. Over whole libraries 65 of 12094 tt values and 398 of 11808 ss values moved by more than 0.01 ps, the largest 0.041 ps at tt and 0.083 ps at ss, inside the step rule's own 0.05 ps or 0.1%. The three cases stand on the pending list.
 
@@ -61,6 +66,15 @@ The shift follows the reaction-diffusion law of "Forecast of Aging Impact on Hig
     dVt = A * Vg^gamma * exp(-Ea / (k * T)) * t^n
 
 with t in seconds, T in kelvin (Celsius plus 273.15), Ea in eV, k = 8.617333e-5 eV/K and n = 1/6 unless the profile gives another. A stress profile (``config/stress.tcl``) gives A, gamma, Ea, n, the stress time in years (365.25 days) or seconds, the temperature in Celsius, the stress supply and body bias, and the state: ``all`` for every static input state, or one named state per cell. A missing or unknown key, a value that is not a number, a negative time, a temperature at or below absolute zero and a state of another form each stop the run with one line. The example profile is 10 years at 100 C and 1.8 V with gamma = 3 and Ea = 0.13 eV, and A = 0.0187 gives 49.9 mV on a pfet stressed at Vg = 1.8 V. These are example inputs, because the kit carries no ageing data.
+
+Aged corners
+------------
+
+An aged corner (tt_025C_1v80_nbti10y, ss_100C_1v60_nbti10y) is its base corner with the shifts of a stress profile. ngspice solves the DC operating point of each cell at the profile's stress supply, temperature and body bias (``decks/stress_op.sp``), once for every static input state, with the models of the corner's process. A pfet counts as stressed in a state where its gate sits below its source by more than its threshold magnitude at that bias (the model's ``vth`` at that operating point, which includes the body effect). Where the netlist's drain is the terminal at the higher potential, the gate and body voltages are taken from it, because that terminal acts as the source. Vg of the law is then the magnitude of that pfet's Vgs (``vg gate``). ``vg overdrive`` needs the body-effect fit and stops with one line until that is built. NMOS shifts stay at 0.
+
+Library corners shift every pfet that some static input state stresses, by the largest shift over those states, because a cell may rest in any state for years. With every input low the output pfets of fa_1 are off, yet a cell resting with A and B high stresses its COUT pfet, and ``tests/flow/aged.test`` checks that the record shifts it. A profile that names one state per cell (the ring, a user's profile) uses that state alone. The record of each cell (the profile, and per device the state, the magnitude of Vgs, Vsb, the threshold and the shift) is written to ``build/stress/CORNER/CELL.tcl``.
+
+The shifts reach a deck only as instance parameters on the cell's ``X`` line, and an aged deck names the conditions of its base corner in its title, so it is the text of its fresh twin with the shifts added, and the cache key tells the two apart. ``tests/aged_cache.test`` runs an aged deck straight after its fresh twin through one cache and checks it against a run through an empty one. Paths inside the build folder enter the key relative to it, so a copied build keeps its results. Signoff simulates ``build/netlists/CORNER/CELL.spice``, whose parameter defaults carry the corner's shifts. ``reports/aged.md`` lists the stressed devices and the change of every arc at the 10 ps slew and the largest load.
 
 Cache and pool
 --------------
@@ -72,6 +86,5 @@ Parts not built yet
 
 These rules bind the parts that later steps build. Each has a row in ``signoff/pending``.
 
-* Aged library corners shift every pfet that some static input state stresses, not only those stressed with every input low. With every input low the output pfets of fa_1 are off, yet a cell resting with A and B high stresses its COUT pfet. The ring and user profiles keep their single stress state.
 * Derates are bounded on both sides. A derated late path must never be shorter than the corner's path, and a derated early path must never be longer. Delays under the 20 ps ratio floor take part in choosing the ``-early`` and ``-late`` factors through their difference, and a cell that no factor can bound is left out of the derate file and listed by name.
 * The constant-speed library is signed off like every other. ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the CI budget.

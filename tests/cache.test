@@ -125,6 +125,26 @@ test cache-key-10 {missing file included from an included file} -body {
 
 # File hash memo
 
+test cache-key-11 {a build folder copied elsewhere keeps its keys, while file contents still count} -body {
+    set keys {}
+    foreach {folder content} {one "r1 a b 1k" two "r1 a b 1k" three "r1 a b 2k"} {
+        set build [file join $::cache_scratch relocate $folder]
+        file mkdir [file join $build netlists]
+        set netlist [file join $build netlists cell.spice]
+        ::lagchar::write_atomic $netlist "$content\n"
+        set deck "* deck\n.include \"$netlist\"\n.end\n"
+        lappend keys [::lagchar::cache::key $deck $::cache_init {} "" $build] \
+            [::lagchar::cache::key $deck $::cache_init {} ""]
+    }
+    lassign $keys one one_absolute two two_absolute three three_absolute
+    list [expr {$one eq $two}] [expr {$one ne $three}] [expr {$one_absolute ne $two_absolute}]
+} -result {1 1 1}
+
+test cache-key-12 {a threshold shift on the X line changes the key} -body {
+    set deck "* deck\nxdut a b cell\n.end\n"
+    expr {[cache_key $deck] ne [cache_key [string map {"cell\n" "cell dvt_X0=5.000000e-02\n"} $deck]]}
+} -result 1
+
 test cache-memo-1 {new size and mtime in one process} -body {
     set path [cache_write memo_size.sp "r1 a 0 1k\n"]
     file mtime $path [expr {[clock seconds] - 100}]

@@ -28,6 +28,7 @@ proc flow_corner {name} {
     set corner [::lagchar::characterise::corner_settings $config $name $build]
     set template [::lagchar::characterise::template $corner]
     dict set corner ramp_factor [::lagchar::deck::ramp_factor $template]
+    set corner [::lagchar::characterise::stress $corner $template $build]
     set sizing [dict get $config sizing]
     lassign [::lagchar::characterise::jobs $template $corner $sizing] jobs plan
     set results [::lagchar::pool::run $jobs -build $build]

@@ -172,6 +172,18 @@ test pool-fail-5 {parse with no values gives no cache entry and no garbled count
     list $files [expr {[dict get $::lagchar::cache::counts garbled] - $garbled}]
 } -result {0 0}
 
+test pool-streams-1 {the parse reads stdout alone, and the stderr file is cleared} -body {
+    set build [pool_build streams_1]
+    proc pool_stdout_only {output} {
+        if {[string match *lagchar_cpu* $output]} {
+            ::lagchar::fail "stderr reached the parse"
+        }
+        return [::lagchar::measure::printed $output]
+    }
+    set result [dict get [pool_run [list [pool_job streams [pool_deck 1k] pool_stdout_only]] $build] streams]
+    list [dict get $result status] [dict get $result reason] [file exists [file join $build run worker0 stderr.txt]]
+} -result {ok {} 0}
+
 # Progress
 
 test pool-progress-1 {one line per finished deck with the counts} -body {

@@ -128,8 +128,8 @@ test stress-example-2 {config/stress.tcl holds the example values} -body {
     set same [lmap key {A gamma Ea n time_years temperature_c vdd rbb} {
         expr {[dict get $profile $key] == [dict get $stress_example $key]}
     }]
-    list $same [dict get $profile state] [dict size $profile]
-} -result {{1 1 1 1 1 1 1 1} all 9}
+    list $same [dict get $profile state] [dict get $profile vg] [dict size $profile]
+} -result {{1 1 1 1 1 1 1 1} all gate 10}
 
 # Profiles that stop
 
@@ -203,6 +203,101 @@ test stress-state-4 {named state missing one of the cell's pins} -body {
         {sky130_fd_sc_hd__nor2_1 {A 0}}]]
     stress_stop {::lagchar::stress::cell_state $profile sky130_fd_sc_hd__nor2_1 {A B}}
 } -result {stress state of sky130_fd_sc_hd__nor2_1: no value for pin B}
+
+# Stress record
+
+test stress-vg-1 {vg defaults to gate, and a value other than gate or overdrive stops} -body {
+    list [dict get [::lagchar::stress::check_profile $::stress_example] vg] [stress_check vg source]
+} -result {gate {stress profile: vg source is neither gate nor overdrive}}
+
+test stress-states-1 {every state of the inputs, first pin highest, or the one named state} -body {
+    list [::lagchar::stress::states $::stress_example cell_x {A B}] \
+        [::lagchar::stress::states [dict replace $::stress_example state {cell_x {A 1 B 0}}] cell_x {A B}]
+} -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{A 1 B 0}}}
+
+# Operating point output as the deck prints it
+proc stress_output {states} {
+    set lines {}
+    set index 0
+    foreach values $states {
+        dict for {device fields} $values {
+            foreach {field value} $fields {
+                lappend lines "st${index}_${device}_$field = $value"
+            }
+        }
+        incr index
+    }
+    return [join $lines \n]
+}
+
+test stress-parse-1 {operating values by state, device and field} -body {
+    set output [stress_output {{x0 {vgs 1.8 vds -1e-8 vbs 0 vth 0.7}} {x0 {vgs 0.2 vds -0.1 vbs -0.5 vth 0.8}}}]
+    set points [::lagchar::stress::parse_points $output X0 2]
+    list [::lagchar::stress::point $points 0 X0] [::lagchar::stress::point $points 1 X0]
+} -result {{vgs 1.8 vds -1e-8 vbs 0 vth 0.7} {vgs 0.2 vds -0.1 vbs -0.5 vth 0.8}}
+
+test stress-parse-2 {a garbled line, a value that is no number, a missing device or state fail} -body {
+    set good {{x0 {vgs 1.8 vds 0 vbs 0 vth 0.7}}}
+    list \
+        [stress_stop {::lagchar::stress::parse_points "st0_x0_vgs 1.8" X0 1}] \
+        [stress_stop {::lagchar::stress::parse_points [stress_output {{x0 {vgs 1.8 vds 0 vbs 0 vth nan}}}] X0 1}] \
+        [stress_stop {::lagchar::stress::parse_points [stress_output $good] {X0 X2} 1}] \
+        [stress_stop {::lagchar::stress::parse_points [stress_output $good] X0 2}] \
+        [stress_stop {::lagchar::stress::parse_points "st0_x0_vgs\nChecking parameters for BSIM 4.5 model\n = 1.8" X0 1}]
+} -result [list \
+    {stress: cannot read operating point line: st0_x0_vgs 1.8} \
+    {stress: vth of x0 in state 0 is not a number: nan} \
+    {stress: no vgs of X2 in state 0} \
+    {stress: no vgs of X0 in state 1} \
+    {stress: cannot read operating point line: st0_x0_vgs}]
+
+test stress-pfet-1 {a gate just past the threshold magnitude stresses, just short of it does not} -body {
+    list [dict get [::lagchar::stress::pfet_stress {vgs 0.701 vds 0 vbs 0 vth 0.700}] stressed] \
+        [dict get [::lagchar::stress::pfet_stress {vgs 0.699 vds 0 vbs 0 vth 0.700}] stressed]
+} -result {1 0}
+
+# A pfet whose netlist drain sits 0.333 V above its netlist source, gate
+# and source at 0 V: seen from the drain, its gate is 0.333 V down and its
+# body 1.467 V up
+test stress-pfet-2 {a pfet conducting from its netlist drain is judged from the drain} -body {
+    set stress [::lagchar::stress::pfet_stress {vgs 0 vds -0.333 vbs -1.8 vth 0.939}]
+    list [format %.3f [dict get $stress vgs]] [format %.3f [dict get $stress vsb]] [dict get $stress stressed]
+} -result {0.333 1.467 0}
+
+# Two states that stress X0 with |Vgs| of 1.8 V and 1.5 V: the law gives
+# (1.5 / 1.8)^3 = 0.5787 of the larger shift to the smaller
+proc stress_select {first second} {
+    set devices {{name X0 model sky130_fd_pr__pfet_01v8_hvt} {name X1 model sky130_fd_pr__nfet_01v8}}
+    set points [::lagchar::stress::parse_points [stress_output [list \
+        [list x0 [list vgs $first vds 0 vbs 0 vth 0.7]] [list x0 [list vgs $second vds 0 vbs 0 vth 0.7]]]] X0 2]
+    return [::lagchar::stress::select [::lagchar::stress::check_profile $::stress_example] $devices {{A 0} {A 1}} $points]
+}
+
+test stress-select-1 {the larger shift over two states is kept, in either order, and an nfet gets none} -body {
+    set first [stress_select 1.8 1.5]
+    set second [stress_select 1.5 1.8]
+    set full [::lagchar::stress::shift [::lagchar::stress::check_profile $::stress_example] 1.8]
+    list [dict get $first X0 state] [dict get $second X0 state] \
+        [within_tenth_percent [dict get $first X0 dvt] $full] [within_tenth_percent [dict get $second X0 dvt] $full] \
+        [dict get $first X1 dvt] [dict get $first X1 stressed]
+} -result {{A 0} {A 1} 1 1 0.0 0}
+
+test stress-select-2 {the smaller shift is (1.5 / 1.8)^3 of the larger} -body {
+    set profile [::lagchar::stress::check_profile $::stress_example]
+    set ratio [expr {[::lagchar::stress::shift $profile 1.5] / [::lagchar::stress::shift $profile 1.8]}]
+    within_tenth_percent $ratio 0.5787
+} -result 1
+
+test stress-select-3 {a pfet that no state stresses keeps no shift} -body {
+    set record [stress_select 0.5 0.6]
+    list [dict get $record X0 stressed] [dict get $record X0 dvt] [::lagchar::stress::shifts $record]
+} -result {0 0.0 {}}
+
+test stress-select-4 {vg overdrive stops with one line until the body-effect fit is built} -body {
+    set devices {{name X0 model sky130_fd_pr__pfet_01v8_hvt}}
+    stress_stop {::lagchar::stress::select [dict replace [::lagchar::stress::check_profile $::stress_example] vg overdrive] \
+        $devices {{A 0}} {}}
+} -result {stress: vg overdrive needs the body-effect fit, which is not built yet}
 
 file delete -force $stress_scratch
 cleanupTests

@@ -105,11 +105,17 @@ proc ::lagchar::cache::ngspice_version {} {
 # version and the canonical stress record
 # A deck names what it reads by absolute path, because it runs in a worker
 # folder of its own; included files may name theirs relative to themselves.
-proc ::lagchar::cache::key {deck_text spiceinit stress {directory ""}} {
-    set parts [list deck $deck_text]
+# Paths inside the build folder enter the key relative to it, so a copied
+# build keeps its results while every file's content is still hashed.
+proc ::lagchar::cache::key {deck_text spiceinit stress {directory ""} {build ""}} {
     set files [closure $deck_text $directory]
+    set mapping {}
+    if {$build ne ""} {
+        set mapping [list "[file normalize $build]/" "@BUILD@/"]
+    }
+    set parts [list deck [string map $mapping $deck_text]]
     foreach path [lsort [dict keys $files]] {
-        lappend parts file $path [dict get $files $path]
+        lappend parts file [string map $mapping $path] [dict get $files $path]
     }
     lappend parts spiceinit $spiceinit version [ngspice_version] stress [canonical $stress]
     return [lindex [exec sha256sum << [join $parts \n]] 0]

@@ -44,7 +44,34 @@ proc ::lagchar::characterise::corner_settings {config name build} {
     if {![dict exists $corner refine]} {
         dict set corner refine {}
     }
-    dict set corner netlist_dir [file normalize [file join $build netlists $name]]
+    # Decks of every corner include the same instrumented netlists, with
+    # their shifts on the X line. Signoff simulates the corner's own copies,
+    # whose parameter defaults are the corner's shifts.
+    dict set corner netlist_dir [file normalize [file join $build netlists instrumented]]
+    dict set corner signoff_netlist_dir [file normalize [file join $build netlists $name]]
+    if {![dict exists $corner shifts]} {
+        dict set corner shifts {}
+    }
+    return $corner
+}
+
+# Shifts of an aged corner from its stress profile, one record per cell
+proc ::lagchar::characterise::stress {corner template build} {
+    if {![dict exists $corner stress]} {
+        return $corner
+    }
+    set path [dict get $corner stress]
+    if {[file pathtype $path] eq "relative"} {
+        set path [file join $::lagchar::root $path]
+    }
+    set profile [::lagchar::stress::load_profile $path]
+    set records [::lagchar::stress::records $corner $profile $template $build]
+    set shifts {}
+    dict for {cell record} $records {
+        dict set shifts $cell [::lagchar::stress::shifts $record]
+    }
+    dict set corner shifts $shifts
+    netlists $corner $build
     return $corner
 }
 
@@ -66,18 +93,21 @@ proc ::lagchar::characterise::template {corner} {
 # source per device and self-contained. The corner's shifts, where it has
 # any, are the parameter defaults, so a plain .include gives the aged cell.
 proc ::lagchar::characterise::netlists {corner build} {
-    set directory [dict get $corner netlist_dir]
-    file mkdir $directory
     foreach cell [dict get $corner cells] {
         set source [file join $build netlists $cell.spice]
         if {![file exists $source]} {
             ::lagchar::fail "netlist: $source is missing (run the extraction first)"
         }
+        set plain [::lagchar::read_text $source]
         set shifts [expr {[dict exists $corner shifts $cell] ? [dict get $corner shifts $cell] : {}}]
-        set text [::lagchar::netlist::instrument [::lagchar::read_text $source] $cell $shifts]
-        set target [file join $directory $cell.spice]
-        if {![file exists $target] || [::lagchar::read_text $target] ne $text} {
-            ::lagchar::write_atomic $target $text
+        foreach {key values} [list netlist_dir {} signoff_netlist_dir $shifts] {
+            set directory [dict get $corner $key]
+            file mkdir $directory
+            set text [::lagchar::netlist::instrument $plain $cell $values]
+            set target [file join $directory $cell.spice]
+            if {![file exists $target] || [::lagchar::read_text $target] ne $text} {
+                ::lagchar::write_atomic $target $text
+            }
         }
     }
 }
@@ -441,6 +471,7 @@ proc ::lagchar::characterise::corner {config name build} {
     set template [template $corner]
     dict set corner ramp_factor [::lagchar::deck::ramp_factor $template]
     netlists $corner $build
+    set corner [stress $corner $template $build]
 
     lassign [jobs $template $corner $sizing] jobs plan
     set results [::lagchar::pool::run $jobs -build $build]

@@ -237,18 +237,37 @@ proc ::lagchar::deck::model_lines {library section} {
 
 # Common header tokens
 
+# An aged deck names the conditions of its base corner, so that it is the
+# text of its fresh twin with the shifts added on the X line
 proc ::lagchar::deck::header_tokens {corner cell} {
     set netlist [file join [dict get $corner netlist_dir] $cell.spice]
+    set conditions [expr {[dict exists $corner base] ? [dict get $corner base] : [dict get $corner name]}]
     return [dict create \
         CELL $cell \
-        CORNER [dict get $corner name] \
+        CORNER $conditions \
         MODELS [model_lines [::lagchar::kit_file models] [dict get $corner process]] \
         TEMP [dict get $corner temp] \
         NETLIST $netlist \
         VDD [number [dict get $corner vdd]] \
         VPB [number [dict get $corner vpb]] \
         VNB [number [dict get $corner vnb]] \
-        PORTS [subckt_ports $netlist $cell]]
+        PORTS [subckt_ports $netlist $cell] \
+        SHIFTS [shift_parameters $corner $cell]]
+}
+
+# Threshold shifts of an aged cell as instance parameters on its X line
+proc ::lagchar::deck::shift_parameters {corner cell} {
+    if {![dict exists $corner shifts $cell]} {
+        return ""
+    }
+    set words {}
+    dict for {device value} [dict get $corner shifts $cell] {
+        if {![::lagchar::finite $value]} {
+            ::lagchar::fail "deck: shift of $cell $device is not a number: $value"
+        }
+        lappend words dvt_$device=[format %.6e $value]
+    }
+    return [expr {[llength $words] ? " [join $words " "]" : ""}]
 }
 
 proc ::lagchar::deck::subckt_ports {netlist cell} {

@@ -26,7 +26,7 @@ proc ::lagchar::pool::run {jobs args} {
 
     foreach job $jobs {
         set name [dict get $job name]
-        if {[catch {::lagchar::cache::key [dict get $job deck] $spiceinit [dict get $options -stress]} key]} {
+        if {[catch {::lagchar::cache::key [dict get $job deck] $spiceinit [dict get $options -stress] "" $build} key]} {
             dict set state(results) $name [dict create status failed cached 0 values {} reason $key cpu_seconds 0 wall_seconds 0]
             dict incr state(counts) failed
             progress $name "failed: $key"
@@ -80,8 +80,10 @@ proc ::lagchar::pool::launch {job worker folder} {
     # worker's folder only for the open.
     set here [pwd]
     cd $folder
+    # stderr goes to a file of its own, because ngspice writes model warnings
+    # there while a print is half written to stdout, which would split a line
     set command [list env OMP_NUM_THREADS=1 /usr/bin/time -f "lagchar_cpu %U %S %e" ngspice -b deck.sp]
-    set channel [open |[list {*}$command 2>@1] r]
+    set channel [open |[list {*}$command 2> [file join $folder stderr.txt]] r]
     cd $here
 
     fconfigure $channel -blocking 0 -translation auto
@@ -107,19 +109,28 @@ proc ::lagchar::pool::readable {channel} {
     set job $state(job,$channel)
     lassign $state(worker,$channel) worker folder
     unset state(output,$channel) state(job,$channel) state(worker,$channel)
+    set errors ""
+    set stderr_path [file join $folder stderr.txt]
+    if {[file exists $stderr_path]} {
+        set errors [::lagchar::read_text $stderr_path]
+        file delete $stderr_path
+    }
 
     incr state(running) -1
-    finish $job $output $exit_status
+    finish $job $output $exit_status $errors
     set state(idle,$worker) $folder
     start_next
 }
 
-proc ::lagchar::pool::finish {job output exit_status} {
+# The deck's parse reads stdout alone. Errors, warnings and the CPU time
+# line are looked for in both streams.
+proc ::lagchar::pool::finish {job output exit_status {errors ""}} {
     variable state
     set name [dict get $job name]
     set cpu 0
     set wall 0
-    if {[regexp {lagchar_cpu ([0-9.]+) ([0-9.]+)(?: ([0-9.]+))?} $output -> user system elapsed]} {
+    set both "$output\n$errors"
+    if {[regexp {lagchar_cpu ([0-9.]+) ([0-9.]+)(?: ([0-9.]+))?} $both -> user system elapsed]} {
         set cpu [expr {$user + $system}]
         if {$elapsed ne ""} {
             set wall $elapsed
@@ -129,8 +140,8 @@ proc ::lagchar::pool::finish {job output exit_status} {
     # ngspice skips a line it cannot read and carries on, so such a run
     # simulated another circuit than the deck describes.
     if {$exit_status} {
-        dict set result reason "ngspice exited with an error: [error_line $output]"
-    } elseif {[regexp -line {^\s*Warning: (.*ignored.*)$} $output -> ignored]} {
+        dict set result reason "ngspice exited with an error: [error_line $both]"
+    } elseif {[regexp -line {^\s*Warning: (.*ignored.*)$} $both -> ignored]} {
         dict set result reason "ngspice ignored a line: [string trim $ignored]"
     } elseif {[catch {{*}[dict get $job parse] $output} values]} {
         dict set result reason $values
@@ -139,7 +150,7 @@ proc ::lagchar::pool::finish {job output exit_status} {
     } else {
         dict set result status ok
         dict set result values $values
-        ::lagchar::cache::store $state(cache_dir) [dict get $job key] $values [log_tail $output]
+        ::lagchar::cache::store $state(cache_dir) [dict get $job key] $values [log_tail $both]
     }
     if {[dict get $result status] eq "ok"} {
         dict incr state(counts) done

@@ -9,7 +9,8 @@ namespace eval ::lagchar::stress {
     variable seconds_per_year [expr {365.25 * 86400}]
 
     variable required_keys {A gamma Ea temperature_c vdd rbb state}
-    variable optional_keys {n time_s time_years}
+    variable optional_keys {n time_s time_years vg}
+    variable device_fields {vgs vds vbs vth}
     variable number_keys {A gamma Ea n time_s time_years temperature_c vdd rbb}
 }
 
@@ -122,6 +123,12 @@ proc ::lagchar::stress::check_profile {profile {origin "stress profile"}} {
     }
 
     check_state_form [dict get $profile state] $origin
+    if {![dict exists $profile vg]} {
+        dict set profile vg gate
+    }
+    if {[dict get $profile vg] ni {gate overdrive}} {
+        ::lagchar::fail "$origin: vg [shown [dict get $profile vg]] is neither gate nor overdrive"
+    }
     return $profile
 }
 
@@ -186,4 +193,213 @@ proc ::lagchar::stress::kelvin {profile} {
 proc ::lagchar::stress::shift {profile vg} {
     set constants [lmap key {A gamma Ea n} {dict get $profile $key}]
     return [law $vg [kelvin $profile] [seconds $profile] {*}$constants]
+}
+
+# Stress record
+
+# Input states of a cell that the profile asks for, each a dict of pin values
+proc ::lagchar::stress::states {profile cell inputs} {
+    set named [cell_state $profile $cell $inputs]
+    if {$named ne "all"} {
+        return [list $named]
+    }
+    set states {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        set position [expr {$count - 1}]
+        foreach pin $inputs {
+            dict set state $pin [expr {($code >> $position) & 1}]
+            incr position -1
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# ngspice name of the model device inside the kit's subcircuit of one device
+proc ::lagchar::stress::device_path {device} {
+    return "m.xdut.[string tolower [dict get $device name]].m[string tolower [dict get $device model]]"
+}
+
+# DC operating points of one cell at the profile's supply, bias and
+# temperature, one per state, each printing the operating values of every pfet
+proc ::lagchar::stress::operating_deck {corner profile cell netlist inputs states} {
+    set vdd [dict get $profile vdd]
+    set rbb [dict get $profile rbb]
+    set parsed [::lagchar::netlist::parse_subckt [::lagchar::read_text $netlist] $cell]
+    set sources {}
+    foreach pin $inputs {
+        lappend sources "v_$pin $pin 0 0"
+    }
+    set lines {}
+    set index 0
+    foreach state $states {
+        dict for {pin value} $state {
+            lappend lines "alter @v_$pin\[dc\] = [::lagchar::deck::number [expr {$value ? $vdd : 0.0}]]"
+        }
+        lappend lines op
+        foreach device [dict get $parsed devices] {
+            if {![string match *pfet* [dict get $device model]]} {
+                continue
+            }
+            set path [device_path $device]
+            foreach field {vgs vds vbs vth} {
+                set name st${index}_[string tolower [dict get $device name]]_$field
+                lappend lines "let $name = @$path\[$field\]" "print $name"
+            }
+        }
+        incr index
+    }
+    return [::lagchar::deck::render [::lagchar::deck::template_text stress_op.sp] [dict create \
+        CELL $cell CORNER [dict get $corner name] \
+        MODELS [::lagchar::deck::model_lines [::lagchar::kit_file models] [dict get $corner process]] \
+        TEMP [dict get $profile temperature_c] NETLIST $netlist \
+        VDD [::lagchar::deck::number $vdd] \
+        VPB [::lagchar::deck::number [expr {$vdd + $rbb}]] \
+        VNB [::lagchar::deck::number [expr {0.0 - $rbb}]] \
+        INPUT_SOURCES [join $sources \n] \
+        PORTS [::lagchar::netlist::ports [::lagchar::read_text $netlist] $cell] \
+        STATES [join $lines \n]]]
+}
+
+# Operating values from the deck's output, keyed STATE,DEVICE,FIELD. Every
+# pfet must be there in every state, each value a number.
+proc ::lagchar::stress::parse_points {output pfets count} {
+    variable device_fields
+    set points {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {![regexp {^st\d} $line]} {
+            continue
+        }
+        if {![regexp {^st(\d+)_(\S+)_(vgs|vds|vbs|vth) = (\S+)$} $line -> state device field value]} {
+            ::lagchar::fail "stress: cannot read operating point line: $line"
+        }
+        if {![::lagchar::finite $value]} {
+            ::lagchar::fail "stress: $field of $device in state $state is not a number: $value"
+        }
+        dict set points $state,$device,$field $value
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        foreach pfet $pfets {
+            foreach field $device_fields {
+                if {![dict exists $points $index,[string tolower $pfet],$field]} {
+                    ::lagchar::fail "stress: no $field of $pfet in state $index"
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Operating values of one device in one state
+proc ::lagchar::stress::point {points index name} {
+    variable device_fields
+    set values {}
+    foreach field $device_fields {
+        dict set values $field [dict get $points $index,[string tolower $name],$field]
+    }
+    return $values
+}
+
+# Stress of one pfet at one operating point, from its normalised values. A
+# pfet whose netlist drain sits above its netlist source conducts the other
+# way, so its gate and body voltages are taken from the drain.
+proc ::lagchar::stress::pfet_stress {values} {
+    lassign [lmap field {vgs vds vbs vth} {dict get $values $field}] vgs vds vbs vth
+    if {$vds < 0} {
+        set vgs [expr {$vgs - $vds}]
+        set vbs [expr {$vbs - $vds}]
+    }
+    return [dict create vgs $vgs vsb [expr {-$vbs}] threshold [expr {abs($vth)}] \
+        stressed [expr {$vgs > abs($vth)}]]
+}
+
+# Record of one cell: every device with its shift, a pfet taking the largest
+# over the states that stress it, an nfet none
+proc ::lagchar::stress::select {profile devices states points} {
+    if {[dict get $profile vg] eq "overdrive"} {
+        ::lagchar::fail "stress: vg overdrive needs the body-effect fit, which is not built yet"
+    }
+    set record {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set entry [dict create model [dict get $device model] stressed 0 dvt 0.0]
+        if {[string match *pfet* [dict get $device model]]} {
+            set index 0
+            foreach state $states {
+                set stress [pfet_stress [point $points $index $name]]
+                if {[dict get $stress stressed]} {
+                    set dvt [shift $profile [dict get $stress vgs]]
+                    if {![dict get $entry stressed] || $dvt > [dict get $entry dvt]} {
+                        set entry [dict merge $entry $stress [dict create state $state dvt $dvt]]
+                    }
+                }
+                incr index
+            }
+        }
+        dict set record $name $entry
+    }
+    return $record
+}
+
+# Shifts of the stressed devices of a record, as netlist parameters take them
+proc ::lagchar::stress::shifts {record} {
+    set shifts {}
+    dict for {name entry} $record {
+        if {[dict get $entry stressed]} {
+            dict set shifts $name [dict get $entry dvt]
+        }
+    }
+    return $shifts
+}
+
+# Stress records of the corner's cells, written to build/stress/CORNER
+proc ::lagchar::stress::records {corner profile template build} {
+    set jobs {}
+    set plans {}
+    foreach cell [dict get $corner cells] {
+        set netlist [file join [dict get $corner netlist_dir] $cell.spice]
+        set inputs {}
+        foreach pin [dict get $template cells $cell pin_order] {
+            if {[dict get $template cells $cell pins $pin direction] eq "input"} {
+                lappend inputs $pin
+            }
+        }
+        set states [states $profile $cell $inputs]
+        set devices [dict get [::lagchar::netlist::parse_subckt [::lagchar::read_text $netlist] $cell] devices]
+        set pfets {}
+        foreach device $devices {
+            if {[string match *pfet* [dict get $device model]]} {
+                lappend pfets [dict get $device name]
+            }
+        }
+        lappend jobs [dict create name $cell/stress deck [operating_deck $corner $profile $cell $netlist $inputs $states] \
+            parse [list ::lagchar::stress::parse_output $pfets [llength $states]]]
+        dict set plans $cell [dict create devices $devices states $states]
+    }
+    set results [::lagchar::pool::run $jobs -build $build]
+
+    set folder [file join $build stress [dict get $corner name]]
+    file mkdir $folder
+    set records {}
+    dict for {cell plan} $plans {
+        set result [dict get $results $cell/stress]
+        if {[dict get $result status] ne "ok"} {
+            ::lagchar::fail "stress: $cell: [dict get $result reason]"
+        }
+        set record [select $profile [dict get $plan devices] [dict get $plan states] [dict get $result values]]
+        set text "# stress record of $cell at [dict get $corner name], written by lagchar\n"
+        append text "set profile [list $profile]\n"
+        append text "set devices [list $record]\n"
+        ::lagchar::write_atomic [file join $folder $cell.tcl] $text
+        dict set records $cell $record
+    }
+    return $records
+}
+
+# Pool parse command
+proc ::lagchar::stress::parse_output {pfets count output} {
+    return [parse_points $output $pfets $count]
 }

@@ -2,7 +2,7 @@
 
 lagchar characterises sky130_fd_sc_hd standard cells with ngspice and writes Liberty files for corners that the kit does not ship. The target corners are NBTI-aged corners and corners with reverse body bias on VPB and VNB, with derate files that OpenSTA can source next to them. Every table comes from our own ngspice runs on cells that we extract from the kit GDS with Magic. Only headers, index grids, functions and three-state conditions are read from the kit's Liberty.
 
-The six cells of the first release are built fresh at tt_025C_1v80 and ss_100C_1v60: sky130_fd_sc_hd__nor2_1, a21oi_2, mux2i_1, fa_1, ebufn_2 and clkinv_8, with state-dependent, non-unate and three-state arcs. What is not built yet, and what misses its own check, is listed in `signoff/pending`.
+The six cells of the first release are built fresh at tt_025C_1v80 and ss_100C_1v60, and aged by NBTI at tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y with the example stress profile of `config/stress.tcl`: sky130_fd_sc_hd__nor2_1, a21oi_2, mux2i_1, fa_1, ebufn_2 and clkinv_8, with state-dependent, non-unate and three-state arcs. What is not built yet, and what misses its own check, is listed in `signoff/pending`.
 
 ## Quick start
 
