@@ -52,6 +52,8 @@ Corners
 
 tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but signoff measured a kit median error of 12.2% there against the 10% limit (the run named in ``reports/accuracy.md``), so its library is written to ``build/left_out`` and the corner stands on the pending list. We do not tune it toward the kit, because our tables follow ngspice on the extracted cells. Most of the gap is in the fall tables, which come out faster than the kit's.
 
+The aged corners tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y are judged by signoff against its own ngspice runs on the aged netlists and not against the kit, which ships no aged tables. The aged ss corner is built and judged on its own, although its fresh base is left out. Its grid has added slews for a21oi_2 B1 (1.057 and 2.979 ns) and mux2i_1 A0 (2.979 ns), where signoff's between-point check read the kit grid 5.6 to 9.3% low, and the fresh ss corner takes the same slews.
+
 Threshold shift
 ---------------
 
@@ -74,7 +76,7 @@ An aged corner (tt_025C_1v80_nbti10y, ss_100C_1v60_nbti10y) is its base corner w
 
 Library corners shift every pfet that some static input state stresses, by the largest shift over those states, because a cell may rest in any state for years. With every input low the output pfets of fa_1 are off, yet a cell resting with A and B high stresses its COUT pfet, and ``tests/flow/aged.test`` checks that the record shifts it. A profile that names one state per cell (the ring, a user's profile) uses that state alone. The record of each cell (the profile, and per device the state, the magnitude of Vgs, Vsb, the threshold and the shift) is written to ``build/stress/CORNER/CELL.tcl``.
 
-The shifts reach a deck only as instance parameters on the cell's ``X`` line, and an aged deck names the conditions of its base corner in its title, so it is the text of its fresh twin with the shifts added, and the cache key tells the two apart. ``tests/aged_cache.test`` runs an aged deck straight after its fresh twin through one cache and checks it against a run through an empty one. Paths inside the build folder enter the key relative to it, so a copied build keeps its results. Signoff simulates ``build/netlists/CORNER/CELL.spice``, whose parameter defaults carry the corner's shifts. ``reports/aged.md`` lists the stressed devices and the change of every arc at the 10 ps slew and the largest load.
+The shifts reach a deck only as instance parameters on the cell's ``X`` line, and an aged deck names the conditions of its base corner in its title, so it is the text of its fresh twin with the shifts added, and the cache key tells the two apart. ``tests/aged_cache.test`` runs an aged deck straight after its fresh twin through one cache and checks it against a run through an empty one. Paths inside the build folder enter the key relative to it, so a copied build keeps its results. Signoff simulates ``build/netlists/CORNER/CELL.spice``, whose parameter defaults carry the corner's shifts. ``reports/aged.md`` lists the stressed devices and the change of every arc at the 10 ps slew and the largest load. With the example profile every pfet of the six cells is stressed in some state and shifted by 49.9 mV. In that report's run the rise delays grow by 6.6 to 8.7% at tt and 9.6 to 11.5% at ss, while most fall delays move by less than 1% (fa_1 falls by 2 to 4%).
 
 Cache and pool
 --------------

@@ -1,6 +1,6 @@
 # NBTI-aged delay against the fresh corners
 
-Written by `reports/aged.tcl` on 2026-12-20 15:59 UTC from commit 5b53832 with uncommitted changes, with the build folder `build`. An aged corner runs the same decks as its fresh base, with the threshold shift of every stressed pfet added on the cell's X line. The shifts of tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y come from the profile in `config/stress.tcl`: A = 0.0187, gamma = 3, Ea = 0.13 eV, n = 0.1667 (1/6), 10 years at 100 C on a supply of 1.8 V with a body bias (rbb) of 0 V, over every input state, each pfet taking the largest shift over the states that stress it. The values are ngspice results that the pool served from the cache of that build, where all 176 decks were found, so no deck ran for this report.
+Written by `reports/aged.tcl` on 2026-12-20 16:02 UTC from commit eeb0eb2, with the build folder `build`. An aged corner runs the same decks as its fresh base, with the threshold shift of every stressed pfet added on the cell's X line. The shifts of tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y come from the profile in `config/stress.tcl`: A = 0.0187, gamma = 3, Ea = 0.13 eV, n = 0.1667 (1/6), 10 years at 100 C on a supply of 1.8 V with a body bias (rbb) of 0 V, over every input state, each pfet taking the largest shift over the states that stress it. The values are ngspice results that the pool served from the cache of that build, where all 176 decks were found, so no deck ran for this report.
 
 Each arc is compared at the first slew of its grid (10 ps) and its largest load. The change is the aged value less the fresh one, and the percentage is taken of the fresh delay. Capacitance decks are left out, and disable decks measure no slew.
 
