@@ -41,7 +41,7 @@ Findings of the design review
      - The first full build cost ten times the estimate. Our run of main at fc79bf2 took 910 s of wall time and 1729 ngspice CPU seconds at tt (fa_1 1118 of them) and 1677 s of wall time at ss, on a machine busy with other runs. Against a reference with a 0.1 ps step and tight tolerances, the single 2 kOhm edge bound missed at 56 of 588 delay and slew values of nor2_1 and clkinv_8, worst the clkinv_8 rise slew at the third slew and fourth load (34.11 ps against 33.16 ps, 2.9%).
      - other
      - The corner's model section as its own lines, ``alter`` of the load and the input ``pwl``, a ``stop when`` after the ramp in every delay, enable and disable run, and a step from each output edge's own drive network (at tt 3.2 kOhm per nfet square and 14 kOhm per pfet square), which the rows after the first relax to a 25th of the output slew that the fastest row measured. The old rule on the new decks gave the old tables within 0.0008 ps at 6832 delay and slew values, so every larger change comes from the step.
-     - ``tests/flow/convergence.test`` on a fixed list of 36 points against the reference (0.05 ps or 0.1%), ``tests/deck.test``, ``tests/extract.test`` and ``tests/characterise.test`` for the rule. The measured corner cost is in ``reports/runtime.md`` (``make bench``): 226.0 s at tt against its 200 s target, on the pending list, and 294.4 s at ss, 1.3 times tt, once the stop after a rising ramp fired at 1.6 V (``deck-stop-3``).
+     - ``tests/flow/convergence.test`` on a fixed list of 36 points against the reference (0.05 ps or 0.1%), ``tests/deck.test``, ``tests/extract.test`` and ``tests/characterise.test`` for the rule. The measured corner cost is in ``reports/runtime.md`` (``make bench`` of feb9269): 252.0 s at tt against its 200 s target, on the pending list, and 389.3 s at ss, 1.5 times tt, once the stop after a rising ramp fired at 1.6 V (``deck-stop-3``).
    * - 5
      - With ``vg gate`` the ring's stressed pfet sees 1.8 V at every bias, so S is flat at constant supply, and with ``vg overdrive`` constant speed is flat.
      - serious
@@ -169,7 +169,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - The budget came to about 55 minutes, not 50, because an ss deck costs more than a tt one and signoff takes about half a minute a corner.
      - other
      - ss corners are budgeted at 1.7 times tt, signoff at 30 s a corner, and the plan names what gives if CI does not fit.
-     - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. In the CI run of commit e44ad86 the stages took: packages 5 s, tools 2 s, unit tests 18 s, cold characterisation 2350 s (tt 219 s, ss 2123 s), warm rerun 9 s, flow tests 91 s, signoff 7 s, 2482 s in all. The plan allows about 3.3 minutes for a tt-like corner, 5.7 for ss and 4 for the flow tests. The flow tests fit. tt took 219 s against 200 s, with the benchmark sharing the machine for its first minutes, and ss cost six times its budget. The cause was found with the disable repair: at 1.6 V the stop after a rising ramp never fired, because ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run at ss went on to the end of its window (131366 time points in one fa_1 point where 4801 suffice). With the rail taken within a millionth of the supply, ``make bench`` of commit f392f24 took 294.4 s at ss and 226.0 s at tt, and the tables did not move. In the CI run of commit 985594e, on a machine shared with other runs, the stages took: packages 4 s, tools 1 s, unit tests 23 s, cold characterisation 511 s (tt and ss), warm rerun 14 s, flow tests 140 s, signoff 11 s, 704 s in all against the plan's 60 minutes.
+     - ``make bench`` and ``reports/runtime.md`` for the corner cost, and the stage times that ``.ci/run`` prints, against the plan's Budgets table. In the CI run of commit e44ad86 the stages took: packages 5 s, tools 2 s, unit tests 18 s, cold characterisation 2350 s (tt 219 s, ss 2123 s), warm rerun 9 s, flow tests 91 s, signoff 7 s, 2482 s in all. The plan allows about 3.3 minutes for a tt-like corner, 5.7 for ss and 4 for the flow tests. The flow tests fit. tt took 219 s against 200 s, with the benchmark sharing the machine for its first minutes, and ss cost six times its budget. The cause was found with the disable repair: at 1.6 V the stop after a rising ramp never fired, because ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run at ss went on to the end of its window (131366 time points in one fa_1 point where 4801 suffice). With the rail taken within a millionth of the supply, ``make bench`` of commit f392f24 took 294.4 s at ss and 226.0 s at tt, and the tables did not move. In the CI run of commit 985594e, on a machine shared with other runs, the stages took: packages 4 s, tools 1 s, unit tests 23 s, cold characterisation 511 s (tt and ss), warm rerun 14 s, flow tests 140 s, signoff 11 s, 704 s in all against the plan's 60 minutes. With the two aged corners and three planted faults, the CI run of commit feb9269 took: packages 4 s, tools 2 s, unit tests 31 s, cold characterisation 1291 s (tt 274 s, ss 445 s, tt aged 187 s, ss aged 378 s), warm rerun 21 s, flow tests 180 s, signoff 104 s (faults 83 s), 1632 s in all. The plan gives 28 minutes to seven corners. The four built take 22 of them, and the three left (two bias corners and the constant-speed corner) are tt-like at about 4 minutes each, so seven corners would take about 34 minutes, 6 more than planned, at this machine's speed.
    * - R3
      - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table had -46.47 ps there with Z held at 10% of the swing, and has -101.24 ps at half the swing). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
      - other
