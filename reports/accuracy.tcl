@@ -736,10 +736,7 @@ proc ::accuracy::main {arguments} {
     }
 
     # Commit and date
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
+    set commit [::lagchar::commit_label]
     set date [clock format [file mtime $report_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
     # Corners

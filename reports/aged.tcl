@@ -19,16 +19,10 @@ proc ::aged::read_record {path} {
     if {![file exists $path]} {
         stop "stress record $path is missing"
     }
-    set scope [interp create -safe]
-    try {
-        $scope invokehidden source $path
-        set profile [$scope eval {set profile}]
-        set devices [$scope eval {set devices}]
-    } on error message {
-        stop "stress record $path: [::lagchar::stress::shown $message]"
-    } finally {
-        interp delete $scope
+    if {[catch {::lagchar::file_variables $path {profile devices}} values]} {
+        stop "stress record $path: [::lagchar::stress::shown $values]"
     }
+    lassign $values profile devices
 
     if {[catch {::lagchar::stress::check_profile $profile "stress record $path"} profile]} {
         stop $profile
@@ -466,10 +460,7 @@ proc ::aged::main {arguments} {
     }
     set config [::lagchar::characterise::load_config [file join $root config corners.tcl]]
 
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
+    set commit [::lagchar::commit_label]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set measured [lmap name $corners {measure $config $build $name}]
 

@@ -130,10 +130,7 @@ proc ::disable::main {arguments} {
     }
     set config [::lagchar::characterise::load_config [file join $root config corners.tcl]]
 
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
+    set commit [::lagchar::commit_label]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set lines [list "# Disable delay against the hold level" ""]
     lappend lines "Written by \`reports/disable.tcl\` from its own ngspice runs of $date on commit $commit,\

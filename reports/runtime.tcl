@@ -193,10 +193,7 @@ proc ::runtime::main {arguments} {
     }
 
     # Run facts
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
+    set commit [::lagchar::commit_label]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set cores [exec nproc]
 

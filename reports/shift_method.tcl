@@ -102,10 +102,7 @@ proc ::shift_method::main {arguments} {
     set study [::lagchar::shift::study $corner $build]
     set plan [dict get $study plan]
 
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
+    set commit [::lagchar::commit_label]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     lassign [dict get $plan drains] low high
     set fresh {}

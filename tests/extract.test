@@ -36,7 +36,7 @@ test extract-instrument-1 {every gate behind its own source, a pfet raised and a
     set text [::lagchar::netlist::instrument [case_text nor2_1_extracted.spice] $nor2 {X0 0.05 X2 0.15}]
     lsearch -all -inline -regexp [split $text \n] {^(\.subckt|X0 |VX0 |X1 |VX1 |VX2 )}
 } -result [list \
-    ".subckt $nor2 A B VGND VNB VPB VPWR Y dvt_X0=0.05 dvt_X1=0 dvt_X2=0.15 dvt_X3=0" \
+    ".subckt $nor2 A B VGND VNB VPB VPWR Y dvt_X0=5.000000e-02 dvt_X1=0 dvt_X2=1.500000e-01 dvt_X3=0" \
     "X0 VPWR X0_g a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.105 ps=1.21 w=1 l=0.15" \
     "VX0 X0_g A {dvt_X0}" \
     "X1 VGND X1_g Y VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15" \

@@ -6,16 +6,10 @@ proc ::lagchar::characterise::load_config {path} {
     if {![file exists $path]} {
         ::lagchar::fail "config: $path is missing"
     }
-    set scope [interp create -safe]
-    try {
-        $scope invokehidden source $path
-        set corners [$scope eval {set corners}]
-        set sizing [$scope eval {set sizing}]
-    } on error message {
-        ::lagchar::fail "config: $path: $message"
-    } finally {
-        interp delete $scope
+    if {[catch {::lagchar::file_variables $path {corners sizing}} values]} {
+        ::lagchar::fail "config: $path: $values"
     }
+    lassign $values corners sizing
 
     # Shape of the tables
     foreach {name value} [list sizing $sizing corners $corners] {

@@ -13,6 +13,33 @@ proc ::lagchar::fail {message} {
     return -code error -errorcode {LAGCHAR} $message
 }
 
+# Values of the named variables that a Tcl file sets, read in a safe
+# interpreter so that a data file cannot run commands. Errors are plain Tcl
+# errors, for the caller to name its file.
+proc ::lagchar::file_variables {path names} {
+    set scope [interp create -safe]
+    try {
+        $scope invokehidden source $path
+        set values {}
+        foreach name $names {
+            lappend values [$scope eval [list set $name]]
+        }
+    } finally {
+        interp delete $scope
+    }
+    return $values
+}
+
+# Commit of the work tree, for the reports that name their run
+proc ::lagchar::commit_label {} {
+    variable root
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 # A number that is neither NaN nor infinite
 proc ::lagchar::finite {value} {
     if {![string is double -strict $value]} {

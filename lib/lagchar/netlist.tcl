@@ -192,7 +192,7 @@ proc ::lagchar::netlist::resolve_shifts {cell devices sources} {
 
 # Instrumented netlist: every transistor gets a source in series with its
 # gate, valued by the parameter dvt_NAME with the given shifts as defaults
-# (0 where none is given). A positive shift raises the threshold magnitude,
+# (0 where none is given), written as the decks write them on the X line. A positive shift raises the threshold magnitude,
 # so a pfet gate is raised by it and an nfet gate lowered.
 proc ::lagchar::netlist::instrument {text cell {shifts {}}} {
     lassign [subckt_lines $text $cell] start body
@@ -221,7 +221,11 @@ proc ::lagchar::netlist::instrument {text cell {shifts {}}} {
 
     set defaults {}
     foreach name $names {
-        lappend defaults dvt_$name=[expr {[dict exists $shifts $name] ? [format %.6g [dict get $shifts $name]] : 0}]
+        set value 0
+        if {[dict exists $shifts $name]} {
+            set value [format %.6e [dict get $shifts $name]]
+        }
+        lappend defaults dvt_$name=$value
     }
     set lines {}
     foreach line [split [string map {\r ""} $text] \n] {

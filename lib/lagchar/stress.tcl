@@ -56,15 +56,10 @@ proc ::lagchar::stress::load_profile {path} {
     if {![file exists $path]} {
         ::lagchar::fail "stress profile: $path is missing"
     }
-    set scope [interp create -safe]
-    try {
-        $scope invokehidden source $path
-        set profile [$scope eval {set profile}]
-    } on error message {
-        ::lagchar::fail "stress profile $path: [shown $message]"
-    } finally {
-        interp delete $scope
+    if {[catch {::lagchar::file_variables $path profile} values]} {
+        ::lagchar::fail "stress profile $path: [shown $values]"
     }
+    set profile [lindex $values 0]
     return [check_profile $profile "stress profile $path"]
 }
 
@@ -203,18 +198,7 @@ proc ::lagchar::stress::states {profile cell inputs} {
     if {$named ne "all"} {
         return [list $named]
     }
-    set states {}
-    set count [llength $inputs]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set state {}
-        set position [expr {$count - 1}]
-        foreach pin $inputs {
-            dict set state $pin [expr {($code >> $position) & 1}]
-            incr position -1
-        }
-        lappend states $state
-    }
-    return $states
+    return [::lagchar::arcs::assignments $inputs]
 }
 
 # ngspice name of the model device inside the kit's subcircuit of one device

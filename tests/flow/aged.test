@@ -10,11 +10,7 @@ proc aged_record {build corner cell} {
     if {![file exists $path]} {
         error "no stress record $path"
     }
-    set scope [interp create -safe]
-    $scope invokehidden source $path
-    set devices [$scope eval {set devices}]
-    interp delete $scope
-    return $devices
+    return [lindex [::lagchar::file_variables $path devices] 0]
 }
 
 # The pfet between VPWR and an output
