@@ -70,6 +70,12 @@ set corners {
             {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
                 "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
                 1.77 and 5 ns (A0 fall with A1 and S low)"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {1.0573722 2.9789008}
+                "the off-grid check at ss_100C_1v60_nbti10y read the A fall 5.9% to 10.3% low at\
+                the midpoints of the kit slews from 0.63 to 5 ns"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
+                "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
+                the midpoints of the kit slews from 0.63 to 5 ns"}
         }
         cells {
             sky130_fd_sc_hd__nor2_1
@@ -84,6 +90,7 @@ set corners {
         process tt vdd 1.8 temp 25 rbb 0
         base tt_025C_1v80
         stress config/stress.tcl
+        offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
         window_resistance 20e3
         drive_resistance {nfet 3.2e3 pfet 14e3}
         refine {
@@ -103,6 +110,7 @@ set corners {
         process ss vdd 1.6 temp 100 rbb 0
         base ss_100C_1v60
         stress config/stress.tcl
+        offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
         window_resistance 40e3
         drive_resistance {nfet 5.3e3 pfet 19.6e3}
         refine {
@@ -113,6 +121,12 @@ set corners {
             {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
                 "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
                 1.77 and 5 ns (A0 fall with A1 and S low)"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {1.0573722 2.9789008}
+                "the off-grid check at ss_100C_1v60_nbti10y read the A fall 5.9% to 10.3% low at\
+                the midpoints of the kit slews from 0.63 to 5 ns"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
+                "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
+                the midpoints of the kit slews from 0.63 to 5 ns"}
         }
         groups_left_out {
             {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable

@@ -26,12 +26,12 @@ Findings of the design review
      - With every input low the fa_1 output pfets are not stressed, and a weaker pfet moves slow-input fall arcs either way, so the planned NMOS-fault rule failed on a correct design.
      - serious
      - Judge from the stress record: every NMOS shift is 0, the stressed-pfet list is not empty, and every output edge whose pull-up holds a stressed pfet slows by at least 15%.
-     - Step 3. Pending: ``plan:fault:nmos_shift``.
+     - ``tests/flow/aged_profile.test`` on the test profile ``tests/cases/stress_test_profile.tcl`` (A = 0.0562, 150.1 mV at 1.8 V): ``aged-profile-nfets``, ``aged-profile-pfets`` and ``aged-profile-rise-*`` at the 10 ps slew and the largest load of tt_025C_1v80, with the pull-up found by ``::lagchar::netlist::pull_up_devices`` (``tests/pull_up.test``). The planted fault ``tests/faults/nmos_shift.patch`` fails them on values in signoff's ``faults`` check.
    * - 3
      - A ratio surface fitted on a 4 by 4 subgrid missed the 0.01 derate bound (1.0837 against 1.0722) while its delay error never asked for refinement, and ratios near zero-crossing delays mean nothing.
      - serious
      - Aged and biased corners are simulated on the full grid. Direct aged runs at the log midpoint of every interval are compared with bilinear interpolation, ratios are only taken above 20 ps.
-     - Steps 3 and 5. Pending: the aged corner rows and ``plan:stage:derate_files``.
+     - Both aged corners are built on the full grid. The off-grid check is ``lib/lagchar/offgrid.tcl`` (``tests/offgrid.test``), run by ``bin/lagchar run`` and gated by ``tests/flow/offgrid.test`` at both aged corners, where ``offgrid-sta-1`` compares our interpolation with OpenSTA's own table value at one midpoint. ``reports/offgrid.md`` gives the figures. The ratios come with step 6, pending ``plan:stage:derate_files``.
    * - 4
      - The budget allowed 100 s a corner, but a step of one fiftieth of the faster edge took 750 CPU seconds, and a fixed 8 ns window was too short at 1.5 ns into 86 fF.
      - serious

@@ -78,6 +78,15 @@ Library corners shift every pfet that some static input state stresses, by the l
 
 The shifts reach a deck only as instance parameters on the cell's ``X`` line, and an aged deck names the conditions of its base corner in its title, so it is the text of its fresh twin with the shifts added, and the cache key tells the two apart. ``tests/aged_cache.test`` runs an aged deck straight after its fresh twin through one cache and checks it against a run through an empty one. Paths inside the build folder enter the key relative to it, so a copied build keeps its results. Signoff simulates ``build/netlists/CORNER/CELL.spice``, whose parameter defaults carry the corner's shifts. ``reports/aged.md`` lists the stressed devices and the change of every arc at the 10 ps slew and the largest load. With the example profile every pfet of the six cells is stressed in some state and shifted by 49.9 mV. In that report's run the rise delays grow by 6.6 to 8.7% at tt and 9.6 to 11.5% at ss, while most fall delays move by less than 1% (fa_1 falls by 2 to 4%).
 
+Aged tables between grid points
+-------------------------------
+
+An aged table is only as good as OpenSTA's interpolation between its points, so for nor2_1 and fa_1 at both aged corners ``bin/lagchar run`` compares the written library with direct runs between the grid points (``lib/lagchar/offgrid.tcl``). Each arc's delay deck (``decks/delay.sp``) is run on a grid made of the log midpoints of its own grid, the geometric mean of the two ends of every interval in both axes with the last interval included, so each direct point lies off the grid in both axes. Every delay and slew there is compared with the bilinear interpolation that OpenSTA makes from the written table, in the index values themselves. ``tests/flow/offgrid.test`` (``offgrid-sta-1``) checks our interpolation against the table value that OpenSTA's ``report_dcalc`` prints at one such point. A point passes within 5% of the direct value or 2 ps, whichever is larger, and the worst point decides. A when group is compared with the run of its own side state, and a default group with the slowest side state at each point, as it was written.
+
+A miss adds a whole row or column to the pin pair's grid, at the midpoint that the most missed points of that pair share (a tie goes to the larger miss, then to the slew), and the corner is characterised and checked again. The check adds at most two points on each axis of a pin pair. A pair that still misses with both axes full leaves its cell out of the corner's library, and the cell must then stand on the pending list as ``lagchar:liberty:CELL/CORNER/present`` with its measured error. The added points and any cell left out are recorded in ``build/offgrid/CORNER.tcl``. ``bin/lagchar characterise`` builds the corner with the points of that record and runs no check, and ``bin/lagchar run`` starts its check from them. ``tests/flow/offgrid.test`` judges the written libraries again and fails on any miss, and CI fails when a pending row names ``offgrid``.
+
+On the kit grids the check missed mostly at slow input slews, where the nor2_1 fall delays bend most between grid points. At ss_100C_1v60_nbti10y the B fall missed by up to 17.9% between 1.77 and 5 ns, more than two added slews could mend, so both ss corners give nor2_1 the two slews that a21oi_2 B1 takes there (1.057 and 2.979 ns) in ``config/corners.tcl``, and the check adds its own points on top. ``reports/offgrid.md`` gives the figures of each corner, cell and table kind.
+
 Cache and pool
 --------------
 

@@ -457,20 +457,39 @@ proc ::lagchar::characterise::leave_out_groups {corner cells} {
     return [list $cells $dropped]
 }
 
-# Whole corner. Returns a summary dict for the run report.
-proc ::lagchar::characterise::corner {config name build} {
-    set started [clock milliseconds]
+# Settings and kit template of a corner with the off-grid check's added
+# points, its netlists and its stress records written
+proc ::lagchar::characterise::prepare {config name build added} {
     set corner [corner_settings $config $name $build]
-    set sizing [dict get $config sizing]
+    dict set corner refine [concat [dict get $corner refine] [dict get $added refine]]
     set template [template $corner]
     dict set corner ramp_factor [::lagchar::deck::ramp_factor $template]
     netlists $corner $build
     set corner [stress $corner $template $build]
+    return [list $corner $template]
+}
+
+# Whole corner. Returns a summary dict for the run report, and the corner's
+# settings and kit template under "settings" and "template". Points added and cells left out by the off-grid
+# check come in added, or else from its last record in the build folder.
+proc ::lagchar::characterise::corner {config name build {added ""}} {
+    set started [clock milliseconds]
+    if {$added eq ""} {
+        set added [::lagchar::offgrid::recorded $build $name]
+    }
+    lassign [prepare $config $name $build $added] corner template
+    set sizing [dict get $config sizing]
 
     lassign [jobs $template $corner $sizing] jobs plan
     set results [::lagchar::pool::run $jobs -build $build]
     lassign [assemble $template $corner $plan $results] cells left_out
     lassign [leave_out_groups $corner $cells] cells arcs_left_out
+    dict for {cell reason} [dict get $added left_out] {
+        if {[dict exists $cells $cell]} {
+            dict unset cells $cell
+            dict lappend left_out $cell $reason
+        }
+    }
 
     # A corner that missed its kit median is still built, so that its decks
     # keep running, but its library goes beside the release ones.
@@ -523,5 +542,7 @@ proc ::lagchar::characterise::corner {config name build} {
         decks_per_cell $decks_per_cell cpu_seconds $cpu deck_wall_seconds $deck_wall \
         wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
     ::lagchar::write_atomic [file join $build report $name.summary] $summary
+    dict set summary settings $corner
+    dict set summary template $template
     return $summary
 }

@@ -590,3 +590,133 @@ proc ::lagchar::netlist::output_drive {text cell output {state {}}} {
     }
     return $squares
 }
+
+# Pull-up network of one output
+
+# Logic levels of the nodes of a static CMOS cell in one input state, found
+# switch by switch: a node tied to VPWR through on pfets and not to VGND
+# through on nfets is high, and the reverse low. A node with no such level
+# (floating, or driven both ways) is left out of the result.
+proc ::lagchar::netlist::node_levels {parsed cell state} {
+    set levels [dict create vpwr 1 vgnd 0]
+    dict for {pin value} $state {
+        dict set levels [string tolower $pin] $value
+    }
+    set fixed [dict keys $levels]
+    set switches {}
+    foreach device [dict get $parsed devices] {
+        set model [string tolower [dict get $device model]]
+        if {[string match *nfet* $model]} {
+            set type nfet
+        } elseif {[string match *pfet* $model]} {
+            set type pfet
+        } else {
+            ::lagchar::fail "netlist: $cell: device [dict get $device name] is neither an nfet nor a pfet ($model)"
+        }
+        lappend switches [list $type [string tolower [dict get $device g]] \
+            [string tolower [dict get $device d]] [string tolower [dict get $device s]]]
+    }
+
+    # Each pass gives at least one more node a level, or ends
+    for {set pass 0} {$pass <= [llength $switches]} {incr pass} {
+        set reached {}
+        foreach {type rail on} {pfet vpwr 0 nfet vgnd 1} {
+            set found [dict create $rail 1]
+            set frontier [list $rail]
+            while {[llength $frontier]} {
+                set next {}
+                foreach node $frontier {
+                    foreach switch $switches {
+                        lassign $switch kind gate drain source
+                        if {$kind ne $type || ![dict exists $levels $gate] || [dict get $levels $gate] != $on} {
+                            continue
+                        }
+                        foreach {here there} [list $drain $source $source $drain] {
+                            if {$here eq $node && ![dict exists $found $there] && $there ni $fixed} {
+                                dict set found $there 1
+                                lappend next $there
+                            }
+                        }
+                    }
+                }
+                set frontier $next
+            }
+            dict set reached $type $found
+        }
+        set changed 0
+        foreach node [lsort -unique [concat [dict keys [dict get $reached pfet]] [dict keys [dict get $reached nfet]]]] {
+            set high [dict exists $reached pfet $node]
+            if {$node in $fixed || $high == [dict exists $reached nfet $node]} {
+                continue
+            }
+            if {![dict exists $levels $node]} {
+                dict set levels $node $high
+                set changed 1
+            }
+        }
+        if {!$changed} {
+            break
+        }
+    }
+    return $levels
+}
+
+# Pfets on a conducting path from VPWR to one output in one input state, in
+# netlist order. A path does not pass through another port. A pfet whose
+# gate has no level counts as on, so the list can only overstate the
+# pull-up, as output_squares does.
+proc ::lagchar::netlist::pull_up_devices {parsed cell output state} {
+    set ports [dict get $parsed ports]
+    foreach port [list $output VPWR] {
+        if {[lsearch -exact -nocase $ports $port] < 0} {
+            ::lagchar::fail "netlist: $cell has no port $port"
+        }
+    }
+    set output [string tolower $output]
+    set levels [node_levels $parsed $cell $state]
+
+    # conducting pfets as branches
+    set branches {}
+    set order {}
+    foreach device [dict get $parsed devices] {
+        set name [dict get $device name]
+        lappend order $name
+        if {![string match *pfet* [string tolower [dict get $device model]]]} {
+            continue
+        }
+        set gate [string tolower [dict get $device g]]
+        if {[dict exists $levels $gate] && [dict get $levels $gate] == 1} {
+            continue
+        }
+        set drain [string tolower [dict get $device d]]
+        set source [string tolower [dict get $device s]]
+        if {$drain ne $source} {
+            lappend branches [list $name $drain $source]
+        }
+    }
+
+    # every simple path from VPWR, depth first
+    set blocked [lmap port $ports {string tolower $port}]
+    set on_path {}
+    set stack [list [list vpwr [list vpwr] {}]]
+    while {[llength $stack]} {
+        set stack [lassign $stack top]
+        lassign $top node visited names
+        foreach branch $branches {
+            lassign $branch name drain source
+            foreach {here there} [list $drain $source $source $drain] {
+                if {$here ne $node || $there in $visited} {
+                    continue
+                }
+                if {$there eq $output} {
+                    foreach device [list {*}$names $name] {
+                        dict set on_path $device 1
+                    }
+                } elseif {$there ni $blocked} {
+                    lappend stack [list $there [list {*}$visited $there] [list {*}$names $name]]
+                }
+            }
+        }
+    }
+    return [lmap name $order {expr {[dict exists $on_path $name] ? $name : [continue]}}]
+}

@@ -1,4 +1,5 @@
-# Liberty template reader, which never takes a table's values
+# Liberty template reader. Table values are dropped, but for cell_body,
+# which the off-grid check uses to read back a written library.
 
 namespace eval ::lagchar::template {
     variable tokens {}
@@ -849,6 +850,39 @@ proc ::lagchar::template::read {liberty_path cells} {
         variable places {}
     }
     return $result
+}
+
+# Parsed body of one cell, table values kept
+proc ::lagchar::template::cell_body {liberty_path cell} {
+    variable text
+    if {![file isfile $liberty_path]} {
+        fail liberty "$liberty_path is not a file"
+    }
+    set text [::lagchar::read_text $liberty_path]
+    try {
+        set label "cell $cell"
+        set place [find_cell $cell 0]
+        if {![llength $place]} {
+            fail $label "missing"
+        }
+        lassign $place start open
+        set end [group_end $open]
+        if {$end < 0} {
+            fail $label "unbalanced braces, group not closed"
+        }
+        tokenize $start $end $label
+        variable cursor 0
+        variable tokens
+        set node [parse_statement {}]
+        if {$cursor != [llength $tokens]} {
+            syntax_fail "unbalanced braces, group ends early"
+        }
+    } finally {
+        set text ""
+        variable tokens {}
+        variable places {}
+    }
+    return [lindex $node 3]
 }
 
 # Extra words name the timing_sense, then the when condition, for the keys

@@ -1,0 +1,527 @@
+# off-grid check of written tables against direct runs between grid points
+
+namespace eval ::lagchar::offgrid {
+    variable kinds {cell_rise rise_transition cell_fall fall_transition}
+    variable relative 0.05
+    variable absolute_ps 2.0
+    variable most_added 2
+}
+
+# Interpolation
+
+proc ::lagchar::offgrid::midpoints {index} {
+    if {[llength $index] < 2} {
+        ::lagchar::fail "offgrid: an index of [llength $index] points has no interval"
+    }
+    set result {}
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {![::lagchar::finite $low] || ![::lagchar::finite $high] || $low <= 0 || $high <= $low} {
+            ::lagchar::fail "offgrid: index [list $index] is not positive and increasing"
+        }
+        lappend result [expr {sqrt($low * $high)}]
+    }
+    return $result
+}
+
+# Interval of an index that holds x, and the fraction of the way across it
+proc ::lagchar::offgrid::locate {index x label} {
+    set count [llength $index]
+    if {$count < 2} {
+        ::lagchar::fail "offgrid: $label index has [llength $index] points"
+    }
+    if {![::lagchar::finite $x] || $x < [lindex $index 0] || $x > [lindex $index end]} {
+        ::lagchar::fail "offgrid: $label $x lies outside [lindex $index 0] to [lindex $index end]"
+    }
+    set interval 0
+    while {$interval < $count - 2 && $x >= [lindex $index [expr {$interval + 1}]]} {
+        incr interval
+    }
+    set low [lindex $index $interval]
+    set high [lindex $index [expr {$interval + 1}]]
+    return [list $interval [expr {(double($x) - $low) / ($high - $low)}]]
+}
+
+# Bilinear interpolation in the index values themselves, as OpenSTA does
+# for a two-axis table inside its grid
+proc ::lagchar::offgrid::interpolate {index_1 index_2 values x_1 x_2} {
+    if {[llength $values] != [llength $index_1]} {
+        ::lagchar::fail "offgrid: table has [llength $values] rows for [llength $index_1] index_1 points"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength $index_2]} {
+            ::lagchar::fail "offgrid: table row has [llength $row] values for [llength $index_2] index_2 points"
+        }
+    }
+    lassign [locate $index_1 $x_1 index_1] row fraction_1
+    lassign [locate $index_2 $x_2 index_2] column fraction_2
+    set corners {}
+    foreach r [list $row [expr {$row + 1}]] {
+        foreach c [list $column [expr {$column + 1}]] {
+            set value [lindex $values $r $c]
+            if {![::lagchar::finite $value]} {
+                ::lagchar::fail "offgrid: table value \"$value\" is not a number"
+            }
+            lappend corners $value
+        }
+    }
+    lassign $corners low_low low_high high_low high_high
+    return [expr {(1 - $fraction_1) * (1 - $fraction_2) * $low_low + (1 - $fraction_1) * $fraction_2 * $low_high
+        + $fraction_1 * (1 - $fraction_2) * $high_low + $fraction_1 * $fraction_2 * $high_high}]
+}
+
+# Judgement
+
+# One point, both values in ps. The bound is 5% of the direct value or 2 ps,
+# whichever is larger.
+proc ::lagchar::offgrid::judge {direct table} {
+    variable relative
+    variable absolute_ps
+    foreach {name value} [list direct $direct table $table] {
+        if {![::lagchar::finite $value]} {
+            ::lagchar::fail "offgrid: $name value \"$value\" is not a number"
+        }
+    }
+    set error [expr {double($table) - $direct}]
+    set allowed [expr {max($relative * abs($direct), $absolute_ps)}]
+    set percent [expr {$direct != 0 ? 100.0 * $error / abs($direct) : ""}]
+    return [dict create direct_ps [expr {double($direct)}] table_ps [expr {double($table)}] \
+        error_ps $error error_pct $percent allowed_ps $allowed ratio [expr {abs($error) / $allowed}] \
+        pass [expr {abs($error) <= $allowed}]]
+}
+
+# The point that uses most of its bound; the first one on a tie
+proc ::lagchar::offgrid::worst {points} {
+    if {![llength $points]} {
+        ::lagchar::fail "offgrid: no points to judge"
+    }
+    set found [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        if {[dict get $point ratio] > [dict get $found ratio]} {
+            set found $point
+        }
+    }
+    return $found
+}
+
+# Written library
+
+proc ::lagchar::offgrid::number_list {arguments label} {
+    set numbers [regexp -all -inline {[^,\s]+} [join $arguments " "]]
+    foreach number $numbers {
+        if {![::lagchar::finite $number]} {
+            ::lagchar::fail "offgrid: $label holds \"$number\""
+        }
+    }
+    return $numbers
+}
+
+# Timing groups of one cell in a written library, each with its tables
+proc ::lagchar::offgrid::written_groups {liberty_path cell} {
+    variable kinds
+    set body [::lagchar::template::cell_body $liberty_path $cell]
+    set result {}
+    foreach pin_group [::lagchar::template::groups $body pin] {
+        lassign $pin_group kind type arguments pin_body
+        set output [lindex $arguments 0]
+        foreach timing [::lagchar::template::groups $pin_body timing] {
+            set timing_body [lindex $timing 3]
+            lassign [::lagchar::template::simple_attributes $timing_body] attributes
+            set group [dict create output $output when ""]
+            foreach field {related_pin timing_sense timing_type} {
+                if {![dict exists $attributes $field]} {
+                    ::lagchar::fail "offgrid: $cell $output timing group has no $field"
+                }
+                dict set group $field [dict get $attributes $field]
+            }
+            if {[dict exists $attributes when]} {
+                dict set group when [dict get $attributes when]
+            }
+            set label "$cell $output from [dict get $group related_pin]"
+            set tables {}
+            foreach table_kind $kinds {
+                set found [::lagchar::template::groups $timing_body $table_kind]
+                if {![llength $found]} {
+                    continue
+                }
+                set table_body [lindex $found 0 3]
+                set table [dict create]
+                foreach axis {index_1 index_2} {
+                    set arguments [::lagchar::template::complex_arguments $table_body $axis]
+                    if {[llength $arguments] != 1} {
+                        ::lagchar::fail "offgrid: $label $table_kind has no single $axis"
+                    }
+                    dict set table $axis [number_list [lindex $arguments 0] "$label $table_kind $axis"]
+                }
+                set arguments [::lagchar::template::complex_arguments $table_body values]
+                if {[llength $arguments] != 1} {
+                    ::lagchar::fail "offgrid: $label $table_kind has no values"
+                }
+                set rows {}
+                foreach row [lindex $arguments 0] {
+                    lappend rows [number_list [list $row] "$label $table_kind values"]
+                }
+                dict set table values $rows
+                dict set tables $table_kind $table
+            }
+            dict set group tables $tables
+            lappend result $group
+        }
+    }
+    return $result
+}
+
+# Direct runs
+
+# Pin pair of an arc, which added grid points follow
+proc ::lagchar::offgrid::pair {arc} {
+    return [list [dict get $arc cell] [dict get $arc output] [dict get $arc related]]
+}
+
+# One deck per arc of the judged cells, on the grid of the log midpoints of
+# the arc's own grid
+proc ::lagchar::offgrid::jobs {template corner sizing cells} {
+    set jobs {}
+    set plan {}
+    foreach cell $cells {
+        set arcs [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]]
+        foreach arc $arcs {
+            if {[dict get $arc timing_type] ne "combinational"} {
+                ::lagchar::fail "offgrid: $cell [dict get $arc id] is a [dict get $arc timing_type] arc,\
+                    which the off-grid check does not time"
+            }
+            set grid [::lagchar::characterise::arc_grid $template $corner $arc]
+            set middle [dict create \
+                index_1 [midpoints [dict get $grid index_1]] index_2 [midpoints [dict get $grid index_2]]]
+            set rows [llength [dict get $middle index_1]]
+            set columns [llength [dict get $middle index_2]]
+            set arc_sizing [::lagchar::characterise::drive_sizing $corner $sizing [list $arc]]
+            set name "offgrid/$cell/[dict get $arc id]"
+            lappend jobs [dict create name $name \
+                deck [::lagchar::characterise::arc_deck $template $corner $arc $middle $arc_sizing] \
+                parse [list ::lagchar::measure::deck_values $rows $columns [::lagchar::measure::deck_spec $arc] \
+                    [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
+            dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job $name grid $grid middle $middle]
+        }
+        dict set plan $cell groups [::lagchar::arcs::groups $arcs]
+    }
+    return [list $jobs $plan]
+}
+
+# Tables of one arc at its midpoints, in library units
+proc ::lagchar::offgrid::direct_tables {template arc_plan results} {
+    set job [dict get $arc_plan job]
+    if {![dict exists $results $job]} {
+        ::lagchar::fail "offgrid: no direct run $job"
+    }
+    set result [dict get $results $job]
+    if {[dict get $result status] ne "ok"} {
+        ::lagchar::fail "offgrid: direct run $job failed: [dict get $result reason]"
+    }
+    set middle [dict get $arc_plan middle]
+    return [::lagchar::measure::delay_tables [dict get $result values] \
+        [llength [dict get $middle index_1]] [llength [dict get $middle index_2]] \
+        [::lagchar::deck::time_scale $template] [dict get $template slew_derate_from_library]]
+}
+
+proc ::lagchar::offgrid::same_index {written planned} {
+    if {[llength $written] != [llength $planned]} {
+        return 0
+    }
+    foreach a $written b $planned {
+        if {abs($a - $b) > 1e-9 * max(abs($a), abs($b))} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Every midpoint of every table of one cell, judged against the written
+# library. A when group is compared with its own side state, and a default
+# group with the slowest side state at each point, as it was written.
+proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
+    variable kinds
+    set picoseconds [expr {[::lagchar::deck::time_scale $template] * 1e12}]
+    set points {}
+    set matched {}
+    foreach group [dict get $cell_plan groups] {
+        set key [list [dict get $group output] [dict get $group related] [dict get $group timing_type] \
+            [dict get $group sense] [dict get $group when]]
+        set label "$cell [dict get $group output] from [dict get $group related]"
+        if {[dict get $group when] ne ""} {
+            append label " when [dict get $group when]"
+        } elseif {[dict get $group kind] eq "default"} {
+            append label " (default)"
+        }
+        set found {}
+        foreach candidate $written {
+            if {[list [dict get $candidate output] [dict get $candidate related_pin] [dict get $candidate timing_type] \
+                    [dict get $candidate timing_sense] [dict get $candidate when]] eq $key} {
+                lappend found $candidate
+            }
+        }
+        if {[llength $found] != 1} {
+            ::lagchar::fail "offgrid: $label has [llength $found] written timing groups"
+        }
+        set found [lindex $found 0]
+        lappend matched $key
+
+        set members {}
+        foreach id [dict get $group arc_ids] {
+            lappend members [direct_tables $template [dict get $cell_plan arcs $id] $results]
+        }
+        set direct [expr {[dict get $group kind] eq "default"
+            ? [::lagchar::arcs::merge_default $members] : [lindex $members 0]}]
+        set arc_plan [dict get $cell_plan arcs [lindex [dict get $group arc_ids] 0]]
+        set grid [dict get $arc_plan grid]
+        set middle [dict get $arc_plan middle]
+        set pair [pair [dict get $arc_plan arc]]
+
+        foreach kind $kinds {
+            if {![dict exists $direct $kind]} {
+                continue
+            }
+            if {![dict exists $found tables $kind]} {
+                ::lagchar::fail "offgrid: $label has no written $kind"
+            }
+            set table [dict get $found tables $kind]
+            foreach axis {index_1 index_2} {
+                if {![same_index [dict get $table $axis] [dict get $grid $axis]]} {
+                    ::lagchar::fail "offgrid: $label $kind $axis [list [dict get $table $axis]] is not the characterised grid"
+                }
+            }
+            set row 0
+            foreach slew [dict get $middle index_1] {
+                set column 0
+                foreach load [dict get $middle index_2] {
+                    set value [lindex [dict get $direct $kind] $row $column]
+                    set interpolated [interpolate [dict get $table index_1] [dict get $table index_2] \
+                        [dict get $table values] $slew $load]
+                    set point [judge [expr {$value * $picoseconds}] [expr {$interpolated * $picoseconds}]]
+                    lappend points [dict merge $point [dict create cell $cell group $label kind $kind \
+                        pair $pair slew $slew load $load row $row column $column]]
+                    incr column
+                }
+                incr row
+            }
+        }
+    }
+    foreach candidate $written {
+        set key [list [dict get $candidate output] [dict get $candidate related_pin] [dict get $candidate timing_type] \
+            [dict get $candidate timing_sense] [dict get $candidate when]]
+        if {$key ni $matched} {
+            ::lagchar::fail "offgrid: $cell has a written timing group that no arc made: $key"
+        }
+    }
+    return $points
+}
+
+# Direct runs of the judged cells and every point judged against the library
+proc ::lagchar::offgrid::check {template corner sizing cells library build} {
+    lassign [jobs $template $corner $sizing $cells] jobs plan
+    set results [::lagchar::pool::run $jobs -build $build]
+    set points {}
+    foreach cell $cells {
+        lappend points {*}[judge_cell $template $cell [dict get $plan $cell] $results \
+            [written_groups $library $cell]]
+    }
+    return $points
+}
+
+# The written library of a corner judged again with the grid points of its
+# last record, for the cells that the record did not leave out
+proc ::lagchar::offgrid::judge_written {config name build library} {
+    set record [read_record $build $name]
+    lassign [::lagchar::characterise::prepare $config $name $build [recorded $build $name]] corner template
+    if {![dict exists $corner offgrid]} {
+        ::lagchar::fail "offgrid: corner $name names no cells to check"
+    }
+    set cells {}
+    foreach cell [dict get $corner offgrid] {
+        if {![dict exists $record left_out $cell]} {
+            lappend cells $cell
+        }
+    }
+    return [check $template $corner [dict get $config sizing] $cells $library $build]
+}
+
+# Refinement
+
+# Points to add after one check. Each pin pair with a miss gets one row or
+# column at a missed midpoint: the slew or load that the most missed points
+# of the pair share, on an axis that has fewer than most_added added points.
+# A tie goes to the candidate whose worst point used more of its bound, and
+# then to the slew. A pair with both axes full leaves its cell out. Returns
+# {additions left_out}: additions as {cell output related axis value},
+# left_out as cell -> worst point.
+proc ::lagchar::offgrid::additions {points added} {
+    variable most_added
+    set misses {}
+    foreach point $points {
+        if {![dict get $point pass]} {
+            dict lappend misses [dict get $point pair] $point
+        }
+    }
+    set result {}
+    set left_out {}
+    dict for {pair missed} $misses {
+        set candidates {}
+        foreach point $missed {
+            foreach axis {index_1 index_2} key {slew load} {
+                set count [expr {[dict exists $added $pair $axis] ? [llength [dict get $added $pair $axis]] : 0}]
+                if {$count >= $most_added} {
+                    continue
+                }
+                set value [format %.10f [dict get $point $key]]
+                set candidate [list $axis $value]
+                if {![dict exists $candidates $candidate]} {
+                    dict set candidates $candidate {count 0 ratio 0.0}
+                }
+                dict set candidates $candidate count [expr {[dict get $candidates $candidate count] + 1}]
+                dict set candidates $candidate ratio \
+                    [expr {max([dict get $candidates $candidate ratio], [dict get $point ratio])}]
+            }
+        }
+        if {![dict size $candidates]} {
+            set cell [lindex $pair 0]
+            set point [worst $missed]
+            if {![dict exists $left_out $cell] || [dict get $point ratio] > [dict get $left_out $cell ratio]} {
+                dict set left_out $cell $point
+            }
+            continue
+        }
+        set best ""
+        dict for {candidate score} $candidates {
+            if {$best eq ""} {
+                set best $candidate
+                continue
+            }
+            set held [dict get $candidates $best]
+            set count [dict get $score count]
+            set ratio [dict get $score ratio]
+            if {$count > [dict get $held count] || ($count == [dict get $held count]
+                    && ($ratio > [dict get $held ratio] || ($ratio == [dict get $held ratio]
+                    && [lindex $candidate 0] eq "index_1" && [lindex $best 0] eq "index_2")))} {
+                set best $candidate
+            }
+        }
+        lappend result [list {*}$pair {*}$best]
+    }
+    return [list $result $left_out]
+}
+
+# Corner
+
+proc ::lagchar::offgrid::record_path {build name} {
+    return [file join $build offgrid $name.tcl]
+}
+
+# Points added and cells left out by the last check of a corner, or empty
+proc ::lagchar::offgrid::read_record {build name} {
+    set path [record_path $build $name]
+    if {![file exists $path]} {
+        return [dict create added {} left_out {}]
+    }
+    lassign [::lagchar::file_variables $path {added left_out}] added left_out
+    return [dict create added $added left_out $left_out]
+}
+
+# What a characterisation takes from the last record: refinements in the
+# corner's form and the reasons of the cells left out
+proc ::lagchar::offgrid::recorded {build name} {
+    set record [read_record $build $name]
+    return [dict create refine [refinements [dict get $record added]] left_out [reasons [dict get $record left_out]]]
+}
+
+# Refinements in the corner's form, from added points by pin pair
+proc ::lagchar::offgrid::refinements {added} {
+    set result {}
+    dict for {pair axes} $added {
+        dict for {axis values} $axes {
+            lappend result [list {*}$pair $axis $values "added by the off-grid check"]
+        }
+    }
+    return $result
+}
+
+proc ::lagchar::offgrid::shown_point {point} {
+    set percent [dict get $point error_pct]
+    return [format "%s %s at %.4g ns and %.4g pF: table %.2f ps, ngspice %.2f ps (%+.2f ps, %s, allowed %.2f ps)" \
+        [dict get $point group] [dict get $point kind] [dict get $point slew] [dict get $point load] \
+        [dict get $point table_ps] [dict get $point direct_ps] [dict get $point error_ps] \
+        [expr {$percent eq "" ? "no percent" : [format %+.2f%% $percent]}] [dict get $point allowed_ps]]
+}
+
+proc ::lagchar::offgrid::reasons {left_out} {
+    set reasons {}
+    dict for {cell point} $left_out {
+        dict set reasons $cell "the off-grid check missed at [shown_point $point]"
+    }
+    return $reasons
+}
+
+# Whole check of one corner: characterise, judge the written library, add
+# points and characterise again until every judged cell passes or is left
+# out. Starts from the points an earlier check of the corner added.
+proc ::lagchar::offgrid::corner {config name build} {
+    set settings [::lagchar::characterise::corner_settings $config $name $build]
+    if {![dict exists $settings offgrid]} {
+        ::lagchar::fail "offgrid: corner $name names no cells to check"
+    }
+    set cells [dict get $settings offgrid]
+    foreach cell $cells {
+        if {$cell ni [dict get $settings cells]} {
+            ::lagchar::fail "offgrid: corner $name does not build $cell"
+        }
+    }
+    set record [read_record $build $name]
+    set added [dict get $record added]
+    set left_out [dict get $record left_out]
+    set passes {}
+
+    while {1} {
+        set summary [::lagchar::characterise::corner $config $name $build \
+            [dict create refine [refinements $added] left_out [reasons $left_out]]]
+        set library [dict get $summary library]
+        set corner [dict get $summary settings]
+        set template [dict get $summary template]
+
+        set judged {}
+        foreach cell $cells {
+            if {![dict exists $left_out $cell]} {
+                lappend judged $cell
+            }
+        }
+        set points {}
+        if {[llength $judged]} {
+            set points [check $template $corner [dict get $config sizing] $judged $library $build]
+        }
+        lassign [additions $points $added] new_points new_left_out
+        set missed 0
+        foreach point $points {
+            incr missed [expr {![dict get $point pass]}]
+        }
+        lappend passes [dict create points [llength $points] misses $missed \
+            added $new_points left_out [dict keys $new_left_out]]
+        if {![llength $new_points] && ![dict size $new_left_out]} {
+            break
+        }
+        foreach addition $new_points {
+            lassign $addition cell output related axis value
+            set pair [list $cell $output $related]
+            set values [expr {[dict exists $added $pair $axis] ? [dict get $added $pair $axis] : {}}]
+            dict set added $pair $axis [list {*}$values $value]
+        }
+        set left_out [dict merge $left_out $new_left_out]
+    }
+
+    set record [dict create corner $name commit [::lagchar::commit_label] cells $cells \
+        added $added left_out $left_out passes $passes points $points]
+    set path [record_path $build $name]
+    file mkdir [file dirname $path]
+    set text "# off-grid check of $name, written by lagchar\n"
+    foreach field {corner commit cells added left_out passes points} {
+        append text "set $field [list [dict get $record $field]]\n"
+    }
+    ::lagchar::write_atomic $path $text
+    return $record
+}

@@ -1,0 +1,97 @@
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+
+# Off-grid gate: every judged cell in a written aged library meets 5% or 2 ps
+# at every midpoint, and a cell the check left out stands on the pending list
+
+set offgrid_build $::env(LAGCHAR_BUILD)
+set offgrid_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
+
+proc offgrid_pending {} {
+    set channel [open [file join $::project_root signoff pending]]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\S+)} $line -> key] && ![string match #* $key]} {
+            lappend rows $key
+        }
+    }
+    close $channel
+    return $rows
+}
+
+dict for {name corner} [dict get $offgrid_config corners] {
+    if {![dict exists $corner offgrid]} {
+        continue
+    }
+    test offgrid-gate-$name "$name: every judged cell of the written library within 5% or 2 ps between grid points" -body {
+        set summary [::lagchar::read_text [file join $offgrid_build report $name.summary]]
+        set points [::lagchar::offgrid::judge_written $offgrid_config $name $offgrid_build [dict get $summary library]]
+        set missed {}
+        foreach cell [dict get $corner offgrid] {
+            set own [lmap point $points {expr {[dict get $point cell] eq $cell ? $point : [continue]}}]
+            if {![llength $own]} {
+                continue
+            }
+            set worst [::lagchar::offgrid::worst $own]
+            puts "offgrid $name: [llength $own] values, worst [::lagchar::offgrid::shown_point $worst]"
+            if {![dict get $worst pass]} {
+                lappend missed $cell
+            }
+        }
+        set missed
+    } -result {}
+
+    test offgrid-left-out-$name "$name: a cell the check left out is not written and stands on the pending list" -body {
+        set record [::lagchar::offgrid::read_record $offgrid_build $name]
+        set summary [::lagchar::read_text [file join $offgrid_build report $name.summary]]
+        set wrong {}
+        foreach cell [dict keys [dict get $record left_out]] {
+            if {$cell in [dict get $summary cells_written]
+                    || "lagchar:liberty:$cell/$name/present" ni [offgrid_pending]} {
+                lappend wrong $cell
+            }
+        }
+        set wrong
+    } -result {}
+}
+
+# OpenSTA's own table lookup at one midpoint of nor2_1 A to Y, in the last
+# interval of both axes, against ours
+test offgrid-sta-1 {our interpolation equals OpenSTA's table value at a midpoint of the aged library} -body {
+    set name tt_025C_1v80_nbti10y
+    set library [file join $offgrid_build lib $name.lib]
+    set group [lindex [::lagchar::offgrid::written_groups $library sky130_fd_sc_hd__nor2_1] 0]
+    if {[dict get $group related_pin] ne "A"} {
+        error "first nor2_1 timing group is from [dict get $group related_pin]"
+    }
+    set table [dict get $group tables cell_rise]
+    set slew [lindex [::lagchar::offgrid::midpoints [dict get $table index_1]] end]
+    set load [lindex [::lagchar::offgrid::midpoints [dict get $table index_2]] end]
+
+    set folder [file join $offgrid_build test offgrid_sta]
+    file mkdir $folder
+    set netlist [file join $folder top.v]
+    ::lagchar::write_atomic $netlist "module top (A, B, Y);\n  input A, B;\n  output Y;\n\
+        sky130_fd_sc_hd__nor2_1 u1 (.A(A), .B(B), .Y(Y));\nendmodule\n"
+    set script [file join $folder dcalc.tcl]
+    ::lagchar::write_atomic $script [join [list "read_liberty $library" "read_verilog $netlist" "link_design top" \
+        "set_input_transition $slew \[get_ports A\]" "set_load $load \[get_ports Y\]" \
+        "report_dcalc -from u1/A -to u1/Y -digits 6"] \n]
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    set sta_values [lmap {match value} [regexp -all -inline {Table value = (\S+)} $output] {set value}]
+    if {[llength $sta_values] != 4} {
+        error "OpenSTA printed [llength $sta_values] table values:\n$output"
+    }
+
+    # OpenSTA prints the fall delay and slew first, for a rising A
+    set differences {}
+    foreach kind {cell_fall fall_transition cell_rise rise_transition} sta_value $sta_values {
+        set table [dict get $group tables $kind]
+        set ours [::lagchar::offgrid::interpolate [dict get $table index_1] [dict get $table index_2] \
+            [dict get $table values] $slew $load]
+        lappend differences [expr {abs($ours - $sta_value) <= 1e-6}]
+        puts [format "offgrid-sta-1 %s: ours %.7f ns, OpenSTA %s ns" $kind $ours $sta_value]
+    }
+    set differences
+} -result {1 1 1 1}
+
+cleanupTests
