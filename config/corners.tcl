@@ -143,4 +143,46 @@ set corners {
             sky130_fd_sc_hd__clkinv_8
         }
     }
+    tt_025C_1v80_rbb0v30 {
+        process tt vdd 1.8 temp 25 rbb 0.3
+        base tt_025C_1v80
+        window_resistance 20e3
+        drive_resistance {nfet 3.2e3 pfet 14e3}
+        refine {
+            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
+                "the tt grid with the slews added at tt_025C_1v80"}
+            {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
+                "signoff arcs at tt_025C_1v80_rbb0v30 read the A fall to Y rise delay of the kit grid 5.8% low at 1.075 ns and 234 fF,\
+                between slews 0.65 and 1.5 ns; the point added is that interval's log midpoint"}
+        }
+        cells {
+            sky130_fd_sc_hd__nor2_1
+            sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__mux2i_1
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__ebufn_2
+            sky130_fd_sc_hd__clkinv_8
+        }
+    }
+    tt_025C_1v80_rbb0v60 {
+        process tt vdd 1.8 temp 25 rbb 0.6
+        base tt_025C_1v80
+        window_resistance 20e3
+        drive_resistance {nfet 3.2e3 pfet 14e3}
+        refine {
+            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
+                "the tt grid with the slews added at tt_025C_1v80"}
+            {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
+                "signoff arcs at tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of the kit grid 5.0% low at 1.075 ns and 62 fF,\
+                between slews 0.65 and 1.5 ns; the point added is that interval's log midpoint"}
+        }
+        cells {
+            sky130_fd_sc_hd__nor2_1
+            sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__mux2i_1
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__ebufn_2
+            sky130_fd_sc_hd__clkinv_8
+        }
+    }
 }

@@ -76,7 +76,7 @@ Findings of the design review
      - With forward bias the body-effect fit could end in a domain error.
      - other
      - The fault is caught by signoff ``arcs`` on values, and our fit stays defined for forward bias.
-     - Step 4. Pending: ``plan:fault:forward_bias``.
+     - ``lib/lagchar/bias.tcl`` keeps the relation defined while phi_s + Vsb is positive and stops with one line past it (``bias-forward-1`` to ``bias-forward-5`` in ``tests/bias.test``). The planted fault ``tests/faults/forward_bias.patch`` turns the bias of our decks to forward bias, and signoff's ``faults`` check sees its ``arcs`` at tt_025C_1v80_rbb0v60 fail on values.
    * - 12
      - The two shift methods on one pfet_01v8_hvt are 1.5% apart in strong inversion and 6% near 1 nA, so a test of their agreement could pass neither.
      - other
@@ -119,6 +119,14 @@ Found while building
      - ngspice writes model warnings to stderr during an operating point, and with stdout and stderr in one pipe a warning landed inside a printed line of the fa_1 stress deck at ss, so the line could not be read.
      - The pool sends stderr to a file of its own. The parse reads stdout alone, and errors, warnings and the CPU time line are looked for in both.
      - ``pool-streams-1`` in ``tests/pool.test``, and the stress records of every cell at both aged corners.
+   * - B7
+     - The body-effect relation fitted on the nfet_01v8 sweep (W = 0.42 um, L = 0.15 um) missed the 2 mV bound at 1 V of reverse bias by 0.57 mV (2.572 mV), with phi_s at the low end of the search (0.3 V). Its model bin has a negative K1 and a positive K2, so its threshold bends more sharply with bias than one square-root term can with phi_s of 0.3 V or more. The drain voltage of the criterion does not change this (2.63 to 3.33 mV at 0.1 to 1.8 V).
+     - The search range and the bound are kept. The pfet fits within 0.08 mV, and both devices meet the bound at the points the fit never saw.
+     - ``body_effect-nfet-sweep`` in ``tests/flow/body_effect.test``, on the pending list as a miss. ``reports/body_effect.md``.
+   * - B8
+     - The plan stops the library corners at RBB = 0.6 V for the rated 1.95 V of the gate oxide, but the gate-to-body voltage of a pfet with its gate at VGND is VPWR + RBB, which passes 1.95 V above RBB = 0.15 V.
+     - The corners keep the plan's 0.6 V, and ``doc/method.rst`` (Body bias) gives the arithmetic. The oxide field at the corners has not been worked out.
+     - Not covered by a test.
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 

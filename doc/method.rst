@@ -52,6 +52,8 @@ Corners
 
 tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but signoff measured a kit median error of 12.2% there against the 10% limit (the run named in ``reports/accuracy.md``), so its library is written to ``build/left_out`` and the corner stands on the pending list. We do not tune it toward the kit, because our tables follow ngspice on the extracted cells. Most of the gap is in the fall tables, which come out faster than the kit's.
 
+The bias corners tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60 are tt_025C_1v80 with VPB at VPWR + RBB and VNB at VGND - RBB in every deck, and the ``voltage_map`` of their libraries carries those values (2.1 and -0.3 V, 2.4 and -0.6 V) for the ``pg_pin`` groups that the fresh libraries have. Signoff judges them against its own runs with the bias of the locked configuration, not against the kit.
+
 The aged corners tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y are judged by signoff against its own ngspice runs on the aged netlists and not against the kit, which ships no aged tables. The aged ss corner is built and judged on its own, although its fresh base is left out. Its grid has added slews for a21oi_2 B1 (1.057 and 2.979 ns) and mux2i_1 A0 (2.979 ns), where signoff's between-point check read the kit grid 5.6 to 9.3% low, and the fresh ss corner takes the same slews.
 
 Threshold shift
@@ -86,6 +88,30 @@ An aged table is only as good as OpenSTA's interpolation between its points, so 
 A miss adds a whole row or column to the pin pair's grid, at the midpoint that the most missed points of that pair share (a tie goes to the larger miss, then to the slew), and the corner is characterised and checked again. The check adds at most two points on each axis of a pin pair. A pair that still misses with both axes full leaves its cell out of the corner's library, and the cell must then stand on the pending list as ``lagchar:liberty:CELL/CORNER/present`` with its measured error. The added points and any cell left out are recorded in ``build/offgrid/CORNER.tcl``. ``bin/lagchar characterise`` builds the corner with the points of that record and runs no check, and ``bin/lagchar run`` starts its check from them. ``tests/flow/offgrid.test`` judges the written libraries again and fails on any miss, and CI fails when a pending row names ``offgrid``.
 
 On the kit grids the check missed mostly at slow input slews, where the nor2_1 fall delays bend most between grid points. At ss_100C_1v60_nbti10y the B fall missed by up to 17.9% between 1.77 and 5 ns, more than two added slews could mend, so both ss corners give nor2_1 the two slews that a21oi_2 B1 takes there (1.057 and 2.979 ns) in ``config/corners.tcl``, and the check adds its own points on top. ``reports/offgrid.md`` gives the figures of each corner, cell and table kind.
+
+Body bias
+---------
+
+A reverse-bias corner of RBB volts drives VPB at VPWR + RBB and VNB at VGND - RBB, so every pfet body sits above its source and every nfet body below it, which raises the threshold magnitude of both. We check the bias against the body-effect relation of "Measurements and Evaluations of Substrate Bias Dependence with Aging Degradation by NBTI" (section 2.1, equation 1), fitted on a sweep of one device of each kind (``decks/fet_body.sp``, ``lib/lagchar/bias.tcl``)::
+
+    Vt = Vt0 + gamma_b * (sqrt(phi_s + Vsb) - sqrt(phi_s))
+
+The devices are a sky130_fd_pr__pfet_01v8_hvt with W = 1 um and L = 0.15 um and a sky130_fd_pr__nfet_01v8 with W = 0.42 um and L = 0.15 um, the sizes that most device lines of the six extracted cells carry (29 of 45 pfets and 22 of 41 nfets). Each is simulated at tt_025C_1v80 with its source at 0 V and its body moved in the reverse direction by 0 to 1 V in 0.1 V steps. The threshold is the constant-current one of the shift study, the gate voltage at which the drain current reaches 100 nA times W/L (667 nA for the pfet, 280 nA for the nfet) with 0.05 V between drain and source, the gate stepped by 1 mV from 0 V and the logarithm of the current interpolated between the two points around the crossing. We fit threshold magnitudes, so both devices take the same form. The model's own ``vth`` at an operating point is another definition and is not comparable. At Vsb = 0, Vgs = 0.7 V and Vds = 0.05 V it reads 0.776 V for the nfet against a constant-current threshold of 0.701 V.
+
+phi_s is searched from 0.3 to 1.2 V in 900 steps of 1 mV, with Vt0 and gamma_b from linear least squares at each step, and the step with the least sum of squares is kept (the first of equals). Every sweep point must lie within 2 mV of the relation, and so must the thresholds simulated at reverse biases of 0.45 and 0.75 V, which the fit does not use. The relation stays defined for forward bias (negative Vsb) while phi_s + Vsb is positive, and beyond that it stops with one line naming the bias and phi_s, never with a domain error (finding 11). ``tests/bias.test`` covers the fit on synthetic sweeps, the 2 mV bound on both sides, forward bias and garbled or short sweeps, and ``tests/flow/body_effect.test`` runs the sweep.
+
+In the run of ``reports/body_effect.md`` the fit gave:
+
+====== ========= ================ =========== ===================== =============================
+device Vt0 (V)   gamma_b (V^0.5)  phi_s (V)   worst residual (mV)   residual at 0.45, 0.75 V (mV)
+====== ========= ================ =========== ===================== =============================
+pfet   0.8970    0.3031           0.590       -0.078 at 1.0 V       +0.018, +0.048
+nfet   0.7024    0.2580           0.300       -2.572 at 1.0 V       +1.395, +0.693
+====== ========= ================ =========== ===================== =============================
+
+The pfet follows the relation to within 0.08 mV. The nfet misses the 2 mV bound at 1 V of reverse bias, and its phi_s sits at the low end of the search, because its threshold bends more sharply with bias than the relation can with phi_s of 0.3 V or more. Its model bin has K1 = -1.38 V^0.5 and K2 = 0.62 (the pfet's has 2.22 and -0.72), so its body effect is not the single square-root term of the relation, and the model's own ``vth`` misses by 2.52 mV under the same search. The drain voltage does not change this. In study runs with 0.1, 0.9 and 1.8 V between drain and source the nfet missed by 2.63, 3.03 and 3.33 mV and the pfet stayed within 0.12 mV, so we keep 0.05 V. A search reaching down to 0.01 V would put phi_s at 0.20 V with a worst residual of 1.40 mV, but the range of the search is part of the design and is not widened.
+
+The library corners stop at RBB = 0.6 V, which the plan sets as the limit of the rated 1.95 V across a pfet's gate oxide. That limit does not follow from the gate-to-body voltage. A pfet whose gate sits at VGND has VPWR + RBB between its gate and its body (2.1 V at 0.3 V and 2.4 V at 0.6 V), which passes 1.95 V for any RBB above 0.15 V, so both library corners put more than the rating between a pfet's gate and body. While the pfet conducts, its channel sits near its source, so the oxide sees about |Vgs| plus the part of the bias that the depletion charge adds. We have not worked out that field, and we keep 0.6 V as the plan's limit. The ring study of the lead paper reaches 1 V (2.8 V between gate and body).
 
 Cache and pool
 --------------

@@ -90,7 +90,7 @@ proc ::lagchar::write_atomic {path text} {
     file rename -force $temporary $path
 }
 
-foreach stage {extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid} {
+foreach stage {extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid bias} {
     set path [file join $::lagchar::libdir $stage.tcl]
     if {[file exists $path]} {
         source $path

@@ -115,9 +115,13 @@ proc ::lagchar::offgrid::number_list {arguments label} {
     return $numbers
 }
 
-# Timing groups of one cell in a written library, each with its tables
-proc ::lagchar::offgrid::written_groups {liberty_path cell} {
+# Timing groups of one cell in a written library, each with its tables of
+# the given kinds
+proc ::lagchar::offgrid::written_groups {liberty_path cell {table_kinds ""}} {
     variable kinds
+    if {$table_kinds eq ""} {
+        set table_kinds $kinds
+    }
     set body [::lagchar::template::cell_body $liberty_path $cell]
     set result {}
     foreach pin_group [::lagchar::template::groups $body pin] {
@@ -138,7 +142,7 @@ proc ::lagchar::offgrid::written_groups {liberty_path cell} {
             }
             set label "$cell $output from [dict get $group related_pin]"
             set tables {}
-            foreach table_kind $kinds {
+            foreach table_kind $table_kinds {
                 set found [::lagchar::template::groups $timing_body $table_kind]
                 if {![llength $found]} {
                     continue

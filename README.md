@@ -2,7 +2,7 @@
 
 lagchar characterises sky130_fd_sc_hd standard cells with ngspice and writes Liberty files for corners that the kit does not ship. The target corners are NBTI-aged corners and corners with reverse body bias on VPB and VNB, with derate files that OpenSTA can source next to them. Every table comes from our own ngspice runs on cells that we extract from the kit GDS with Magic. Only headers, index grids, functions and three-state conditions are read from the kit's Liberty.
 
-The six cells of the first release are built fresh at tt_025C_1v80 and ss_100C_1v60, and aged by NBTI at tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y with the example stress profile of `config/stress.tcl`: sky130_fd_sc_hd__nor2_1, a21oi_2, mux2i_1, fa_1, ebufn_2 and clkinv_8, with state-dependent, non-unate and three-state arcs. What is not built yet, and what misses its own check, is listed in `signoff/pending`.
+The six cells of the first release are built fresh at tt_025C_1v80 and ss_100C_1v60, aged by NBTI at tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y with the example stress profile of `config/stress.tcl`, and with a reverse body bias of 0.3 and 0.6 V at tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60: sky130_fd_sc_hd__nor2_1, a21oi_2, mux2i_1, fa_1, ebufn_2 and clkinv_8, with state-dependent, non-unate and three-state arcs. What is not built yet, and what misses its own check, is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -40,4 +40,4 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `doc/` | method and the design review table |
 | `reports/` | short reports and their generators, each report naming the run that made it |
 
-Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar characterise` takes the points of that record without running the check, and `tclsh reports/offgrid.tcl` writes `reports/offgrid.md` from the records. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
+Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar characterise` takes the points of that record without running the check, and `tclsh reports/offgrid.tcl` writes `reports/offgrid.md` from the records. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
