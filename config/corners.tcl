@@ -46,6 +46,14 @@ set corners {
             {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
                 "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\
                 (B1 fall with A2 high) and 5.1% low between 0.28 and 0.65 ns (B1 fall with A1 high)"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707}
+                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707}
+                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907}
+                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707}
+                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
         }
         cells {
             sky130_fd_sc_hd__nor2_1
@@ -76,6 +84,16 @@ set corners {
             {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
                 "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
                 the midpoints of the kit slews from 0.63 to 5 ns"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.3753181175}
+                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.3753181175 3.8593398399}
+                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0008148466 0.0021641534}
+                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.3753181175}
+                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
+            {sky130_fd_sc_hd__fa_1 COUT CIN index_2 {0.0008612375}
+                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
         }
         cells {
             sky130_fd_sc_hd__nor2_1
@@ -96,6 +114,14 @@ set corners {
         refine {
             {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
                 "the tt grid with the slews added at tt_025C_1v80"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707}
+                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb (reports/offgrid.md)"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707}
+                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907}
+                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb"}
+            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707}
+                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb"}
         }
         cells {
             sky130_fd_sc_hd__nor2_1
@@ -127,6 +153,16 @@ set corners {
             {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
                 "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
                 the midpoints of the kit slews from 0.63 to 5 ns"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.3753181175}
+                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb (reports/offgrid.md)"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.3753181175 3.8593398399}
+                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0008148466 0.0021641534}
+                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
+            {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.3753181175}
+                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
+            {sky130_fd_sc_hd__fa_1 COUT CIN index_2 {0.0008612375}
+                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
         }
         groups_left_out {
             {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable
@@ -154,6 +190,10 @@ set corners {
             {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
                 "signoff arcs at tt_025C_1v80_rbb0v30 read the A fall to Y rise delay of the kit grid 5.8% low at 1.075 ns and 234 fF,\
                 between slews 0.65 and 1.5 ns; the point added is that interval's log midpoint"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707} "the tt grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707} "the tt grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907} "the tt grid"}
+            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707} "the tt grid"}
         }
         cells {
             sky130_fd_sc_hd__nor2_1
@@ -175,6 +215,10 @@ set corners {
             {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
                 "signoff arcs at tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of the kit grid 5.0% low at 1.075 ns and 62 fF,\
                 between slews 0.65 and 1.5 ns; the point added is that interval's log midpoint"}
+            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707} "the tt grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707} "the tt grid"}
+            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907} "the tt grid"}
+            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707} "the tt grid"}
         }
         cells {
             sky130_fd_sc_hd__nor2_1

@@ -87,7 +87,7 @@ An aged table is only as good as OpenSTA's interpolation between its points, so 
 
 A miss adds a whole row or column to the pin pair's grid, at the midpoint that the most missed points of that pair share (a tie goes to the larger miss, then to the slew), and the corner is characterised and checked again. The check adds at most two points on each axis of a pin pair. A pair that still misses with both axes full leaves its cell out of the corner's library, and the cell must then stand on the pending list as ``lagchar:liberty:CELL/CORNER/present`` with its measured error. The added points and any cell left out are recorded in ``build/offgrid/CORNER.tcl``. ``bin/lagchar characterise`` builds the corner with the points of that record and runs no check, and ``bin/lagchar run`` starts its check from them. ``tests/flow/offgrid.test`` judges the written libraries again and fails on any miss, and CI fails when a pending row names ``offgrid``.
 
-On the kit grids the check missed mostly at slow input slews, where the nor2_1 fall delays bend most between grid points. At ss_100C_1v60_nbti10y the B fall missed by up to 17.9% between 1.77 and 5 ns, more than two added slews could mend, so both ss corners give nor2_1 the two slews that a21oi_2 B1 takes there (1.057 and 2.979 ns) in ``config/corners.tcl``, and the check adds its own points on top. ``reports/offgrid.md`` gives the figures of each corner, cell and table kind.
+On the kit grids the check missed mostly at slow input slews, where the nor2_1 fall delays bend most between grid points. At ss_100C_1v60_nbti10y the B fall missed by up to 17.9% between 1.77 and 5 ns, more than two added slews could mend, so both ss corners give nor2_1 the two slews that a21oi_2 B1 takes there (1.057 and 2.979 ns) in ``config/corners.tcl``, and the check adds its own points on top. ``reports/offgrid.md`` gives the figures of each corner, cell and table kind, and the points the check added, from the CI run of 1918dbb. Both aged corners of ``config/corners.tcl`` now carry those points, so a build from a clean folder takes them at once and the check passes on its first pass. It still judges every midpoint, and adds points again wherever a table misses. This keeps the check's cost in CI to one set of direct runs per corner. In the run of 1918dbb the aged tt corner took 476 s with the four passes of its check, against 193 s for the corner alone in the CI run of 7f65fe6.
 
 Body bias
 ---------

@@ -35,7 +35,10 @@ proc short {cell} {
 
 proc percent_text {point} {
     set percent [dict get $point error_pct]
-    return [expr {$percent eq "" ? "-" : [format %+.2f $percent]}]
+    if {$percent eq ""} {
+        return "-"
+    }
+    return [format %+.2f $percent]
 }
 
 proc point_text {point} {
@@ -62,7 +65,7 @@ proc corner_lines {record} {
     }
     lappend lines $text ""
 
-    lappend lines "| cell | table | midpoints | worst error (ps) | worst error (%) | bound (ps) | at | passes |" \
+    lappend lines "| cell | table | values judged | worst error (ps) | worst error (%) | bound (ps) | at | passes |" \
         "|---|---|---|---|---|---|---|---|"
     foreach cell [dict get $record cells] {
         foreach kind {cell_rise rise_transition cell_fall fall_transition} {
@@ -126,7 +129,8 @@ lappend lines "Written by `reports/offgrid.tcl` on [clock format [clock seconds]
     interval included, and compares each delay and slew with the bilinear interpolation that OpenSTA makes from the\
     written table. A point passes within 5% of the direct value or 2 ps, whichever is larger. A when group is compared\
     with its own side state, and a default group with the slowest side state at each point. A miss adds a whole row\
-    or column at the worst missed midpoint of its pin pair, at most two on each axis, and the check runs again." ""
+    or column to its pin pair's grid at the midpoint that the most missed points of the pair share, at most two on each\
+    axis, and the check runs again." ""
 lappend lines "The error is the table's value less the direct one, at the point that used most of its bound." ""
 foreach record $records {
     lappend lines {*}[corner_lines $record]

@@ -285,6 +285,11 @@ test deck-merge-3 {repeated point} -body {
         [deck_stop {::lagchar::characterise::merge_axis $deck_kit_axis {0.5 0.5}}]
 } -match glob -result {{config: added grid points 0.0230506 repeat a point of *} {config: added grid points {0.5 0.5} repeat a point of *}}
 
+test deck-merge-recorded-1 {points of an off-grid record that the axis holds already are dropped} -body {
+    list [::lagchar::characterise::off_axis $deck_merged_axis {0.4665270000 0.9 1.0753715}] \
+        [::lagchar::characterise::off_axis $deck_kit_axis {0.4665270000 0.9}]
+} -result {0.9 {0.4665270000 0.9}}
+
 test deck-merge-4 {point that is not a number} -body {
     list [deck_stop {::lagchar::characterise::merge_axis $deck_kit_axis {0.5 abc}}] \
         [deck_stop {::lagchar::characterise::merge_axis $deck_kit_axis {{}}}]

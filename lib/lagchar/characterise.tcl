@@ -137,13 +137,30 @@ proc ::lagchar::characterise::grid_by_kind {template corner arc} {
     foreach kind [arc_kinds $arc] {
         set entry [grid_entry $template $arc $kind]
         foreach refinement [dict get $corner refine] {
-            lassign $refinement cell output related axis values
+            lassign $refinement cell output related axis values reason kept
             if {$cell eq [dict get $arc cell] && $output eq [dict get $arc output]
                     && $related eq [dict get $arc related]} {
+                # Points of an off-grid record may be on the grid already,
+                # once the corner's own list has taken them.
+                if {$kept eq "recorded"} {
+                    set values [off_axis [dict get $entry $axis] $values]
+                }
                 dict set entry $axis [merge_axis [dict get $entry $axis] $values]
             }
         }
         dict set result $kind $entry
+    }
+    return $result
+}
+
+# Values that are not points of the axis yet, to ten decimals
+proc ::lagchar::characterise::off_axis {axis values} {
+    set points [lmap point $axis {format %.10f $point}]
+    set result {}
+    foreach value $values {
+        if {[format %.10f $value] ni $points} {
+            lappend result $value
+        }
     }
     return $result
 }

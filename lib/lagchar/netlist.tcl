@@ -443,6 +443,16 @@ proc ::lagchar::netlist::check_cell {cell netlist_path} {
 
 # Drive of one output
 
+proc ::lagchar::netlist::device_type {cell device} {
+    set model [string tolower [dict get $device model]]
+    if {[string match *nfet* $model]} {
+        return nfet
+    } elseif {[string match *pfet* $model]} {
+        return pfet
+    }
+    ::lagchar::fail "netlist: $cell: device [dict get $device name] is neither an nfet nor a pfet ($model)"
+}
+
 # Conductance in squares (W/L) between an output and its rail through the
 # nfets (to VGND) or the pfets (to VPWR) that can conduct in one input
 # state. A device whose gate is an input held at a level that turns it off
@@ -463,14 +473,7 @@ proc ::lagchar::netlist::output_squares {parsed cell output kind state} {
     # conducting devices as branches between nodes
     set branches {}
     foreach device [dict get $parsed devices] {
-        set model [string tolower [dict get $device model]]
-        if {[string match *nfet* $model]} {
-            set type nfet
-        } elseif {[string match *pfet* $model]} {
-            set type pfet
-        } else {
-            ::lagchar::fail "netlist: $cell: device [dict get $device name] is neither an nfet nor a pfet ($model)"
-        }
+        set type [device_type $cell $device]
         if {$type ne $kind} {
             continue
         }
@@ -605,14 +608,7 @@ proc ::lagchar::netlist::node_levels {parsed cell state} {
     set fixed [dict keys $levels]
     set switches {}
     foreach device [dict get $parsed devices] {
-        set model [string tolower [dict get $device model]]
-        if {[string match *nfet* $model]} {
-            set type nfet
-        } elseif {[string match *pfet* $model]} {
-            set type pfet
-        } else {
-            ::lagchar::fail "netlist: $cell: device [dict get $device name] is neither an nfet nor a pfet ($model)"
-        }
+        set type [device_type $cell $device]
         lappend switches [list $type [string tolower [dict get $device g]] \
             [string tolower [dict get $device d]] [string tolower [dict get $device s]]]
     }

@@ -441,7 +441,7 @@ proc ::lagchar::offgrid::refinements {added} {
     set result {}
     dict for {pair axes} $added {
         dict for {axis values} $axes {
-            lappend result [list {*}$pair $axis $values "added by the off-grid check"]
+            lappend result [list {*}$pair $axis $values "added by the off-grid check" recorded]
         }
     }
     return $result

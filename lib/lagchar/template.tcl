@@ -629,8 +629,9 @@ proc ::lagchar::template::first_cell {} {
 
 # Cells
 
-proc ::lagchar::template::read_cell {name header} {
-    variable text
+# Body of the one group of a cell in the text, with the named attributes
+# dropped
+proc ::lagchar::template::cell_group_body {name drop} {
     variable tokens
     variable cursor
 
@@ -650,11 +651,16 @@ proc ::lagchar::template::read_cell {name header} {
 
     tokenize $start $end $label
     set cursor 0
-    set node [parse_statement {values}]
+    set node [parse_statement $drop]
     if {$cursor != [llength $tokens]} {
         syntax_fail "unbalanced braces, group ends early"
     }
-    set body [lindex $node 3]
+    return [lindex $node 3]
+}
+
+proc ::lagchar::template::read_cell {name header} {
+    set label "cell $name"
+    set body [cell_group_body $name {values}]
 
     set attributes [simple_attributes $body]
     set area [number_field $attributes area "$label area"]
@@ -860,29 +866,13 @@ proc ::lagchar::template::cell_body {liberty_path cell} {
     }
     set text [::lagchar::read_text $liberty_path]
     try {
-        set label "cell $cell"
-        set place [find_cell $cell 0]
-        if {![llength $place]} {
-            fail $label "missing"
-        }
-        lassign $place start open
-        set end [group_end $open]
-        if {$end < 0} {
-            fail $label "unbalanced braces, group not closed"
-        }
-        tokenize $start $end $label
-        variable cursor 0
-        variable tokens
-        set node [parse_statement {}]
-        if {$cursor != [llength $tokens]} {
-            syntax_fail "unbalanced braces, group ends early"
-        }
+        set body [cell_group_body $cell {}]
     } finally {
         set text ""
         variable tokens {}
         variable places {}
     }
-    return [lindex $node 3]
+    return $body
 }
 
 # Extra words name the timing_sense, then the when condition, for the keys
