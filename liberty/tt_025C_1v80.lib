@@ -45,6 +45,18 @@ library ("lagchar_tt_025C_1v80") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    lu_table_template ("del_1_8_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 0.9879850707, 1.5000000000");
+        index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
+    }
+    lu_table_template ("del_1_9_8") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4286162702, 0.6507430000, 0.9879850707, 1.5000000000");
+        index_2 ("0.0005000000, 0.0011792800, 0.0018110907, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
+    }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "ramp";
         index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
@@ -289,8 +301,8 @@ library ("lagchar_tt_025C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                cell_rise ("del_1_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 0.9879850707, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values ("0.063887, 0.074846, 0.100078, 0.158263, 0.293798, 0.612097, 1.362025", \
                         "0.068547, 0.079428, 0.104720, 0.163266, 0.299314, 0.618004, 1.368153", \
@@ -298,10 +310,11 @@ library ("lagchar_tt_025C_1v80") {
                         "0.108354, 0.119076, 0.143857, 0.201909, 0.338107, 0.657718, 1.408857", \
                         "0.156955, 0.171346, 0.201595, 0.262901, 0.398835, 0.718285, 1.469837", \
                         "0.237837, 0.259910, 0.303793, 0.385746, 0.538752, 0.858867, 1.610552", \
+                        "0.295749, 0.323590, 0.378626, 0.478640, 0.655207, 0.987655, 1.739795", \
                         "0.373867, 0.408135, 0.476349, 0.600189, 0.811080, 1.180958, 1.936202");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                rise_transition ("del_1_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 0.9879850707, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values ("0.051800, 0.065965, 0.099327, 0.177896, 0.363025, 0.799505, 1.828888", \
                         "0.051813, 0.065976, 0.099355, 0.177907, 0.363031, 0.799508, 1.828894", \
@@ -309,10 +322,11 @@ library ("lagchar_tt_025C_1v80") {
                         "0.055583, 0.068564, 0.100052, 0.177950, 0.363090, 0.799537, 1.828906", \
                         "0.074570, 0.087242, 0.115248, 0.185153, 0.363203, 0.799529, 1.828903", \
                         "0.116882, 0.131212, 0.162462, 0.230106, 0.387067, 0.801255, 1.828906", \
+                        "0.151760, 0.167995, 0.202651, 0.274458, 0.427672, 0.817278, 1.828906", \
                         "0.197133, 0.216196, 0.256579, 0.337063, 0.498484, 0.862580, 1.833722");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                cell_fall ("del_1_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 0.9879850707, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values ("0.018112, 0.020651, 0.026342, 0.039097, 0.068254, 0.136146, 0.295615", \
                         "0.023028, 0.025502, 0.031147, 0.043904, 0.073056, 0.140936, 0.300409", \
@@ -320,10 +334,11 @@ library ("lagchar_tt_025C_1v80") {
                         "0.046672, 0.051503, 0.061281, 0.079453, 0.111035, 0.178792, 0.338174", \
                         "0.060868, 0.068455, 0.083874, 0.112531, 0.161435, 0.240449, 0.399419", \
                         "0.067092, 0.079072, 0.103510, 0.149044, 0.226542, 0.350177, 0.541848", \
+                        "0.060315, 0.075384, 0.106166, 0.163627, 0.261448, 0.417004, 0.656320", \
                         "0.039537, 0.058467, 0.097209, 0.169672, 0.293212, 0.489381, 0.789462");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                fall_transition ("del_1_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 0.9879850707, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
                     values ("0.013273, 0.016205, 0.023013, 0.038921, 0.076483, 0.165261, 0.374749", \
                         "0.013306, 0.016087, 0.022833, 0.038883, 0.076490, 0.165274, 0.374759", \
@@ -331,6 +346,7 @@ library ("lagchar_tt_025C_1v80") {
                         "0.029686, 0.033131, 0.040040, 0.052909, 0.082259, 0.165361, 0.374774", \
                         "0.049852, 0.055194, 0.065710, 0.084753, 0.117302, 0.183064, 0.375246", \
                         "0.085712, 0.094323, 0.111032, 0.140535, 0.189253, 0.267918, 0.419870", \
+                        "0.113107, 0.124145, 0.145447, 0.182674, 0.243223, 0.339228, 0.494100", \
                         "0.149754, 0.163993, 0.191325, 0.238649, 0.314575, 0.432959, 0.618992");
                 }
             }
@@ -338,49 +354,57 @@ library ("lagchar_tt_025C_1v80") {
                 related_pin : "B";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.051155, 0.062367, 0.087951, 0.146469, 0.282222, 0.600636, 1.350617", \
-                        "0.054331, 0.065422, 0.091053, 0.150042, 0.286457, 0.605373, 1.355635", \
-                        "0.065599, 0.076401, 0.101647, 0.160420, 0.297267, 0.616895, 1.367672", \
-                        "0.094353, 0.105494, 0.130063, 0.188165, 0.324634, 0.644671, 1.396164", \
-                        "0.143450, 0.160618, 0.194412, 0.256196, 0.391437, 0.710770, 1.462553", \
-                        "0.223401, 0.249469, 0.301021, 0.393996, 0.550394, 0.867451, 1.617904", \
-                        "0.363356, 0.400855, 0.476774, 0.617177, 0.854568, 1.235616, 1.981700");
+                cell_rise ("del_1_9_8") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4286162702, 0.6507430000, 0.9879850707, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0011792800, 0.0018110907, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
+                    values ("0.051155, 0.062367, 0.072564, 0.087951, 0.146469, 0.282222, 0.600636, 1.350617", \
+                        "0.054331, 0.065422, 0.075601, 0.091053, 0.150042, 0.286457, 0.605373, 1.355635", \
+                        "0.065599, 0.076401, 0.086390, 0.101647, 0.160420, 0.297267, 0.616895, 1.367672", \
+                        "0.094353, 0.105494, 0.115138, 0.130063, 0.188165, 0.324634, 0.644671, 1.396164", \
+                        "0.143450, 0.160618, 0.174845, 0.194412, 0.256196, 0.391437, 0.710770, 1.462553", \
+                        "0.178368, 0.199609, 0.217204, 0.241383, 0.316711, 0.454110, 0.772543, 1.523940", \
+                        "0.223401, 0.249469, 0.271159, 0.301021, 0.393996, 0.550394, 0.867451, 1.617904", \
+                        "0.282829, 0.314346, 0.340777, 0.377378, 0.492071, 0.684467, 1.012977, 1.761714", \
+                        "0.363356, 0.400855, 0.432544, 0.476774, 0.617177, 0.854568, 1.235616, 1.981700");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.051763, 0.065945, 0.099327, 0.177897, 0.363025, 0.799505, 1.828888", \
-                        "0.051717, 0.065954, 0.099333, 0.177909, 0.363029, 0.799511, 1.828893", \
-                        "0.051375, 0.065797, 0.099345, 0.177934, 0.363042, 0.799529, 1.828902", \
-                        "0.060605, 0.071916, 0.101264, 0.177896, 0.363048, 0.799527, 1.828902", \
-                        "0.088330, 0.101779, 0.127648, 0.189915, 0.363143, 0.799537, 1.828906", \
-                        "0.134483, 0.153412, 0.190576, 0.259257, 0.399933, 0.800738, 1.828905", \
-                        "0.208297, 0.236810, 0.293307, 0.394115, 0.563446, 0.892996, 1.832414");
+                rise_transition ("del_1_9_8") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4286162702, 0.6507430000, 0.9879850707, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0011792800, 0.0018110907, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
+                    values ("0.051763, 0.065945, 0.079122, 0.099327, 0.177897, 0.363025, 0.799505, 1.828888", \
+                        "0.051717, 0.065954, 0.079144, 0.099333, 0.177909, 0.363029, 0.799511, 1.828893", \
+                        "0.051375, 0.065797, 0.079075, 0.099345, 0.177934, 0.363042, 0.799529, 1.828902", \
+                        "0.060605, 0.071916, 0.083144, 0.101264, 0.177896, 0.363048, 0.799527, 1.828902", \
+                        "0.088330, 0.101779, 0.113245, 0.127648, 0.189915, 0.363143, 0.799537, 1.828906", \
+                        "0.108444, 0.124026, 0.137096, 0.155337, 0.214571, 0.371623, 0.799536, 1.828906", \
+                        "0.134483, 0.153412, 0.169024, 0.190576, 0.259257, 0.399933, 0.800738, 1.828905", \
+                        "0.167117, 0.190502, 0.209794, 0.236158, 0.318073, 0.461676, 0.823733, 1.828906", \
+                        "0.208297, 0.236810, 0.260600, 0.293307, 0.394115, 0.563446, 0.892996, 1.832414");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.015343, 0.017677, 0.023010, 0.035302, 0.064019, 0.131572, 0.290794", \
-                        "0.020100, 0.022470, 0.027880, 0.040268, 0.069044, 0.136611, 0.295853", \
-                        "0.027735, 0.031455, 0.038635, 0.051644, 0.080493, 0.148091, 0.307295", \
-                        "0.036243, 0.042224, 0.053754, 0.073937, 0.107019, 0.174584, 0.333803", \
-                        "0.042272, 0.051837, 0.070302, 0.102595, 0.154791, 0.236137, 0.395002", \
-                        "0.035247, 0.050541, 0.080048, 0.131661, 0.214874, 0.342833, 0.537265", \
-                        "-0.013798, 0.010564, 0.057649, 0.140116, 0.273079, 0.476641, 0.781713");
+                cell_fall ("del_1_9_8") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4286162702, 0.6507430000, 0.9879850707, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0011792800, 0.0018110907, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
+                    values ("0.015343, 0.017677, 0.019798, 0.023010, 0.035302, 0.064019, 0.131572, 0.290794", \
+                        "0.020100, 0.022470, 0.024626, 0.027880, 0.040268, 0.069044, 0.136611, 0.295853", \
+                        "0.027735, 0.031455, 0.034498, 0.038635, 0.051644, 0.080493, 0.148091, 0.307295", \
+                        "0.036243, 0.042224, 0.047116, 0.053754, 0.073937, 0.107019, 0.174584, 0.333803", \
+                        "0.042272, 0.051837, 0.059669, 0.070302, 0.102595, 0.154791, 0.236137, 0.395002", \
+                        "0.041577, 0.053669, 0.063567, 0.077007, 0.117837, 0.183708, 0.285544, 0.451300", \
+                        "0.035247, 0.050541, 0.063056, 0.080048, 0.131661, 0.214874, 0.342833, 0.537265", \
+                        "0.019025, 0.038353, 0.054174, 0.075656, 0.140909, 0.246078, 0.407332, 0.650396", \
+                        "-0.013798, 0.010564, 0.030526, 0.057649, 0.140116, 0.273079, 0.476641, 0.781713");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0011792800, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
-                    values ("0.009454, 0.012319, 0.019084, 0.035048, 0.072687, 0.161472, 0.370889", \
-                        "0.010278, 0.012766, 0.019097, 0.035041, 0.072690, 0.161492, 0.370891", \
-                        "0.016127, 0.018588, 0.023522, 0.036662, 0.072708, 0.161503, 0.370942", \
-                        "0.027262, 0.030835, 0.037914, 0.051019, 0.079367, 0.161633, 0.370958", \
-                        "0.047553, 0.053092, 0.063783, 0.082895, 0.115522, 0.180258, 0.371466", \
-                        "0.084207, 0.093002, 0.109812, 0.139187, 0.187621, 0.266187, 0.417083", \
-                        "0.151921, 0.165955, 0.192679, 0.238937, 0.313760, 0.431391, 0.617194");
+                fall_transition ("del_1_9_8") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4286162702, 0.6507430000, 0.9879850707, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0011792800, 0.0018110907, 0.0027814000, 0.0065600900, 0.0154724000, 0.0364924000, 0.0860695000");
+                    values ("0.009454, 0.012319, 0.014983, 0.019084, 0.035048, 0.072687, 0.161472, 0.370889", \
+                        "0.010278, 0.012766, 0.015204, 0.019097, 0.035041, 0.072690, 0.161492, 0.370891", \
+                        "0.016127, 0.018588, 0.020665, 0.023522, 0.036662, 0.072708, 0.161503, 0.370942", \
+                        "0.027262, 0.030835, 0.033804, 0.037914, 0.051019, 0.079367, 0.161633, 0.370958", \
+                        "0.047553, 0.053092, 0.057618, 0.063783, 0.082895, 0.115522, 0.180258, 0.371466", \
+                        "0.063151, 0.070128, 0.075807, 0.083505, 0.107080, 0.146586, 0.212214, 0.382574", \
+                        "0.084207, 0.093002, 0.100148, 0.109812, 0.139187, 0.187621, 0.266187, 0.417083", \
+                        "0.112823, 0.123920, 0.132926, 0.145086, 0.181884, 0.241872, 0.337512, 0.492127", \
+                        "0.151921, 0.165955, 0.177336, 0.192679, 0.238937, 0.313760, 0.431391, 0.617194");
                 }
             }
         }
