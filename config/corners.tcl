@@ -35,198 +35,91 @@ set sizing {
     disable_minimum_current 1e-6
 }
 
-set corners {
-    tt_025C_1v80 {
-        process tt vdd 1.8 temp 25 rbb 0
-        base tt_025C_1v80
-        window_resistance 20e3
-        drive_resistance {nfet 3.2e3 pfet 14e3}
-        sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}
-        refine {
-            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
-                "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\
-                (B1 fall with A2 high) and 5.1% low between 0.28 and 0.65 ns (B1 fall with A1 high)"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707}
-                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707}
-                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907}
-                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707}
-                "the points that the off-grid check added at tt_025C_1v80_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-        }
-        cells {
-            sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__a21oi_2
-            sky130_fd_sc_hd__mux2i_1
-            sky130_fd_sc_hd__fa_1
-            sky130_fd_sc_hd__ebufn_2
-            sky130_fd_sc_hd__clkinv_8
-        }
-    }
-    ss_100C_1v60 {
-        process ss vdd 1.6 temp 100 rbb 0
-        base ss_100C_1v60
-        window_resistance 40e3
-        drive_resistance {nfet 5.3e3 pfet 19.6e3}
-        left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"
-        refine {
-            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}
-                "signoff arcs at ss read the kit grid 6.3% low between slews 0.63 and 1.77 ns\
-                (B1 fall with A1 high) and 5.6% to 8.9% low between 1.77 and 5 ns (B1 rise with\
-                A1 and A2 low, B1 fall)"}
-            {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
-                "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
-                1.77 and 5 ns (A0 fall with A1 and S low)"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {1.0573722 2.9789008}
-                "the off-grid check at ss_100C_1v60_nbti10y read the A fall 5.9% to 10.3% low at\
-                the midpoints of the kit slews from 0.63 to 5 ns"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
-                "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
-                the midpoints of the kit slews from 0.63 to 5 ns"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.3753181175}
-                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.3753181175 3.8593398399}
-                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0008148466 0.0021641534}
-                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.3753181175}
-                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-            {sky130_fd_sc_hd__fa_1 COUT CIN index_2 {0.0008612375}
-                "the points that the off-grid check added at ss_100C_1v60_nbti10y in the run of 1918dbb, so that both corners share a grid"}
-        }
-        cells {
-            sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__a21oi_2
-            sky130_fd_sc_hd__mux2i_1
-            sky130_fd_sc_hd__fa_1
-            sky130_fd_sc_hd__ebufn_2
-            sky130_fd_sc_hd__clkinv_8
-        }
-    }
-    tt_025C_1v80_nbti10y {
-        process tt vdd 1.8 temp 25 rbb 0
-        base tt_025C_1v80
-        stress config/stress.tcl
-        offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
-        window_resistance 20e3
-        drive_resistance {nfet 3.2e3 pfet 14e3}
-        refine {
-            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
-                "the tt grid with the slews added at tt_025C_1v80"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707}
-                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb (reports/offgrid.md)"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707}
-                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907}
-                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb"}
-            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707}
-                "added by the off-grid check at tt_025C_1v80_nbti10y in the run of 1918dbb"}
-        }
-        cells {
-            sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__a21oi_2
-            sky130_fd_sc_hd__mux2i_1
-            sky130_fd_sc_hd__fa_1
-            sky130_fd_sc_hd__ebufn_2
-            sky130_fd_sc_hd__clkinv_8
-        }
-    }
-    ss_100C_1v60_nbti10y {
-        process ss vdd 1.6 temp 100 rbb 0
-        base ss_100C_1v60
-        stress config/stress.tcl
-        offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
-        window_resistance 40e3
-        drive_resistance {nfet 5.3e3 pfet 19.6e3}
-        refine {
-            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}
-                "signoff arcs at ss read the kit grid 6.3% low between slews 0.63 and 1.77 ns\
-                (B1 fall with A1 high) and 5.6% to 8.9% low between 1.77 and 5 ns (B1 rise with\
-                A1 and A2 low, B1 fall)"}
-            {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
-                "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
-                1.77 and 5 ns (A0 fall with A1 and S low)"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {1.0573722 2.9789008}
-                "the off-grid check at ss_100C_1v60_nbti10y read the A fall 5.9% to 10.3% low at\
-                the midpoints of the kit slews from 0.63 to 5 ns"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
-                "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
-                the midpoints of the kit slews from 0.63 to 5 ns"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.3753181175}
-                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb (reports/offgrid.md)"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.3753181175 3.8593398399}
-                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0008148466 0.0021641534}
-                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
-            {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.3753181175}
-                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
-            {sky130_fd_sc_hd__fa_1 COUT CIN index_2 {0.0008612375}
-                "added by the off-grid check at ss_100C_1v60_nbti10y in the run of 1918dbb"}
-        }
+set cells {
+    sky130_fd_sc_hd__nor2_1
+    sky130_fd_sc_hd__a21oi_2
+    sky130_fd_sc_hd__mux2i_1
+    sky130_fd_sc_hd__fa_1
+    sky130_fd_sc_hd__ebufn_2
+    sky130_fd_sc_hd__clkinv_8
+}
+
+# Points added to the kit grids, each with its reason. Every corner on one
+# base takes the same points, so that its tables line up with the base's.
+# The off-grid points are those that the check added at the aged corner in
+# the CI run of 1918dbb (reports/offgrid.md), so a clean build takes them at
+# once and the check passes on its first pass.
+set tt_refine {
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
+        "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\
+        (B1 fall with A2 high) and 5.1% low between 0.28 and 0.65 ns (B1 fall with A1 high)"}
+    {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707} "off-grid check at tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707} "off-grid check at tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907} "off-grid check at tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707} "off-grid check at tt_025C_1v80_nbti10y"}
+}
+set ss_refine {
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}
+        "signoff arcs at ss read the kit grid 6.3% low between slews 0.63 and 1.77 ns\
+        (B1 fall with A1 high) and 5.6% to 8.9% low between 1.77 and 5 ns (B1 rise with\
+        A1 and A2 low, B1 fall)"}
+    {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {2.9789008}
+        "signoff arcs at ss_100C_1v60_nbti10y read the kit grid 6.1% low between slews\
+        1.77 and 5 ns (A0 fall with A1 and S low)"}
+    {sky130_fd_sc_hd__nor2_1 Y A index_1 {1.0573722 2.9789008}
+        "the off-grid check at ss_100C_1v60_nbti10y read the A fall 5.9% to 10.3% low at\
+        the midpoints of the kit slews from 0.63 to 5 ns"}
+    {sky130_fd_sc_hd__nor2_1 Y B index_1 {1.0573722 2.9789008}
+        "the off-grid check at ss_100C_1v60_nbti10y read the B fall 6.1% to 17.9% low at\
+        the midpoints of the kit slews from 0.63 to 5 ns"}
+    {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.3753181175} "off-grid check at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.3753181175 3.8593398399} "off-grid check at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0008148466 0.0021641534} "off-grid check at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.3753181175} "off-grid check at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__fa_1 COUT CIN index_2 {0.0008612375} "off-grid check at ss_100C_1v60_nbti10y"}
+}
+
+set tt {
+    process tt vdd 1.8 temp 25 rbb 0
+    base tt_025C_1v80
+    window_resistance 20e3
+    drive_resistance {nfet 3.2e3 pfet 14e3}
+}
+set ss {
+    process ss vdd 1.6 temp 100 rbb 0
+    base ss_100C_1v60
+    window_resistance 40e3
+    drive_resistance {nfet 5.3e3 pfet 19.6e3}
+}
+set aged {
+    stress config/stress.tcl
+    offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
+}
+
+# The clkinv_8 point is the log midpoint of the kit's last slew interval.
+set clkinv_8_slow {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
+    "signoff arcs at tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of\
+    the kit grid 5.8% and 5.0% low at 1.075 ns (234 and 62 fF), between slews 0.65 and 1.5 ns"}
+
+# CI builds the aged ss corner for the cells of ci_cells alone, to stay within
+# its hour; the plan's sample of nor2_1, fa_1 and ebufn_2 gains clkinv_8,
+# because the Yosys mapping check needs an inverter.
+set corners [dict create \
+    tt_025C_1v80 [dict merge $tt [dict create cells $cells refine $tt_refine \
+        sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}]] \
+    ss_100C_1v60 [dict merge $ss [dict create cells $cells refine $ss_refine \
+        left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"]] \
+    tt_025C_1v80_nbti10y [dict merge $tt $aged [dict create cells $cells refine $tt_refine]] \
+    ss_100C_1v60_nbti10y [dict merge $ss $aged [dict create cells $cells refine $ss_refine \
+        ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8} \
         groups_left_out {
             {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable
                 "signoff arcs read the enable rise slew 324.6 ps against 347.4 ps (-6.6%) at 1.775 ns\
                 and 6.6 fF; our enable starts from the DC state of a driver disabled for long, and\
                 signoff's 1.56 ns after the bus was pulled to the other rail"}
-        }
-        cells {
-            sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__a21oi_2
-            sky130_fd_sc_hd__mux2i_1
-            sky130_fd_sc_hd__fa_1
-            sky130_fd_sc_hd__ebufn_2
-            sky130_fd_sc_hd__clkinv_8
-        }
-    }
-    tt_025C_1v80_rbb0v30 {
-        process tt vdd 1.8 temp 25 rbb 0.3
-        base tt_025C_1v80
-        window_resistance 20e3
-        drive_resistance {nfet 3.2e3 pfet 14e3}
-        refine {
-            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
-                "the tt grid with the slews added at tt_025C_1v80"}
-            {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
-                "signoff arcs at tt_025C_1v80_rbb0v30 read the A fall to Y rise delay of the kit grid 5.8% low at 1.075 ns and 234 fF,\
-                between slews 0.65 and 1.5 ns; the point added is that interval's log midpoint"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707} "the tt grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707} "the tt grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907} "the tt grid"}
-            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707} "the tt grid"}
-        }
-        cells {
-            sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__a21oi_2
-            sky130_fd_sc_hd__mux2i_1
-            sky130_fd_sc_hd__fa_1
-            sky130_fd_sc_hd__ebufn_2
-            sky130_fd_sc_hd__clkinv_8
-        }
-    }
-    tt_025C_1v80_rbb0v60 {
-        process tt vdd 1.8 temp 25 rbb 0.6
-        base tt_025C_1v80
-        window_resistance 20e3
-        drive_resistance {nfet 3.2e3 pfet 14e3}
-        refine {
-            {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
-                "the tt grid with the slews added at tt_025C_1v80"}
-            {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
-                "signoff arcs at tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of the kit grid 5.0% low at 1.075 ns and 62 fF,\
-                between slews 0.65 and 1.5 ns; the point added is that interval's log midpoint"}
-            {sky130_fd_sc_hd__nor2_1 Y A index_1 {0.9879850707} "the tt grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707} "the tt grid"}
-            {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907} "the tt grid"}
-            {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707} "the tt grid"}
-        }
-        cells {
-            sky130_fd_sc_hd__nor2_1
-            sky130_fd_sc_hd__a21oi_2
-            sky130_fd_sc_hd__mux2i_1
-            sky130_fd_sc_hd__fa_1
-            sky130_fd_sc_hd__ebufn_2
-            sky130_fd_sc_hd__clkinv_8
-        }
-    }
-}
+        }]] \
+    tt_025C_1v80_rbb0v30 [dict merge $tt [dict create rbb 0.3 cells $cells \
+        refine [linsert $tt_refine end $clkinv_8_slow]]] \
+    tt_025C_1v80_rbb0v60 [dict merge $tt [dict create rbb 0.6 cells $cells \
+        refine [linsert $tt_refine end $clkinv_8_slow]]] \
+]

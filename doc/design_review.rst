@@ -41,7 +41,7 @@ Findings of the design review
      - The first full build cost ten times the estimate. Our run of main at fc79bf2 took 910 s of wall time and 1729 ngspice CPU seconds at tt (fa_1 1118 of them) and 1677 s of wall time at ss, on a machine busy with other runs. Against a reference with a 0.1 ps step and tight tolerances, the single 2 kOhm edge bound missed at 56 of 588 delay and slew values of nor2_1 and clkinv_8, worst the clkinv_8 rise slew at the third slew and fourth load (34.11 ps against 33.16 ps, 2.9%).
      - other
      - The corner's model section as its own lines, ``alter`` of the load and the input ``pwl``, a ``stop when`` after the ramp in every delay, enable and disable run, and a step from each output edge's own drive network (at tt 3.2 kOhm per nfet square and 14 kOhm per pfet square), which the rows after the first relax to a 25th of the output slew that the fastest row measured. The old rule on the new decks gave the old tables within 0.0008 ps at 6832 delay and slew values, so every larger change comes from the step.
-     - ``tests/flow/convergence.test`` on a fixed list of 36 points against the reference (0.05 ps or 0.1%), ``tests/deck.test``, ``tests/extract.test`` and ``tests/characterise.test`` for the rule. The measured corner cost is in ``reports/runtime.md`` (``make bench`` of feb9269): 252.0 s at tt against its 200 s target, on the pending list, and 389.3 s at ss, 1.5 times tt, once the stop after a rising ramp fired at 1.6 V (``deck-stop-3``).
+     - ``tests/flow/convergence.test`` on a fixed list of points against the reference (36 at first, 18 since the bias corners, to keep CI within its hour) (0.05 ps or 0.1%), ``tests/deck.test``, ``tests/extract.test`` and ``tests/characterise.test`` for the rule. The measured corner cost is in ``reports/runtime.md`` (``make bench`` of feb9269): 252.0 s at tt against its 200 s target, on the pending list, and 389.3 s at ss, 1.5 times tt, once the stop after a rising ramp fired at 1.6 V (``deck-stop-3``).
    * - 5
      - With ``vg gate`` the ring's stressed pfet sees 1.8 V at every bias, so S is flat at constant supply, and with ``vg overdrive`` constant speed is flat.
      - serious

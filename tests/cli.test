@@ -39,7 +39,7 @@ set cli_known [cli_config known.tcl sky130_fd_sc_hd__nor2_1]
 set cli_nokit [cli_config nokit.tcl "sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nokit_1"]
 set cli_unclosed [makeFile "set sizing {}\nset corners \{\n    made_up \{cells {}\n" unclosed.tcl $cli_folder]
 set cli_odd [makeFile "set sizing {}\nset corners {made_up cells sky130_fd_sc_hd__nor2_1}\n" odd.tcl $cli_folder]
-set cli_usage "usage: lagchar extract|characterise|offgrid|run ?-corner NAME ...? ?-build DIR? ?-config FILE?"
+set cli_usage "usage: lagchar extract|characterise|offgrid|run ?-corner NAME ...? ?-build DIR? ?-config FILE? ?-ci yes|no?"
 
 # Corners
 test cli-corner-1 {an unknown corner stops with one line naming it and the known ones} -body {
@@ -78,6 +78,10 @@ test cli-usage-1 {a known corner with an unknown option gives the usage line} -b
 
 test cli-usage-2 {an option without its value gives the usage line} -body {
     cli_run run -config $cli_known -corner
+} -result [list 2 [list $cli_usage] {}]
+
+test cli-usage-3 {a -ci value other than yes or no gives the usage line} -body {
+    cli_run run -config $cli_known -ci maybe
 } -result [list 2 [list $cli_usage] {}]
 
 removeDirectory cli_[pid]

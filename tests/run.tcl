@@ -86,7 +86,7 @@ stage unit {
 }
 
 stage lib_cold {
-    set built [run_command make_lib bin/lagchar run -build $build]
+    set built [run_command make_lib bin/lagchar run -build $build -ci yes]
     foreach name [built_libraries $build] {
         file mkdir [file join $results cold [file dirname $name]]
         file copy -force [file join $build $name] [file join $results cold $name]
@@ -97,7 +97,7 @@ stage lib_cold {
 }
 
 stage lib_warm {
-    run_command make_lib_warm bin/lagchar run -build $build
+    run_command make_lib_warm bin/lagchar run -build $build -ci yes
     set misses 0
     foreach path [glob -nocomplain -directory [file join $build report] *.summary] {
         incr misses [dict get [read_file $path] cache_misses]

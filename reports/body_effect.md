@@ -1,6 +1,6 @@
 # Body effect
 
-Written by `reports/body_effect.tcl` from its own ngspice runs on 2026-12-20 18:57 UTC on commit 732c75e with uncommitted changes (deck `decks/fet_body.sp`, pool folder `build/test/body_effect`). One sky130_fd_pr__pfet_01v8_hvt (W = 1 um, L = 0.15 um, 667 nA) and one sky130_fd_pr__nfet_01v8 (W = 0.42 um, L = 0.15 um, 280 nA) were simulated at tt_025C_1v80 (tt models, 25 C), each with its source at 0 V and its body moved away from the source by |Vsb| in the reverse direction (above the source for the pfet, below it for the nfet). The size of each is the one that most device lines of the six extracted cells carry.
+Written by `reports/body_effect.tcl` from the cached results of its own ngspice runs, read on 2026-12-20 21:04 UTC on commit 775d056 (deck `decks/fet_body.sp`, pool folder `build/test/body_effect`). One sky130_fd_pr__pfet_01v8_hvt (W = 1 um, L = 0.15 um, 667 nA) and one sky130_fd_pr__nfet_01v8 (W = 0.42 um, L = 0.15 um, 280 nA) were simulated at tt_025C_1v80 (tt models, 25 C), each with its source at 0 V and its body moved away from the source by |Vsb| in the reverse direction (above the source for the pfet, below it for the nfet). The size of each is the one that most device lines of the six extracted cells carry.
 
 The threshold is taken at constant current, where |Id| reaches 100 nA x W/L (the current after each device above), at |Vds| = 0.05 V. |Vgs| is swept from 0 to 1.80 V in 1 mV steps, and log|Id| is interpolated linearly between the two points around the crossing, as in the threshold shift study. Threshold magnitudes are used, so both devices take the same form of the relation.
 
@@ -46,4 +46,13 @@ Each device was also simulated at |Vsb| of 0.45 and 0.75 V, which the fit did no
 
 ## Bias corners against tt_025C_1v80
 
-This section was not written, because `build/lib/tt_025C_1v80_rbb0v60.lib` does not exist. The comparison needs all three libraries, and this report does not build them.
+Libraries read from `build/lib`. A cell's slowest arc is its largest cell_rise or cell_fall value at the 10 ps slew and the largest load over every timing group of the cell at tt_025C_1v80. The same group and table of each bias corner is read at the same point. Delays in ps.
+
+| cell | slowest arc at tt_025C_1v80 | table | load (fF) | tt_025C_1v80 | tt_025C_1v80_rbb0v30 | change (%) | tt_025C_1v80_rbb0v60 | change (%) |
+|---|---|---|---|---|---|---|---|---|
+| nor2_1 | A to Y negative_unate combinational | cell_rise | 86.07 | 1362.03 | 1463.04 | +7.42 | 1566.33 | +15.00 |
+| a21oi_2 | A2 to Y negative_unate combinational | cell_rise | 128.18 | 1054.42 | 1130.39 | +7.20 | 1208.34 | +14.60 |
+| mux2i_1 | S to Y positive_unate combinational | cell_rise | 68.67 | 1154.03 | 1236.25 | +7.12 | 1320.43 | +14.42 |
+| fa_1 | A to SUM negative_unate combinational when !B&CIN | cell_rise | 155.65 | 1728.31 | 1848.56 | +6.96 | 1967.84 | +13.86 |
+| ebufn_2 | A to Z positive_unate combinational | cell_rise | 128.19 | 1096.59 | 1177.23 | +7.35 | 1258.95 | +14.81 |
+| clkinv_8 | A to Y negative_unate combinational | cell_fall | 1381.54 | 905.31 | 957.45 | +5.76 | 998.18 | +10.26 |
