@@ -96,6 +96,11 @@ test shift-threshold-3 {a curve that starts above the criterion or never reaches
         [shift_stop {::lagchar::shift::threshold $xs $ys 1.0}]
 } -result {{shift: |Id| is above 1e-14 A at the top of the sweep, 0.1 V} {shift: |Id| never reaches 1 A}}
 
+test shift-crossing-1 {a crossing next to a point without current, and the walk from the first point} -body {
+    list [::lagchar::shift::crossing {0 0.1 0.2} {0 0 1e-6} 1e-7] \
+        [::lagchar::shift::crossing {0 0.1 0.2} {1e-9 1e-8 1e-7} 1e-8]
+} -result {{zero 0.1} {ok 0.1}}
+
 # Current error against the moved fresh curve
 
 # Fresh |Id| = 1 nA * 10^(-Vgs / 0.1 V) from -0.5 to 0.2 V. The curve is

@@ -154,26 +154,15 @@ proc ::lagchar::bias::bias_index {plan bias name} {
 }
 
 # |Vgs| at which |Id| first reaches the criterion current, coming from the
-# off end (|Vgs| = 0, the first point), with log|Id| linear between points
+# off end (|Vgs| = 0, the first point)
 proc ::lagchar::bias::threshold {xs ys current what} {
-    if {abs([lindex $ys 0]) >= $current} {
-        ::lagchar::fail "bias: $what: |Id| is above [format %.4g $current] A at |Vgs| = [lindex $xs 0] V"
+    lassign [::lagchar::shift::crossing $xs $ys $current] status value
+    switch -- $status {
+        ok    { return $value }
+        above { ::lagchar::fail "bias: $what: |Id| is above [format %.4g $current] A at |Vgs| = $value V" }
+        zero  { ::lagchar::fail "bias: $what: |Id| is 0 at $value V, next to the criterion crossing" }
+        never { ::lagchar::fail "bias: $what: |Id| never reaches [format %.4g $current] A" }
     }
-    for {set index 1} {$index < [llength $xs]} {incr index} {
-        set on [expr {abs([lindex $ys $index])}]
-        if {$on < $current} {
-            continue
-        }
-        set off [expr {abs([lindex $ys $index-1])}]
-        if {$off <= 0} {
-            ::lagchar::fail "bias: $what: |Id| is 0 at [lindex $xs $index-1] V, next to the criterion crossing"
-        }
-        set x_off [lindex $xs $index-1]
-        set x_on [lindex $xs $index]
-        set fraction [expr {(log($current) - log($off)) / (log($on) - log($off))}]
-        return [expr {$x_off + $fraction * ($x_on - $x_off)}]
-    }
-    ::lagchar::fail "bias: $what: |Id| never reaches [format %.4g $current] A"
 }
 
 # Sweep input

@@ -256,28 +256,42 @@ proc ::lagchar::shift::interpolate {xs ys x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
-# Vgs at which |Id| first reaches the criterion current, coming from the off
-# end of the sweep (the top, Vgs rising), with log|Id| linear between points
-proc ::lagchar::shift::threshold {xs ys current} {
-    set last [expr {[llength $xs] - 1}]
-    if {abs([lindex $ys $last]) >= $current} {
-        ::lagchar::fail "shift: |Id| is above [format %.4g $current] A at the top of the sweep, [lindex $xs $last] V"
+# Where |Id| first reaches the criterion current, walking from the first
+# point, the off end, with log|Id| linear between points. Returns
+# {ok x}, {above x} when the first point is at the criterion already,
+# {zero x} when the point before the crossing carries no current, or
+# {never ""}.
+proc ::lagchar::shift::crossing {xs ys current} {
+    if {abs([lindex $ys 0]) >= $current} {
+        return [list above [lindex $xs 0]]
     }
-    for {set index [expr {$last - 1}]} {$index >= 0} {incr index -1} {
+    for {set index 1} {$index < [llength $xs]} {incr index} {
         set on [expr {abs([lindex $ys $index])}]
         if {$on < $current} {
             continue
         }
-        set off [expr {abs([lindex $ys $index+1])}]
+        set off [expr {abs([lindex $ys $index-1])}]
+        set x_off [lindex $xs $index-1]
         if {$off <= 0} {
-            ::lagchar::fail "shift: |Id| is 0 at [lindex $xs $index+1] V, next to the criterion crossing"
+            return [list zero $x_off]
         }
         set x_on [lindex $xs $index]
-        set x_off [lindex $xs $index+1]
         set fraction [expr {(log($current) - log($off)) / (log($on) - log($off))}]
-        return [expr {$x_off + $fraction * ($x_on - $x_off)}]
+        return [list ok [expr {$x_off + $fraction * ($x_on - $x_off)}]]
     }
-    ::lagchar::fail "shift: |Id| never reaches [format %.4g $current] A"
+    return [list never ""]
+}
+
+# Vgs at which |Id| first reaches the criterion current, coming from the off
+# end of the sweep (the top, Vgs rising)
+proc ::lagchar::shift::threshold {xs ys current} {
+    lassign [crossing [lreverse $xs] [lreverse $ys] $current] status value
+    switch -- $status {
+        ok    { return $value }
+        above { ::lagchar::fail "shift: |Id| is above [format %.4g $current] A at the top of the sweep, $value V" }
+        zero  { ::lagchar::fail "shift: |Id| is 0 at $value V, next to the criterion crossing" }
+        never { ::lagchar::fail "shift: |Id| never reaches [format %.4g $current] A" }
+    }
 }
 
 # Worst error of a curve against the fresh one moved by the shift,
