@@ -14,6 +14,13 @@
 # between time points and needs about ten of them in each output time
 # constant. The convergence test catches a figure that is too large.
 #
+# An enable starts after the bus turned around, as in the reference decks
+# of signoff: the disabled output is pulled to the opposite rail through
+# bus_resistance for bus_hold (or the settle window of its load, where that
+# is longer), released over bus_edge, and the enable input starts its ramp
+# bus_gap plus half that ramp later. The idle start, from the DC state of a
+# driver disabled for long, is the study of bin/lagchar enable_start.
+#
 # A disable holds the output at half the swing, where the output devices stay
 # saturated through the turn-off, and ends when the cell's current has fallen
 # to a tenth. Its run stops once the current is below half that. A side state
@@ -33,6 +40,11 @@ set sizing {
     disable_current_fraction 0.1
     disable_rest_fraction 0.5
     disable_minimum_current 1e-6
+    enable_start bus
+    bus_hold 1.5e-9
+    bus_edge 30e-12
+    bus_gap 40e-12
+    bus_resistance 5e3
 }
 
 set cells {
@@ -57,6 +69,10 @@ set tt_refine {
     {sky130_fd_sc_hd__nor2_1 Y B index_1 {0.4286162702 0.9879850707} "off-grid check at tt_025C_1v80_nbti10y"}
     {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0018110907} "off-grid check at tt_025C_1v80_nbti10y"}
     {sky130_fd_sc_hd__fa_1 SUM CIN index_1 {0.9879850707} "off-grid check at tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
+        "signoff arcs at tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of\
+        the kit grid 5.8% and 5.0% low at 1.075 ns (234 and 62 fF), between slews 0.65 and 1.5 ns; the log\
+        midpoint of that interval"}
 }
 set ss_refine {
     {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}
@@ -96,11 +112,6 @@ set aged {
     offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
 }
 
-# The clkinv_8 point is the log midpoint of the kit's last slew interval.
-set clkinv_8_slow {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851}
-    "signoff arcs at tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of\
-    the kit grid 5.8% and 5.0% low at 1.075 ns (234 and 62 fF), between slews 0.65 and 1.5 ns"}
-
 # CI builds the aged ss corner for the cells of ci_cells alone, to stay within
 # its hour; the plan's sample of nor2_1, fa_1 and ebufn_2 gains clkinv_8,
 # because the Yosys mapping check needs an inverter.
@@ -111,15 +122,7 @@ set corners [dict create \
         left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"]] \
     tt_025C_1v80_nbti10y [dict merge $tt $aged [dict create cells $cells refine $tt_refine]] \
     ss_100C_1v60_nbti10y [dict merge $ss $aged [dict create cells $cells refine $ss_refine \
-        ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8} \
-        groups_left_out {
-            {sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable
-                "signoff arcs read the enable rise slew 324.6 ps against 347.4 ps (-6.6%) at 1.775 ns\
-                and 6.6 fF; our enable starts from the DC state of a driver disabled for long, and\
-                signoff's 1.56 ns after the bus was pulled to the other rail"}
-        }]] \
-    tt_025C_1v80_rbb0v30 [dict merge $tt [dict create rbb 0.3 cells $cells \
-        refine [linsert $tt_refine end $clkinv_8_slow]]] \
-    tt_025C_1v80_rbb0v60 [dict merge $tt [dict create rbb 0.6 cells $cells \
-        refine [linsert $tt_refine end $clkinv_8_slow]]] \
+        ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8}]] \
+    tt_025C_1v80_rbb0v30 [dict merge $tt [dict create rbb 0.3 cells $cells refine $tt_refine]] \
+    tt_025C_1v80_rbb0v60 [dict merge $tt [dict create rbb 0.6 cells $cells refine $tt_refine]] \
 ]

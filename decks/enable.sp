@@ -12,9 +12,7 @@ vin @RELATED@ 0 pwl(0 @START_V@ 1 @START_V@)
 @SIDE_SOURCES@
 xdut @PORTS@ @CELL@@SHIFTS@
 cload @OUTPUT@ 0 1f
-
-* the disabled output starts at the rail opposite to where it is driven
-.ic v(@OUTPUT@)=@OPPOSITE_V@
+@START_STATE@
 
 .control
 set noaskquit

@@ -323,10 +323,9 @@ proc ::lagchar::deck::slew_levels {template edge vdd} {
 # its output slews in ngspice variables for the others. A bound from the
 # row just before, which is tighter still, moved small delays at the
 # slowest slews past 0.05 ps.
-proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens runs} {
+proc ::lagchar::deck::grid_points {template corner grid sizing point_template point_tokens runs {start ""}} {
     set time_scale [time_scale $template]
     set capacitance_scale [capacitance_scale $template]
-    set tstart [dict get $sizing tstart]
     set measured [expr {![dict exists $sizing step_override]}]
     if {$measured && [llength [dict get $grid index_1]] > 1} {
         set steps [expr {[dict exists $sizing slew_steps] ? [dict get $sizing slew_steps] : ""}]
@@ -343,8 +342,15 @@ proc ::lagchar::deck::grid_points {template corner grid sizing point_template po
             set load_farads [expr {$load * $capacitance_scale}]
             set point "p${row}_$column"
             set tokens $point_tokens
+            set point_sizing $sizing
+            if {$start ne ""} {
+                set sequence [{*}$start $slew_seconds $load_farads]
+                dict set point_sizing tstart [dict get $sequence tstart]
+                set tokens [dict merge $tokens [dict get $sequence tokens]]
+            }
+            set tstart [dict get $point_sizing tstart]
             foreach {prefix timing_options} $runs {
-                set timing [point_timing $slew_seconds $load_farads $corner $sizing {*}$timing_options]
+                set timing [point_timing $slew_seconds $load_farads $corner $point_sizing {*}$timing_options]
                 set edge [expr {[dict exists $timing_options -edge] ? [dict get $timing_options -edge] : ""}]
                 set keep "keep_${edge}_$column"
                 set step [list "let ${point}_step = [number [dict get $timing tmax]]"]
@@ -437,9 +443,24 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
         END_V [number [expr {[dict get $arc end] ? $vdd : 0.0}]] \
         RAMP_DONE [ramp_done $input_edge $vdd] \
         IN_V [threshold $template input_threshold_pct_$input_edge $vdd]]
+    set start ""
     if {[dict get $arc timing_type] eq "three_state_enable"} {
         set name enable
-        dict set tokens OPPOSITE_V [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
+        set opposite [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
+        switch -- [dict get $sizing enable_start] {
+            bus {
+                dict set tokens START_STATE [join [list "vbus bus 0 pwl(0 0 1 0)" \
+                    "bbus [dict get $arc output] 0 i=v(bus)*(v([dict get $arc output])-$opposite)"] \n]
+                set start [list ::lagchar::deck::bus_sequence $corner $sizing]
+            }
+            idle {
+                dict set tokens START_STATE ".ic v([dict get $arc output])=$opposite"
+                dict set point_tokens BUS ""
+            }
+            default {
+                ::lagchar::fail "deck: enable start \"[dict get $sizing enable_start]\" is neither bus nor idle"
+            }
+        }
         dict set point_tokens RAIL [number [expr {$edge eq "rise" ? $vdd : 0.0}]]
         dict set point_tokens BAND [band $edge $vdd]
         set point_tokens [dict merge $point_tokens [window_tokens $vdd $sizing]]
@@ -462,8 +483,37 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
     }
 
     set point_template [template_text ${name}_point.sp]
-    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens $runs]
+    dict set tokens POINTS [grid_points $template $corner $grid $sizing $point_template $point_tokens $runs $start]
     return [render [template_text $name.sp] $tokens]
+}
+
+# Start of an enable after the bus turned around, as in signoff's reference
+# decks: the disabled output, floating from its DC state, is pulled to the
+# opposite rail through a conductance for at least bus_hold (longer where the
+# load needs its settle window), released, and the enable input starts its
+# ramp bus_gap plus half that ramp later. The internal node between the
+# enable headers and the output devices is then left where the short pull
+# drained it, not at its leakage balance (doc/method.rst, Enable start).
+proc ::lagchar::deck::bus_sequence {corner sizing slew load} {
+    foreach key {bus_hold bus_edge bus_gap bus_resistance} {
+        if {![dict exists $sizing $key] || ![::lagchar::finite [dict get $sizing $key]]
+                || [dict get $sizing $key] <= 0} {
+            ::lagchar::fail "deck: $key is not a positive number"
+        }
+    }
+    set settle [expr {[dict get $sizing settle_tau] * [dict get $corner window_resistance] \
+        * ($load + [dict get $sizing intrinsic_capacitance])}]
+    set hold [expr {max([dict get $sizing bus_hold], $settle)}]
+    set edge [dict get $sizing bus_edge]
+    set on [dict get $sizing tstart]
+    set held [expr {$on + $edge}]
+    set release [expr {$held + $hold}]
+    set off [expr {$release + $edge}]
+    set ramp [expr {$slew * [dict get $corner ramp_factor]}]
+    set conductance [number [expr {1.0 / [dict get $sizing bus_resistance]}]]
+    return [dict create tstart [expr {$off + [dict get $sizing bus_gap] + $ramp / 2.0}] \
+        tokens [dict create BUS "alter @vbus\[pwl\] = \[ 0 0 [number $on] 0 [number $held] $conductance\
+            [number $release] $conductance [number $off] 0 \]"]]
 }
 
 # Pin capacitance deck: each measured pin is swept up and then down, each

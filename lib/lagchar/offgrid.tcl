@@ -148,6 +148,12 @@ proc ::lagchar::offgrid::written_groups {liberty_path cell {table_kinds ""}} {
                     continue
                 }
                 set table_body [lindex $found 0 3]
+
+                # A scalar table has no point between its points
+                if {![llength [::lagchar::template::complex_arguments $table_body index_1]]
+                        && ![llength [::lagchar::template::complex_arguments $table_body index_2]]} {
+                    continue
+                }
                 set table [dict create]
                 foreach axis {index_1 index_2} {
                     set arguments [::lagchar::template::complex_arguments $table_body $axis]
@@ -181,18 +187,14 @@ proc ::lagchar::offgrid::pair {arc} {
     return [list [dict get $arc cell] [dict get $arc output] [dict get $arc related]]
 }
 
-# One deck per arc of the judged cells, on the grid of the log midpoints of
-# the arc's own grid
+# One deck per arc of the judged cells, the arc's own deck on the grid of
+# the log midpoints of its grid
 proc ::lagchar::offgrid::jobs {template corner sizing cells} {
     set jobs {}
     set plan {}
     foreach cell $cells {
         set arcs [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]]
         foreach arc $arcs {
-            if {[dict get $arc timing_type] ne "combinational"} {
-                ::lagchar::fail "offgrid: $cell [dict get $arc id] is a [dict get $arc timing_type] arc,\
-                    which the off-grid check does not time"
-            }
             set grid [::lagchar::characterise::arc_grid $template $corner $arc]
             set middle [dict create \
                 index_1 [midpoints [dict get $grid index_1]] index_2 [midpoints [dict get $grid index_2]]]
@@ -251,6 +253,9 @@ proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
         set key [list [dict get $group output] [dict get $group related] [dict get $group timing_type] \
             [dict get $group sense] [dict get $group when]]
         set label "$cell [dict get $group output] from [dict get $group related]"
+        if {[dict get $group timing_type] ne "combinational"} {
+            append label " [dict get $group timing_type]"
+        }
         if {[dict get $group when] ne ""} {
             append label " when [dict get $group when]"
         } elseif {[dict get $group kind] eq "default"} {
@@ -273,8 +278,14 @@ proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
         foreach id [dict get $group arc_ids] {
             lappend members [direct_tables $template [dict get $cell_plan arcs $id] $results]
         }
-        set direct [expr {[dict get $group kind] eq "default"
-            ? [::lagchar::arcs::merge_default $members] : [lindex $members 0]}]
+        set group_kind [dict get $group kind]
+        if {$group_kind eq "default"} {
+            set direct [::lagchar::arcs::merge_default $members]
+        } elseif {$group_kind eq "edges"} {
+            set direct [dict merge {*}$members]
+        } else {
+            set direct [lindex $members 0]
+        }
         set arc_plan [dict get $cell_plan arcs [lindex [dict get $group arc_ids] 0]]
         set grid [dict get $arc_plan grid]
         set middle [dict get $arc_plan middle]
@@ -317,6 +328,88 @@ proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
         }
     }
     return $points
+}
+
+# Single points
+
+# The arc of a cell with the given output, related pin, timing type and side
+# state, and the deck that runs it at one point
+proc ::lagchar::offgrid::point_job {template corner sizing cell output related timing_type side slew load name} {
+    if {![dict exists $template cells $cell]} {
+        ::lagchar::fail "offgrid: $cell is not in the template"
+    }
+    set found {}
+    foreach arc [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]] {
+        if {[dict get $arc output] ne $output || [dict get $arc related] ne $related
+                || [dict get $arc timing_type] ne $timing_type
+                || [dict size [dict get $arc side]] != [dict size $side]} {
+            continue
+        }
+        set same 1
+        dict for {pin level} $side {
+            if {![dict exists $arc side $pin] || [dict get $arc side $pin] != $level} {
+                set same 0
+            }
+        }
+        if {$same} {
+            lappend found $arc
+        }
+    }
+    if {[llength $found] != 1} {
+        ::lagchar::fail "offgrid: $cell $output from $related ($timing_type) has [llength $found] arcs\
+            with side state [list $side]"
+    }
+    set arc [lindex $found 0]
+    set grid [::lagchar::characterise::arc_grid $template $corner $arc]
+    foreach axis {index_1 index_2} value [list $slew $load] {
+        locate [dict get $grid $axis] $value $axis
+    }
+    set point [dict create index_1 [list $slew] index_2 [list $load]]
+    set arc_sizing [::lagchar::characterise::drive_sizing $corner $sizing [list $arc]]
+    set job [dict create name $name deck [::lagchar::characterise::arc_deck $template $corner $arc $point $arc_sizing] \
+        parse [list ::lagchar::measure::deck_values 1 1 [::lagchar::measure::deck_spec $arc] \
+            [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
+    return [dict create arc $arc job $job grid $grid middle $point]
+}
+
+# The written group of a point's arc, read at the point and judged against
+# its direct run. A when group or a pair's only group is judged; a default
+# group takes the slowest of several side states and is not.
+proc ::lagchar::offgrid::judge_point {template point_plan results library kind} {
+    set arc [dict get $point_plan arc]
+    set cell [dict get $arc cell]
+    set arcs [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]]
+    set group ""
+    foreach candidate [::lagchar::arcs::groups $arcs] {
+        if {[dict get $arc id] in [dict get $candidate arc_ids] && [dict get $candidate kind] ne "default"} {
+            set group $candidate
+        }
+    }
+    set key [list [dict get $arc output] [dict get $arc related] [dict get $arc timing_type] \
+        [dict get $group sense] [dict get $group when]]
+    set written {}
+    foreach candidate [written_groups $library $cell] {
+        if {[list [dict get $candidate output] [dict get $candidate related_pin] [dict get $candidate timing_type] \
+                [dict get $candidate timing_sense] [dict get $candidate when]] eq $key} {
+            lappend written $candidate
+        }
+    }
+    if {[llength $written] != 1} {
+        ::lagchar::fail "offgrid: $cell [dict get $arc id] has [llength $written] written timing groups"
+    }
+    set direct [direct_tables $template [dict create job [dict get $point_plan job name] \
+        middle [dict get $point_plan middle]] $results]
+    if {![dict exists $direct $kind] || ![dict exists [lindex $written 0] tables $kind]} {
+        ::lagchar::fail "offgrid: $cell [dict get $arc id] has no $kind to judge"
+    }
+    set table [dict get [lindex $written 0] tables $kind]
+    set slew [lindex [dict get $point_plan middle index_1] 0]
+    set load [lindex [dict get $point_plan middle index_2] 0]
+    set picoseconds [expr {[::lagchar::deck::time_scale $template] * 1e12}]
+    set interpolated [interpolate [dict get $table index_1] [dict get $table index_2] [dict get $table values] $slew $load]
+    set point [judge [expr {[lindex [dict get $direct $kind] 0 0] * $picoseconds}] [expr {$interpolated * $picoseconds}]]
+    return [dict merge $point [dict create cell $cell group "$cell [dict get $arc id]" kind $kind \
+        pair [pair $arc] slew $slew load $load row 0 column 0]]
 }
 
 # Direct runs of the judged cells and every point judged against the library
@@ -465,13 +558,25 @@ proc ::lagchar::offgrid::reasons {left_out} {
 
 # Whole check of one corner: characterise, judge the written library, add
 # points and characterise again until every judged cell passes or is left
-# out. Starts from the points an earlier check of the corner added.
-proc ::lagchar::offgrid::corner {config name build} {
+# out. Starts from the points an earlier check of the corner added. The
+# judged cells are the corner's offgrid list, or every cell it builds when
+# the sweep asks for all.
+proc ::lagchar::offgrid::corner {config name build {which list}} {
     set settings [::lagchar::characterise::corner_settings $config $name $build]
-    if {![dict exists $settings offgrid]} {
-        ::lagchar::fail "offgrid: corner $name names no cells to check"
+    switch -- $which {
+        all {
+            set cells [dict get $settings cells]
+        }
+        list {
+            if {![dict exists $settings offgrid]} {
+                ::lagchar::fail "offgrid: corner $name names no cells to check"
+            }
+            set cells [dict get $settings offgrid]
+        }
+        default {
+            ::lagchar::fail "offgrid: judged cells \"$which\" are neither all nor list"
+        }
     }
-    set cells [dict get $settings offgrid]
     foreach cell $cells {
         if {$cell ni [dict get $settings cells]} {
             ::lagchar::fail "offgrid: corner $name does not build $cell"

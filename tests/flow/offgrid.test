@@ -54,6 +54,64 @@ dict for {name corner} [dict get $offgrid_config corners] {
     } -result {}
 }
 
+# Points where signoff's draws with other seeds, and a draw of 60 random
+# points between the grid points of tt_025C_1v80_nbti10y, read a table more
+# than 5% off a direct run. Each is judged again at that exact point: corner,
+# cell, output, related pin, timing type, side state, table, slew (ns), load
+# (pF). The enable point lies on the grid.
+set offgrid_cases {
+    {tt_025C_1v80_nbti10y sky130_fd_sc_hd__mux2i_1 Y A1 combinational {A0 1 S 1} cell_fall 1.075 0.001858}
+    {ss_100C_1v60_nbti10y sky130_fd_sc_hd__clkinv_8 Y A combinational {} cell_rise 3.387 0.414}
+    {ss_100C_1v60_nbti10y sky130_fd_sc_hd__clkinv_8 Y A combinational {} cell_fall 1.202 0.0981}
+    {ss_100C_1v60_nbti10y sky130_fd_sc_hd__clkinv_8 Y A combinational {} fall_transition 1.202 0.0981}
+    {tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y A combinational {} cell_fall 1.244 0.2336}
+    {tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y A combinational {} cell_rise 0.4665 0.06237}
+    {tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y A combinational {} cell_fall 0.4665 0.06237}
+    {tt_025C_1v80_nbti10y sky130_fd_sc_hd__ebufn_2 Z TE_B three_state_enable {A 1} rise_transition 0.650743 0.0032537}
+    {tt_025C_1v80_nbti10y sky130_fd_sc_hd__mux2i_1 Y A1 combinational {A0 1 S 1} cell_fall 0.9655 0.00164}
+}
+
+# A case whose cell the sweep left out of its corner checks that the cell is
+# not written and stands on the pending list instead
+set offgrid_index 0
+foreach name [lsort -unique [lmap case $offgrid_cases {lindex $case 0}]] {
+    set summary [::lagchar::read_text [file join $offgrid_build report $name.summary]]
+    lassign [::lagchar::characterise::prepare $offgrid_config $name $offgrid_build \
+        [::lagchar::offgrid::recorded $offgrid_build $name]] corner template
+    set plans {}
+    set jobs {}
+    foreach case $offgrid_cases {
+        lassign $case case_corner cell output related timing_type side kind slew load
+        if {$case_corner ne $name || $cell ni [dict get $summary cells_written]} {
+            continue
+        }
+        set plan [::lagchar::offgrid::point_job $template $corner [dict get $offgrid_config sizing] \
+            $cell $output $related $timing_type $side $slew $load "offgrid_case/$name/[llength $jobs]"]
+        dict set plans $case $plan
+        lappend jobs [dict get $plan job]
+    }
+    set results [::lagchar::pool::run $jobs -build $offgrid_build]
+    foreach case $offgrid_cases {
+        lassign $case case_corner cell output related timing_type side kind slew load
+        if {$case_corner ne $name} {
+            continue
+        }
+        incr offgrid_index
+        if {![dict exists $plans $case]} {
+            test offgrid-case-$offgrid_index "$name [lrange $case 1 end]: the cell left out stands on the pending list" -body {
+                expr {"lagchar:liberty:$cell/$name/present" in [offgrid_pending]}
+            } -result 1
+            continue
+        }
+        test offgrid-case-$offgrid_index "$name [lrange $case 1 end]: the written table within 5% or 2 ps of a direct run" -body {
+            set point [::lagchar::offgrid::judge_point $template [dict get $plans $case] $results \
+                [dict get $summary library] $kind]
+            puts "offgrid-case-$offgrid_index $name: [::lagchar::offgrid::shown_point $point]"
+            dict get $point pass
+        } -result 1
+    }
+}
+
 # OpenSTA's own table lookup at one midpoint of nor2_1 A to Y, in the last
 # interval of both axes, against ours
 test offgrid-sta-1 {our interpolation equals OpenSTA's table value at a midpoint of the aged library} -body {
