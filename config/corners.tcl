@@ -73,6 +73,22 @@ set tt_refine {
         "signoff arcs at tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60 read the A fall to Y rise delay of\
         the kit grid 5.8% and 5.0% low at 1.075 ns (234 and 62 fF), between slews 0.65 and 1.5 ns; the log\
         midpoint of that interval"}
+    {sky130_fd_sc_hd__a21oi_2 Y A1 index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80 and tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y A2 index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.2700619079 1.3802510141}
+        "midpoint sweep of f358d71 at tt_025C_1v80 (both) and tt_025C_1v80_nbti10y (the first)"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_2 {0.0050426969} "midpoint sweep of f358d71 at tt_025C_1v80 and tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {0.9879850707}
+        "midpoint sweep of f358d71 at tt_025C_1v80, tt_025C_1v80_nbti10y and tt_025C_1v80_rbb0v30"}
+    {sky130_fd_sc_hd__mux2i_1 Y A1 index_1 {0.9879850707}
+        "midpoint sweep of f358d71 at tt_025C_1v80, tt_025C_1v80_nbti10y and tt_025C_1v80_rbb0v30"}
+    {sky130_fd_sc_hd__mux2i_1 Y S index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80_nbti10y"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.4286162702 1.2173650439}
+        "midpoint sweep of f358d71 at tt_025C_1v80, tt_025C_1v80_nbti10y and tt_025C_1v80_rbb0v30\
+        (the first) and at tt_025C_1v80_nbti10y (the second)"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_2 {0.0508685757 0.1905527543} "midpoint sweep of f358d71 at all four tt corners"}
+    {sky130_fd_sc_hd__fa_1 COUT B index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80_rbb0v60"}
+    {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80_rbb0v60"}
 }
 set ss_refine {
     {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {1.0573722 2.9789008}

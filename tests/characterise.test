@@ -213,4 +213,30 @@ test characterise-disable-job-6 {inside every limit it reaches the netlist} -bod
     error_of {::lagchar::characterise::disable_job $disable_template $inside {} $disable_arc 1 1 0.5 4 name}
 } -result {netlist: /nonexistent/cell_z.spice is missing}
 
+# A corner and its base share one grid (finding C2 of the third review)
+
+set grid_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
+
+test characterise-base-grid-1 {every corner's index vectors equal its base corner's} -body {
+    ::lagchar::characterise::base_grid_differences $grid_config
+} -result {}
+
+# A point added to one corner alone, as clkinv_8's slow slew once was at the
+# bias corners, is found at each table of the arc
+test characterise-base-grid-2 {a slew added to one corner alone differs from its base} -body {
+    set config $grid_config
+    dict set config corners [dict create \
+        tt_025C_1v80 [dict create process tt vdd 1.8 temp 25 rbb 0 base tt_025C_1v80 \
+            cells sky130_fd_sc_hd__clkinv_8 refine {}] \
+        tt_025C_1v80_rbb0v30 [dict create process tt vdd 1.8 temp 25 rbb 0.3 base tt_025C_1v80 \
+            cells sky130_fd_sc_hd__clkinv_8 refine {{sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.9879851} "made up"}}]]
+    ::lagchar::characterise::base_grid_differences $config
+} -result {{tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y_A cell_rise index_1} {tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y_A rise_transition index_1} {tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y_A cell_fall index_1} {tt_025C_1v80_rbb0v30 sky130_fd_sc_hd__clkinv_8 Y_A fall_transition index_1}}
+
+test characterise-base-grid-3 {a corner without a base stops} -body {
+    set config $grid_config
+    dict unset config corners tt_025C_1v80_rbb0v30 base
+    error_of {::lagchar::characterise::base_grid_differences $config}
+} -result {config: corner tt_025C_1v80_rbb0v30 names no base}
+
 cleanupTests

@@ -735,5 +735,45 @@ test deck-step-9 {every kept slew is set on row 0 before its first use} -body {
         [deck_keep_order [join [lreverse [split $delay \n]] \n]]
 } -result {{8 0} {8 0} {4 0} {4 0} {8 8}}
 
+# Enable start after a bus turnaround
+
+# Times of the bus sequence in ps: pull on, full, release, off and the start
+# of the enable ramp
+proc deck_bus {slew load {changes {}}} {
+    set sizing [dict merge $::deck_arc_sizing {bus_hold 1.5e-9 bus_edge 30e-12 bus_gap 40e-12 bus_resistance 5e3} $changes]
+    set sequence [::lagchar::deck::bus_sequence $::deck_arc_corner $sizing $slew $load]
+    regexp {\[ 0 0 (\S+) 0 (\S+) (\S+) (\S+) \S+ (\S+) 0 \]} [dict get $sequence tokens BUS] -> on held conductance release off
+    return [list {*}[lmap value [list $on $held $release $off [dict get $sequence tstart]] {format %.1f [expr {$value * 1e12}]}] \
+        [format %.4g $conductance]]
+}
+
+# A 0.6 ns slew ramps over 1 ns. At 1 fF the settle window is 4 * 20 kOhm *
+# 3 fF = 240 ps, so the 1.5 ns hold stands: on at 20 ps, full at 50 ps,
+# released at 1550 ps, off at 1580 ps, and the enable starts 40 ps and half
+# its ramp later, at 2120 ps. At 16.75 fF the window is exactly 1.5 ns, and at
+# 20 fF it is 4 * 20 kOhm * 22 fF = 1760 ps.
+test deck-bus-1 {bus sequence worked by hand, below, at and past the settle window} -body {
+    list [deck_bus 0.6e-9 1e-15] [deck_bus 0.6e-9 16.75e-15] [deck_bus 0.6e-9 20e-15]
+} -result {{20.0 50.0 1550.0 1580.0 2120.0 0.0002} {20.0 50.0 1550.0 1580.0 2120.0 0.0002} {20.0 50.0 1810.0 1840.0 2380.0 0.0002}}
+
+test deck-bus-2 {a missing or garbled bus setting stops} -body {
+    list [deck_stop {deck_bus 0.6e-9 1e-15 {bus_gap x}}] [deck_stop {deck_bus 0.6e-9 1e-15 {bus_resistance 0}}] \
+        [deck_stop {::lagchar::deck::bus_sequence $::deck_arc_corner [dict remove $::deck_arc_sizing bus_hold] 0.6e-9 1e-15}]
+} -result {{deck: bus_gap is not a positive number} {deck: bus_resistance is not a positive number} {deck: bus_hold is not a positive number}}
+
+# The bus start pulls Z through a conductance source and starts the enable
+# ramp late; the idle start holds Z by an initial condition
+test deck-bus-3 {bus and idle starts of an enable deck} -body {
+    set bus [dict merge $::deck_arc_sizing {enable_start bus bus_hold 1.5e-9 bus_edge 30e-12 bus_gap 40e-12 bus_resistance 5e3}]
+    set idle [dict replace $bus enable_start idle]
+    set grid {index_1 {0.6} index_2 {0.001}}
+    set bus_deck [deck_arc enable 1 $bus positive_unate $grid]
+    set idle_deck [deck_arc enable 1 $idle positive_unate $grid]
+    list [regexp -line {^bbus Z 0 i=v\(bus\)\*\(v\(Z\)-0\.000000e\+00\)$} $bus_deck] \
+        [regexp -line {^alter @vin\[pwl\] = \[ 0 1\.800000e\+00 2\.120000e-09 } $bus_deck] \
+        [regexp {\.ic} $bus_deck] [regexp -line {^\.ic v\(Z\)=0\.000000e\+00$} $idle_deck] \
+        [regexp {bus} $idle_deck] [deck_stop {deck_arc enable 1 [dict replace $bus enable_start dc] positive_unate $grid}]
+} -result {1 1 0 1 0 {deck: enable start "dc" is neither bus nor idle}}
+
 file delete -force $deck_folder
 cleanupTests

@@ -241,6 +241,105 @@ test offgrid-cell-7 {a written index that is not the characterised grid stops} -
     set message
 } -result {offgrid: tiny__inv_1 Y from A cell_rise index_2 {0.0005 0.005 0.05} is not the characterised grid}
 
+# A three-state output: an enable group whose rise and fall come from two
+# side states, and a disable group whose transitions are written as scalars
+
+proc offgrid_plane {offset slews loads} {
+    lmap slew $slews {lmap load $loads {expr {$offset + 0.2 * $slew + 4.0 * $load}}}
+}
+
+proc offgrid_three_state_library {} {
+    set slews {0.01 0.1 1.5}
+    set loads {0.0005 0.005 0.05}
+    set grid [dict create template del_1_3_3 index_1 $slews index_2 $loads]
+    set groups {}
+    foreach timing_type {three_state_enable three_state_disable} kinds {
+        {cell_rise rise_transition cell_fall fall_transition} {cell_rise cell_fall}
+    } {
+        set group [dict create output Y related A sense negative_unate timing_type $timing_type \
+            when "" sdf_cond "" kind edges]
+        set offset 0.0
+        foreach kind $kinds {
+            dict set group tables $kind [offgrid_plane $offset $slews $loads]
+            dict set group grid $kind $grid
+            set offset [expr {$offset + 0.01}]
+        }
+        lappend groups $group
+    }
+    set path [file join [::tcltest::temporaryDirectory] offgrid_three_state.lib]
+    ::lagchar::liberty::write $path [offgrid_template] \
+        [dict create name tt_025C_1v80 temp 25 vdd 1.8 vpb 1.8 vnb 0] \
+        [dict create tiny__inv_1 [dict create pins {A {rise 0.0021 fall 0.0022}} groups $groups]]
+    return $path
+}
+
+# Enable and disable arcs of one edge each, with direct runs on the planes
+# of the written tables, the enable fall 6 ps late at its last midpoint
+proc offgrid_three_state_plan {} {
+    set grid {index_1 {0.01 0.1 1.5} index_2 {0.0005 0.005 0.05}}
+    set middle [dict create index_1 [::lagchar::offgrid::midpoints [dict get $grid index_1]] \
+        index_2 [::lagchar::offgrid::midpoints [dict get $grid index_2]]]
+    set arcs {}
+    set results {}
+    foreach {id timing_type edge quantities} {
+        Y_A_enable_1 three_state_enable rise {delay 0.0 slew 0.01}
+        Y_A_enable_0 three_state_enable fall {delay 0.02 slew 0.03}
+        Y_A_disable_0 three_state_disable rise {delay 0.0}
+        Y_A_disable_1 three_state_disable fall {delay 0.01}
+    } {
+        set arc [dict create cell tiny__inv_1 output Y related A sense negative_unate \
+            timing_type $timing_type id $id edge $edge when "" sdf_cond ""]
+        dict set arcs $id [dict create arc $arc job $id grid $grid middle $middle]
+        set values {}
+        dict for {quantity offset} $quantities {
+            set row 0
+            foreach row_values [offgrid_plane $offset [dict get $middle index_1] [dict get $middle index_2]] {
+                set column 0
+                foreach value $row_values {
+                    if {$id eq "Y_A_enable_0" && $quantity eq "delay" && $row == 1 && $column == 1} {
+                        set value [expr {$value - 0.006}]
+                    }
+                    dict set values p${row}_${column}_${quantity}_$edge [expr {$value * 1e-9}]
+                    incr column
+                }
+                incr row
+            }
+        }
+        dict set results $id [dict create status ok values $values]
+    }
+    set groups {}
+    foreach timing_type {three_state_enable three_state_disable} ids {{Y_A_enable_1 Y_A_enable_0} {Y_A_disable_0 Y_A_disable_1}} {
+        lappend groups [dict create output Y related A sense negative_unate timing_type $timing_type \
+            kind edges arc_ids $ids when "" sdf_cond ""]
+    }
+    return [list [dict create arcs $arcs groups $groups] $results]
+}
+
+test offgrid-three-state-1 {a scalar transition is not read back, a table beside it is} -body {
+    set path [offgrid_three_state_library]
+    set groups [::lagchar::offgrid::written_groups $path tiny__inv_1]
+    file delete $path
+    lmap group $groups {list [dict get $group timing_type] [dict keys [dict get $group tables]]}
+} -result {{three_state_enable {cell_rise rise_transition cell_fall fall_transition}} {three_state_disable {cell_rise cell_fall}}}
+
+# At the last midpoint the enable fall plane reads 140.7 + 20 ps, so the
+# direct run 6 ps lower misses by 3.9% of 154.7 ps against its 7.7 ps bound
+# and passes; the other 23 values sit on their planes.
+test offgrid-three-state-2 {enable rise and fall come from their own arcs, disable delays alone are judged} -body {
+    set path [offgrid_three_state_library]
+    lassign [offgrid_three_state_plan] plan results
+    set points [::lagchar::offgrid::judge_cell [offgrid_template] tiny__inv_1 $plan $results \
+        [::lagchar::offgrid::written_groups $path tiny__inv_1]]
+    file delete $path
+    set worst [::lagchar::offgrid::worst $points]
+    list [llength $points] [lsort -unique [lmap point $points {dict get $point pass}]] [dict get $worst group] \
+        [dict get $worst kind] [format %.3f [dict get $worst error_ps]]
+} -result {24 1 {tiny__inv_1 Y from A three_state_enable} cell_fall 6.000}
+
+test offgrid-corner-1 {judged cells that are neither all nor the list stop} -body {
+    error_of {::lagchar::offgrid::corner [dict create corners {c {cells {} rbb 0 vdd 1.8}} sizing {}] c /tmp/none some}
+} -result {offgrid: judged cells "some" are neither all nor list}
+
 # Refinement
 
 proc offgrid_miss {pair slew load ratio} {

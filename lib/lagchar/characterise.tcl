@@ -195,6 +195,43 @@ proc ::lagchar::characterise::arc_grid {template corner arc} {
     return $grid
 }
 
+# Every index vector of a corner that differs from its base corner's, arc by
+# arc and table kind, as "corner cell arc kind axis" lines. A corner shares
+# its base's grid, so that its tables pair with the base's point by point.
+proc ::lagchar::characterise::base_grid_differences {config {build build}} {
+    set templates {}
+    set differences {}
+    dict for {name facts} [dict get $config corners] {
+        if {![dict exists $facts base]} {
+            ::lagchar::fail "config: corner $name names no base"
+        }
+        set base [dict get $facts base]
+        if {$base eq $name} {
+            continue
+        }
+        set corner [corner_settings $config $name $build]
+        set base_corner [corner_settings $config $base $build]
+        if {![dict exists $templates $base]} {
+            dict set templates $base [template $base_corner]
+        }
+        set template [dict get $templates $base]
+        foreach cell [dict get $corner cells] {
+            foreach arc [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]] {
+                set own [grid_by_kind $template $corner $arc]
+                set shared [grid_by_kind $template $base_corner $arc]
+                dict for {kind entry} $own {
+                    foreach axis {index_1 index_2} {
+                        if {[dict get $entry $axis] ne [dict get $shared $kind $axis]} {
+                            lappend differences "$name $cell [dict get $arc id] $kind $axis"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $differences
+}
+
 # Measured pins with the side state of their first arc, so that an input is
 # measured while the output switches
 proc ::lagchar::characterise::pincap_states {arcs} {
@@ -562,4 +599,98 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
     dict set summary settings $corner
     dict set summary template $template
     return $summary
+}
+
+# Enable start study
+
+# Every enable arc of a corner from both starts: after a bus turnaround, as
+# the library is written, and idle, from the DC state of a driver disabled
+# for long. Records the grid and both tables of each arc, with the largest
+# difference of each table kind, in build/enable_start/CORNER.tcl.
+proc ::lagchar::characterise::enable_starts {config name build} {
+    lassign [prepare $config $name $build [::lagchar::offgrid::recorded $build $name]] corner template
+    set sizing [dict get $config sizing]
+    set time_scale [::lagchar::deck::time_scale $template]
+    set jobs {}
+    set plan {}
+    foreach cell [dict get $corner cells] {
+        foreach arc [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]] {
+            if {[dict get $arc timing_type] ne "three_state_enable"} {
+                continue
+            }
+            set grid [arc_grid $template $corner $arc]
+            set arc_sizing [drive_sizing $corner $sizing [list $arc]]
+            foreach start {bus idle} {
+                dict set arc_sizing enable_start $start
+                lappend jobs [dict create name "$cell/[dict get $arc id]/$start" \
+                    deck [arc_deck $template $corner $arc $grid $arc_sizing] \
+                    parse [list ::lagchar::measure::deck_values \
+                        [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
+                        [::lagchar::measure::deck_spec $arc] [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
+            }
+            dict set plan "$cell/[dict get $arc id]" [dict create cell $cell arc [dict get $arc id] \
+                related [dict get $arc related] output [dict get $arc output] edge [dict get $arc edge] \
+                side [dict get $arc side] grid [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]]]
+        }
+    }
+    if {![dict size $plan]} {
+        ::lagchar::fail "enable start: corner $name builds no cell with an enable arc"
+    }
+    set results [::lagchar::pool::run $jobs -build $build]
+
+    set arcs {}
+    dict for {key facts} $plan {
+        set rows [llength [dict get $facts grid index_1]]
+        set columns [llength [dict get $facts grid index_2]]
+        foreach start {bus idle} {
+            set result [dict get $results $key/$start]
+            if {[dict get $result status] ne "ok"} {
+                ::lagchar::fail "enable start: $key/$start at $name failed: [dict get $result reason]"
+            }
+            dict set facts $start [::lagchar::measure::delay_tables [dict get $result values] $rows $columns \
+                $time_scale [dict get $template slew_derate_from_library]]
+        }
+        dict for {kind table} [dict get $facts bus] {
+            dict set facts largest $kind [largest_difference [dict get $facts grid] $table \
+                [dict get $facts idle $kind]]
+        }
+        dict set arcs $key $facts
+    }
+    set record [dict create corner $name commit [::lagchar::commit_label] time_unit $time_scale arcs $arcs]
+    set text "# enable start study of $name, written by lagchar\n"
+    dict for {field value} $record {
+        append text "set $field [list $value]\n"
+    }
+    ::lagchar::write_atomic [file join $build enable_start $name.tcl] $text
+    return $record
+}
+
+# The point where the idle table differs most from the bus table, as the
+# idle value less the bus value and as a share of the bus value
+proc ::lagchar::characterise::largest_difference {grid bus idle} {
+    set found {}
+    set row 0
+    foreach slew [dict get $grid index_1] {
+        set column 0
+        foreach load [dict get $grid index_2] {
+            set reference [lindex $bus $row $column]
+            set other [lindex $idle $row $column]
+            foreach value [list $reference $other] {
+                if {![::lagchar::finite $value]} {
+                    ::lagchar::fail "enable start: value \"$value\" at $slew, $load is not a number"
+                }
+            }
+            set difference [expr {$other - $reference}]
+            if {![dict size $found] || abs($difference) > abs([dict get $found difference])} {
+                set found [dict create slew $slew load $load bus $reference idle $other difference $difference \
+                    share [expr {$reference != 0 ? $difference / abs($reference) : ""}]]
+            }
+            incr column
+        }
+        incr row
+    }
+    if {![dict size $found]} {
+        ::lagchar::fail "enable start: an empty table has no difference"
+    }
+    return $found
 }

@@ -30,6 +30,22 @@ proc ::lagchar::file_variables {path names} {
     return $values
 }
 
+# A record that a stage wrote as one "set field value" line per field, as a
+# dict. A missing file or field stops with one line naming the file.
+proc ::lagchar::read_record {path fields} {
+    if {![file isfile $path]} {
+        fail "record $path is missing"
+    }
+    if {[catch {file_variables $path $fields} values]} {
+        fail "record $path: $values"
+    }
+    set record {}
+    foreach field $fields value $values {
+        dict set record $field $value
+    }
+    return $record
+}
+
 # Commit of the work tree, for the reports that name their run
 proc ::lagchar::commit_label {} {
     variable root

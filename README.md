@@ -27,7 +27,7 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 
 | path | contents |
 |---|---|
-| `bin/lagchar` | command line: `extract`, `characterise`, `offgrid`, `run` |
+| `bin/lagchar` | command line: `extract`, `characterise`, `offgrid`, `enable_start`, `run` |
 | `lib/lagchar/` | the Tcl package, one file per stage |
 | `decks/` | ngspice deck templates |
 | `magic/` | the Magic extraction script |
@@ -40,4 +40,4 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `doc/` | method and the design review table |
 | `reports/` | short reports and their generators, each report naming the run that made it |
 
-Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar characterise` takes the points of that record without running the check, and `tclsh reports/offgrid.tcl` writes `reports/offgrid.md` from the records. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
+Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar offgrid` runs the same check over every cell of every corner named (all corners by default). It is the midpoint sweep, run outside CI, whose added points go into `config/corners.tcl` with their reason, and `tclsh reports/offgrid.tcl -build DIR ...` writes `reports/offgrid.md` from its records. `bin/lagchar characterise` takes the points of a record without running the check. `bin/lagchar enable_start` runs every enable arc from both starts (after a bus turnaround, as the library is written, and idle) and `tclsh reports/enable_start.tcl -build DIR ...` writes `reports/enable_start.md`. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
