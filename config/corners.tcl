@@ -87,6 +87,10 @@ set tt_refine {
         "midpoint sweep of f358d71 at tt_025C_1v80, tt_025C_1v80_nbti10y and tt_025C_1v80_rbb0v30\
         (the first) and at tt_025C_1v80_nbti10y (the second)"}
     {sky130_fd_sc_hd__clkinv_8 Y A index_2 {0.0508685757 0.1905527543} "midpoint sweep of f358d71 at all four tt corners"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_1 {1.3513132745 1.4237169353}
+        "midpoint sweep of 2d21147 at tt_025C_1v80_nbti10y, where the fall delay bends most at slow slews\
+        and small loads (-5.4% at 1.351 ns and 13.6 fF with the points above)"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_2 {0.0135795071 0.7138068655} "midpoint sweep of 2d21147 at tt_025C_1v80_nbti10y"}
     {sky130_fd_sc_hd__fa_1 COUT B index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80_rbb0v60"}
     {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.9879850707} "midpoint sweep of f358d71 at tt_025C_1v80_rbb0v60"}
 }

@@ -31,7 +31,7 @@ Findings of the design review
      - A ratio surface fitted on a 4 by 4 subgrid missed the 0.01 derate bound (1.0837 against 1.0722) while its delay error never asked for refinement, and ratios near zero-crossing delays mean nothing.
      - serious
      - Aged and biased corners are simulated on the full grid. Direct aged runs at the log midpoint of every interval are compared with bilinear interpolation, ratios are only taken above 20 ps.
-     - Both aged corners are built on the full grid. The off-grid check is ``lib/lagchar/offgrid.tcl`` (``tests/offgrid.test``), run by ``bin/lagchar run`` and gated by ``tests/flow/offgrid.test`` at both aged corners, where ``offgrid-sta-1`` compares our interpolation with OpenSTA's own table value at one midpoint. ``reports/offgrid.md`` gives the figures. The ratios come with step 6, pending ``plan:stage:derate_files``.
+     - Both aged corners are built on the full grid. The off-grid check is ``lib/lagchar/offgrid.tcl`` (``tests/offgrid.test``), run by ``bin/lagchar run`` and gated by ``tests/flow/offgrid.test`` at both aged corners, where ``offgrid-sta-1`` compares our interpolation with OpenSTA's own table value at one midpoint. ``reports/offgrid.md`` gives the figures. The ratios come with step 8, pending ``plan:stage:derate_files``. The midpoint sweep (``bin/lagchar offgrid``) runs the same check over every cell at every corner outside CI, and its points stand in ``config/corners.tcl``.
    * - 4
      - The budget allowed 100 s a corner, but a step of one fiftieth of the faster edge took 750 CPU seconds, and a fixed 8 ns window was too short at 1.5 ns into 86 fF.
      - serious
@@ -46,12 +46,12 @@ Findings of the design review
      - With ``vg gate`` the ring's stressed pfet sees 1.8 V at every bias, so S is flat at constant supply, and with ``vg overdrive`` constant speed is flat.
      - serious
      - Run both modes under both definitions, refuse a series whose spread is within its fit noise, and report which trend each definition expresses.
-     - Step 6. Pending: ``plan:study:degradation_fits``.
+     - Step 10. Pending: ``plan:study:degradation_fits``.
    * - 6
      - An aged corner's derate file would still name the cells of a base corner that was left out.
      - other
      - The derate file and path check of an aged corner follow its base corner.
-     - Step 5. Pending: ``plan:stage:derate_files``.
+     - Step 8. Pending: ``plan:stage:derate_files``.
    * - 7
      - 373 K against 373.15 K moves dVt by 81 uV at 50 mV, so a 1 uV hand check passes only a copy of the code.
      - other
@@ -61,7 +61,7 @@ Findings of the design review
      - The ring's own nor2_1 Liberty was judged by no configuration.
      - other
      - ``signoff/ring.toml``, run by CI.
-     - Step 6. Pending: ``plan:study:ring_oscillator``.
+     - Step 9. Pending: ``plan:study:ring_oscillator``.
    * - 9
      - One index grid per pin was wrong for ebufn_2, and the kit's ss tables reach 5 ns.
      - other
@@ -71,7 +71,7 @@ Findings of the design review
      - At RBB = 0 the lower end of the bisection bracket meets the target, which a strict bracket test refused.
      - other
      - An end that meets the target is returned.
-     - Step 4. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
+     - Step 7. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
    * - 11
      - With forward bias the body-effect fit could end in a domain error.
      - other
@@ -144,7 +144,7 @@ Cases from the second reading of the plan
    * - 5.1
      - nor2_1 B to Y fall is 8.7 ps fresh and 5.0 ps aged at 0.65 ns and 0.5 fF. The early factor is chosen only above the 20 ps floor, so OpenSTA can give 7.4 ps for an edge of 5.0 ps, and the one path check (derated never shorter than the corner's) only guards late paths.
      - Early paths get the opposite check (derated never longer than the corner's). Delays under 20 ps take part in choosing both factors through their difference, and a cell that no factor bounds is left out and listed.
-     - Not built yet (step 5). Pending: ``plan:check:early_derated_path``.
+     - Not built yet (step 8). Pending: ``plan:check:early_derated_path``.
    * - 5.2
      - The library corners stress every cell with all inputs low. A DC operating point of the kit's fa_1 at tt (``tests/cases/fa_1_output_gates.sp``) puts the gates of both output pfets at 1.8 V in that state, so they are not aged, while with A and B high the COUT pfet gate sits at 0 V and is stressed. The aged COUT rise is then optimistic.
      - The aged library corners shift every pfet that some static input state stresses. The ring and user profiles keep single-state stress.
@@ -152,7 +152,7 @@ Cases from the second reading of the plan
    * - 5.3
      - The constant-speed library is written and would ship, but no run of ``make test`` gives ``signoff/constant_speed.toml`` to signoff, so a wrong supply would go unseen.
      - ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the budget.
-     - Not built yet (step 4). Pending: ``plan:signoff:constant_speed``.
+     - Not built yet (step 7). Pending: ``plan:signoff:constant_speed``.
 
 Findings of the second design review
 ------------------------------------
@@ -172,7 +172,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - No factor bounds a delay below the ratio floor. A factor works backwards on a negative delay and cannot carry a delay across zero, which nor2_1 B to Y fall does when its pfets age. Not measured here yet, because the aged corners are not built.
      - serious
      - Factors come from points at or above the floor. The ratio file records the largest difference left uncovered below it, and the path checks add it to their bound or list the cell.
-     - Step 5. Pending: ``plan:stage:derate_files``, ``plan:check:early_derated_path``.
+     - Step 8. Pending: ``plan:stage:derate_files``, ``plan:check:early_derated_path``.
    * - R2
      - The budget came to about 55 minutes, not 50, because an ss deck costs more than a tt one and signoff takes about half a minute a corner.
      - other
@@ -187,9 +187,54 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - Constant-speed mode came before the ring that its bisection needs.
      - other
      - The ring deck is built with constant-speed mode.
-     - Step 5. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
+     - Step 7. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
    * - R5
      - Nothing locked the constant-speed corner, and signoff's ``lock`` check passed an unlocked limits file with a note.
      - other
      - ``constant_speed.limits.toml`` and ``ring.limits.toml`` are locked, and a test checks the generated supply, bias and temperature against the bisection's report.
-     - Step 5. Pending: ``plan:signoff:constant_speed``.
+     - Step 7. Pending: ``plan:signoff:constant_speed``.
+
+Findings of the third design review
+-----------------------------------
+
+The third review read the plan as the second review of the product changed it and worked its cases through. The findings bind the repairs of step 6 and the derate files of step 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A shift bound at the largest shift of the shift-method study (150 mV) refused the test profile's own 150.07 mV, and a bound inside the law would have turned the Ea fault into an error.
+     - serious
+     - The study runs to 200 mV, the bound sits there and is applied by the stress stage after the law.
+     - Step 6, second part. Pending: ``plan:check:shift_bound``.
+   * - C2
+     - clkinv_8 had the slew 0.988 ns at both bias corners but not at tt_025C_1v80, so their tables were 8 by 7 against 7 by 7 and a ratio file paired by position would meet the fresh 1.5 ns row with the biased 0.988 ns one.
+     - serious
+     - A point added at any corner goes into the list of its base, which every corner on that base shares (``tt_refine`` and ``ss_refine`` in ``config/corners.tcl``).
+     - ``characterise-base-grid-1`` in ``tests/characterise.test`` compares every index vector of every arc and table kind at every corner with its base corner's (``::lagchar::characterise::base_grid_differences``), and ``characterise-base-grid-2`` shows it finding a slew added to one corner alone. The derate stage's own stop on two differing vectors comes with step 8.
+   * - C3
+     - The derated path checks never reached fa_1 or ebufn_2, because ABC maps no three-state or two-output cell.
+     - serious
+     - The path checks also time a written netlist with an fa_1 ripple chain and an ebufn_2 driving a bus.
+     - Step 8. Pending: ``plan:stage:derate_files``.
+   * - C4
+     - A load check that only forbids a fall passes the flat rows of a load on a dangling node.
+     - serious
+     - Delay and slew must rise with every load step by more than the convergence bound, and disable tables must be flat within it.
+     - Step 6, second part. Pending: ``plan:check:tables_against_load``.
+   * - C5
+     - The budget ran past 55 minutes, and its last step left ``present`` rows where ``SIGNOFF PASS`` was required.
+     - serious
+     - The CI ratio check uses nor2_1 and clkinv_8, and ``constant_speed.toml`` may be open on pending rows alone.
+     - Steps 7 and 8. Pending: ``plan:signoff:constant_speed``, ``plan:stage:derate_files``.
+   * - C6
+     - ``make test`` deleted the build folder before any lock inside it could be taken.
+     - other
+     - The lock file sits beside the build folder, and ``make test`` takes it before its clean stage.
+     - Step 6, second part. Pending: ``plan:stage:build_folder_lock``.
