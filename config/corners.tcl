@@ -113,6 +113,18 @@ set ss_refine {
     {sky130_fd_sc_hd__nor2_1 Y B index_2 {0.0008148466 0.0021641534} "off-grid check at ss_100C_1v60_nbti10y"}
     {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {0.3753181175} "off-grid check at ss_100C_1v60_nbti10y"}
     {sky130_fd_sc_hd__fa_1 COUT CIN index_2 {0.0008612375} "off-grid check at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y A1 index_1 {1.0573721596 2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y A2 index_1 {1.0573721596 2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.3753181175 3.8593398399} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_2 {0.0068709454 0.0195990529} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__mux2i_1 Y A0 index_1 {0.3753181175 1.0573721596} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__mux2i_1 Y A0 index_2 {0.0008009151} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__mux2i_1 Y A1 index_1 {1.0573721596 2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__mux2i_1 Y A1 index_2 {0.0008009151 0.0052729022} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__mux2i_1 Y S index_1 {2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__ebufn_2 Z TE_B index_1 {2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_1 {1.0573721596 2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_2 {0.0772111544 0.3258561342} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
 }
 
 set tt {

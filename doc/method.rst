@@ -15,7 +15,11 @@ A three-state output carries the kit's ``three_state`` condition. Its combinatio
 Enable start
 ------------
 
-The enable deck starts from the DC state with Z held at the rail opposite to where it will be driven, which is the state of a driver that has been disabled for long while another driver held the bus. Signoff's own run starts 1.56 ns after pulling Z to that rail, and at ss the two differ by about 35 ps at a 1.775 ns slew and 3.1 fF (571.6 against 536.5 ps). In a study at fresh ss the difference was traced to one node, ``a_320_309#``, between the TE_B-gated header pfets and the output pfets. From the DC state it sits at its leakage balance of 0.377 V (0.479 V at tt), and after a short pull it is left at 0.697 V, where it stopped draining through the output pfets. The headers must first lift it before Z moves, and with a slow TE_B ramp they are only weakly on. Forcing 0.698 V into the DC start recovered 30 of the 36 ps. The node relaxes with the logarithm of the time the bus is held, and the delay with it (534.7, 551.1, 566.4 and 570.8 ps after 1.56 ns, 20 ns, 2 us and 50 us). We keep the DC start, because it is the later of the two and so the safe one for late timing, and because a driver on a bus is disabled for far longer than a few nanoseconds. A bus turned around within a few nanoseconds enables up to 10% earlier at ss (5 ns slew) and 5.2% at tt (1.5 ns), at the smallest loads. Where signoff's check misses on this, the enable group is left out of that corner and listed. That is the case at ss_100C_1v60_nbti10y (rise slew 324.6 against 347.4 ps, -6.6%).
+An enable can start from two physical states, and one table holds only one of them. A driver enabled after a long idle starts from its DC state, where the node ``a_320_309#`` between the TE_B-gated header pfets and the output pfets has relaxed to its leakage balance (0.377 V at fresh ss, 0.479 V at tt). A driver enabled a few nanoseconds after the bus was pulled to the other rail finds that node where the short pull left it, about 0.697 V at ss, because it stops draining through the output pfets once Z has reached the rail. The headers must first lift the node before Z moves, and with a slow TE_B ramp they are only weakly on, so the two starts differ most at slow ramps and small loads. The node relaxes with the logarithm of the time the bus is held, and in an earlier study at fresh ss the delay followed it (534.7, 551.1, 566.4 and 570.8 ps after 1.56 ns, 20 ns, 2 us and 50 us).
+
+Signoff's reference starts an enable after a bus turnaround, and every written table must agree with it at any point it draws, so the enable deck follows that sequence. We read the sequence from the decks that signoff leaves in ``build/signoff/lagchar/models/sky130_fd_sc_hd__ebufn_2/CORNER``. The disabled output floats from its DC state, a conductance source pulls it to the opposite rail for about 1.47 ns (longer at loads above about 17 fF, roughly in proportion to the load), the pull is released over 31 ps, and TE_B starts its ramp 40 ps plus half the ramp later. Our deck (``decks/enable.sp``, ``::lagchar::deck::bus_sequence``) uses its own figures, the ``bus_*`` settings of ``config/corners.tcl``. It pulls through 5 kOhm, ramped on and off over 30 ps, for 1.5 ns or for the settle window of the load where that is longer (four time constants of the corner's window resistance into the load, 10.4 ns at 128 fF at tt), and starts the enable ramp 40 ps plus half the ramp after the release. With this start the ebufn_2 enable group is back in ss_100C_1v60_nbti10y, where the DC start had missed signoff's check (rise slew 324.6 against 347.4 ps at 1.775 ns and 6.6 fF). At that point the written table now reads 348.0 ps against signoff's 349.0 ps.
+
+``bin/lagchar enable_start`` runs every enable arc of a corner from both starts, and ``reports/enable_start.md`` gives the idle start beside the written one at every grid point of every corner, as the known limit of one enable table. ENABLE_FIGURES
 
 Disable delay
 -------------
