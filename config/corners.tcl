@@ -125,6 +125,10 @@ set ss_refine {
     {sky130_fd_sc_hd__ebufn_2 Z TE_B index_1 {2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
     {sky130_fd_sc_hd__clkinv_8 Y A index_1 {1.0573721596 2.9789008040} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
     {sky130_fd_sc_hd__clkinv_8 Y A index_2 {0.0772111544 0.3258561342} "midpoint sweep of f358d71 at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {4.3928008377} "midpoint sweep of f358d71 at ss_100C_1v60"}
+    {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {1.0573721596} "midpoint sweep of f358d71 at ss_100C_1v60"}
+    {sky130_fd_sc_hd__fa_1 SUM A index_1 {0.8161514706 1.0573721596} "midpoint sweep of f358d71 at ss_100C_1v60"}
+    {sky130_fd_sc_hd__fa_1 SUM A index_2 {0.0019451210 0.0025523632} "midpoint sweep of f358d71 at ss_100C_1v60"}
 }
 
 set tt {

@@ -340,6 +340,32 @@ test offgrid-corner-1 {judged cells that are neither all nor the list stop} -bod
     error_of {::lagchar::offgrid::corner [dict create corners {c {cells {} rbb 0 vdd 1.8}} sizing {}] c /tmp/none some}
 } -result {offgrid: judged cells "some" are neither all nor list}
 
+# Single points of the fixed cases, on the kit grids of tt_025C_1v80
+
+set offgrid_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
+set offgrid_corner [::lagchar::characterise::corner_settings $offgrid_config tt_025C_1v80 /tmp/offgrid_none]
+dict set offgrid_corner cells {sky130_fd_sc_hd__mux2i_1}
+set offgrid_kit [::lagchar::characterise::template $offgrid_corner]
+
+proc offgrid_point {cell side slew load} {
+    error_of {::lagchar::offgrid::point_job $::offgrid_kit $::offgrid_corner [dict get $::offgrid_config sizing] \
+        $cell Y A1 combinational $side $slew $load case}
+}
+
+test offgrid-point-1 {a side state that no arc has, or half of one, stops} -body {
+    list [offgrid_point sky130_fd_sc_hd__mux2i_1 {A0 1 S 0} 1.075 0.001858] \
+        [offgrid_point sky130_fd_sc_hd__mux2i_1 {S 1} 1.075 0.001858]
+} -result {{offgrid: sky130_fd_sc_hd__mux2i_1 Y from A1 (combinational) has 0 arcs with side state {A0 1 S 0}} {offgrid: sky130_fd_sc_hd__mux2i_1 Y from A1 (combinational) has 0 arcs with side state {S 1}}}
+
+test offgrid-point-2 {a point just past the grid on either axis stops} -body {
+    list [offgrid_point sky130_fd_sc_hd__mux2i_1 {A0 1 S 1} 1.5001 0.001858] \
+        [offgrid_point sky130_fd_sc_hd__mux2i_1 {A0 1 S 1} 1.075 0.00049]
+} -match glob -result {{offgrid: index_1 1.5001 lies outside 0.01* to 1.5*} {offgrid: index_2 0.00049 lies outside 0.0005* to *}}
+
+test offgrid-point-3 {a cell outside the template stops} -body {
+    offgrid_point sky130_fd_sc_hd__nor2_1 {A0 1 S 1} 1.075 0.001858
+} -result {offgrid: sky130_fd_sc_hd__nor2_1 is not in the template}
+
 # Refinement
 
 proc offgrid_miss {pair slew load ratio} {
