@@ -129,6 +129,10 @@ set ss_refine {
     {sky130_fd_sc_hd__fa_1 COUT CIN index_1 {1.0573721596} "midpoint sweep of f358d71 at ss_100C_1v60"}
     {sky130_fd_sc_hd__fa_1 SUM A index_1 {0.8161514706 1.0573721596} "midpoint sweep of f358d71 at ss_100C_1v60"}
     {sky130_fd_sc_hd__fa_1 SUM A index_2 {0.0019451210 0.0025523632} "midpoint sweep of f358d71 at ss_100C_1v60"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {2.2993181104} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_2 {0.0024087852} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.3753181175 3.8593398425} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__clkinv_8 Y A index_2 {1.3752193013} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
 }
 
 set tt {

@@ -49,7 +49,7 @@ The cost of a corner is measured by ``make bench``, which writes ``reports/runti
 
 Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted. These runs keep their fixed window and do not stop early, because the charge integral needs every internal node settled, which no output condition shows.
 
-The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where signoff's between-point check needs them. At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``. A table with added points names a ``lu_table_template`` of its own size (``del_1_9_7`` for those B1 tables, with the kit's variables and the indices of the first table that names it). OpenSTA reads a table under a template of another size, but ``yosys-abc`` stops on an assertion there, so the library could not be used for synthesis.
+The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where the midpoint sweep or signoff's between-point check needs them (Tables between grid points). At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``. A table with added points names a ``lu_table_template`` of its own size (``del_1_9_7`` for those B1 tables, with the kit's variables and the indices of the first table that names it). OpenSTA reads a table under a template of another size, but ``yosys-abc`` stops on an assertion there, so the library could not be used for synthesis.
 
 Corners
 -------
@@ -84,14 +84,18 @@ Library corners shift every pfet that some static input state stresses, by the l
 
 The shifts reach a deck only as instance parameters on the cell's ``X`` line, and an aged deck names the conditions of its base corner in its title, so it is the text of its fresh twin with the shifts added, and the cache key tells the two apart. ``tests/aged_cache.test`` runs an aged deck straight after its fresh twin through one cache and checks it against a run through an empty one. Paths inside the build folder enter the key relative to it, so a copied build keeps its results. Signoff simulates ``build/netlists/CORNER/CELL.spice``, whose parameter defaults carry the corner's shifts. ``reports/aged.md`` lists the stressed devices and the change of every arc at the 10 ps slew and the largest load. With the example profile every pfet of the six cells is stressed in some state and shifted by 49.9 mV. In that report's run the rise delays grow by 6.6 to 8.7% at tt and 9.6 to 11.5% at ss, while most fall delays move by less than 1% (fa_1 falls by 2 to 4%).
 
-Aged tables between grid points
--------------------------------
+Tables between grid points
+--------------------------
 
-An aged table is only as good as OpenSTA's interpolation between its points, so for nor2_1 and fa_1 at both aged corners ``bin/lagchar run`` compares the written library with direct runs between the grid points (``lib/lagchar/offgrid.tcl``). Each arc's delay deck (``decks/delay.sp``) is run on a grid made of the log midpoints of its own grid, the geometric mean of the two ends of every interval in both axes with the last interval included, so each direct point lies off the grid in both axes. Every delay and slew there is compared with the bilinear interpolation that OpenSTA makes from the written table, in the index values themselves. ``tests/flow/offgrid.test`` (``offgrid-sta-1``) checks our interpolation against the table value that OpenSTA's ``report_dcalc`` prints at one such point. A point passes within 5% of the direct value or 2 ps, whichever is larger, and the worst point decides. A when group is compared with the run of its own side state, and a default group with the slowest side state at each point, as it was written.
+A table is only as good as OpenSTA's interpolation between its points. The off-grid check (``lib/lagchar/offgrid.tcl``) runs each arc's own deck, delay, enable or disable, on a grid made of the log midpoints of its own grid, the geometric mean of the two ends of every interval in both axes with the last interval included, so each direct point lies off the grid in both axes. Every delay and slew there is compared with the bilinear interpolation that OpenSTA makes from the written table, in the index values themselves. ``tests/flow/offgrid.test`` (``offgrid-sta-1``) checks our interpolation against the table value that OpenSTA's ``report_dcalc`` prints at one such point. A point passes within 5% of the direct value or 2 ps, whichever is larger, and the worst point decides. A when group is compared with the run of its own side state, a default group with the slowest side state at each point, as it was written, and a three-state group with the arc of each output edge. The scalar transitions of a disable have nothing between their points and are not judged.
 
-A miss adds a whole row or column to the pin pair's grid, at the midpoint that the most missed points of that pair share (a tie goes to the larger miss, then to the slew), and the corner is characterised and checked again. The check adds at most two points on each axis of a pin pair. A pair that still misses with both axes full leaves its cell out of the corner's library, and the cell must then stand on the pending list as ``lagchar:liberty:CELL/CORNER/present`` with its measured error. The added points and any cell left out are recorded in ``build/offgrid/CORNER.tcl``. ``bin/lagchar characterise`` builds the corner with the points of that record and runs no check, and ``bin/lagchar run`` starts its check from them. ``tests/flow/offgrid.test`` judges the written libraries again and fails on any miss, and CI fails when a pending row names ``offgrid``.
+A miss adds a whole row or column to the pin pair's grid, at the midpoint that the most missed points of that pair share (a tie goes to the larger miss, then to the slew), and the corner is characterised and checked again. One run of the check adds at most two points on each axis of a pin pair. A pair that still misses with both axes full leaves its cell out of the corner's library, and the cell must then stand on the pending list as ``lagchar:liberty:CELL/CORNER/present`` with its measured error. The added points and any cell left out are recorded in ``build/offgrid/CORNER.tcl``. ``bin/lagchar characterise`` builds the corner with the points of that record and runs no check.
 
-On the kit grids the check missed mostly at slow input slews, where the nor2_1 fall delays bend most between grid points. At ss_100C_1v60_nbti10y the B fall missed by up to 17.9% between 1.77 and 5 ns, more than two added slews could mend, so both ss corners give nor2_1 the two slews that a21oi_2 B1 takes there (1.057 and 2.979 ns) in ``config/corners.tcl``, and the check adds its own points on top. ``reports/offgrid.md`` gives the figures of each corner, cell and table kind, and the points the check added, from the CI run of 1918dbb. Both aged corners of ``config/corners.tcl`` now carry those points, so a build from a clean folder takes them at once and the check passes on its first pass. It still judges every midpoint, and adds points again wherever a table misses. This keeps the check's cost in CI to one set of direct runs per corner. In the run of 1918dbb the aged tt corner took 476 s with the four passes of its check, against 193 s for the corner alone in the CI run of 7f65fe6.
+The check runs in two ways. ``bin/lagchar offgrid`` is the midpoint sweep over every cell at every corner. It costs about three quarters of a corner for its first set of direct runs, so it runs outside CI. The points it adds go into ``config/corners.tcl`` with their reason, in the list of the corner's base (``tt_refine`` or ``ss_refine``), which every corner on that base shares. A corner and its base then always have the same grid, so a ratio file can pair every point, and ``characterise-base-grid-1`` in ``tests/characterise.test`` compares every index vector of every corner with its base's. A sweep starts from the points of the list, so a pair whose cell one run had to leave out may gain two more points per axis in the next. We ran the sweep again until a run at every corner passed on its first pass with no point added. In CI, ``bin/lagchar run`` repeats the check for nor2_1 and fa_1 at both aged corners, ``tests/flow/offgrid.test`` judges their written tables again and fails on any miss, and CI fails when a pending row names ``offgrid``.
+
+SWEEP_FIGURES
+
+Signoff draws one grid point and one point between grid points per table, and its default draw passes by construction, because the grids gained points where it once failed. Draws with other seeds and a draw of 60 random points between the grid points of tt_025C_1v80_nbti10y found nine points more than 5% off on the grids before the sweep (clkinv_8 at the aged ss and the 0.3 V bias corners, mux2i_1 A1 at the aged tt corner, and the ebufn_2 enable rise slew at a grid point of the aged tt corner, which was the enable start). Each is a fixed case of ``tests/flow/offgrid.test`` (``offgrid-case-*``) that judges the written table against a direct run at that exact point, with the same bound.
 
 Body bias
 ---------

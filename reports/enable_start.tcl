@@ -25,25 +25,14 @@ proc table_lines {facts kind unit} {
     return $lines
 }
 
-set paths {}
-set output [file join $root reports enable_start.md]
-foreach {name value} $argv {
-    switch -- $name {
-        -build  { lappend paths {*}[lsort [glob -nocomplain -directory [file join $value enable_start] *.tcl]] }
-        -output { set output [file normalize $value] }
-        default { puts stderr "enable start report: unknown option $name"; exit 1 }
-    }
-}
-if {![llength $paths]} {
-    puts stderr "enable start report: no record; name build folders with -build after bin/lagchar enable_start"
-    exit 1
-}
 try {
-    set records [lmap path $paths {::lagchar::read_record $path {corner commit time_unit arcs}}]
+    set options [::lagchar::report_options $argv [file join $root reports enable_start.md]]
+    set records [::lagchar::stage_records [dict get $options builds] enable_start {corner commit time_unit arcs}]
 } trap {LAGCHAR} {message} {
     puts stderr "enable start report: $message"
     exit 1
 }
+set output [dict get $options output]
 
 set lines [list "# Enable from a bus turnaround and from idle" ""]
 lappend lines "Written by `reports/enable_start.tcl` from the records of `bin/lagchar enable_start` at commit\

@@ -51,25 +51,14 @@ proc corner_lines {record} {
     return $lines
 }
 
-set paths {}
-set output [file join $root reports offgrid.md]
-foreach {name value} $argv {
-    switch -- $name {
-        -build  { lappend paths {*}[lsort [glob -nocomplain -directory [file join $value offgrid] *.tcl]] }
-        -output { set output [file normalize $value] }
-        default { puts stderr "offgrid report: unknown option $name"; exit 1 }
-    }
-}
-if {![llength $paths]} {
-    puts stderr "offgrid report: no record; name build folders with -build after bin/lagchar offgrid"
-    exit 1
-}
 try {
-    set records [lmap path $paths {::lagchar::read_record $path {corner commit cells added left_out passes points}}]
+    set options [::lagchar::report_options $argv [file join $root reports offgrid.md]]
+    set records [::lagchar::stage_records [dict get $options builds] offgrid {corner commit cells added left_out passes points}]
 } trap {LAGCHAR} {message} {
     puts stderr "offgrid report: $message"
     exit 1
 }
+set output [dict get $options output]
 
 set lines [list "# Tables between their grid points" ""]
 lappend lines "Written by `reports/offgrid.tcl` from the records of `bin/lagchar offgrid` at commit\
@@ -81,6 +70,19 @@ lappend lines "Written by `reports/offgrid.tcl` from the records of `bin/lagchar
     pair's grid at the midpoint that most missed points share, at most two on each axis, and the corner is built\
     and judged again. The error is the table's value less the direct one, at each cell's point that used most of\
     its bound." ""
+# Points of the shared lists, each with its reason
+set config [::lagchar::characterise::load_config [file join $root config corners.tcl]]
+lappend lines "## Points added to the kit grids" "" \
+    "Every corner takes the list of its base from `config/corners.tcl`, so each corner on one base has the same grids." "" \
+    "| base | cell | pins | axis | added | reason |" "|---|---|---|---|---|---|"
+foreach base [lsort -unique [lmap corner [dict values [dict get $config corners]] {dict get $corner base}]] {
+    foreach refinement [dict get $config corners $base refine] {
+        lassign $refinement cell pin related axis values reason
+        lappend lines "| $base | [short $cell] | $related to $pin | [expr {$axis eq "index_1" ? "slew (ns)" : "load (pF)"}] |\
+            [join [lmap value $values {format %.5g $value}] {, }] | [regsub -all {\s+} $reason " "] |"
+    }
+}
+lappend lines ""
 foreach record $records {
     lappend lines {*}[corner_lines $record]
 }

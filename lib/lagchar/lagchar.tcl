@@ -46,6 +46,35 @@ proc ::lagchar::read_record {path fields} {
     return $record
 }
 
+# Records of one stage (BUILD/STAGE/*.tcl) in some build folders
+proc ::lagchar::stage_records {builds stage fields} {
+    set paths {}
+    foreach build $builds {
+        lappend paths {*}[lsort [glob -nocomplain -directory [file join $build $stage] *.tcl]]
+    }
+    if {![llength $paths]} {
+        fail "no record in [join [lmap build $builds {file join $build $stage}] {, }]"
+    }
+    return [lmap path $paths {read_record $path $fields}]
+}
+
+# Options of a report generator: build folders (-build, given once or more)
+# and the report written (-output)
+proc ::lagchar::report_options {arguments output} {
+    set options [dict create builds {} output $output]
+    if {[llength $arguments] % 2} {
+        fail "options [list $arguments] are not names and values"
+    }
+    foreach {name value} $arguments {
+        switch -- $name {
+            -build  { dict lappend options builds [file normalize $value] }
+            -output { dict set options output [file normalize $value] }
+            default { fail "unknown option $name" }
+        }
+    }
+    return $options
+}
+
 # Commit of the work tree, for the reports that name their run
 proc ::lagchar::commit_label {} {
     variable root
