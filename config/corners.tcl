@@ -58,9 +58,11 @@ set cells {
 
 # Points added to the kit grids, each with its reason. Every corner on one
 # base takes the same points, so that its tables line up with the base's.
-# The off-grid points are those that the check added at the aged corner in
-# the CI run of 1918dbb (reports/offgrid.md), so a clean build takes them at
-# once and the check passes on its first pass.
+# The points of the midpoint sweep (bin/lagchar offgrid, reports/offgrid.md)
+# were added by its runs at the corners named. Points that a run added on
+# its way to leaving a cell out are not kept, because they mend no written
+# table: at ss_100C_1v60 the sweep leaves fa_1 out, and its SUM from A
+# points stay in that run's record alone.
 set tt_refine {
     {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
         "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\
@@ -133,6 +135,7 @@ set ss_refine {
     {sky130_fd_sc_hd__a21oi_2 Y B1 index_2 {0.0024087852} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
     {sky130_fd_sc_hd__clkinv_8 Y A index_1 {0.3753181175 3.8593398425} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
     {sky130_fd_sc_hd__clkinv_8 Y A index_2 {1.3752193013} "midpoint sweep of f99350f at ss_100C_1v60_nbti10y"}
+    {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {4.6865770226} "midpoint sweep of 8de7dc1 at ss_100C_1v60"}
 }
 
 set tt {

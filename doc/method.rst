@@ -43,7 +43,7 @@ The largest time step of a transient is a tenth of the shorter of the input ramp
 
 A disable holds its output, so the load does not matter to it. Its step uses the same rule with the load left out, which follows the enable ramp and the cell's own edge. At the middle slew and 128 fF the disable from 0 read 89.34 ps with a 10 ps step, 88.66 ps with 2 ps and 88.627 ps against a 0.1 ps step with tight tolerances (study run of this repair, Z held at 10% of the swing).
 
-Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the fastest and slowest grid corners of one arc of every cell (the other two corners and the middle point were on the list until CI outgrew its hour, see ``signoff/pending``), the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), and the ebufn_2 disable at the middle slew and 128 fF from both levels. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
+Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the fastest and slowest grid corners of one arc of every cell (the other two corners and the middle point were on the list until CI outgrew its hour, see ``signoff/pending``), the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), the ebufn_2 disable at the middle slew and 128 fF from both levels, and the ebufn_2 enable rise at the slowest slew and smallest load, where the bus start moves the table most. Those points are named by the kit's slew and load, because added grid points move their row and column. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
 
 The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit feb9269 a cold corner took, on two workers, 252.0 s at tt (488 ngspice CPU seconds, model loading 2.3% of them), 389.3 s at ss with its added slews, 225.4 s at tt_025C_1v80_nbti10y and 372.4 s at ss_100C_1v60_nbti10y, against 910 s and 1677 s for tt and ss before the corner-cost repair on a busier machine. At f392f24, before the instrumented netlists, tt took 226.0 s and ss 294.4 s. Runs of the same decks differ by about a tenth on this machine, and tt stands on the pending list against its 200 s. Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
 
@@ -58,7 +58,7 @@ tt_025C_1v80 is signed off. ss_100C_1v60 is built with every deck passing, but s
 
 The bias corners tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60 are tt_025C_1v80 with VPB at VPWR + RBB and VNB at VGND - RBB in every deck, and the ``voltage_map`` of their libraries carries those values (2.1 and -0.3 V, 2.4 and -0.6 V) for the ``pg_pin`` groups that the fresh libraries have. Signoff judges them against its own runs with the bias of the locked configuration, not against the kit.
 
-The aged corners tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y are judged by signoff against its own ngspice runs on the aged netlists and not against the kit, which ships no aged tables. The aged ss corner is built and judged on its own, although its fresh base is left out. Its grid has added slews for a21oi_2 B1 (1.057 and 2.979 ns) and mux2i_1 A0 (2.979 ns), where signoff's between-point check read the kit grid 5.6 to 9.3% low, and the fresh ss corner takes the same slews.
+The aged corners tt_025C_1v80_nbti10y and ss_100C_1v60_nbti10y are judged by signoff against its own ngspice runs on the aged netlists and not against the kit, which ships no aged tables. The aged ss corner is built and judged on its own, although its fresh base is left out. It shares the grid of the fresh ss corner, whose list holds the slews that signoff's between-point check asked for (a21oi_2 B1 at 1.057 and 2.979 ns, mux2i_1 A0 at 2.979 ns) and the points of the midpoint sweep.
 
 Threshold shift
 ---------------

@@ -208,46 +208,46 @@ library ("lagchar_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.072582, 0.078473, 0.093274, 0.130542, 0.224314, 0.459739, 1.050804", \
-                        "0.078770, 0.084658, 0.099448, 0.136719, 0.230495, 0.465918, 1.056983", \
-                        "0.092721, 0.098622, 0.113443, 0.150707, 0.244412, 0.479836, 1.070899", \
-                        "0.121443, 0.127408, 0.142298, 0.179634, 0.273456, 0.508890, 1.099963", \
-                        "0.175032, 0.182525, 0.200362, 0.241217, 0.335691, 0.571387, 1.162588", \
-                        "0.264414, 0.275725, 0.301759, 0.357747, 0.472356, 0.713541, 1.305546", \
-                        "0.397104, 0.416425, 0.460043, 0.549945, 0.718847, 1.024253, 1.633047");
+                    values ("0.069115, 0.074998, 0.089772, 0.126996, 0.220935, 0.456898, 1.048466", \
+                        "0.075302, 0.081183, 0.095944, 0.133174, 0.227119, 0.463088, 1.054658", \
+                        "0.088810, 0.094701, 0.109494, 0.146729, 0.240674, 0.476717, 1.068346", \
+                        "0.116532, 0.122547, 0.137455, 0.174769, 0.268832, 0.505018, 1.096776", \
+                        "0.168051, 0.175831, 0.194148, 0.235701, 0.330686, 0.567236, 1.159182", \
+                        "0.253338, 0.265311, 0.292525, 0.350102, 0.466591, 0.709256, 1.302073", \
+                        "0.377570, 0.398312, 0.444387, 0.537722, 0.710577, 1.019273, 1.629524");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.065685, 0.073784, 0.094193, 0.145780, 0.275095, 0.598173, 1.408480", \
-                        "0.065716, 0.073801, 0.094221, 0.145819, 0.275113, 0.598179, 1.408482", \
-                        "0.065758, 0.073843, 0.094248, 0.145847, 0.275173, 0.598201, 1.408493", \
-                        "0.067671, 0.075424, 0.095138, 0.145977, 0.275132, 0.598213, 1.408495", \
-                        "0.083382, 0.090800, 0.108588, 0.154641, 0.277031, 0.598206, 1.408494", \
-                        "0.124798, 0.133287, 0.153546, 0.200218, 0.308923, 0.605531, 1.408491", \
-                        "0.214502, 0.225506, 0.251177, 0.307297, 0.426161, 0.691010, 1.425831");
+                    values ("0.065603, 0.073720, 0.094175, 0.145728, 0.275072, 0.598173, 1.408480", \
+                        "0.065644, 0.073737, 0.094209, 0.145762, 0.275087, 0.598178, 1.408481", \
+                        "0.065739, 0.073837, 0.094258, 0.145808, 0.275128, 0.598185, 1.408491", \
+                        "0.068662, 0.076284, 0.095793, 0.146088, 0.275140, 0.598191, 1.408484", \
+                        "0.086903, 0.094085, 0.111462, 0.156420, 0.277635, 0.598175, 1.408488", \
+                        "0.132998, 0.140955, 0.160220, 0.205272, 0.311630, 0.606219, 1.408497", \
+                        "0.231956, 0.241816, 0.265247, 0.318279, 0.432739, 0.693796, 1.426386");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.099330, 0.102110, 0.108753, 0.124143, 0.159253, 0.241598, 0.444175", \
-                        "0.104152, 0.106933, 0.113579, 0.128970, 0.164048, 0.246391, 0.448966", \
-                        "0.117111, 0.119892, 0.126542, 0.141940, 0.177043, 0.259338, 0.461906", \
-                        "0.149088, 0.151872, 0.158526, 0.173933, 0.209057, 0.291436, 0.494020", \
-                        "0.214397, 0.217360, 0.224351, 0.240268, 0.275866, 0.358466, 0.561097", \
-                        "0.320691, 0.324276, 0.332481, 0.350208, 0.387874, 0.472021, 0.675230", \
-                        "0.490409, 0.495135, 0.505793, 0.527875, 0.570814, 0.658839, 0.863183");
+                    values ("0.096328, 0.099110, 0.105752, 0.121126, 0.156322, 0.238985, 0.441898", \
+                        "0.101147, 0.103931, 0.110576, 0.125951, 0.161113, 0.243772, 0.446685", \
+                        "0.114102, 0.116886, 0.123535, 0.138918, 0.174104, 0.256721, 0.459620", \
+                        "0.146073, 0.148862, 0.155517, 0.170914, 0.206124, 0.288820, 0.491730", \
+                        "0.210659, 0.213658, 0.220704, 0.236677, 0.272459, 0.355424, 0.558444", \
+                        "0.315137, 0.318815, 0.327193, 0.345144, 0.383137, 0.467809, 0.671527", \
+                        "0.481816, 0.486699, 0.497664, 0.520225, 0.563822, 0.652634, 0.857658");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.029796, 0.032702, 0.039821, 0.057035, 0.098986, 0.204567, 0.473543", \
-                        "0.029806, 0.032716, 0.039828, 0.057053, 0.099001, 0.204584, 0.473549", \
-                        "0.029809, 0.032714, 0.039828, 0.057059, 0.099011, 0.204655, 0.473576", \
-                        "0.029832, 0.032748, 0.039846, 0.057069, 0.099044, 0.204660, 0.473595", \
-                        "0.032423, 0.035188, 0.042032, 0.058679, 0.099916, 0.204879, 0.473593", \
-                        "0.040372, 0.042990, 0.049396, 0.065012, 0.104338, 0.207193, 0.474178", \
-                        "0.055183, 0.057889, 0.064360, 0.079496, 0.116047, 0.213049, 0.475877");
+                    values ("0.029988, 0.032850, 0.039903, 0.057026, 0.098940, 0.204552, 0.473541", \
+                        "0.029995, 0.032852, 0.039906, 0.057049, 0.098970, 0.204563, 0.473546", \
+                        "0.030000, 0.032864, 0.039905, 0.057036, 0.098968, 0.204574, 0.473583", \
+                        "0.030040, 0.032900, 0.039936, 0.057074, 0.098999, 0.204582, 0.473581", \
+                        "0.033072, 0.035785, 0.042494, 0.058980, 0.100030, 0.204943, 0.473612", \
+                        "0.041750, 0.044287, 0.050523, 0.065848, 0.104757, 0.207392, 0.474188", \
+                        "0.057492, 0.060095, 0.066357, 0.081157, 0.117128, 0.213519, 0.475930");
                 }
             }
         }

@@ -63,8 +63,8 @@ foreach {cell id edge fine} $fastest {
 # Fixed points against a reference run
 
 # The fastest and slowest grid corners of one arc of every cell, the points
-# where a single 2 kOhm edge bound missed the reference, and the ebufn_2
-# disable at the middle slew and 128 fF from both levels. The reference has a
+# where a single 2 kOhm edge bound missed the reference, the ebufn_2
+# disable at the middle slew and 128 fF from both levels, and one enable. The reference has a
 # 0.1 ps step and tight simulator tolerances, and delay and slew must agree
 # with the built table within 0.05 ps or 0.1%. The other two corners and the
 # middle point of each arc were dropped from the list to keep CI within its
@@ -88,13 +88,36 @@ foreach {cell id} $one_arc {
         lappend points $cell $id $row $column
     }
 }
-lappend points \
-    sky130_fd_sc_hd__clkinv_8 Y_A 2 3 \
-    sky130_fd_sc_hd__nor2_1 Y_A_B0 3 4 \
-    sky130_fd_sc_hd__nor2_1 Y_B_A0 3 4 \
-    sky130_fd_sc_hd__nor2_1 Y_A_B0 2 4 \
-    sky130_fd_sc_hd__ebufn_2 Z_TE_B_disable_A0 3 6 \
-    sky130_fd_sc_hd__ebufn_2 Z_TE_B_disable_A1 3 6
+# Row and column of a kit grid point in an arc's grid, which added points
+# may have moved along
+proc grid_place {flow cell id slew load} {
+    set grid [::lagchar::characterise::arc_grid [dict get $flow template] [dict get $flow corner] \
+        [dict get $flow plan $cell arcs $id arc]]
+    set place {}
+    foreach axis {index_1 index_2} value [list $slew $load] {
+        set found [lsearch -exact [lmap point [dict get $grid $axis] {expr {abs($point - $value) <= 1e-4 * $value}}] 1]
+        if {$found < 0} {
+            error "$cell $id has no $axis point $value"
+        }
+        lappend place $found
+    }
+    return $place
+}
+
+# The kit's third and fourth slews (0.0531 and 0.1225 ns) and fourth and
+# fifth loads. The enable rise at the slowest slew and the smallest load is
+# where the bus start moves the table most.
+foreach {cell id slew load} {
+    sky130_fd_sc_hd__clkinv_8 Y_A 0.0531329 0.0262825
+    sky130_fd_sc_hd__nor2_1 Y_A_B0 0.1224745 0.0154724
+    sky130_fd_sc_hd__nor2_1 Y_B_A0 0.1224745 0.0154724
+    sky130_fd_sc_hd__nor2_1 Y_A_B0 0.0531329 0.0154724
+    sky130_fd_sc_hd__ebufn_2 Z_TE_B_disable_A0 0.1224745 0.1281910
+    sky130_fd_sc_hd__ebufn_2 Z_TE_B_disable_A1 0.1224745 0.1281910
+    sky130_fd_sc_hd__ebufn_2 Z_TE_B_enable_A1 1.5 0.0032537
+} {
+    lappend points $cell $id {*}[grid_place $flow $cell $id $slew $load]
+}
 
 set reference_jobs {}
 set listed {}
@@ -108,9 +131,9 @@ foreach {cell id row column} $points {
 }
 set reference_results [::lagchar::pool::run $reference_jobs -build [dict get $flow build]]
 
-test convergence-list-count {the fixed list holds 18 distinct points} -body {
+test convergence-list-count {the fixed list holds 19 distinct points} -body {
     dict size $listed
-} -result 18
+} -result 19
 
 dict for {name place} $listed {
     lassign $place cell id row column
