@@ -162,7 +162,13 @@ set corners [dict create \
     tt_025C_1v80 [dict merge $tt [dict create cells $cells refine $tt_refine \
         sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}]] \
     ss_100C_1v60 [dict merge $ss [dict create cells $cells refine $ss_refine \
-        left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit"]] \
+        left_out "signoff measured a kit median error of 12.2% at ss_100C_1v60, above the 10% limit" \
+        cells_left_out {
+            sky130_fd_sc_hd__fa_1 "the midpoint sweep of 68b32e3 left it out with two slews and two loads\
+                added to SUM from A: the default rise transition read 72.78 ps against 68.31 ps (+6.5%) at\
+                0.717 ns and 1.53 fF, where the slowest side state changes between B0 CIN1 and B1 CIN0, whose\
+                delays lie within 2 ps and whose transitions differ by 9 ps"
+        }]] \
     tt_025C_1v80_nbti10y [dict merge $tt $aged [dict create cells $cells refine $tt_refine]] \
     ss_100C_1v60_nbti10y [dict merge $ss $aged [dict create cells $cells refine $ss_refine \
         ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8}]] \

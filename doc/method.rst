@@ -19,7 +19,7 @@ An enable can start from two physical states, and one table holds only one of th
 
 Signoff's reference starts an enable after a bus turnaround, and every written table must agree with it at any point it draws, so the enable deck follows that sequence. We read the sequence from the decks that signoff leaves in ``build/signoff/lagchar/models/sky130_fd_sc_hd__ebufn_2/CORNER``. The disabled output floats from its DC state, a conductance source pulls it to the opposite rail for about 1.47 ns (longer at loads above about 17 fF, roughly in proportion to the load), the pull is released over 31 ps, and TE_B starts its ramp 40 ps plus half the ramp later. Our deck (``decks/enable.sp``, ``::lagchar::deck::bus_sequence``) uses its own figures, the ``bus_*`` settings of ``config/corners.tcl``. It pulls through 5 kOhm, ramped on and off over 30 ps, for 1.5 ns or for the settle window of the load where that is longer (four time constants of the corner's window resistance into the load, 10.4 ns at 128 fF at tt), and starts the enable ramp 40 ps plus half the ramp after the release. With this start the ebufn_2 enable group is back in ss_100C_1v60_nbti10y, where the DC start had missed signoff's check (rise slew 324.6 against 347.4 ps at 1.775 ns and 6.6 fF). At that point the written table now reads 348.0 ps against signoff's 349.0 ps.
 
-``bin/lagchar enable_start`` runs every enable arc of a corner from both starts, and ``reports/enable_start.md`` gives the idle start beside the written one at every grid point of every corner, as the known limit of one enable table. ENABLE_FIGURES
+``bin/lagchar enable_start`` runs every enable arc of a corner from both starts, and ``reports/enable_start.md`` gives the idle start beside the written one at every grid point of every corner, as the known limit of one enable table. In its run of commit 68b32e3 the idle start was later in every delay, by 2.3 ps or more, and faster in all but a few rise and fall slews, which it slowed by at most 0.18 ps. The difference is largest at the slowest TE_B ramp and the smallest load. There, at tt_025C_1v80, the idle rise delay is 19.5 ps (5.2%) later and the rise slew 17.5 ps (7.5%) shorter at 1.5 ns and 3.25 fF, and at ss_100C_1v60_nbti10y 82.7 ps (7.6%) later and 87.4 ps (13.3%) shorter at 5 ns and 3.1 fF. The fall tables move less, by at most 26.6 ps (1.9%) in delay at the aged ss corner.
 
 Disable delay
 -------------
@@ -93,7 +93,7 @@ A miss adds a whole row or column to the pin pair's grid, at the midpoint that t
 
 The check runs in two ways. ``bin/lagchar offgrid`` is the midpoint sweep over every cell at every corner. It costs about three quarters of a corner for its first set of direct runs, so it runs outside CI. The points it adds go into ``config/corners.tcl`` with their reason, in the list of the corner's base (``tt_refine`` or ``ss_refine``), which every corner on that base shares. A corner and its base then always have the same grid, so a ratio file can pair every point, and ``characterise-base-grid-1`` in ``tests/characterise.test`` compares every index vector of every corner with its base's. A sweep starts from the points of the list, so a pair whose cell one run had to leave out may gain two more points per axis in the next. We ran the sweep again until a run at every corner passed on its first pass with no point added. In CI, ``bin/lagchar run`` repeats the check for nor2_1 and fa_1 at both aged corners, ``tests/flow/offgrid.test`` judges their written tables again and fails on any miss, and CI fails when a pending row names ``offgrid``.
 
-SWEEP_FIGURES
+The first sweep (commit f358d71) started from the lists of the aged-corner check and of signoff's earlier draws. Its first pass missed 29 of 7160 values at tt_025C_1v80, 56 at tt_025C_1v80_nbti10y, 17 and 13 at the two bias corners, and 145 and 159 of 7364 at ss_100C_1v60 and ss_100C_1v60_nbti10y. Most of the points it added are slews of 0.38 ns and more, where delays and slews bend most between grid points. At the ss corners it left a21oi_2 and clkinv_8 out, and fa_1 too at fresh ss, and at tt_025C_1v80_nbti10y it left clkinv_8 out. With the points of those runs in the lists, the sweeps of 2d21147, f99350f and 8de7dc1 added more, and the sweep of 68b32e3 (``reports/offgrid.md``) passed on its first pass with no point added at five corners. The worst point of each used 89% (tt_025C_1v80_rbb0v30) to 99% (ss_100C_1v60_nbti10y, nor2_1 B fall at 4.39 ns and 5.7 fF, -4.97%) of its bound. At ss_100C_1v60 it left fa_1 out again. There the default SUM from A rise transition takes the slew of the slowest side state, and the slowest state changes between B0 CIN1 and B1 CIN0, whose delays lie within 2 ps while their slews differ by 9 ps, so the table jumps between grid points and more points cannot mend it (72.78 against 68.31 ps, +6.54%, at 0.717 ns and 1.53 fF). The fresh ss corner leaves fa_1 out (``cells_left_out`` in ``config/corners.tcl``) and the pending list names it. Its points from that run stay in the run's record, because they mend no written table. The tt list now adds 26 points to the kit grids, 18 of them from the sweep, and the ss list 47, 33 from the sweep.
 
 Signoff draws one grid point and one point between grid points per table, and its default draw passes by construction, because the grids gained points where it once failed. Draws with other seeds and a draw of 60 random points between the grid points of tt_025C_1v80_nbti10y found nine points more than 5% off on the grids before the sweep (clkinv_8 at the aged ss and the 0.3 V bias corners, mux2i_1 A1 at the aged tt corner, and the ebufn_2 enable rise slew at a grid point of the aged tt corner, which was the enable start). Each is a fixed case of ``tests/flow/offgrid.test`` (``offgrid-case-*``) that judges the written table against a direct run at that exact point, with the same bound.
 

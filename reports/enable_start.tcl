@@ -38,8 +38,8 @@ set lines [list "# Enable from a bus turnaround and from idle" ""]
 lappend lines "Written by `reports/enable_start.tcl` from the records of `bin/lagchar enable_start` at commit\
     [join [lsort -unique [lmap record $records {dict get $record commit}]] {, }]. The written enable tables start\
     after a bus turnaround, as signoff's reference does: the disabled output is pulled to the opposite rail for\
-    1.5 ns, or the settle window of its load where that is longer, and released just before the enable input\
-    moves. The idle start is the DC state of a driver disabled for long, with the output held at the opposite\
+    1.5 ns, or the settle window of its load where that is longer, and released, and the enable ramp starts 40 ps\
+    plus half its length later. The idle start is the DC state of a driver disabled for long, with the output held at the opposite\
     rail. Each entry gives the table value of the bus start and the idle value less it, in ps." ""
 lappend lines "| corner | arc | table | largest idle less bus (ps) | (%) | at slew (ns) | load (pF) |" \
     "|---|---|---|---|---|---|---|"

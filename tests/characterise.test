@@ -213,6 +213,15 @@ test characterise-disable-job-6 {inside every limit it reaches the netlist} -bod
     error_of {::lagchar::characterise::disable_job $disable_template $inside {} $disable_arc 1 1 0.5 4 name}
 } -result {netlist: /nonexistent/cell_z.spice is missing}
 
+test characterise-cells-left-out-1 {a corner's cells left out come with their reasons, none without the key} -body {
+    set rules [::lagchar::characterise::cells_left_out {name c cells_left_out {cell_x "a reason" cell_y "another"}}]
+    list [dict keys $rules] [dict get $rules cell_x] [::lagchar::characterise::cells_left_out {name c}]
+} -result {{cell_x cell_y} {a reason} {}}
+
+test characterise-cells-left-out-2 {a list that is not cell and reason pairs stops} -body {
+    error_of {::lagchar::characterise::cells_left_out {name c cells_left_out {cell_x "a reason" cell_y}}}
+} -result {config: cells_left_out of corner c is not cell and reason pairs}
+
 # A corner and its base share one grid (finding C2 of the third review)
 
 set grid_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]

@@ -483,6 +483,19 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
     return [list $cells $left_out]
 }
 
+# Cells whose model missed one of our own checks at a corner that signoff
+# does not judge, each with its reason, from the corner's cells_left_out
+proc ::lagchar::characterise::cells_left_out {corner} {
+    if {![dict exists $corner cells_left_out]} {
+        return {}
+    }
+    set rules [dict get $corner cells_left_out]
+    if {[catch {dict size $rules}]} {
+        ::lagchar::fail "config: cells_left_out of corner [dict get $corner name] is not cell and reason pairs"
+    }
+    return $rules
+}
+
 # Timing groups whose model missed one of our own checks are left out of the
 # written library, each with the reason the corner gives
 proc ::lagchar::characterise::leave_out_groups {corner cells} {
@@ -538,7 +551,7 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
     set results [::lagchar::pool::run $jobs -build $build]
     lassign [assemble $template $corner $plan $results] cells left_out
     lassign [leave_out_groups $corner $cells] cells arcs_left_out
-    dict for {cell reason} [dict get $added left_out] {
+    dict for {cell reason} [dict merge [cells_left_out $corner] [dict get $added left_out]] {
         if {[dict exists $cells $cell]} {
             dict unset cells $cell
             dict lappend left_out $cell $reason

@@ -596,7 +596,7 @@ proc ::lagchar::offgrid::corner {config name build {which list}} {
 
         set judged {}
         foreach cell $cells {
-            if {![dict exists $left_out $cell]} {
+            if {![dict exists $left_out $cell] && ![dict exists [::lagchar::characterise::cells_left_out $corner] $cell]} {
                 lappend judged $cell
             }
         }
