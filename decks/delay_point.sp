@@ -1,6 +1,6 @@
 alter cload @LOAD@
 alter @vin[pwl] = [ 0 0 @TSTART@ 0 @RAMP_END@ @VDD@ ]
-stop when v(@RELATED@) @RISE_DONE@ when v(@OUTPUT@) @FIRST_BAND@
+stop when v(@RELATED@) @RISE_PASSED@ when v(@OUTPUT@) @FIRST_BAND@
 @FIRST_STEP@
 let @P@_end = @FIRST_TEND@
 let @P@_tries = 0
@@ -23,7 +23,7 @@ print @P@_settle_@FIRST@
 delete all
 destroy all
 alter @vin[pwl] = [ 0 @VDD@ @TSTART@ @VDD@ @RAMP_END@ 0 ]
-stop when v(@RELATED@) @FALL_DONE@ when v(@OUTPUT@) @SECOND_BAND@
+stop when v(@RELATED@) @FALL_PASSED@ when v(@OUTPUT@) @SECOND_BAND@
 @SECOND_STEP@
 let @P@_end = @SECOND_TEND@
 let @P@_tries = 0

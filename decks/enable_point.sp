@@ -1,7 +1,7 @@
 alter cload @LOAD@
 alter @vin[pwl] = [ 0 @START_V@ @TSTART@ @START_V@ @RAMP_END@ @END_V@ ]
 @BUS@
-stop when v(@RELATED@) @RAMP_DONE@ when v(@OUTPUT@) @BAND@
+stop when v(@RELATED@) @INPUT_PASSED@ when v(@OUTPUT@) @BAND@
 @STEP@
 let @P@_end = @TEND@
 let @P@_tries = 0

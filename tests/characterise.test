@@ -222,6 +222,30 @@ test characterise-cells-left-out-2 {a list that is not cell and reason pairs sto
     error_of {::lagchar::characterise::cells_left_out {name c cells_left_out {cell_x "a reason" cell_y}}}
 } -result {config: cells_left_out of corner c is not cell and reason pairs}
 
+# Enable start study: the largest difference of two tables
+
+set start_grid {index_1 {0.01 1.5} index_2 {0.001 0.1}}
+
+test characterise-largest-difference-1 {the largest of unequal differences, either sign and either place} -body {
+    set bus {{0.100 0.200} {0.300 0.400}}
+    set first [::lagchar::characterise::largest_difference $start_grid $bus {{0.101 0.230} {0.290 0.400}}]
+    set second [::lagchar::characterise::largest_difference $start_grid $bus {{0.130 0.201} {0.300 0.390}}]
+    list [dict get $first slew] [dict get $first load] [format %.3f [dict get $first difference]] \
+        [format %.3f [dict get $first share]] [dict get $second slew] [dict get $second load] \
+        [format %.3f [dict get $second difference]] [format %.3f [dict get $second share]]
+} -result {0.01 0.1 0.030 0.150 0.01 0.001 0.030 0.300}
+
+test characterise-largest-difference-2 {a falling difference larger than a rising one wins} -body {
+    set found [::lagchar::characterise::largest_difference $start_grid {{0.1 0.2} {0.3 0.4}} {{0.11 0.2} {0.3 0.38}}]
+    list [dict get $found slew] [dict get $found load] [format %.3f [dict get $found difference]]
+} -result {1.5 0.1 -0.020}
+
+test characterise-largest-difference-3 {a garbled or missing value, or an empty grid, stops} -body {
+    list [error_of {::lagchar::characterise::largest_difference $start_grid {{0.1 0.2} {0.3 x}} {{0.1 0.2} {0.3 0.4}}}] \
+        [error_of {::lagchar::characterise::largest_difference $start_grid {{0.1 0.2} {0.3}} {{0.1 0.2} {0.3 0.4}}}] \
+        [error_of {::lagchar::characterise::largest_difference {index_1 {} index_2 {}} {} {}}]
+} -result {{enable start: value "x" at 1.5, 0.1 is not a number} {enable start: value "" at 1.5, 0.1 is not a number} {enable start: an empty table has no difference}}
+
 # A corner and its base share one grid (finding C2 of the third review)
 
 set grid_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]

@@ -492,33 +492,47 @@ proc deck_arc {kind {start 1} {sizing ""} {sense positive_unate} {grid ""} {edge
 }
 
 # Each stop line checked against the last ramp of vin before it: "ok" where
-# it stops only once that ramp has ended and then on a further condition
-proc deck_stop_lines {deck related} {
-    set ramp_done ""
+# it stops only once the input has passed 51% of the swing on its way (a
+# delay or an enable, whose trigger is the 50% point) or its ramp has ended
+# (a disable, which reads the last crossing of its current), and then on a
+# further condition
+proc deck_stop_lines {deck related {waits passed}} {
+    set wanted ""
     set verdicts {}
     foreach line [split $deck \n] {
         if {[regexp {^alter @vin\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \]$} $line -> from to]} {
-            set ramp_done [expr {$to > $from ? "ge 1.799998e+00" : "le 1.800000e-06"}]
+            set rising [expr {$to > $from}]
+            if {$waits eq "passed"} {
+                set wanted [expr {$rising ? "ge 9.180000e-01" : "le 8.820000e-01"}]
+            } else {
+                set wanted [expr {$rising ? "ge 1.799998e+00" : "le 1.800000e-06"}]
+            }
         }
         if {[string match "stop *" $line]} {
             set parts [split [string map {" when " \x01} $line] \x01]
-            if {[lindex $parts 0] eq "stop" && [lindex $parts 1] eq "v($related) $ramp_done"
+            if {[lindex $parts 0] eq "stop" && [lindex $parts 1] eq "v($related) $wanted"
                     && [regexp {^(v\(Z\)|i\(vhold\)) } [lindex $parts 2]]} {
                 lappend verdicts ok
             } else {
                 lappend verdicts $line
             }
-            set ramp_done ""
+            set wanted ""
         }
     }
     return [list [llength $verdicts] [lsort -unique $verdicts]]
 }
 
-test deck-arc-1 {every stop waits for the end of its input ramp} -body {
+test deck-arc-1 {every stop waits for its input's trigger, a disable for the end of its ramp} -body {
     list [deck_stop_lines [deck_arc delay] A] \
         [deck_stop_lines [deck_arc enable 1] TE_B] [deck_stop_lines [deck_arc enable 0] TE_B] \
-        [deck_stop_lines [deck_arc disable 1] TE_B] [deck_stop_lines [deck_arc disable 0] TE_B]
+        [deck_stop_lines [deck_arc disable 1] TE_B ramp] [deck_stop_lines [deck_arc disable 0] TE_B ramp]
 } -result {{4 ok} {2 ok} {2 ok} {2 ok} {2 ok}}
+
+test deck-stop-4 {an input past its 50% trigger by a hundredth of the swing, at 1.8 and 1.6 V} -body {
+    list [::lagchar::deck::trigger_passed $deck_arc_template rise 1.8] \
+        [::lagchar::deck::trigger_passed $deck_arc_template fall 1.8] \
+        [::lagchar::deck::trigger_passed $deck_arc_template rise 1.6]
+} -result {{ge 9.180000e-01} {le 8.820000e-01} {ge 8.160000e-01}}
 
 # Fixed steps of each point, in point order
 proc deck_steps {deck} {
@@ -752,7 +766,7 @@ proc deck_bus {slew load {changes {}}} {
 # released at 1550 ps, off at 1580 ps, and the enable starts 40 ps and half
 # its ramp later, at 2120 ps. At 16.75 fF the window is exactly 1.5 ns, and at
 # 20 fF it is 4 * 20 kOhm * 22 fF = 1760 ps.
-test deck-bus-1 {bus sequence worked by hand, below, at and past the settle window} -body {
+test deck-bus-1 {bus sequence against times worked out above, below, at and past the settle window} -body {
     list [deck_bus 0.6e-9 1e-15] [deck_bus 0.6e-9 16.75e-15] [deck_bus 0.6e-9 20e-15]
 } -result {{20.0 50.0 1550.0 1580.0 2120.0 0.0002} {20.0 50.0 1550.0 1580.0 2120.0 0.0002} {20.0 50.0 1810.0 1840.0 2380.0 0.0002}}
 

@@ -670,11 +670,7 @@ proc ::lagchar::characterise::enable_starts {config name build} {
         dict set arcs $key $facts
     }
     set record [dict create corner $name commit [::lagchar::commit_label] time_unit $time_scale arcs $arcs]
-    set text "# enable start study of $name, written by lagchar\n"
-    dict for {field value} $record {
-        append text "set $field [list $value]\n"
-    }
-    ::lagchar::write_atomic [file join $build enable_start $name.tcl] $text
+    ::lagchar::write_record [file join $build enable_start $name.tcl] "enable start study of $name" $record
     return $record
 }
 

@@ -166,6 +166,19 @@ proc ::lagchar::deck::ramp_done {edge vdd} {
     return "le [number [expr {$vdd * 1e-6}]]"
 }
 
+# Stop condition of an input that has passed the trigger level of its delay
+# measure by a hundredth of the swing. Once the output has settled too, every
+# crossing that the measures read lies inside the run, and the rest of a slow
+# ramp would cost time without moving a value. A disable measures the last
+# crossing of its current and keeps the stop at the end of the ramp.
+proc ::lagchar::deck::trigger_passed {template edge vdd} {
+    set level [expr {[dict get $template thresholds input_threshold_pct_$edge] / 100.0}]
+    if {$edge eq "rise"} {
+        return "ge [number [expr {($level + 0.01) * $vdd}]]"
+    }
+    return "le [number [expr {($level - 0.01) * $vdd}]]"
+}
+
 # Simulator options of a deck, one .options line or none
 proc ::lagchar::deck::options_line {sizing} {
     if {![dict exists $sizing simulator_options] || ![dict size [dict get $sizing simulator_options]]} {
@@ -400,8 +413,8 @@ proc ::lagchar::deck::delay {template corner arc grid sizing} {
         RELATED [dict get $arc related] \
         OUTPUT [dict get $arc output] \
         FIRST $first SECOND $second \
-        RISE_DONE [ramp_done rise $vdd] \
-        FALL_DONE [ramp_done fall $vdd] \
+        RISE_PASSED [trigger_passed $template rise $vdd] \
+        FALL_PASSED [trigger_passed $template fall $vdd] \
         IN_RISE_V [threshold $template input_threshold_pct_rise $vdd] \
         IN_FALL_V [threshold $template input_threshold_pct_fall $vdd] \
         OUT_FIRST_V [threshold $template output_threshold_pct_$first $vdd] \
@@ -441,11 +454,11 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
         EDGE $edge IN_EDGE $input_edge \
         START_V $start \
         END_V [number [expr {[dict get $arc end] ? $vdd : 0.0}]] \
-        RAMP_DONE [ramp_done $input_edge $vdd] \
         IN_V [threshold $template input_threshold_pct_$input_edge $vdd]]
     set start ""
     if {[dict get $arc timing_type] eq "three_state_enable"} {
         set name enable
+        dict set point_tokens INPUT_PASSED [trigger_passed $template $input_edge $vdd]
         set opposite [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
         switch -- [dict get $sizing enable_start] {
             bus {
@@ -472,6 +485,7 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
     } else {
         # a disable from 0 (edge rise, 0 to Z) holds the output above ground
         set name disable
+        dict set point_tokens RAMP_DONE [ramp_done $input_edge $vdd]
         set offset [expr {[dict get $sizing disable_hold_fraction] * $vdd}]
         dict set tokens HOLD_V [number [expr {$edge eq "rise" ? $offset : $vdd - $offset}]]
         set fraction [dict get $sizing disable_current_fraction]

@@ -46,6 +46,15 @@ proc ::lagchar::read_record {path fields} {
     return $record
 }
 
+# A record as one "set field value" line per field, under a title comment
+proc ::lagchar::write_record {path title record} {
+    set text "# $title, written by lagchar\n"
+    dict for {field value} $record {
+        append text "set $field [list $value]\n"
+    }
+    write_atomic $path $text
+}
+
 # Records of one stage (BUILD/STAGE/*.tcl) in some build folders
 proc ::lagchar::stage_records {builds stage fields} {
     set paths {}

@@ -625,12 +625,6 @@ proc ::lagchar::offgrid::corner {config name build {which list}} {
 
     set record [dict create corner $name commit [::lagchar::commit_label] cells $cells \
         added $added left_out $left_out passes $passes points $points]
-    set path [record_path $build $name]
-    file mkdir [file dirname $path]
-    set text "# off-grid check of $name, written by lagchar\n"
-    foreach field {corner commit cells added left_out passes points} {
-        append text "set $field [list [dict get $record $field]]\n"
-    }
-    ::lagchar::write_atomic $path $text
+    ::lagchar::write_record [record_path $build $name] "off-grid check of $name" $record
     return $record
 }

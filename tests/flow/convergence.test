@@ -162,4 +162,48 @@ dict for {name place} $listed {
     }
 }
 
+# A stop at the input's trigger against a stop at the end of the ramp
+
+# The same single-point deck with each stop moved back to the end of its
+# input ramp must give every delay and slew to the last printed digit: the
+# slowest slew and the smallest load of a negative nor2_1 B fall, of the
+# a21oi_2 B1 arc and of the ebufn_2 enable rise.
+set late_jobs {}
+set late_pairs {}
+foreach {cell id} {
+    sky130_fd_sc_hd__nor2_1 Y_B_A0
+    sky130_fd_sc_hd__a21oi_2 Y_B1_A10_A20
+    sky130_fd_sc_hd__ebufn_2 Z_TE_B_enable_A1
+} {
+    set rows [dict get $flow plan $cell arcs $id rows]
+    set early [point_job $flow $cell $id [expr {$rows - 1}] 0 "$cell/$id/stop_early" {}]
+    set late $early
+    dict set late name "$cell/$id/stop_late"
+    dict set late deck [string map [list \
+        [::lagchar::deck::trigger_passed $template rise [dict get $corner vdd]] [::lagchar::deck::ramp_done rise [dict get $corner vdd]] \
+        [::lagchar::deck::trigger_passed $template fall [dict get $corner vdd]] [::lagchar::deck::ramp_done fall [dict get $corner vdd]]] \
+        [dict get $early deck]]
+    lappend late_jobs $early $late
+    lappend late_pairs $cell $id
+}
+set late_results [::lagchar::pool::run $late_jobs -build [dict get $flow build]]
+
+foreach {cell id} $late_pairs {
+    test convergence-stop-early-$cell-$id "$cell $id at the slowest slew: a stop at the trigger moves no value" -body {
+        set early [dict get $late_results "$cell/$id/stop_early"]
+        set late [dict get $late_results "$cell/$id/stop_late"]
+        if {[dict get $early status] ne "ok" || [dict get $late status] ne "ok"} {
+            error "runs failed: [dict get $early reason] [dict get $late reason]"
+        }
+        set moved {}
+        dict for {name value} [dict get $late values] {
+            if {[regexp {_(delay|slew)_} $name] && [dict get $early values $name] != $value} {
+                lappend moved "$name [dict get $early values $name] against $value"
+            }
+        }
+        puts "stop early $cell $id: [dict get $late values] (late)"
+        list [llength [dict keys [dict get $late values] *_delay_*]] $moved
+    } -match glob -result {[12] {}}
+}
+
 cleanupTests
