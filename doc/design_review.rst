@@ -128,6 +128,11 @@ Found while building
      - The corners keep the plan's 0.6 V, and ``doc/method.rst`` (Body bias) gives the arithmetic. The oxide field at the corners has not been worked out.
      - Not covered by a test.
 
+   * - B9
+     - With the points of the midpoint sweep, CI ran past its hour: in the run of 5ea0460 the cold tt corner took 370.8 s and ss 763.8 s (275.0 and 477.1 s at b66d1b4), and the run was stopped before its flow tests. Most of the time went into the slowest input slews, where every run went on to the end of a ramp of up to 8.3 ns at steps of a few picoseconds long after its output had settled.
+     - Delay and enable runs stop once the input has passed its 50% trigger by a hundredth of the swing and the output has settled. A disable keeps its stop at the end of the ramp. The libraries of tt_025C_1v80 and ss_100C_1v60 came out byte for byte as before, with 18% and 24% less ngspice CPU time.
+     - ``convergence-stop-early-*`` in ``tests/flow/convergence.test`` (three slow points run both ways, every value to the last digit), ``deck-arc-1`` and ``deck-stop-4`` in ``tests/deck.test``, and the stage times of the CI runs in the closing notes.
+
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 
 Cases from the second reading of the plan
@@ -181,7 +186,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
    * - R3
      - A ``stop when`` on the disable current alone would end a run from 1 at the slowest slew before its trigger, because the current falls to a tenth before the input's 50% point (our tt table had -46.47 ps there with Z held at 10% of the swing, and has -101.24 ps at half the swing). The disable step followed an irrelevant load. In our study run at the middle slew and 128 fF, a 10 ps step read 89.34 ps from 0 where a 0.1 ps reference read 88.63 ps (Z held at 10% of the swing).
      - other
-     - Every stop waits for the end of its input ramp, the disable step leaves out the load, and disable points join the convergence list.
+     - Every stop waits for the end of its input ramp (since B9, delay and enable runs for their input's trigger), the disable step leaves out the load, and disable points join the convergence list.
      - The negative-delay case ``three_state-disable-negative-delay`` in ``tests/flow/three_state.test`` (ebufn_2 disable from 1 at the slowest slew), the stop lines checked in ``tests/deck.test`` (``deck-arc-1``), the load-free disable step in ``deck-arc-2`` and ``deck-timing-11``, and the disable at the middle slew and 128 fF from both levels in ``tests/flow/convergence.test``.
    * - R4
      - Constant-speed mode came before the ring that its bisection needs.

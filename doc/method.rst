@@ -37,7 +37,7 @@ A delay deck runs one arc at one side state over the whole grid in one ngspice p
 
 The circuit is parsed once. Each point sets the load capacitor and the input ``pwl`` with ``alter``, and runs two transients, the input rising from its DC state and then falling from its DC state, so internal nodes start where a long-held input leaves them. In a probe of the extracted a21oi_2 at tt_025C_1v80 (A1 to Y rise, 10 ps slew, 1.26 fF), starting the falling edge from the end of the rising one gave 65.8 ps against 71.4 ps from the DC state, because the node between the pull-up pfets had not finished discharging. We do not use ``alterparam`` with ``reset``, because ``reset`` parses the circuit again and also drops a ``stop`` condition.
 
-The input is a straight ramp whose full swing takes the library slew divided by 0.6, which we derive from the driver waveform and check against the thresholds. Each transient stops (``stop when``) once its input ramp has ended and its output is inside the 10% band of the rail it is heading for. The stop waits for the ramp because some delays are negative: an ebufn_2 disable from 1 at the slowest slew has its current at a tenth before the enable input's 50% point, and a stop on the current alone would end the run before the trigger of its ``meas``. The settled window of a point is the ramp plus four time constants of a bound on the output resistance into the load (20 kOhm at tt, 40 kOhm at ss), and a run starts with four times that, which costs nothing when it stops early. The load alone does not size every window, because fa_1 takes about 0.4 ns inside before SUM moves at all. A point whose output is not in its band when its window ends runs again with the window four times longer, up to four runs in all. A point whose measure fails, or whose output is still unsettled after the last run, fails the whole deck, and its cell is left out of the corner with the deck and reason printed.
+The input is a straight ramp whose full swing takes the library slew divided by 0.6, which we derive from the driver waveform and check against the thresholds. Each delay and enable transient stops (``stop when``) once its input has passed its 50% trigger by a hundredth of the swing and its output is inside the 10% band of the rail it is heading for. Every crossing that the measures read then lies inside the run, and the rest of a slow ramp would cost time without moving a value. The stop waits for the trigger because some delays are negative: nor2_1 B to Y falls before its input's 50% point at slow slews, and a stop on the output alone would end the run before the trigger of its ``meas``. A disable transient waits for the end of its ramp, because its delay reads the last crossing of its current, and an ebufn_2 disable from 1 at the slowest slew has its current at a tenth before the enable input's 50% point. Until commit 5ea0460 every run waited for the end of its ramp. The earlier stop wrote the tt_025C_1v80 and ss_100C_1v60 libraries byte for byte as before and cut their ngspice CPU time from 700 to 576 s and from 1419 to 1079 s, most of it at the slowest slews (one 5 ns row of the ss a21oi_2 B1 deck from 13.2 to 8.1 s). ``convergence-stop-early-*`` in ``tests/flow/convergence.test`` runs three slow points both ways and requires every value to the last printed digit. The settled window of a point is the ramp plus four time constants of a bound on the output resistance into the load (20 kOhm at tt, 40 kOhm at ss), and a run starts with four times that, which costs nothing when it stops early. The load alone does not size every window, because fa_1 takes about 0.4 ns inside before SUM moves at all. A point whose output is not in its band when its window ends runs again with the window four times longer, up to four runs in all. A point whose measure fails, or whose output is still unsettled after the last run, fails the whole deck, and its cell is left out of the corner with the deck and reason printed.
 
 The largest time step of a transient is a tenth of the shorter of the input ramp and the output edge expected from the cell's own drive, never more than 10 ps. The expected edge is 2.2 R C, with C the load plus 2 fF. R comes from the extracted netlist. The nfets between the output and VGND form a resistor network for the falling edge, and the pfets between the output and VPWR one for the rising edge, each device counted in squares (W/L). A device whose gate is a side input held at the level that turns it off is left out, and every other device counts as fully on, so R can only come out low. Series and parallel devices combine as resistors do, which puts the two stacked pullup pfets of nor2_1 at 3.3 squares and its one switching nfet at 4.3. R is the corner's resistance per square divided by the squares. At tt that is 3.2 kOhm per nfet square and 14 kOhm per pfet square, about a 3.5th of the least that the slews of our tt tables give (11.1 to 13.7 kOhm per nfet square and 49.5 to 50.4 kOhm per pfet square over every built arc, from the slope of the slew over the two largest loads at the fastest input). At ss it is 5.3 and 19.6 kOhm, a 3.5th of the least there (18.5 and 68.6 kOhm). The margin is needed because ``meas`` interpolates linearly between time points, so a crossing needs about ten points in each output time constant. The rising and falling transients of a point each take the step of their own edge. For slow inputs the drive estimate is far too short, because the output then follows its input, and at ss, whose slews reach 5 ns, it made the corner cost eight times tt. So the rows after the first step by a 25th of the output slew that the same load and edge gave at the fastest slew, where that is longer than the drive rule's step, and never by more than the ramp rule's. The first row keeps its slews in ngspice variables for the others. An output edge never got much faster as its input slowed: the least ratio of any output slew in our tt and ss tables to the one at the fastest slew was 0.94. A bound from the row just before is tighter still, and it moved small delays at the slowest slew past 0.05 ps (mux2i_1 A0 fall at 1.5 ns, 0.14 ps off), so we do not use it. ngspice's own tolerances stay at their defaults. In the study of this repair, tighter ones (``chgtol`` of 1e-16 and 1e-17, ``trtol`` of 1) moved no value toward the reference, and a larger step with ``reltol`` 1e-5 and ``chgtol`` 1e-17 converged at about the same cost.
 
