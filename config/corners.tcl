@@ -62,7 +62,8 @@ set cells {
 # were added by its runs at the corners named. Points that a run added on
 # its way to leaving a cell out are not kept, because they mend no written
 # table: at ss_100C_1v60 the sweep leaves fa_1 out, and its SUM from A
-# points stay in that run's record alone.
+# points stay in that run's record alone. A cell of a corner's
+# cells_left_out is neither built nor judged there.
 set tt_refine {
     {sky130_fd_sc_hd__a21oi_2 Y B1 index_1 {0.4665270 1.0753715}
         "signoff arcs at tt read the kit grid 7.2% low between slews 0.65 and 1.5 ns\

@@ -93,7 +93,7 @@ A miss adds a whole row or column to the pin pair's grid, at the midpoint that t
 
 The check runs in two ways. ``bin/lagchar offgrid`` is the midpoint sweep over every cell at every corner. It costs about three quarters of a corner for its first set of direct runs, so it runs outside CI. The points it adds go into ``config/corners.tcl`` with their reason, in the list of the corner's base (``tt_refine`` or ``ss_refine``), which every corner on that base shares. A corner and its base then always have the same grid, so a ratio file can pair every point, and ``characterise-base-grid-1`` in ``tests/characterise.test`` compares every index vector of every corner with its base's. A sweep starts from the points of the list, so a pair whose cell one run had to leave out may gain two more points per axis in the next. The sweep runs again after each change of the lists, until its run at every corner passes on its first pass or leaves out only a cell that more points cannot mend. In CI, ``bin/lagchar run`` repeats the check for nor2_1 and fa_1 at both aged corners, ``tests/flow/offgrid.test`` judges their written tables again and fails on any miss, and CI fails when a pending row names ``offgrid``.
 
-The first sweep (commit f358d71) started from the lists of the aged-corner check and of signoff's earlier draws. Its first pass missed 29 of 7160 values at tt_025C_1v80, 56 at tt_025C_1v80_nbti10y, 17 and 13 at the two bias corners, and 145 and 159 of 7364 at ss_100C_1v60 and ss_100C_1v60_nbti10y. Most of the points it added are slews of 0.38 ns and more, where delays and slews bend most between grid points. At the ss corners it left a21oi_2 and clkinv_8 out, and fa_1 too at fresh ss, and at tt_025C_1v80_nbti10y it left clkinv_8 out. With the points of those runs in the lists, the sweeps of 2d21147, f99350f and 8de7dc1 added more, and the sweep of 68b32e3 (``reports/offgrid.md``) passed on its first pass with no point added at five corners. The worst point of each used 89% (tt_025C_1v80_rbb0v30) to 99% (ss_100C_1v60_nbti10y, nor2_1 B fall at 4.39 ns and 5.7 fF, -4.97%) of its bound. At ss_100C_1v60 it left fa_1 out again. There the default SUM from A rise transition takes the slew of the slowest side state, and the slowest state changes between B0 CIN1 and B1 CIN0, whose delays lie within 2 ps while their slews differ by 9 ps, so the table jumps between grid points and more points cannot mend it (72.78 against 68.31 ps, +6.54%, at 0.717 ns and 1.53 fF). The fresh ss corner leaves fa_1 out (``cells_left_out`` in ``config/corners.tcl``) and the pending list names it. Its points from that run stay in the run's record, because they mend no written table. The tt list now adds 26 points to the kit grids, 18 of them from the sweep, and the ss list 47, 33 from the sweep.
+The first sweep (commit f358d71) started from the lists of the aged-corner check and of signoff's earlier draws. Its first pass missed 29 of 7160 values at tt_025C_1v80, 56 at tt_025C_1v80_nbti10y, 17 and 13 at the two bias corners, and 145 and 159 of 7364 at ss_100C_1v60 and ss_100C_1v60_nbti10y. Most of the points it added are slews of 0.38 ns and more, where delays and slews bend most between grid points. At the ss corners it left a21oi_2 and clkinv_8 out, and fa_1 too at fresh ss, and at tt_025C_1v80_nbti10y it left clkinv_8 out. With the points of those runs in the lists, the sweeps of 2d21147, f99350f and 8de7dc1 added more, and the sweep of 68b32e3 (``reports/offgrid.md``) passed on its first pass with no point added at five corners. The worst point of each used 89% (tt_025C_1v80_rbb0v30) to 99% (ss_100C_1v60_nbti10y, nor2_1 B fall at 4.39 ns and 5.7 fF, -4.97%) of its bound. At ss_100C_1v60 it left fa_1 out again. There the default SUM from A rise transition takes the slew of the slowest side state, and the slowest state changes between B0 CIN1 and B1 CIN0, whose delays lie within 2 ps while their slews differ by 9 ps, so the table jumps between grid points and more points cannot mend it (72.78 against 68.31 ps, +6.54%, at 0.717 ns and 1.53 fF). The fresh ss corner no longer builds fa_1 (``cells_left_out`` in ``config/corners.tcl``, which a build and the sweep both skip), and the pending list names it. Its points from that run stay in the run's record, because they mend no written table. The tt list now adds 26 points to the kit grids, 18 of them from the sweep, and the ss list 47, 33 from the sweep.
 
 Signoff draws one grid point and one point between grid points per table, and its default draw passes by construction, because the grids gained points where it once failed. Draws with other seeds and a draw of 60 random points between the grid points of tt_025C_1v80_nbti10y found nine points more than 5% off on the grids before the sweep (clkinv_8 at the aged ss and the 0.3 V bias corners, mux2i_1 A1 at the aged tt corner, and the ebufn_2 enable rise slew at a grid point of the aged tt corner, which was the enable start). Each is a fixed case of ``tests/flow/offgrid.test`` (``offgrid-case-*``) that judges the written table against a direct run at that exact point, with the same bound.
 

@@ -547,11 +547,29 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
     lassign [prepare $config $name $build $added] corner template
     set sizing [dict get $config sizing]
 
+    # A cell that one of our own checks left out of this corner is not built
+    set skipped {}
+    set built {}
+    dict for {cell reason} [cells_left_out $corner] {
+        if {$cell in [dict get $corner cells]} {
+            dict set skipped $cell $reason
+        }
+    }
+    foreach cell [dict get $corner cells] {
+        if {![dict exists $skipped $cell]} {
+            lappend built $cell
+        }
+    }
+    dict set corner cells $built
+
     lassign [jobs $template $corner $sizing] jobs plan
     set results [::lagchar::pool::run $jobs -build $build]
     lassign [assemble $template $corner $plan $results] cells left_out
     lassign [leave_out_groups $corner $cells] cells arcs_left_out
-    dict for {cell reason} [dict merge [cells_left_out $corner] [dict get $added left_out]] {
+    dict for {cell reason} $skipped {
+        dict lappend left_out $cell $reason
+    }
+    dict for {cell reason} [dict get $added left_out] {
         if {[dict exists $cells $cell]} {
             dict unset cells $cell
             dict lappend left_out $cell $reason

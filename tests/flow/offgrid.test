@@ -54,6 +54,24 @@ dict for {name corner} [dict get $offgrid_config corners] {
     } -result {}
 }
 
+# A cell that the sweep left out of a corner signoff does not judge
+dict for {name corner} [dict get $offgrid_config corners] {
+    if {![dict exists $corner cells_left_out]} {
+        continue
+    }
+    test offgrid-cells-left-out-$name "$name: a cell the sweep left out is neither built nor written and stands on the pending list" -body {
+        set summary [::lagchar::read_text [file join $offgrid_build report $name.summary]]
+        set wrong {}
+        foreach cell [dict keys [dict get $corner cells_left_out]] {
+            if {$cell in [dict get $summary cells_written] || [dict exists $summary decks_per_cell $cell]
+                    || ![dict exists $summary left_out $cell] || "left_out:$name/$cell" ni [offgrid_pending]} {
+                lappend wrong $cell
+            }
+        }
+        set wrong
+    } -result {}
+}
+
 # Points where signoff's draws with other seeds, and a draw of 60 random
 # points between the grid points of tt_025C_1v80_nbti10y, read a table more
 # than 5% off a direct run. Each is judged again at that exact point: corner,
