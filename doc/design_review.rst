@@ -130,7 +130,7 @@ Found while building
 
    * - B9
      - With the points of the midpoint sweep, CI ran past its hour: in the run of 5ea0460 the cold tt corner took 370.8 s and ss 763.8 s (275.0 and 477.1 s at b66d1b4), and the run was stopped before its flow tests. Most of the time went into the slowest input slews, where every run went on to the end of a ramp of up to 8.3 ns at steps of a few picoseconds long after its output had settled.
-     - Delay and enable runs stop once the input has passed its 50% trigger by a hundredth of the swing and the output has settled. A disable keeps its stop at the end of the ramp. The libraries of tt_025C_1v80 and ss_100C_1v60 came out byte for byte as before, with 18% and 24% less ngspice CPU time.
+     - Delay and enable runs stop once the input has passed its 50% trigger by a hundredth of the swing and the output has settled. A disable keeps its stop at the end of the ramp. The libraries of tt_025C_1v80 and ss_100C_1v60 came out byte for byte as before, with 18% and 24% less ngspice CPU time. The fresh ss corner no longer builds fa_1, which the sweep left out there and no written table uses.
      - ``convergence-stop-early-*`` in ``tests/flow/convergence.test`` (three slow points run both ways, every value to the last digit), ``deck-arc-1`` and ``deck-stop-4`` in ``tests/deck.test``, and the stage times of the CI runs in the closing notes.
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).

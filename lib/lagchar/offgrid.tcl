@@ -518,8 +518,7 @@ proc ::lagchar::offgrid::read_record {build name} {
     if {![file exists $path]} {
         return [dict create added {} left_out {}]
     }
-    lassign [::lagchar::file_variables $path {added left_out}] added left_out
-    return [dict create added $added left_out $left_out]
+    return [::lagchar::read_record $path {added left_out}]
 }
 
 # What a characterisation takes from the last record: refinements in the

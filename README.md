@@ -13,7 +13,7 @@ make lib     # the default characterisation, build/lib/CORNER.lib
 make test    # unit tests, a characterisation from a clean build/, the flow tests and the sign-off
 ```
 
-`make test` ends with one line, `N passed, M failed`. To keep CI within its hour, `make test` takes the two steps that the plan allows, in its order. The convergence test runs 18 of its 36 fixed reference points (`plan:budget:convergence_points` in `signoff/pending`), and the characterisation runs with `-ci yes`, which builds the aged ss corner for nor2_1, fa_1, ebufn_2 and clkinv_8 alone (`ci_cells` in `config/corners.tcl`; clkinv_8 joins the plan's sample because the Yosys mapping check needs an inverter). `make lib` builds every cell at every corner. Its flow tests include the Yosys mapping check: every written library, the corners left out included, must be read by `yosys-abc` and must map `synth/adder_mux.v` into a netlist that Yosys proves equal to the RTL (see `synth/README.md`).
+`make test` ends with one line, `N passed, M failed`. To keep CI within its hour, `make test` takes the two steps that the plan allows, in its order. The convergence test runs 19 of its 37 fixed reference points (`plan:budget:convergence_points` in `signoff/pending`), and the characterisation runs with `-ci yes`, which builds the aged ss corner for nor2_1, fa_1, ebufn_2 and clkinv_8 alone (`ci_cells` in `config/corners.tcl`; clkinv_8 joins the plan's sample because the Yosys mapping check needs an inverter). `make lib` builds every cell at every corner, but for fa_1 at ss_100C_1v60, which the midpoint sweep left out (`left_out:` in `signoff/pending`). Its flow tests include the Yosys mapping check: every written library, the corners left out included, must be read by `yosys-abc` and must map `synth/adder_mux.v` into a netlist that Yosys proves equal to the RTL (see `synth/README.md`).
 
 `make bench` times a cold and a warm run of tt_025C_1v80 (`BENCH_CORNERS` names other corners) and writes `reports/runtime.md`. It is a benchmark, and nothing in CI fails on its times.
 
