@@ -31,6 +31,13 @@ proc flow_corner {name} {
     set corner [::lagchar::characterise::stress $corner $template $build]
     set sizing [dict get $config sizing]
     lassign [::lagchar::characterise::jobs $template $corner $sizing] jobs plan
+
+    # A cell left out of the corner has no built decks to take from the cache,
+    # and a test runs its own decks of it
+    set skipped [::lagchar::characterise::cells_left_out $corner]
+    set jobs [lmap job $jobs {
+        expr {[dict exists $skipped [lindex [split [dict get $job name] /] 0]] ? [continue] : $job}
+    }]
     set results [::lagchar::pool::run $jobs -build $build]
     return [dict create build $build corner $corner template $template sizing $sizing \
         jobs $jobs plan $plan results $results]
