@@ -217,7 +217,7 @@ The third review read the plan as the second review of the product changed it an
      - A shift bound at the largest shift of the shift-method study (150 mV) refused the test profile's own 150.07 mV, and a bound inside the law would have turned the Ea fault into an error.
      - serious
      - The study runs to 200 mV, the bound sits there and is applied by the stress stage after the law.
-     - Step 6, second part. Pending: ``plan:check:shift_bound``.
+     - ``::lagchar::stress::check_bound``, called by the stress stage after ``select``. ``stress-bound-2`` refuses 201 mV and takes 199 and 200 mV, ``stress-bound-3`` and ``-4`` name the right device in both orders, ``stress-bound-8`` passes the test profile's 150.07 mV, ``stress-bound-7`` refuses the Ea = 0 record, and ``tests/flow/shift_bound.test`` stops a real run on it before any deck but the operating point. ``tests/flow/shift_method.test`` runs the study to 200 mV (``reports/shift_method.md``). The Ea fault is still caught on its value by ``tests/stress.test``.
    * - C2
      - clkinv_8 had the slew 0.988 ns at both bias corners but not at tt_025C_1v80, so their tables were 8 by 7 against 7 by 7 and a ratio file paired by position would meet the fresh 1.5 ns row with the biased 0.988 ns one.
      - serious
@@ -232,7 +232,7 @@ The third review read the plan as the second review of the product changed it an
      - A load check that only forbids a fall passes the flat rows of a load on a dangling node.
      - serious
      - Delay and slew must rise with every load step by more than the convergence bound, and disable tables must be flat within it.
-     - Step 6, second part. Pending: ``plan:check:tables_against_load``.
+     - ``::lagchar::measure::load_steps``, run on every deck's values before they are cached. ``measure-loads-1`` fails the probe's flat row, ``measure-loads-2`` and ``-3`` steps just past and just inside 0.05 ps and 0.1%, ``measure-loads-4`` and ``-5`` a falling delay or slew at the first or last step, ``measure-loads-8`` and ``-9`` the disable rows within and just past the bound either way (``tests/measure.test``). Every table of the CI run of dd52fa7 meets the rule, its least rise 2.4 times its bound (fa_1 A to SUM at ss_100C_1v60_nbti10y, 5 ns).
    * - C5
      - The budget ran past 55 minutes, and its last step left ``present`` rows where ``SIGNOFF PASS`` was required.
      - serious
@@ -242,4 +242,46 @@ The third review read the plan as the second review of the product changed it an
      - ``make test`` deleted the build folder before any lock inside it could be taken.
      - other
      - The lock file sits beside the build folder, and ``make test`` takes it before its clean stage.
-     - Step 6, second part. Pending: ``plan:stage:build_folder_lock``.
+     - ``lib/lagchar/lock.tcl``, taken by ``tests/run.tcl`` before its clean stage and by ``bin/lagchar`` after its input checks. ``cli-lock-5`` starts ``tests/run.tcl`` on a held folder and finds it stopped with one line and the folder kept. ``cli-lock-1`` to ``-4`` and ``run-control-second`` and ``run-control-same-moment`` in ``tests/flow/run_control.test`` cover a held, an ended, a garbled and an inherited lock.
+
+Probes of the second review of the product
+------------------------------------------
+
+The second review tried a new user's runs with nor2_1 at tt_025C_1v80 and tt_025C_1v80_nbti10y. Each probe now has its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - probe
+     - what the run does now
+     - tests
+   * - stress profile with Ea = 0
+     - refused by the stress stage with one line (X0 at 2845.6 mV against 200 mV), before any deck of the corner
+     - ``stress-bound-*`` in ``tests/stress.test``, ``shift_bound-stop`` and ``shift_bound-decks`` in ``tests/flow/shift_bound.test``
+   * - ngspice not on the PATH
+     - one line and exit 1 before the build folder is touched, the earlier library and cache kept
+     - ``cli-tools-1``, ``run-control-no-ngspice``
+   * - a second run on the same build folder
+     - stops with one line naming the holder, and the first run ends well
+     - ``cli-lock-1``, ``run-control-second``, ``run-control-same-moment``
+   * - a read-only build folder and a file-system error while characterising
+     - one line naming the operation and the file, exit 1, the trace in a log file
+     - ``run-control-read-only``, ``run-control-cache-read-only``, ``cli-error-1``
+   * - a load on a dangling node
+     - the deck fails with a line naming the point
+     - ``measure-loads-1``
+   * - a deck on a missing model
+     - the other cells are written, each failure printed once, exit 1
+     - ``run-control-failed-deck``
+   * - an edited and a truncated cache entry
+     - deleted, run again and named in one line
+     - ``cache-checksum-2`` to ``-7`` in ``tests/cache.test``
+   * - a warm run spent 4.4 s in Magic
+     - extraction is cached, and a warm run starts no Magic
+     - ``extract-cache-*`` in ``tests/extract.test``, ``run-control-warm``, ``warm_cache_runs_no_magic`` in ``make test``
+   * - the stress profile was checked after 4 to 5 s of Magic
+     - checked with the other inputs, before extraction
+     - ``cli-profile-1`` to ``-6``
+
+The checks that held on that code keep their tests: an unknown cell and corner (``cli-cell-1``, ``cli-corner-1``), process ``nokit`` (``cli-kit-1``), a config that is not Tcl (``cli-config-1``, ``-4``), an empty PDK_ROOT (``cli-kit-3``), Magic missing (``cli-tools-2``), a non-numeric A, a negative time, a missing or unknown key and an unknown stress pin (``cli-profile-1`` to ``-5``), TERM and KILL halfway (``run-control-term``, ``run-control-kill``), two runs started at the same moment (``run-control-same-moment``), and a warm rerun that starts no ngspice and writes the same library (``run-control-warm``, and ``warm_cache_*`` in ``make test``).

@@ -65,7 +65,9 @@ Threshold shift
 
 Every transistor of a per-corner netlist is driven through a voltage source in series with its gate, valued by a subcircuit parameter named after the device (``dvt_X0``, 0 by default). A positive value raises the threshold magnitude, so the source raises a pfet gate by it and lowers an nfet gate. NMOS values stay at 0 until PBTI is added. ``build/netlists/CORNER/CELL.spice`` carries the corner's values as the parameter defaults, so a plain ``.include`` of it gives the aged cell, and the fresh corners use these netlists with every default at 0. The parser reads a device behind its source as it reads the plain device, so the extraction check and the drive estimate of the step rule see the same cell.
 
-We chose the series source over an instance ``delvto`` by simulating one sky130_fd_pr__pfet_01v8_hvt of the most common size in the six cells (W = 1 um, L = 0.15 um) with each (``decks/pfet_iv.sp``, ``reports/shift_method.md``). A shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs, so each way is judged against the fresh curve moved that way. Id must agree within 1% wherever it is above 1 nA, and the constant-current threshold, taken where the drain current is 100 nA times W/L, must move by dVt within 1 mV. The series source gives the moved curve to rounding error at 50 and 150 mV and both drain voltages. The ``delvto`` of the BSIM4 device inside the kit's subcircuit, set with ``alter``, moves the threshold by 92 to 93% of dVt, so it misses by 4.1 to 4.2 mV and 5.6 to 6.4% of Id at 50 mV and by 10.3 to 11.1 mV and 15.2 to 18.1% at 150 mV. ``tests/flow/shift_method.test`` runs the study again.
+We chose the series source over an instance ``delvto`` by simulating one sky130_fd_pr__pfet_01v8_hvt of the most common size in the six cells (W = 1 um, L = 0.15 um) with each (``decks/pfet_iv.sp``, ``reports/shift_method.md``). A shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs, so each way is judged against the fresh curve moved that way. Id must agree within 1% wherever it is above 1 nA, and the constant-current threshold, taken where the drain current is 100 nA times W/L, must move by dVt within 1 mV. The series source gives the moved curve to rounding error at 50, 150 and 200 mV and both drain voltages. The ``delvto`` of the BSIM4 device inside the kit's subcircuit, set with ``alter``, moves the threshold by 92 to 94% of dVt, so it misses by 4.1 to 4.2 mV and 5.6 to 6.4% of Id at 50 mV, by 10.3 to 11.1 mV and 15.2 to 18.1% at 150 mV, and by 12.4 to 13.7 mV and 19.0 to 22.9% at 200 mV. ``tests/flow/shift_method.test`` runs the study again.
+
+Outside the shifts that the study compared, the series source is unchecked, so the stress stage refuses a record in which any device shifts by more than the study's largest shift (200 mV) or by less than 0. The run stops with one line naming the profile, the cell, the device and its shift, after the law has given its value and before any deck of the corner runs. The law itself has no bound, so a wrong constant still shows as a value (the Ea fault gives 14.56 V). The example profile with Ea = 0 gives 2.846 V at 1.8 V, more than the supply, and stops there. The test profile gives 150.07 mV and passes.
 
 The instrumented netlists should leave the fresh tables where they were. ``tests/flow/instrument.test`` compares one arc of every cell at four grid points of tt and ss with the plain extracted netlist, against 0.01 ps. Nine of the twelve cases pass. mux2i_1 at tt (0.015 ps) and fa_1 at tt (0.028 ps) and ss (0.064 ps) move further, because the added gate nodes change the time steps that ngspice takes. Over whole libraries 65 of 12094 tt values and 398 of 11808 ss values moved by more than 0.01 ps, the largest 0.041 ps at tt and 0.083 ps at ss, inside the step rule's own 0.05 ps or 0.1%. The three cases stand on the pending list.
 
@@ -124,7 +126,20 @@ The library corners stop at RBB = 0.6 V, which the plan sets as the limit of the
 Cache and pool
 --------------
 
-A result is cached under the SHA-256 of the deck text, every file it reads through ``.include`` and ``.lib``, the ``.spiceinit``, the ngspice version line and the stress record. Entries are written to a temporary name and renamed, and an entry that does not parse is deleted, run again and counted. Two workers run at once, each in its own folder with ``set num_threads=1`` and ``OMP_NUM_THREADS=1``, and a failed deck is never cached.
+A result is cached under the SHA-256 of the deck text, every file it reads through ``.include`` and ``.lib``, the ``.spiceinit``, the ngspice version line and the stress record. Entries are written to a temporary name and renamed, and each carries the SHA-256 of its key and values. An entry that does not parse, lacks a field or fails its checksum is deleted, run again, counted in the corner's summary and named in one line on stderr. Two workers run at once, each in its own folder with ``set num_threads=1`` and ``OMP_NUM_THREADS=1``, and a failed deck is never cached. Each ngspice runs under ``setpriv --pdeathsig KILL``, so it ends with the run that started it, even a killed one.
+
+Extraction is cached per cell under ``build/cache/extract``, keyed by the SHA-256 of the kit GDS, the Magic script, the kit's magicrc and technology file, Magic's version and the cell name. The entry is Magic's raw netlist with a checksum, and a damaged entry is deleted and extracted again with one line. Only the cells without an entry go to Magic, so a warm run starts neither Magic nor ngspice.
+
+How a run fails
+---------------
+
+Before the build folder is touched, ``bin/lagchar`` checks the config, the corners and cells, the kit (its SPICE, GDS, magicrc and models, each corner's process section and its base's Liberty with matching supply and temperature), every stress profile with the pins of its states, and the tools (ngspice with its version line, ``setpriv``, ``sha256sum``, GNU ``time``, and Magic where the command extracts). A fault stops the run with one line and exit status 1, and an earlier library and cache stay as they were.
+
+One run holds a build folder at a time through ``BUILD.lock`` beside it, which names the process and its start time. A second run stops with one line naming the holder. A lock whose process has ended, or that names none, is taken over with a line that says so. A run started by the holder, as ``make test`` starts ``bin/lagchar``, runs under its lock. ``make test`` takes the lock before its clean stage deletes the folder.
+
+Past the input checks every error reaches the user as one line that names the operation (``extract``, ``characterise CORNER``) and the file, and exit status 1. The Tcl trace goes to ``build/log/lagchar-TIME-PID.log``, or beside the build folder when the folder cannot be written. An error inside the pool stops it: no new deck starts, the running ones finish, and the error is raised. A deck that fails leaves its cell out of the corner, its reason printed once by the pool. The run goes on, writes every cell whose decks all passed and then exits with status 1. A run that is stopped (TERM or KILL) leaves its complete cache entries and no ngspice process, and the next run takes them up.
+
+A table must also follow its load. At every slew, delay and slew must rise with each step of load by more than the convergence bound (0.05 ps or 0.1% of the larger of the two values, whichever is larger), and a three-state disable delay must stay within that bound from one load to the next. A deck that breaks this fails with a line naming the point, and is not cached. A load on a dangling node gave the same 55.7 ps at all seven loads of a probe, which a rule against a fall alone would pass.
 
 Parts not built yet
 -------------------

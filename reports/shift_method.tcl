@@ -126,7 +126,8 @@ proc ::shift_method::main {arguments} {
     lappend lines "A threshold shift of dVt is what a measurement sees as the Id(Vgs) curve moved by dVt along Vgs,\
         so each curve is compared with the fresh one moved that way, Id_ref(Vgs) = Id_fresh(Vgs + dVt). The fresh\
         curve is swept up to +[expr {[dict get $plan fresh_top_mv] / 1000.0}] V so that this reference is simulated\
-        at every point." ""
+        at every point. The largest shift, [millivolts [::lagchar::shift::largest_compared]] mV, is the bound of the\
+        stress stage, which stops a run whose stress record shifts any device further." ""
     lappend lines "## Criterion" ""
     lappend lines [format "Id must agree with the reference within %.0f%% wherever |Id_ref| is above %.0f nA. The\
         threshold is taken at constant current, where |Id| = %.0f nA x W/L = %.0f nA, with log|Id| interpolated\

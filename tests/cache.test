@@ -176,31 +176,67 @@ test cache-memo-3 {same size written in the second it was hashed} -body {
     }
 } -result {1 1}
 
-# Garbled entries
+# Stored and faulty entries
 
 set cache_entries [file join $cache_scratch entries]
 set cache_entry_key [string repeat 5a 32]
-set cache_entry_values {p0_0_delay_rise 1.8105e-11 p0_0_slew_rise 2.2e-11}
+set cache_entry_values {p0_0_delay_rise 18.11e-12 p0_0_slew_rise 22.4e-12}
+set cache_entry_path [::lagchar::cache::path $cache_entries $cache_entry_key]
 
-proc cache_garbled {text} {
-    set path [::lagchar::cache::path $::cache_entries $::cache_entry_key]
-    ::lagchar::cache::store $::cache_entries $::cache_entry_key $::cache_entry_values "log line"
-    ::lagchar::write_atomic $path $text
-    set garbled [cache_count garbled]
-    set misses [cache_count misses]
-    set entry [::lagchar::cache::fetch $::cache_entries $::cache_entry_key]
-    return [list [expr {$entry eq ""}] [file exists $path] \
-        [expr {[cache_count garbled] - $garbled}] [expr {[cache_count misses] - $misses}]]
+# Lines the cache printed while a script ran, and the script's result
+proc cache_said {script} {
+    set ::cache_lines {}
+    rename ::lagchar::cache::say cache_say_saved
+    proc ::lagchar::cache::say {line} {
+        lappend ::cache_lines $line
+    }
+    try {
+        set result [uplevel 1 $script]
+    } finally {
+        rename ::lagchar::cache::say ""
+        rename cache_say_saved ::lagchar::cache::say
+    }
+    return [list $result $::cache_lines]
 }
 
-test cache-entry-1 {stored entry comes back as a hit} -body {
+# Entry text with a checksum that matches its own key and values
+proc cache_entry_text {key values args} {
+    return [dict merge [dict create key $key values $values log "log line" \
+        checksum [::lagchar::cache::checksum $key $values]] $args]
+}
+
+proc cache_stored_text {} {
+    ::lagchar::cache::store $::cache_entries $::cache_entry_key $::cache_entry_values "log line"
+    return [::lagchar::read_text $::cache_entry_path]
+}
+
+# Served, file left, garbled and misses counted, and the printed lines
+proc cache_garbled {text} {
+    cache_stored_text
+    ::lagchar::write_atomic $::cache_entry_path $text
+    set garbled [cache_count garbled]
+    set misses [cache_count misses]
+    lassign [cache_said {
+        ::lagchar::cache::fetch $::cache_entries $::cache_entry_key
+    }] entry lines
+    return [list [expr {$entry ne ""}] [file exists $::cache_entry_path] \
+        [expr {[cache_count garbled] - $garbled}] [expr {[cache_count misses] - $misses}] $lines]
+}
+
+proc cache_refused {fault} {
+    return [list 0 0 1 1 [list "cache: entry $::cache_entry_path $fault, deleted and run again"]]
+}
+
+test cache-entry-1 {stored entry comes back as a hit with its values and prints nothing} -body {
     ::lagchar::cache::store $cache_entries $cache_entry_key $cache_entry_values "log line"
     set hits [cache_count hits]
     set garbled [cache_count garbled]
-    set entry [::lagchar::cache::fetch $cache_entries $cache_entry_key]
+    lassign [cache_said {
+        ::lagchar::cache::fetch $cache_entries $cache_entry_key
+    }] entry lines
     list [dict get $entry values] [dict get $entry log] [dict get $entry key] \
-        [expr {[cache_count hits] - $hits}] [expr {[cache_count garbled] - $garbled}]
-} -result [list $cache_entry_values "log line" $cache_entry_key 1 0]
+        [expr {[cache_count hits] - $hits}] [expr {[cache_count garbled] - $garbled}] $lines
+} -result [list $cache_entry_values "log line" $cache_entry_key 1 0 {}]
 
 test cache-entry-2 {entry is where path says} -body {
     ::lagchar::cache::store $cache_entries $cache_entry_key $cache_entry_values "log line"
@@ -211,36 +247,94 @@ test cache-entry-3 {absent entry is a plain miss} -body {
     set key [string repeat 0b 32]
     set misses [cache_count misses]
     set garbled [cache_count garbled]
-    list [::lagchar::cache::fetch $cache_entries $key] \
-        [expr {[cache_count misses] - $misses}] [expr {[cache_count garbled] - $garbled}]
-} -result {{} 1 0}
+    lassign [cache_said {
+        ::lagchar::cache::fetch $cache_entries $key
+    }] entry lines
+    list $entry [expr {[cache_count misses] - $misses}] [expr {[cache_count garbled] - $garbled}] $lines
+} -result {{} 1 0 {}}
 
 test cache-entry-4 {unbalanced text} -body {
     cache_garbled "\{unbalanced"
-} -result {1 0 1 1}
+} -result [cache_refused "does not parse"]
 
-test cache-entry-5 {key field of another key} -body {
-    cache_garbled [dict create key [string repeat 6b 32] values $cache_entry_values log "log line"]
-} -result {1 0 1 1}
+test cache-entry-5 {checksum of its own key and values, under another key} -body {
+    cache_garbled [cache_entry_text [string repeat 6b 32] $cache_entry_values]
+} -result [cache_refused "holds the result of another key"]
 
 test cache-entry-6 {value that is not a number} -body {
-    cache_garbled [dict create key $cache_entry_key \
-        values {p0_0_delay_rise 1.8105e-11 p0_0_slew_rise abc} log "log line"]
-} -result {1 0 1 1}
+    cache_garbled [cache_entry_text $cache_entry_key {p0_0_delay_rise 18.11e-12 p0_0_slew_rise abc}]
+} -result [cache_refused "holds a value that is not a number"]
 
 test cache-entry-7 {no values} -body {
-    cache_garbled [dict create key $cache_entry_key values {} log "log line"]
-} -result {1 0 1 1}
+    cache_garbled [cache_entry_text $cache_entry_key {}]
+} -result [cache_refused "holds no values"]
 
-test cache-entry-8 {field missing} -body {
-    cache_garbled [dict create key $cache_entry_key values $cache_entry_values]
-} -result {1 0 1 1}
+test cache-entry-8 {log field missing} -body {
+    cache_garbled [dict remove [cache_entry_text $cache_entry_key $cache_entry_values] log]
+} -result [cache_refused "has no log field"]
 
 test cache-entry-9 {fetch after a garbled entry is a plain miss} -body {
     cache_garbled "\{unbalanced"
     set garbled [cache_count garbled]
-    list [::lagchar::cache::fetch $cache_entries $cache_entry_key] [expr {[cache_count garbled] - $garbled}]
-} -result {{} 0}
+    lassign [cache_said {
+        ::lagchar::cache::fetch $cache_entries $cache_entry_key
+    }] entry lines
+    list $entry [expr {[cache_count garbled] - $garbled}] $lines
+} -result {{} 0 {}}
+
+# Checksum
+
+test cache-checksum-1 {stored checksum is the SHA-256 of the key and values} -body {
+    set text [cache_stored_text]
+    expr {[dict get $text checksum] eq [lindex [exec sha256sum << [list $cache_entry_key $cache_entry_values]] 0]}
+} -result 1
+
+test cache-checksum-2 {value edited in the file with the checksum left alone} -body {
+    set text [cache_stored_text]
+    set edited [string map {18.11e-12 999.9e-12} $text]
+    list [expr {$edited ne $text}] {*}[cache_garbled $edited]
+} -result [list 1 {*}[cache_refused "does not match its checksum"]]
+
+test cache-checksum-3 {checksum one character off} -body {
+    set text [cache_stored_text]
+    set sum [dict get $text checksum]
+    set last [string index $sum end]
+    dict set text checksum [string replace $sum end end [expr {$last eq "0" ? "1" : "0"}]]
+    cache_garbled $text
+} -result [cache_refused "does not match its checksum"]
+
+test cache-checksum-4 {key edited in the file along with its field} -body {
+    set text [cache_stored_text]
+    set key [string replace $cache_entry_key end end b]
+    ::lagchar::write_atomic [::lagchar::cache::path $cache_entries $key] [dict replace $text key $key]
+    set garbled [cache_count garbled]
+    lassign [cache_said {
+        ::lagchar::cache::fetch $cache_entries $key
+    }] entry lines
+    list $entry [expr {[cache_count garbled] - $garbled}] $lines
+} -result [list {} 1 [list "cache: entry [::lagchar::cache::path $cache_entries [string replace $cache_entry_key end end b]] does not match its checksum, deleted and run again"]]
+
+test cache-checksum-5 {entry written without a checksum} -body {
+    cache_garbled [dict create key $cache_entry_key values $cache_entry_values log "log line"]
+} -result [cache_refused "has no checksum field"]
+
+test cache-checksum-6 {entry truncated inside its values} -body {
+    set text [cache_stored_text]
+    cache_garbled [string range $text 0 [string first 22.4e-12 $text]]
+} -result [cache_refused "does not parse"]
+
+test cache-checksum-7 {every shorter start of an entry is refused with one line naming it} -body {
+    set text [cache_stored_text]
+    set faults {}
+    for {set length 0} {$length < [string length $text]} {incr length} {
+        lassign [cache_garbled [string range $text 0 $length-1]] served exists garbled misses lines
+        if {$served || $exists || $garbled != 1 || [llength $lines] != 1
+                || ![string match "cache: entry $cache_entry_path *, deleted and run again" [lindex $lines 0]]} {
+            lappend faults $length
+        }
+    }
+    list [expr {[string length $text] > 100}] $faults
+} -result {1 {}}
 
 # Deck with the model lines of one section
 

@@ -295,10 +295,17 @@ test extract-ports-2 {Magic port order becomes the kit order} -body {
 } -result {{VPB VNB VGND VPWR A B Y} {A B VGND VNB VPB VPWR Y} 1}
 
 # Magic runs that go wrong
+
+# Stand-in for Magic that prints the version in FOLDER/version and runs
+# body for anything else
 proc fake_magic {folder body} {
+    set version [file join $folder version]
+    if {![file exists $version]} {
+        ::lagchar::write_atomic $version "8.3.629\n"
+    }
     set path [file join $folder magic]
     set channel [open $path w]
-    puts $channel "#!/bin/sh\n$body"
+    puts $channel "#!/bin/sh\ncase \"\$1\" in --version) cat '$version'; exit 0;; esac\n$body"
     close $channel
     file attributes $path -permissions 0755
 }
@@ -342,10 +349,175 @@ test extract-run-4 {cell that is not in the layout fails} -body {
     error_of {::lagchar::extract::run {sky130_fd_sc_hd__nocell_1} [scratch run_nocell]}
 } -match glob -result "extract: sky130_fd_sc_hd__nocell_1: magic failed (sky130_fd_sc_hd__nocell_1 is not in *sky130_fd_sc_hd.gds), see *magic.log"
 
+# Extraction cache
+
+# Scratch build with copies of the files in the cache key and a stand-in
+# Magic that logs the cells of each layout run to runs.log and writes
+# nor2_1's raw netlist, renamed, for each of them. The layout file is read
+# for its hash only.
+proc cache_setup {name} {
+    set folder [scratch $name]
+    set tools [file join $folder tools]
+    file mkdir $tools
+    fake_magic $tools [string map [list @LOG@ [file join $folder runs.log] \
+        @RAW@ [file join $::fixtures_dir nor2_1_magic_raw.spice]] {
+echo "$LAGCHAR_CELLS" >> '@LOG@'
+for cell in $LAGCHAR_CELLS; do
+    sed "s/sky130_fd_sc_hd__nor2_1/$cell/g" '@RAW@' > "$LAGCHAR_RUN_DIR/$cell.spice"
+done
+echo "$LAGCHAR_CELLS" > "$LAGCHAR_RUN_DIR/done"}]
+
+    file copy [::lagchar::kit_file magicrc] [file join $folder sky130A.magicrc]
+    file copy $::lagchar::extract::script [file join $folder extract.tcl]
+    ::lagchar::write_atomic [file join $folder layout.gds] "stand-in layout\n"
+    set kit [::lagchar::read_text [file join $::fixtures_dir nor2_1_kit.spice]]
+    ::lagchar::write_atomic [file join $folder kit.spice] \
+        "$kit[string map {sky130_fd_sc_hd__nor2_1 nor2_copy} $kit]"
+    return $folder
+}
+
+proc cache_run {folder cells} {
+    with_path [file join $folder tools]:$::env(PATH) {
+        ::lagchar::extract::run $cells [file join $folder build netlists] \
+            -gds [file join $folder layout.gds] \
+            -magicrc [file join $folder sky130A.magicrc] \
+            -script [file join $folder extract.tcl] \
+            -spice [file join $folder kit.spice]
+    }
+}
+
+# Cells of each layout run of the stand-in so far
+proc magic_runs {folder} {
+    set path [file join $folder runs.log]
+    if {![file exists $path]} {
+        return {}
+    }
+    return [split [string trim [::lagchar::read_text $path]] \n]
+}
+
+proc netlist_texts {written} {
+    dict map {cell path} $written {::lagchar::read_text $path}
+}
+
+proc append_text {path text} {
+    ::lagchar::write_atomic $path "[::lagchar::read_text $path]$text"
+}
+
+proc cache_entry {folder cell} {
+    return [glob -directory [file join $folder build cache extract] $cell.*.tcl]
+}
+
+test extract-cache-1 {a second run starts no Magic and writes the same bytes} -body {
+    set folder [cache_setup cache_warm]
+    set first [netlist_texts [cache_run $folder [list $nor2]]]
+    set first_counts $::lagchar::extract::counts
+    set marker [file join $folder build netlists magic_run marker]
+    ::lagchar::write_atomic $marker ""
+    set second [netlist_texts [cache_run $folder [list $nor2]]]
+    list [magic_runs $folder] $first_counts $::lagchar::extract::counts \
+        [expr {$first eq $second}] [file exists $marker] [llength [cache_entry $folder $nor2]] \
+        [expr {[::lagchar::netlist::ports [dict get $second $nor2] $nor2] eq {A B VGND VNB VPB VPWR Y}}]
+} -result [list [list $nor2] {cached 0 extracted 1 garbled 0} {cached 1 extracted 0 garbled 0} 1 1 1 1]
+
+test extract-cache-2 {only the cell without an entry goes to Magic} -body {
+    set folder [cache_setup cache_partial]
+    cache_run $folder [list $nor2]
+    set written [cache_run $folder [list nor2_copy $nor2]]
+    list [magic_runs $folder] $::lagchar::extract::counts [lsort [dict keys $written]]
+} -result [list [list $nor2 nor2_copy] {cached 1 extracted 1 garbled 0} [list nor2_copy $nor2]]
+
+test extract-cache-3 {a changed Magic script extracts again} -body {
+    set folder [cache_setup cache_script]
+    set first [netlist_texts [cache_run $folder [list $nor2]]]
+    append_text [file join $folder extract.tcl] "# one more line\n"
+    set second [netlist_texts [cache_run $folder [list $nor2]]]
+    list [llength [magic_runs $folder]] $::lagchar::extract::counts [expr {$first eq $second}]
+} -result {2 {cached 0 extracted 1 garbled 0} 1}
+
+test extract-cache-4 {a changed Magic version extracts again} -body {
+    set folder [cache_setup cache_version]
+    cache_run $folder [list $nor2]
+    ::lagchar::write_atomic [file join $folder tools version] "8.3.630\n"
+    cache_run $folder [list $nor2]
+    list [llength [magic_runs $folder]] $::lagchar::extract::counts
+} -result {2 {cached 0 extracted 1 garbled 0}}
+
+test extract-cache-5 {a changed layout file extracts again} -body {
+    set folder [cache_setup cache_gds]
+    cache_run $folder [list $nor2]
+    append_text [file join $folder layout.gds] x
+    cache_run $folder [list $nor2]
+    list [llength [magic_runs $folder]] $::lagchar::extract::counts
+} -result {2 {cached 0 extracted 1 garbled 0}}
+
+test extract-cache-6 {a changed magicrc extracts again} -body {
+    set folder [cache_setup cache_magicrc]
+    cache_run $folder [list $nor2]
+    append_text [file join $folder sky130A.magicrc] "\n"
+    cache_run $folder [list $nor2]
+    list [llength [magic_runs $folder]] $::lagchar::extract::counts
+} -result {2 {cached 0 extracted 1 garbled 0}}
+
+test extract-cache-7 {a truncated entry is named, deleted and extracted again} -body {
+    set folder [cache_setup cache_truncated]
+    set first [netlist_texts [cache_run $folder [list $nor2]]]
+    set entry [cache_entry $folder $nor2]
+    set text [::lagchar::read_text $entry]
+    ::lagchar::write_atomic $entry [string range $text 0 [expr {[string length $text] - 40}]]
+    set second [netlist_texts [cache_run $folder [list $nor2]]]
+    set repaired_counts $::lagchar::extract::counts
+    cache_run $folder [list $nor2]
+    list [llength [magic_runs $folder]] $repaired_counts [expr {$first eq $second}] $::lagchar::extract::counts
+} -match glob -result {2 {cached 0 extracted 1 garbled 1} 1 {cached 1 extracted 0 garbled 0}} \
+  -errorOutput "extract: $nor2: damaged cache entry */build/cache/extract/$nor2.*.tcl deleted, extracting again\n"
+
+test extract-cache-8 {an edited netlist in an entry fails its checksum} -body {
+    set folder [cache_setup cache_edited]
+    cache_run $folder [list $nor2]
+    set entry [cache_entry $folder $nor2]
+    ::lagchar::write_atomic $entry [string map {w=0.65 w=0.66} [::lagchar::read_text $entry]]
+    set written [cache_run $folder [list $nor2]]
+    list [llength [magic_runs $folder]] $::lagchar::extract::counts \
+        [string match *w=0.66* [::lagchar::read_text [dict get $written $nor2]]]
+} -match glob -result {2 {cached 0 extracted 1 garbled 1} 0} -errorOutput "extract: $nor2: damaged cache entry * deleted, extracting again\n"
+
+test extract-cache-9 {a warm cache without magic on the path fails} -body {
+    set folder [cache_setup cache_no_magic]
+    cache_run $folder [list $nor2]
+    with_path [scratch empty_path_warm] {
+        error_of {::lagchar::extract::run [list $nor2] [file join $folder build netlists] \
+            -spice [file join $folder kit.spice]}
+    }
+} -result {extract: magic is not on the PATH}
+
+test extract-cache-10 {a version line that is not a number, and a failing one} -body {
+    set folder [cache_setup cache_bad_version]
+    ::lagchar::write_atomic [file join $folder tools version] "8.3.629x\n"
+    set garbled [error_of {cache_run $folder [list $nor2]}]
+    ::lagchar::write_atomic [file join $folder tools version] "8.3\n"
+    set short [error_of {cache_run $folder [list $nor2]}]
+    file delete [file join $folder tools version]
+    list $garbled $short [error_of {cache_run $folder [list $nor2]}] [magic_runs $folder]
+} -match glob -result [list {extract: magic --version printed no version number: 8.3.629x} {no error} \
+    {extract: magic --version failed: cat: *version*} [list $nor2]]
+
+test extract-cache-11 {unknown option and option without a value} -body {
+    set outdir [file join [scratch cache_options] netlists]
+    list [error_of {::lagchar::extract::run [list $nor2] $outdir -cahce x}] \
+        [error_of {::lagchar::extract::run [list $nor2] $outdir -cache}]
+} -result {{extract: unknown option -cahce} {extract: option without a value: -cache}}
+
+test extract-cache-12 {a missing input file fails before Magic} -body {
+    set folder [cache_setup cache_missing_input]
+    file delete [file join $folder layout.gds]
+    list [error_of {cache_run $folder [list $nor2]}] [magic_runs $folder]
+} -match glob -result {{extract: cannot read */layout.gds} {}}
+
 # Real extraction
 test extract-real-1 {three cells extract equal to the kit schematic} -body {
     set cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
-    set written [::lagchar::extract::run $cells [scratch real]]
+    set ::real_build [scratch real]
+    set written [::lagchar::extract::run $cells [file join $::real_build netlists]]
     set ::real_written $written
     set kit_text [::lagchar::read_text [::lagchar::kit_file spice]]
     set report {}
@@ -368,6 +540,14 @@ test extract-real-2 {clkinv_8 fingers merge to one device per type} -body {
         list [dict get $device model] [dict get $device fingers] [format %.6g [dict get $device w]]
     }]
 } -result {{sky130_fd_pr__nfet_01v8 8 3.36e-06} {sky130_fd_pr__pfet_01v8_hvt 12 1.2e-05}}
+
+test extract-real-3 {the same cells again come from the cache and start no Magic} -body {
+    set marker [file join $::real_build netlists magic_run marker]
+    ::lagchar::write_atomic $marker ""
+    set before [netlist_texts $::real_written]
+    set written [::lagchar::extract::run [dict keys $::real_written] [file join $::real_build netlists]]
+    list $::lagchar::extract::counts [expr {[netlist_texts $written] eq $before}] [file exists $marker]
+} -result {{cached 3 extracted 0 garbled 0} 1 1}
 
 test extract-canonical-1 {coupling capacitors in either order give the same text} -body {
     set first {{X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {C0 Y A 0.04707f} {C1 VPB B 0.0367f}}

@@ -198,4 +198,104 @@ test measure-disable-5 {missing rest, enabled or delay} -body {
         [measure_disable {p0_0_enabled 2e-4 p0_0_rest 0}]
 } -result {{point 0,0: no rest for the output rise} {point 0,0: no enabled for the output rise} {point 0,0: no delay for the output rise}}
 
+# Load steps
+
+# A combinational deck at 1.8 V in which every delay and slew rises by 10 ps
+# a load, except the named quantity, whose rows are given in ps
+proc measure_loads {name rows} {
+    set row_count [llength $rows]
+    set column_count [llength [lindex $rows 0]]
+    set values {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        for {set column 0} {$column < $column_count} {incr column} {
+            set point "p${row}_$column"
+            foreach edge {rise fall} rail {1.8 0.0} {
+                dict set values ${point}_delay_$edge [expr {(20 + 10 * $column) * 1e-12}]
+                dict set values ${point}_slew_$edge [expr {(30 + 10 * $column) * 1e-12}]
+                dict set values ${point}_settle_$edge $rail
+            }
+            dict set values ${point}_$name [expr {[lindex $rows $row $column] * 1e-12}]
+        }
+    }
+    set output [measure_output $values]
+    return [measure_stop {::lagchar::measure::delay_deck $row_count $column_count positive_unate 1.8 $output}]
+}
+
+# A one-row disable deck with the given delays in ps
+proc measure_disable_loads {delays} {
+    set values {}
+    set column 0
+    foreach delay $delays {
+        dict set values p0_${column}_enabled 2e-4
+        dict set values p0_${column}_delay_rise [expr {$delay * 1e-12}]
+        dict set values p0_${column}_rest 0
+        incr column
+    }
+    set output [measure_output $values]
+    return [measure_stop {::lagchar::measure::deck_values 1 $column {rise {enabled delay rest}} 1.8 \
+        $::measure_limits $output}]
+}
+
+test measure-loads-1 {flat row of a load on a dangling node} -body {
+    measure_loads delay_rise {{55.7 55.7 55.7 55.7 55.7 55.7 55.7}}
+} -result {point 0,1: output rise delay rises by 0.0000 ps from load 0 to 1, not more than 0.0557 ps}
+
+test measure-loads-2 {small delays step just past and just inside 0.05 ps} -body {
+    list [measure_loads delay_rise {{10 10.0501 20}}] \
+        [measure_loads delay_rise {{10 20 20.0499}}] \
+        [measure_loads delay_rise {{10 10.0499 20}}]
+} -result {{no error} {point 0,2: output rise delay rises by 0.0499 ps from load 1 to 2, not more than 0.0500 ps} {point 0,1: output rise delay rises by 0.0499 ps from load 0 to 1, not more than 0.0500 ps}}
+
+# At 1000 ps the bound is 0.1% of the larger value: 1.0010005 ps for a step
+# of 1.0005 ps, which 0.1% of the smaller value would pass
+test measure-loads-3 {large delays step just past and just inside 0.1%} -body {
+    list [measure_loads delay_fall {{1000 1001.002}}] \
+        [measure_loads delay_fall {{1000 1000.999}}] \
+        [measure_loads delay_fall {{1000 1001.0005}}]
+} -result {{no error} {point 0,1: output fall delay rises by 0.9990 ps from load 0 to 1, not more than 1.0010 ps} {point 0,1: output fall delay rises by 1.0005 ps from load 0 to 1, not more than 1.0010 ps}}
+
+test measure-loads-4 {falling step first or last} -body {
+    list [measure_loads delay_rise {{20 19.9 30}}] \
+        [measure_loads delay_rise {{20 30 29.9}}]
+} -result {{point 0,1: output rise delay falls by 0.1000 ps from load 0 to 1, where it must rise by more than 0.0500 ps} {point 0,2: output rise delay falls by 0.1000 ps from load 1 to 2, where it must rise by more than 0.0500 ps}}
+
+test measure-loads-5 {slews flat, falling and just rising} -body {
+    list [measure_loads slew_fall {{30 30 40}}] \
+        [measure_loads slew_rise {{30 40 39}}] \
+        [measure_loads slew_rise {{30 30.0499 40}}] \
+        [measure_loads slew_rise {{30 30.0501 40}}]
+} -result {{point 0,1: output fall slew rises by 0.0000 ps from load 0 to 1, not more than 0.0500 ps} {point 0,2: output rise slew falls by 1.0000 ps from load 1 to 2, where it must rise by more than 0.0500 ps} {point 0,1: output rise slew rises by 0.0499 ps from load 0 to 1, not more than 0.0500 ps} {no error}}
+
+test measure-loads-6 {every row is checked, rows are not compared} -body {
+    list [measure_loads delay_fall {{20 30 40} {25 35 35}}] \
+        [measure_loads delay_fall {{40 50 60} {20 30 40}}]
+} -result {{point 1,2: output fall delay rises by 0.0000 ps from load 1 to 2, not more than 0.0500 ps} {no error}}
+
+test measure-loads-7 {one column has no step} -body {
+    list [measure_loads delay_rise {{40} {20}}] [measure_loads slew_fall {{55.7}}]
+} -result {{no error} {no error}}
+
+test measure-loads-8 {disable flat within the bound} -body {
+    list [measure_disable_loads {46.664 46.664 46.664 46.664 46.664 46.664 46.664}] \
+        [measure_disable_loads {46.664 46.7139 46.664}] \
+        [measure_disable_loads {100 100.0999 100}]
+} -result {{no error} {no error} {no error}}
+
+test measure-loads-9 {disable stepping just past the bound either way} -body {
+    list [measure_disable_loads {46.664 46.7141 46.7141}] \
+        [measure_disable_loads {46.664 46.664 46.6139}] \
+        [measure_disable_loads {100 100 100.1012}]
+} -result {{point 0,1: output rise delay changes by 0.0501 ps from load 0 to 1, more than 0.0500 ps for a disable} {point 0,2: output rise delay changes by 0.0501 ps from load 1 to 2, more than 0.0500 ps for a disable} {point 0,2: output rise delay changes by 0.1012 ps from load 1 to 2, more than 0.1001 ps for a disable}}
+
+test measure-loads-10 {quantities with no load rule} -body {
+    set output [measure_output {p0_0_delay_rise 2e-11 p0_0_slew_rise 3e-11 p0_1_delay_rise 3e-11 p0_1_slew_rise 4e-11}]
+    measure_stop {::lagchar::measure::deck_values 1 2 {rise {delay slew}} 1.8 $measure_limits $output}
+} -result {measure: no load rule for the quantities {delay slew}}
+
+test measure-loads-11 {bound of a pair in either order} -body {
+    list [::lagchar::measure::step_bound 10e-12 10.1e-12] \
+        [::lagchar::measure::step_bound 1e-9 -1.5e-9] \
+        [::lagchar::measure::step_bound -1.5e-9 1e-9]
+} -result {5e-14 1.5e-12 1.5e-12}
+
 cleanupTests

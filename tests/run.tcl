@@ -9,6 +9,18 @@ foreach {name value} $argv {
     }
 }
 set env(LAGCHAR_BUILD) $build
+
+# The build folder's lock is taken before the clean stage deletes the folder,
+# and every bin/lagchar that the stages start runs under it
+lappend auto_path [file join $root lib]
+package require lagchar
+if {[catch {::lagchar::lock::acquire $build} said]} {
+    puts stderr "make test: $said"
+    exit 1
+}
+if {$said ne ""} {
+    puts "make test: $said"
+}
 set results [file join $build test]
 set passed 0
 set failed {}
@@ -100,9 +112,14 @@ stage lib_warm {
     run_command make_lib_warm bin/lagchar run -build $build -ci yes
     set misses 0
     foreach path [glob -nocomplain -directory [file join $build report] *.summary] {
-        incr misses [dict get [read_file $path] cache_misses]
+        if {[file tail $path] ne "extract.summary"} {
+            incr misses [dict get [read_file $path] cache_misses]
+        }
     }
     check warm_cache_runs_no_ngspice [expr {$misses == 0}] "$misses decks ran"
+    set extraction [file join $build report extract.summary]
+    set extracted [expr {[file exists $extraction] ? [dict get [read_file $extraction] extracted] : "no record"}]
+    check warm_cache_runs_no_magic [expr {$extracted eq "0"}] "extracted: $extracted"
     set names [built_libraries $build]
     set same [expr {[llength $names] > 0}]
     foreach name $names {
@@ -156,4 +173,5 @@ if {[llength $unlisted]} {
     puts "failed: [join $unlisted {, }]"
 }
 puts "$passed passed, [llength $unlisted] failed"
+::lagchar::lock::release
 exit [expr {[llength $unlisted] ? 1 : 0}]

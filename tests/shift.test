@@ -352,11 +352,32 @@ test shift-plan-1 {the criterion current is 100 nA per square, 667 nA at W = 1 u
     list [shift_close [dict get $plan current] 6.6666667e-7 1e-13] [dict get $plan drains] [dict get $plan bottom_mv]
 } -result {1 {0.05 1.8} -1800}
 
-test shift-plan-2 {a shift beyond the fresh sweep or a supply off the step fails} -body {
-    list [shift_stop {::lagchar::shift::plan {vdd 1.8} {shifts {0 0.2}}}] \
+test shift-plan-2 {a shift at the fresh sweep top or a supply off the step fails} -body {
+    list [shift_stop {::lagchar::shift::plan {vdd 1.8} {shifts {0 0.25}}}] \
+        [shift_stop {::lagchar::shift::plan {vdd 1.8} {shifts {0 0.249}}}] \
+        [shift_stop {::lagchar::shift::plan {vdd 1.8} {shifts {0 -0.001}}}] \
         [shift_stop {::lagchar::shift::plan {vdd 1.8005}}]
-} -result {{shift: shift 0.2 V lies outside 0 to the fresh sweep top of 200 mV}\
+} -result {{shift: shift 0.25 V lies outside 0 to the fresh sweep top of 250 mV} {no error}\
+    {shift: shift -0.001 V lies outside 0 to the fresh sweep top of 250 mV}\
     {shift: supply 1.8005 V is not a whole number of 1 mV steps}}
+
+test shift-plan-3 {the study runs to 200 mV, below its fresh sweep top} -body {
+    set plan [::lagchar::shift::plan {vdd 1.8}]
+    list [dict get $plan shifts] [dict get $plan fresh_top_mv]
+} -result {{0 0.05 0.15 0.2} 250}
+
+test shift-largest-1 {the largest compared shift is the greatest of the settings, first or last} -setup {
+    set saved $::lagchar::shift::settings
+} -body {
+    set result [list [::lagchar::shift::largest_compared]]
+    foreach shifts {{0.3 0.05 0} {0 0.05 0.3}} {
+        dict set ::lagchar::shift::settings shifts $shifts
+        lappend result [::lagchar::shift::largest_compared]
+    }
+    set result
+} -cleanup {
+    set ::lagchar::shift::settings $saved
+} -result {0.2 0.3 0.3}
 
 test shift-deck-1 {the deck starts with its title and fills every token} -body {
     set corner {name tt_025C_1v80 process tt temp 25 vdd 1.8}
@@ -365,7 +386,7 @@ test shift-deck-1 {the deck starts with its title and fills every token} -body {
     list [lindex $lines 0] \
         [expr {[lsearch -exact $lines "X0 d gi s b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"] > 0}] \
         [expr {[lsearch -exact $lines "foreach drain -5.000000e-02 -1.800000e+00"] > 0}] \
-        [expr {[lsearch -exact $lines "  dc vg 2.000000e-01 -1.800000e+00 -1.000000e-03"] > 0}] \
+        [expr {[lsearch -exact $lines "  dc vg 2.500000e-01 -1.800000e+00 -1.000000e-03"] > 0}] \
         [expr {[lsearch -exact $lines "    dc vg 0.000000e+00 -1.800000e+00 -1.000000e-03"] > 0}] \
         [regexp {@[A-Z_]+@} $text]
 } -result {{* lagchar pfet I-V threshold shift study tt_025C_1v80} 1 1 1 1 0}

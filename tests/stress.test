@@ -299,5 +299,106 @@ test stress-select-4 {vg overdrive stops with one line until the body-effect fit
         $devices {{A 0}} {}}
 } -result {stress: vg overdrive needs the body-effect fit, which is not built yet}
 
+# Shift bound
+
+set stress_origin "stress profile config/x.tcl"
+set stress_nor2 sky130_fd_sc_hd__nor2_1
+
+proc stress_device {model dvt} {
+    return [dict create model $model stressed [expr {$dvt > 0}] dvt $dvt]
+}
+
+proc stress_bound {record} {
+    return [stress_stop {::lagchar::stress::check_bound $record $::stress_nor2 $::stress_origin 0.2}]
+}
+
+# A record through select: X0 stressed at |Vgs| = 1.8 V in its only state,
+# the nfet X1 unstressed
+proc stress_full_record {profile} {
+    set devices {{name X0 model sky130_fd_pr__pfet_01v8_hvt} {name X1 model sky130_fd_pr__nfet_01v8}}
+    set points [::lagchar::stress::parse_points [stress_output {{x0 {vgs 1.8 vds 0 vbs 0 vth 0.7}}}] X0 1]
+    return [::lagchar::stress::select $profile $devices {{A 0}} $points]
+}
+
+test stress-bound-1 {the bound is the largest shift of the shift-method study, 200 mV} -body {
+    ::lagchar::shift::largest_compared
+} -result 0.2
+
+test stress-bound-2 {1 mV past the bound stops, 1 mV inside and the bound itself pass} -body {
+    lmap dvt {0.201 0.199 0.2} {
+        stress_bound [dict create X0 [stress_device sky130_fd_pr__pfet_01v8_hvt $dvt] \
+            X1 [stress_device sky130_fd_pr__nfet_01v8 0.0]]
+    }
+} -result [list \
+    "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X0 shifted by 201.0 mV, past the 200 mV that the shift-method study compared" \
+    "no error" "no error"]
+
+test stress-bound-3 {of two pfets, the one past the bound is named, first or last} -body {
+    set past [stress_device sky130_fd_pr__pfet_01v8_hvt 0.2013]
+    set inside [stress_device sky130_fd_pr__pfet_01v8_hvt 0.1507]
+    list [stress_bound [dict create X2 $past X3 $inside]] [stress_bound [dict create X3 $inside X2 $past]]
+} -result [lrepeat 2 "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X2 shifted by 201.3 mV, past the 200 mV that the shift-method study compared"]
+
+test stress-bound-4 {of two pfets past the bound, the larger shift is named, first or last} -body {
+    set larger [stress_device sky130_fd_pr__pfet_01v8_hvt 0.35]
+    set smaller [stress_device sky130_fd_pr__pfet_01v8_hvt 0.25]
+    list [stress_bound [dict create X2 $larger X3 $smaller]] [stress_bound [dict create X3 $smaller X2 $larger]]
+} -result [lrepeat 2 "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X2 shifted by 350.0 mV, past the 200 mV that the shift-method study compared"]
+
+test stress-bound-5 {nfets at 0 and pfets inside the bound pass} -body {
+    stress_bound [dict create \
+        X0 [stress_device sky130_fd_pr__nfet_01v8 0.0] X1 [stress_device sky130_fd_pr__nfet_01v8 0.0] \
+        X2 [stress_device sky130_fd_pr__pfet_01v8_hvt 0.1507] X3 [stress_device sky130_fd_pr__pfet_01v8_hvt 0.0868]]
+} -result "no error"
+
+test stress-bound-9 {a shift below 0 is refused, 1 mV past and 0 itself accepted} -body {
+    set inside [stress_device sky130_fd_pr__pfet_01v8_hvt 0.05]
+    list [stress_bound [dict create X0 $inside X2 [stress_device sky130_fd_pr__pfet_01v8_hvt -0.001]]] \
+        [stress_bound [dict create X2 [stress_device sky130_fd_pr__pfet_01v8_hvt -0.001] X0 $inside]] \
+        [stress_bound [dict create X0 $inside X2 [stress_device sky130_fd_pr__pfet_01v8_hvt 0.0]]]
+} -result [list \
+    "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X2 shifted by -1.0 mV, below the 0 mV that the shift-method study starts from" \
+    "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X2 shifted by -1.0 mV, below the 0 mV that the shift-method study starts from" \
+    "no error"]
+
+test stress-bound-6 {a garbled record or bound stops} -body {
+    set good [stress_device sky130_fd_pr__pfet_01v8_hvt 0.1]
+    list [stress_bound [dict create X0 $good X1 [dict replace $good dvt nan]]] \
+        [stress_bound [dict create X0 [dict remove $good dvt] X1 $good]] \
+        [stress_bound [dict create X0 "model \{"]] \
+        [stress_bound {X0}] [stress_bound {}] \
+        [stress_stop {::lagchar::stress::check_bound [dict create X0 $good] $stress_nor2 $stress_origin {}}]
+} -result [list \
+    "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X1 has no shift that is a number" \
+    "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X0 has no shift that is a number" \
+    "stress profile config/x.tcl: sky130_fd_sc_hd__nor2_1 X0 has no shift that is a number" \
+    "stress profile config/x.tcl: record of sky130_fd_sc_hd__nor2_1 is not a dict of devices" \
+    "stress profile config/x.tcl: record of sky130_fd_sc_hd__nor2_1 is not a dict of devices" \
+    "stress profile config/x.tcl: shift bound  is not a number"]
+
+# The law stays unbounded and gives 2.846 V with Ea = 0. The record that
+# select makes from it is what the stress stage refuses.
+test stress-bound-7 {the example with Ea = 0 gives 2.846 V at 1.8 V, and its record stops} -body {
+    set path [file join $::cases_dir stress_ea_zero_profile.tcl]
+    set profile [::lagchar::stress::load_profile $path]
+    set example [::lagchar::stress::load_profile [file join $::project_root config stress.tcl]]
+    set same [expr {[dict remove $profile Ea] eq [dict remove $example Ea]}]
+    set shift [::lagchar::stress::shift $profile 1.8]
+    set record [stress_full_record $profile]
+    list $same [dict get $profile Ea] [format %.3f $shift] \
+        [within_tenth_percent $shift [expr {0.0187 * 5.832 * 315576000.0 ** (1.0 / 6)}]] \
+        [stress_stop {::lagchar::stress::check_bound $record $stress_nor2 "stress profile $path" \
+            [::lagchar::shift::largest_compared]}]
+} -result [list 1 0 2.846 1 "stress profile [file join $::cases_dir stress_ea_zero_profile.tcl]:\
+    sky130_fd_sc_hd__nor2_1 X0 shifted by 2845.6 mV, past the 200 mV that the shift-method study compared"]
+
+test stress-bound-8 {the test profile gives 150.07 mV at 1.8 V, and its record passes} -body {
+    set profile [::lagchar::stress::load_profile [file join $::cases_dir stress_test_profile.tcl]]
+    set record [stress_full_record $profile]
+    list [format %.2f [expr {1000.0 * [dict get $record X0 dvt]}]] [dict get $record X1 dvt] \
+        [stress_stop {::lagchar::stress::check_bound $record $stress_nor2 $stress_origin \
+            [::lagchar::shift::largest_compared]}]
+} -result {150.07 0.0 {no error}}
+
 file delete -force $stress_scratch
 cleanupTests

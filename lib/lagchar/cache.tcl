@@ -137,8 +137,18 @@ proc ::lagchar::cache::path {directory key} {
     return [file join $directory [string range $key 0 1] $key.tcl]
 }
 
-# Returns the entry dict, or "" on a miss. An entry that does not parse is
-# deleted and counted, so the deck runs again.
+# SHA-256 of the key and values. The log tail stays out: it is only read by
+# people, and a character above 0xFF in it would not survive the binary write.
+proc ::lagchar::cache::checksum {key values} {
+    return [lindex [exec sha256sum << [list $key $values]] 0]
+}
+
+proc ::lagchar::cache::say {line} {
+    puts stderr $line
+}
+
+# Returns the entry dict, or "" on a miss. A faulty entry is deleted, counted
+# and named, so the deck runs again.
 proc ::lagchar::cache::fetch {directory key} {
     variable counts
     set path [path $directory $key]
@@ -147,40 +157,48 @@ proc ::lagchar::cache::fetch {directory key} {
         return ""
     }
     set text [::lagchar::read_text $path]
-    if {![valid_entry $text $key]} {
+    set fault [entry_fault $text $key]
+    if {$fault ne ""} {
         file delete $path
         dict incr counts garbled
         dict incr counts misses
+        say "cache: entry $path $fault, deleted and run again"
         return ""
     }
     dict incr counts hits
     return $text
 }
 
-proc ::lagchar::cache::valid_entry {text key} {
+# What is wrong with an entry, or "" when it can be served
+proc ::lagchar::cache::entry_fault {text key} {
     if {[catch {dict size $text}]} {
-        return 0
+        return "does not parse"
     }
-    foreach field {key values log} {
+    foreach field {key values log checksum} {
         if {![dict exists $text $field]} {
-            return 0
+            return "has no $field field"
         }
     }
     if {[dict get $text key] ne $key} {
-        return 0
+        return "holds the result of another key"
     }
-    if {[catch {dict size [dict get $text values]}] || [dict size [dict get $text values]] == 0} {
-        return 0
+    set values [dict get $text values]
+    if {[dict get $text checksum] ne [checksum $key $values]} {
+        return "does not match its checksum"
     }
-    dict for {name value} [dict get $text values] {
+
+    if {[catch {dict size $values}] || [dict size $values] == 0} {
+        return "holds no values"
+    }
+    dict for {name value} $values {
         if {![::lagchar::finite $value]} {
-            return 0
+            return "holds a value that is not a number"
         }
     }
-    return 1
+    return ""
 }
 
 proc ::lagchar::cache::store {directory key values log} {
-    set entry [dict create key $key values $values log $log]
+    set entry [dict create key $key values $values log $log checksum [checksum $key $values]]
     ::lagchar::write_atomic [path $directory $key] $entry
 }

@@ -96,7 +96,7 @@ proc ::lagchar::characterise::netlists {corner build} {
         set shifts [expr {[dict exists $corner shifts $cell] ? [dict get $corner shifts $cell] : {}}]
         foreach {key values} [list netlist_dir {} signoff_netlist_dir $shifts] {
             set directory [dict get $corner $key]
-            file mkdir $directory
+            ::lagchar::make_folder $directory
             set text [::lagchar::netlist::instrument $plain $cell $values]
             set target [file join $directory $cell.spice]
             if {![file exists $target] || [::lagchar::read_text $target] ne $text} {
@@ -563,7 +563,14 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
     dict set corner cells $built
 
     lassign [jobs $template $corner $sizing] jobs plan
+    set garbled_before [dict get $::lagchar::cache::counts garbled]
     set results [::lagchar::pool::run $jobs -build $build]
+    set failed_decks {}
+    dict for {job result} $results {
+        if {[dict get $result status] ne "ok"} {
+            lappend failed_decks $job
+        }
+    }
     lassign [assemble $template $corner $plan $results] cells left_out
     lassign [leave_out_groups $corner $cells] cells arcs_left_out
     dict for {cell reason} $skipped {
@@ -622,7 +629,8 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
         corner_left_out [expr {[dict exists $corner left_out] ? [dict get $corner left_out] : ""}] \
         cells_written [dict keys $cells] left_out $left_out \
         decks [llength $jobs] cache_hits $cached cache_misses [expr {[llength $jobs] - $cached}] \
-        cache_garbled [dict get $::lagchar::cache::counts garbled] \
+        cache_garbled [expr {[dict get $::lagchar::cache::counts garbled] - $garbled_before}] \
+        failed_decks $failed_decks \
         arcs_left_out $arcs_left_out \
         decks_per_cell $decks_per_cell cpu_seconds $cpu deck_wall_seconds $deck_wall \
         wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]

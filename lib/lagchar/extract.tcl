@@ -1,12 +1,21 @@
 # Layout extraction of kit cells with Magic
 namespace eval ::lagchar::extract {
     variable script [file join $::lagchar::root magic extract.tcl]
+    # cells of the last run, by where their netlist came from
+    variable counts {cached 0 extracted 0 garbled 0}
 }
 
-proc ::lagchar::extract::run {cells outdir} {
+# Writes OUTDIR/CELL.spice for every cell and returns the dict cell -> path.
+# The raw Magic netlist of each cell is cached, by default in
+# BUILD/cache/extract when OUTDIR is BUILD/netlists, and Magic runs once for
+# the cells that have no valid entry. Options -cache, -gds, -magicrc,
+# -script and -spice replace the cache folder and the input files.
+proc ::lagchar::extract::run {cells outdir args} {
     variable script
+    variable counts
+    set counts {cached 0 extracted 0 garbled 0}
 
-    # Inputs
+    # Cells and options
     if {[llength $cells] == 0} {
         ::lagchar::fail "extract: no cells given"
     }
@@ -16,25 +25,141 @@ proc ::lagchar::extract::run {cells outdir} {
         }
     }
     set cells [lsort -unique $cells]
+    set outdir [file normalize $outdir]
+    set options [dict create \
+        -cache [file join [file dirname $outdir] cache extract] \
+        -gds [::lagchar::kit_file gds] \
+        -magicrc [::lagchar::kit_file magicrc] \
+        -script $script \
+        -spice [::lagchar::kit_file spice]]
+    if {[llength $args] % 2 != 0} {
+        ::lagchar::fail "extract: option without a value: [lindex $args end]"
+    }
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            ::lagchar::fail "extract: unknown option $name"
+        }
+        dict set options $name [file normalize $value]
+    }
+    set cache [dict get $options -cache]
+    set gds [dict get $options -gds]
+    set magicrc [dict get $options -magicrc]
+    set magic_script [dict get $options -script]
+    set kit_spice [dict get $options -spice]
+
+    # Inputs
     set magic [auto_execok magic]
     if {$magic eq ""} {
         ::lagchar::fail "extract: magic is not on the PATH"
     }
-    set gds [::lagchar::kit_file gds]
-    set magicrc [::lagchar::kit_file magicrc]
-    set kit_spice [::lagchar::kit_file spice]
-    foreach path [list $gds $magicrc $kit_spice $script] {
+    # the kit's magicrc loads this technology file through PDK_ROOT, which we
+    # point at the kit, and the file holds the extraction rules
+    set tech [file join [::lagchar::kit_root] libs.tech magic sky130A.tech]
+    foreach path [list $gds $magicrc $tech $kit_spice $magic_script] {
         if {![file readable $path]} {
             ::lagchar::fail "extract: cannot read $path"
         }
     }
 
-    # Magic run
-    set outdir [file normalize $outdir]
+    # Cache lookup
+    set shared [list gds [file_sha $gds] script [::lagchar::read_text $magic_script] \
+        magicrc [::lagchar::read_text $magicrc] tech [file_sha $tech] \
+        version [magic_version $magic]]
+    set keys {}
+    set raw {}
+    set missing {}
+    foreach cell $cells {
+        set key [text_sha [list {*}$shared cell $cell]]
+        dict set keys $cell $key
+        set found [fetch $cache $cell $key]
+        if {[llength $found]} {
+            dict set raw $cell [lindex $found 0]
+            dict incr counts cached
+        } else {
+            lappend missing $cell
+        }
+    }
+
+    # Magic for the rest
+    if {[llength $missing]} {
+        set raw [dict merge $raw [magic_run $magic $missing $outdir $gds $magicrc $magic_script]]
+        dict set counts extracted [llength $missing]
+    }
+
+    # Netlists in kit port order
+    set kit_text [::lagchar::read_text $kit_spice]
+    set written {}
+    foreach cell $cells {
+        set text [dict get $raw $cell]
+        set path [file join $outdir $cell.spice]
+        ::lagchar::write_atomic $path [reorder $cell $text $kit_text]
+        if {$cell in $missing} {
+            store $cache $cell [dict get $keys $cell] $text
+        }
+        dict set written $cell $path
+    }
+    return $written
+}
+
+proc ::lagchar::extract::file_sha {path} {
+    return [lindex [exec sha256sum $path] 0]
+}
+
+proc ::lagchar::extract::text_sha {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# The wrapper script runs the Magic binary for --version, which prints the
+# number and exits without reading an rcfile, a technology or a layout.
+proc ::lagchar::extract::magic_version {magic} {
+    if {[catch {exec {*}$magic --version < /dev/null} output]} {
+        ::lagchar::fail "extract: magic --version failed: [lindex [split [string trim $output] \n] 0]"
+    }
+    set output [string trim $output]
+    if {![regexp {^[0-9]+(\.[0-9]+)+$} $output]} {
+        ::lagchar::fail "extract: magic --version printed no version number: [lindex [split $output \n] 0]"
+    }
+    return $output
+}
+
+proc ::lagchar::extract::entry_path {cache cell key} {
+    return [file join $cache $cell.$key.tcl]
+}
+
+# The cached raw netlist as a one-element list, or an empty list on a miss.
+# A damaged entry is deleted and named, so the cell extracts again.
+proc ::lagchar::extract::fetch {cache cell key} {
+    variable counts
+    set path [entry_path $cache $cell $key]
+    if {![file exists $path]} {
+        return {}
+    }
+    set entry [::lagchar::read_text $path]
+    if {[catch {
+        expr {[lsort [dict keys $entry]] eq {cell checksum key netlist}
+            && [dict get $entry cell] eq $cell && [dict get $entry key] eq $key
+            && [text_sha [dict get $entry netlist]] eq [dict get $entry checksum]}
+    } valid] || !$valid} {
+        file delete $path
+        dict incr counts garbled
+        puts stderr "extract: $cell: damaged cache entry $path deleted, extracting again"
+        return {}
+    }
+    return [list [dict get $entry netlist]]
+}
+
+proc ::lagchar::extract::store {cache cell key text} {
+    set entry [dict create cell $cell key $key checksum [text_sha $text] netlist $text]
+    ::lagchar::write_atomic [entry_path $cache $cell $key] $entry
+}
+
+# One Magic run over the cells, returning the dict cell -> raw netlist
+proc ::lagchar::extract::magic_run {magic cells outdir gds magicrc script} {
     set run_dir [file join $outdir magic_run]
     file delete -force $run_dir
     file mkdir $run_dir
     set log [file join $run_dir magic.log]
+
     # the kit's magicrc finds its technology file through PDK_ROOT, so magic
     # gets the kit that we read even where PDK_ROOT is unset
     set saved [array get ::env LAGCHAR_*]
@@ -59,19 +184,16 @@ proc ::lagchar::extract::run {cells outdir} {
         ::lagchar::fail "extract: [join $cells {, }]: magic stopped before the end, see $log"
     }
 
-    # Netlists in kit port order
-    set kit_text [::lagchar::read_text $kit_spice]
-    set written {}
+    # Raw netlists
+    set raw {}
     foreach cell $cells {
-        set raw [file join $run_dir $cell.spice]
-        if {![file exists $raw]} {
+        set path [file join $run_dir $cell.spice]
+        if {![file exists $path]} {
             ::lagchar::fail "extract: $cell: magic wrote no netlist, see $log"
         }
-        set path [file join $outdir $cell.spice]
-        ::lagchar::write_atomic $path [reorder $cell [::lagchar::read_text $raw] $kit_text]
-        dict set written $cell $path
+        dict set raw $cell [::lagchar::read_text $path]
     }
-    return $written
+    return $raw
 }
 
 # Last error line of the Magic log, or the exec message without one

@@ -124,27 +124,55 @@ proc ::lagchar::kit_file {what {corner tt_025C_1v80}} {
     }
 }
 
+# The system's reason in a Tcl file error, without the command and path
+# that Tcl puts before it
+proc ::lagchar::os_reason {message} {
+    set message [lindex [split [string trim $message] \n] 0]
+    if {[regexp {^[^:]*"[^"]*": (.*)$} $message -> reason]} {
+        return $reason
+    }
+    return $message
+}
+
 proc ::lagchar::read_text {path} {
-    set channel [open $path r]
-    fconfigure $channel -translation binary
-    set text [read $channel]
-    close $channel
+    if {[catch {
+        set channel [open $path r]
+        fconfigure $channel -translation binary
+        set text [read $channel]
+        close $channel
+    } message]} {
+        catch {close $channel}
+        fail "cannot read $path: [os_reason $message]"
+    }
     return $text
 }
 
 # Write to a temporary name beside the target and rename, so a reader never
 # sees half a file even if the run is killed.
 proc ::lagchar::write_atomic {path text} {
-    file mkdir [file dirname $path]
     set temporary "$path.tmp[pid]"
-    set channel [open $temporary w]
-    fconfigure $channel -translation binary
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $temporary w]
+        fconfigure $channel -translation binary
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } message]} {
+        catch {close $channel}
+        catch {file delete $temporary}
+        fail "cannot write $path: [os_reason $message]"
+    }
 }
 
-foreach stage {extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid bias} {
+# A folder made, or one line naming it
+proc ::lagchar::make_folder {path} {
+    if {[catch {file mkdir $path} message]} {
+        fail "cannot make the folder $path: [os_reason $message]"
+    }
+}
+
+foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid bias} {
     set path [file join $::lagchar::libdir $stage.tcl]
     if {[file exists $path]} {
         source $path

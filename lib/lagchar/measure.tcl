@@ -1,6 +1,9 @@
 # reading ngspice output into tables
 
-namespace eval ::lagchar::measure {}
+namespace eval ::lagchar::measure {
+    # convergence bound of a step along the load axis, in seconds
+    variable load_bound {absolute 0.05e-12 relative 1e-3}
+}
 
 # Values printed by the decks' print lines, "name = number". ngspice folds
 # vector names to lower case, so we do too.
@@ -51,8 +54,8 @@ proc ::lagchar::measure::limits {sizing} {
 # Checks every point of a deck and returns its values. A missing measure,
 # an output that has not settled within 10% of its rail, a slew that is not
 # positive, a disable whose enabled current is too small to time or whose
-# current had not fallen to its fraction when the run ended fails the whole
-# deck.
+# current had not fallen to its fraction when the run ended, or a row that
+# breaks the load rule fails the whole deck.
 proc ::lagchar::measure::deck_values {rows columns spec vdd limits output} {
     set printed [printed $output]
     set values {}
@@ -95,7 +98,56 @@ proc ::lagchar::measure::deck_values {rows columns spec vdd limits output} {
             }
         }
     }
+
+    load_steps $rows $columns $spec $values
     return $values
+}
+
+# Bound of one step between neighbouring loads. The 0.1% is taken of the
+# larger magnitude, so a pair gets the same bound in either order.
+proc ::lagchar::measure::step_bound {first second} {
+    variable load_bound
+    return [expr {max([dict get $load_bound absolute],
+        [dict get $load_bound relative] * max(abs($first), abs($second)))}]
+}
+
+# Steps along the load axis, row by row. Delay and slew must rise by more
+# than the bound at every step: a load on a node that nothing drives gives
+# flat rows, which a check against a fall alone would pass. A disable delay
+# is timed against a source that holds the output, so it must stay flat.
+proc ::lagchar::measure::load_steps {rows columns spec values} {
+    foreach {edge quantities} $spec {
+        switch -- $quantities {
+            {delay slew settle} { set rule {delay rise slew rise} }
+            {enabled delay rest} { set rule {delay flat} }
+            default {
+                ::lagchar::fail "measure: no load rule for the quantities [list $quantities]"
+            }
+        }
+        foreach {quantity kind} $rule {
+            for {set row 0} {$row < $rows} {incr row} {
+                for {set column 1} {$column < $columns} {incr column} {
+                    set before [dict get $values "p${row}_[expr {$column - 1}]_${quantity}_$edge"]
+                    set after [dict get $values "p${row}_${column}_${quantity}_$edge"]
+                    set step [expr {$after - $before}]
+                    set bound [step_bound $before $after]
+                    set where "point $row,$column: output $edge $quantity"
+                    set loads "from load [expr {$column - 1}] to $column"
+                    set step_ps [format %.4f [expr {abs($step) * 1e12}]]
+                    set bound_ps [format %.4f [expr {$bound * 1e12}]]
+                    if {$kind eq "flat" && abs($step) > $bound} {
+                        ::lagchar::fail "$where changes by $step_ps ps $loads, more than $bound_ps ps for a disable"
+                    }
+                    if {$kind eq "rise" && $step < 0} {
+                        ::lagchar::fail "$where falls by $step_ps ps $loads, where it must rise by more than $bound_ps ps"
+                    }
+                    if {$kind eq "rise" && $step <= $bound} {
+                        ::lagchar::fail "$where rises by $step_ps ps $loads, not more than $bound_ps ps"
+                    }
+                }
+            }
+        }
+    }
 }
 
 # Both edges of a combinational arc

@@ -46,16 +46,31 @@ proc ::lagchar::pool::run {jobs args} {
 
     for {set worker 0} {$worker < [dict get $options -workers]} {incr worker} {
         set folder [file normalize [file join $build run worker$worker]]
-        file mkdir $folder
+        ::lagchar::make_folder $folder
         ::lagchar::write_atomic [file join $folder .spiceinit] $spiceinit
         set state(idle,$worker) $folder
     }
     set state(cache_dir) $cache_dir
-    start_next
+    set state(error) ""
+    guarded start_next
     while {$state(running) > 0} {
         vwait ::lagchar::pool::state(running)
     }
+    if {$state(error) ne ""} {
+        return -options [lindex $state(error) 1] [lindex $state(error) 0]
+    }
     return $state(results)
+}
+
+# An error inside a file event would go to bgerror and leave the pool waiting
+# for ever, so it stops the pool instead: no new deck starts, the running
+# ones finish, and run raises the first error.
+proc ::lagchar::pool::guarded {args} {
+    variable state
+    if {[catch {uplevel 1 $args} message options] && $state(error) eq ""} {
+        set state(error) [list $message $options]
+        set state(queue) {}
+    }
 }
 
 proc ::lagchar::pool::start_next {} {
@@ -78,20 +93,26 @@ proc ::lagchar::pool::launch {job worker folder} {
 
     # The child inherits the working folder at fork time, so we step into the
     # worker's folder only for the open.
+    # setpriv ends time and ngspice with the run, even a killed one, so
+    # that no simulator outlives it
+    set command [list setpriv --pdeathsig KILL env OMP_NUM_THREADS=1 \
+        /usr/bin/time -f "lagchar_cpu %U %S %e" setpriv --pdeathsig KILL ngspice -b deck.sp]
     set here [pwd]
     cd $folder
-    # stderr goes to a file of its own, because ngspice writes model warnings
-    # there while a print is half written to stdout, which would split a line
-    set command [list env OMP_NUM_THREADS=1 /usr/bin/time -f "lagchar_cpu %U %S %e" ngspice -b deck.sp]
-    set channel [open |[list {*}$command 2> [file join $folder stderr.txt]] r]
-    cd $here
+    try {
+        # stderr goes to a file of its own, because ngspice writes model warnings
+        # there while a print is half written to stdout, which would split a line
+        set channel [open |[list {*}$command 2> [file join $folder stderr.txt]] r]
+    } finally {
+        cd $here
+    }
 
     fconfigure $channel -blocking 0 -translation auto
     set state(output,$channel) ""
     set state(job,$channel) $job
     set state(worker,$channel) [list $worker $folder]
     incr state(running)
-    fileevent $channel readable [list ::lagchar::pool::readable $channel]
+    fileevent $channel readable [list ::lagchar::pool::guarded ::lagchar::pool::readable $channel]
 }
 
 proc ::lagchar::pool::readable {channel} {
@@ -105,6 +126,7 @@ proc ::lagchar::pool::readable {channel} {
     if {[catch {close $channel} message options]} {
         set exit_status 1
     }
+    incr state(running) -1
     set output $state(output,$channel)
     set job $state(job,$channel)
     lassign $state(worker,$channel) worker folder
@@ -116,10 +138,9 @@ proc ::lagchar::pool::readable {channel} {
         file delete $stderr_path
     }
 
-    incr state(running) -1
-    finish $job $output $exit_status $errors
+    guarded finish $job $output $exit_status $errors
     set state(idle,$worker) $folder
-    start_next
+    guarded start_next
 }
 
 # The deck's parse reads stdout alone. Errors, warnings and the CPU time

@@ -8,15 +8,22 @@ namespace eval ::lagchar::shift {
         width 1
         length 0.15
         low_drain 0.05
-        shifts {0 0.05 0.15}
+        shifts {0 0.05 0.15 0.2}
         step_mv 1
-        fresh_top_mv 200
+        fresh_top_mv 250
         floor 1e-9
         current_limit 1.0
         threshold_limit 1.0
         criterion 100e-9
     }
     variable ways {series delvto}
+}
+
+# Largest shift in volts that the study compares. The stress stage refuses
+# any device shift past it.
+proc ::lagchar::shift::largest_compared {} {
+    variable settings
+    return [tcl::mathfunc::max {*}[dict get $settings shifts]]
 }
 
 # Settings of one corner's study, with the sweep grids in whole mV. The

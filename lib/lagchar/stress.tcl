@@ -328,6 +328,42 @@ proc ::lagchar::stress::select {profile devices states points} {
     return $record
 }
 
+# Stops when a device of a cell's record shifts past the bound in volts,
+# naming the device with the largest shift
+proc ::lagchar::stress::check_bound {record cell origin bound} {
+    if {![::lagchar::finite $bound]} {
+        ::lagchar::fail "$origin: shift bound [shown $bound] is not a number"
+    }
+    if {[catch {dict size $record} size] || $size == 0 || 2 * $size != [llength $record]} {
+        ::lagchar::fail "$origin: record of $cell is not a dict of devices"
+    }
+
+    set largest ""
+    set largest_dvt 0.0
+    dict for {name entry} $record {
+        if {[catch {dict get $entry dvt} dvt] || ![::lagchar::finite $dvt]} {
+            ::lagchar::fail "$origin: $cell [shown $name] has no shift that is a number"
+        }
+        if {$largest eq "" || $dvt > $largest_dvt} {
+            set largest $name
+            set largest_dvt $dvt
+        }
+    }
+
+    if {$largest_dvt > $bound} {
+        ::lagchar::fail [format "%s: %s %s shifted by %.1f mV, past the %g mV that the shift-method study compared" \
+            $origin $cell $largest [expr {1000.0 * $largest_dvt}] [expr {1000.0 * $bound}]]
+    }
+
+    # The study compared no shift below 0 either
+    dict for {name entry} $record {
+        if {[dict get $entry dvt] < 0} {
+            ::lagchar::fail [format "%s: %s %s shifted by %.1f mV, below the 0 mV that the shift-method study starts from" \
+                $origin $cell $name [expr {1000.0 * [dict get $entry dvt]}]]
+        }
+    }
+}
+
 # Shifts of the stressed devices of a record, as netlist parameters take them
 proc ::lagchar::stress::shifts {record} {
     set shifts {}
@@ -341,6 +377,12 @@ proc ::lagchar::stress::shifts {record} {
 
 # Stress records of the corner's cells, written to build/stress/CORNER
 proc ::lagchar::stress::records {corner profile template build} {
+    set origin "stress profile"
+    if {[dict exists $corner stress]} {
+        append origin " [dict get $corner stress]"
+    }
+    set bound [::lagchar::shift::largest_compared]
+
     set jobs {}
     set plans {}
     foreach cell [dict get $corner cells] {
@@ -371,9 +413,15 @@ proc ::lagchar::stress::records {corner profile template build} {
     dict for {cell plan} $plans {
         set result [dict get $results $cell/stress]
         if {[dict get $result status] ne "ok"} {
-            ::lagchar::fail "stress: $cell: [dict get $result reason]"
+            ::lagchar::fail "stress: $cell: its operating-point deck failed"
         }
         set record [select $profile [dict get $plan devices] [dict get $plan states] [dict get $result values]]
+
+        # The law has no limit of its own, so that a wrong constant shows in
+        # its value. The gate-series source is only known to be right up to
+        # the study's largest shift.
+        check_bound $record $cell $origin $bound
+
         set text "# stress record of $cell at [dict get $corner name], written by lagchar\n"
         append text "set profile [list $profile]\n"
         append text "set devices [list $record]\n"

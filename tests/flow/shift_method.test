@@ -32,14 +32,22 @@ test shift_method-series {the series source is the chosen way} -body {
     dict get $study chosen
 } -result series
 
-test shift_method-rows {every way is judged at 0, 50 and 150 mV and at both drain voltages} -body {
+test shift_method-rows {every way is judged at 0, 50, 150 and 200 mV and at both drain voltages} -body {
     set seen {}
     foreach row [dict get $study rows] {
         lappend seen [list [dict get $row way] [dict get $row shift] [dict get $row drain]]
     }
     lsort $seen
 } -result {{delvto 0 0.05} {delvto 0 1.8} {delvto 0.05 0.05} {delvto 0.05 1.8} {delvto 0.15 0.05} {delvto 0.15 1.8}\
-    {series 0 0.05} {series 0 1.8} {series 0.05 0.05} {series 0.05 1.8} {series 0.15 0.05} {series 0.15 1.8}}
+    {delvto 0.2 0.05} {delvto 0.2 1.8}\
+    {series 0 0.05} {series 0 1.8} {series 0.05 0.05} {series 0.05 1.8} {series 0.15 0.05} {series 0.15 1.8}\
+    {series 0.2 0.05} {series 0.2 1.8}}
+
+# The stress stage takes its bound from the study's largest shift
+test shift_method-bound {the study compares up to the bound of the stress stage, 200 mV} -body {
+    list [::lagchar::shift::largest_compared] \
+        [tcl::mathfunc::max {*}[lmap row [dict get $study rows] {dict get $row shift}]]
+} -result {0.2 0.2}
 
 # Lowering delvto must make the pfet's threshold more negative, so every
 # shift moves it by more than half of dVt in the right direction

@@ -19,7 +19,7 @@ make test    # unit tests, a characterisation from a clean build/, the flow test
 
 ## Tools
 
-lagchar is Tcl 8.6 with tcllib. It runs Magic 8.3 for extraction and ngspice 45 in batch mode, and reads the sky130A kit from `$PDK_ROOT` (default `/opt/pdk`). GNU `time` reports the CPU seconds of each ngspice run. `.ci/run` installs the Debian packages it needs (`tcl-dev`, `tcllib`, `time`) and checks that ngspice, magic, sta, yosys and signoff answer.
+lagchar is Tcl 8.6 with tcllib. It runs Magic 8.3 for extraction and ngspice 45 in batch mode, and reads the sky130A kit from `$PDK_ROOT` (default `/opt/pdk`). GNU `time` reports the CPU seconds of each ngspice run, and `setpriv` ends every ngspice with the run that started it. `.ci/run` installs the Debian packages it needs (`tcl-dev`, `tcllib`, `time`, `coreutils`, `util-linux`, `mount`) and checks that ngspice, magic, sta, yosys and signoff answer. The flow tests mount a build folder read-only for a moment, so `make test` runs as root, as CI does.
 
 The project needs the `signoff` command, which judges every Liberty file we write by simulating its tables again (`signoff run signoff/lagchar.toml`). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is where the cells, corners and studies not built yet are listed.
 
@@ -40,4 +40,6 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `doc/` | method and the design review table |
 | `reports/` | short reports and their generators, each report naming the run that made it |
 
-Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar offgrid` runs the same check over every cell of every corner named (all corners by default). It is the midpoint sweep, run outside CI, whose added points go into `config/corners.tcl` with their reason, and `tclsh reports/offgrid.tcl -build DIR ...` writes `reports/offgrid.md` from its records. `bin/lagchar characterise` takes the points of a record without running the check. `bin/lagchar enable_start` runs every enable arc from both starts (after a bus turnaround, as the library is written, and idle) and `tclsh reports/enable_start.tcl -build DIR ...` writes `reports/enable_start.md`. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results are cached under `build/cache`, so a second run with nothing changed starts no ngspice process and writes the same file.
+Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar offgrid` runs the same check over every cell of every corner named (all corners by default). It is the midpoint sweep, run outside CI, whose added points go into `config/corners.tcl` with their reason, and `tclsh reports/offgrid.tcl -build DIR ...` writes `reports/offgrid.md` from its records. `bin/lagchar characterise` takes the points of a record without running the check. `bin/lagchar enable_start` runs every enable arc from both starts (after a bus turnaround, as the library is written, and idle) and `tclsh reports/enable_start.tcl -build DIR ...` writes `reports/enable_start.md`. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results and extracted netlists are cached under `build/cache`, so a second run with nothing changed starts no ngspice or Magic process and writes the same file.
+
+Every input is checked before the build folder is touched, and one run holds a build folder at a time through `BUILD.lock` beside it. An error is one line on stderr with exit status 1, its trace in `build/log/`. A run in which a deck failed writes the cells whose decks all passed and exits with status 1. `doc/method.rst` ("How a run fails") gives the rules.
