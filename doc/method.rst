@@ -45,7 +45,7 @@ A disable holds its output, so the load does not matter to it. Its step uses the
 
 Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the fastest and slowest grid corners of one arc of every cell (the other two corners and the middle point were on the list until CI outgrew its hour, see ``signoff/pending``), the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), the ebufn_2 disable at the middle slew and 128 fF from both levels, and the ebufn_2 enable rise at the slowest slew and smallest load, where the bus start moves the table most. Those points are named by the kit's slew and load, because added grid points move their row and column. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
 
-The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit feb9269 a cold corner took, on two workers, 252.0 s at tt (488 ngspice CPU seconds, model loading 2.3% of them), 389.3 s at ss with its added slews, 225.4 s at tt_025C_1v80_nbti10y and 372.4 s at ss_100C_1v60_nbti10y, against 910 s and 1677 s for tt and ss before the corner-cost repair on a busier machine. At f392f24, before the instrumented netlists, tt took 226.0 s and ss 294.4 s. Runs of the same decks differ by about a tenth on this machine, and tt stands on the pending list against its 200 s. Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
+The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit feb9269 a cold corner took, on two workers, 252.0 s at tt (488 ngspice CPU seconds, model loading 2.3% of them), 389.3 s at ss with its added slews, 225.4 s at tt_025C_1v80_nbti10y and 372.4 s at ss_100C_1v60_nbti10y, against 910 s and 1677 s for tt and ss before the corner-cost repair on a busier machine. At f392f24, before the instrumented netlists, tt took 226.0 s and ss 294.4 s. Runs of the same decks differ by about a tenth on this machine, and tt stands on the pending list against its 200 s. In the run of 777626d, made while a CI run used two other cores, tt took 234.3 s (452 ngspice CPU seconds), and the warm rerun took 5.7 s against 10.4 s in the run of feb9269, because the extraction came from its cache (1.7 s against 6.3 s). Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
 
 Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted. These runs keep their fixed window and do not stop early, because the charge integral needs every internal node settled, which no output condition shows.
 
