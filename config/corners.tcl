@@ -156,6 +156,11 @@ set aged {
     offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
 }
 
+# The constant-speed corner keeps its bias and runs at the supply that gives
+# the 11-stage nor2_1 ring its fresh period at the nominal supply, found by
+# bisection when the corner is built (lib/lagchar/ring.tcl). Its vdd here is
+# the nominal one.
+#
 # CI builds the aged ss corner for the cells of ci_cells alone, to stay within
 # its hour; the plan's sample of nor2_1, fa_1 and ebufn_2 gains clkinv_8,
 # because the Yosys mapping check needs an inverter.
@@ -175,4 +180,5 @@ set corners [dict create \
         ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8}]] \
     tt_025C_1v80_rbb0v30 [dict merge $tt [dict create rbb 0.3 cells $cells refine $tt_refine]] \
     tt_025C_1v80_rbb0v60 [dict merge $tt [dict create rbb 0.6 cells $cells refine $tt_refine]] \
+    tt_025C_rbb0v60_cs [dict merge $tt [dict create rbb 0.6 cells $cells refine $tt_refine constant_speed ring]] \
 ]

@@ -71,7 +71,7 @@ Findings of the design review
      - At RBB = 0 the lower end of the bisection bracket meets the target, which a strict bracket test refused.
      - other
      - An end that meets the target is returned.
-     - Step 7. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
+     - ``::lagchar::ring::bisect``: ``ring-bisect-3`` returns an exact low or high end with no step, ``ring-bisect-4`` and ``-5`` an end just inside the tolerance and not one just outside, ``ring-bisect-7`` the low end when both meet (``tests/ring.test``).
    * - 11
      - With forward bias the body-effect fit could end in a domain error.
      - other
@@ -156,8 +156,8 @@ Cases from the second reading of the plan
      - ``lib/lagchar/stress.tcl`` takes the largest shift over every static state (``stress-select-1`` in ``tests/stress.test``), and ``aged-fa_1-cout`` in ``tests/flow/aged.test`` checks that the fa_1 COUT pfet is shifted in the library record and unstressed with every input low.
    * - 5.3
      - The constant-speed library is written and would ship, but no run of ``make test`` gives ``signoff/constant_speed.toml`` to signoff, so a wrong supply would go unseen.
-     - ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the budget.
-     - Not built yet (step 7). Pending: ``plan:signoff:constant_speed``.
+     - ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS`` or an open verdict on pending rows alone, and its time enters the budget.
+     - ``tests/run.tcl`` (stage ``signoff``, check ``signoff_verdict_constant_speed``) and ``.ci/run``, which reads both verdicts.
 
 Findings of the second design review
 ------------------------------------
@@ -192,12 +192,12 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - Constant-speed mode came before the ring that its bisection needs.
      - other
      - The ring deck is built with constant-speed mode.
-     - Step 7. Pending: ``plan:corner:tt_025C_rbb0v60_cs``.
+     - ``decks/ring.sp`` and ``lib/lagchar/ring.tcl`` (``ring-deck-*``, ``ring-period-*`` in ``tests/ring.test``), with ``ring-flow-step`` and ``ring-flow-hand-check`` in ``tests/flow/ring.test``. The ring's own Liberty and the comparison with OpenSTA stay with step 9 (``plan:study:ring_oscillator``).
    * - R5
      - Nothing locked the constant-speed corner, and signoff's ``lock`` check passed an unlocked limits file with a note.
      - other
      - ``constant_speed.limits.toml`` and ``ring.limits.toml`` are locked, and a test checks the generated supply, bias and temperature against the bisection's report.
-     - Step 7. Pending: ``plan:signoff:constant_speed``.
+     - ``signoff/constant_speed.toml`` includes the locked ``constant_speed.limits.toml`` and is written by ``signoff/constant_speed.tcl`` (``characterise-constant-speed-1`` and ``-2``). ``constant_speed-config`` in ``tests/flow/constant_speed.test`` compares its supply, bias, temperature and process with the build's bisection record, and ``constant_speed-header`` the library's conditions and voltage map.
 
 Findings of the third design review
 -----------------------------------
@@ -237,7 +237,7 @@ The third review read the plan as the second review of the product changed it an
      - The budget ran past 55 minutes, and its last step left ``present`` rows where ``SIGNOFF PASS`` was required.
      - serious
      - The CI ratio check uses nor2_1 and clkinv_8, and ``constant_speed.toml`` may be open on pending rows alone.
-     - Steps 7 and 8. Pending: ``plan:signoff:constant_speed``, ``plan:stage:derate_files``.
+     - ``constant_speed.toml`` is run whole by ``make test`` and may be open on pending rows alone (step 7). The CI ratio check comes with step 8, pending ``plan:stage:derate_files``.
    * - C6
      - ``make test`` deleted the build folder before any lock inside it could be taken.
      - other

@@ -123,6 +123,15 @@ The pfet follows the relation to within 0.08 mV. The nfet misses the 2 mV bound 
 
 The library corners stop at RBB = 0.6 V, which the plan sets as the limit of the rated 1.95 V across a pfet's gate oxide. That limit does not follow from the gate-to-body voltage. A pfet whose gate sits at VGND has VPWR + RBB between its gate and its body (2.1 V at 0.3 V and 2.4 V at 0.6 V), which passes 1.95 V for any RBB above 0.15 V, so both library corners put more than the rating between a pfet's gate and body. While the pfet conducts, its channel sits near its source, so the oxide sees about |Vgs| plus the part of the bias that the depletion charge adds. We have not worked out that field, and we keep 0.6 V as the plan's limit. The ring study of the lead paper reaches 1 V (2.8 V between gate and body).
 
+Constant speed
+--------------
+
+In the constant-speed mode of "Measurements and Evaluations of Substrate Bias Dependence with Aging Degradation by NBTI" (section 3.2), the supply is raised until a ring under reverse body bias runs at the speed it had fresh, without bias, at the nominal supply. Our ring is that paper's (section 3.1): 11 extracted nor2_1 stages (``decks/ring.sp``), A from the previous stage's Y and B on an enable, with VPWR, VGND, VPB and VNB as separate sources. The enable holds every output low. Stages 2 to 11 are released at 0.1 ns and stage 1 at 0.9 ns, because with one common release every output settles at the ring's balance point and the ring starts only from numerical noise. The deck prints stage 11's first nine rising crossings of half the supply, and the period is the mean of the five periods after the first three (``::lagchar::ring::period``). The largest step is 2 ps. At tt the fresh ring gave 1.658100 ns at 2 ps and 1.657974 ns at 0.5 ps, 0.0076% apart (``ring-flow-step`` in ``tests/flow/ring.test`` requires half the bisection's tolerance).
+
+The bisection (``::lagchar::ring::bisect``) searches the supply in [vdd, vdd + 0.6 V] for the fresh period at vdd without bias, to 0.05% of it, in at most 30 steps. It runs both ends first. An end that already meets the target is returned as it is, so RBB = 0 gives vdd. A bracket that does not hold the target, a period that does not fall as the supply rises and a run out of steps each stop with one line. Every ring run goes through the pool and its cache. The corner tt_025C_rbb0v60_cs keeps 0.6 V of reverse bias and is built on the tt grid at the bisected supply, rounded to the 1 uV that the decks print, with that supply in its operating conditions and ``voltage_map`` (VPB = supply + 0.6 V). Its kit template is held to the nominal supply. The bisection's record is ``build/constant_speed/tt_025C_rbb0v60_cs.tcl``, and ``signoff/constant_speed.tcl`` writes ``signoff/constant_speed.toml`` from it. ``make test`` runs signoff on that file whole, and ``tests/flow/constant_speed.test`` checks its supply, bias, temperature and process against the build's own record.
+
+``bin/lagchar constant_speed -corner tt_025C_1v80`` runs the ring study of ``reports/constant_speed.md``: the period against RBB from 0 to 1 V at the nominal supply and the bisected supply at 0.3, 0.6 and 1.0 V.
+
 Cache and pool
 --------------
 
@@ -147,4 +156,3 @@ Parts not built yet
 These rules bind the parts that later steps build. Each has a row in ``signoff/pending``.
 
 * Derates are bounded on both sides. A derated late path must never be shorter than the corner's path, and a derated early path must never be longer. Delays under the 20 ps ratio floor take part in choosing the ``-early`` and ``-late`` factors through their difference, and a cell that no factor can bound is left out of the derate file and listed by name.
-* The constant-speed library is signed off like every other. ``make test`` runs ``signoff run signoff/constant_speed.toml`` after the bisection and requires ``SIGNOFF PASS``, and its time enters the CI budget.

@@ -138,44 +138,6 @@ proc ::body_effect::unseen_lines {study} {
 
 # Bias corners
 
-# Time and capacitance units of a written library, read from its header
-proc ::body_effect::units {path} {
-    set text [::lagchar::read_text $path]
-    if {![regexp {time_unit\s*:\s*"1ns"} $text] || ![regexp {capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)} $text]} {
-        stop "$path does not give its times in 1ns and its loads in 1 pf"
-    }
-}
-
-proc ::body_effect::corner_rows {build cells} {
-    variable base
-    variable bias_corners
-    variable first_slew
-    set slew [expr {$first_slew / 1e-9}]
-    set base_path [file join $build lib $base.lib]
-    units $base_path
-    foreach corner $bias_corners {
-        units [file join $build lib $corner.lib]
-    }
-    set rows {}
-    foreach cell $cells {
-        set slowest [::lagchar::bias::slowest [::lagchar::bias::delay_groups $base_path $cell] $slew "$cell at $base"]
-        set row [dict create cell $cell slowest $slowest changes {}]
-        foreach corner $bias_corners {
-            set groups [::lagchar::bias::delay_groups [file join $build lib $corner.lib] $cell]
-            set point [::lagchar::bias::arc_point $groups [dict get $slowest arc] [dict get $slowest kind] $slew \
-                [dict get $slowest load] "$cell at $corner"]
-            set before [dict get $slowest value]
-            if {$before <= 0} {
-                stop "$cell at $base: the slowest delay $before ns is not positive"
-            }
-            dict set row changes $corner [dict create value [dict get $point value] \
-                percent [expr {100.0 * ([dict get $point value] - $before) / $before}]]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
 proc ::body_effect::corner_lines {build cells} {
     variable base
     variable bias_corners
@@ -204,13 +166,15 @@ proc ::body_effect::corner_lines {build cells} {
         append rule "---|---|"
     }
     lappend lines $header $rule
-    foreach row [corner_rows $build $cells] {
+    variable first_slew
+    set paths [lmap corner $bias_corners {file join $build lib $corner.lib}]
+    foreach row [::lagchar::bias::slowest_changes [file join $build lib $base.lib] $paths $cells [expr {$first_slew / 1e-9}]] {
         set slowest [dict get $row slowest]
         set text [format "| %s | %s | %s | %.2f | %.2f |" [string map {sky130_fd_sc_hd__ ""} [dict get $row cell]] \
             [::lagchar::bias::arc_text [dict get $slowest arc]] [dict get $slowest kind] \
             [expr {[dict get $slowest load] * 1000.0}] [expr {[dict get $slowest value] * 1000.0}]]
-        foreach corner $bias_corners {
-            set change [dict get $row changes $corner]
+        foreach corner $bias_corners path $paths {
+            set change [dict get $row changes $path]
             append text [format " %.2f | %+.2f |" [expr {[dict get $change value] * 1000.0}] [dict get $change percent]]
         }
         lappend lines $text

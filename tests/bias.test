@@ -392,4 +392,21 @@ test bias-groups-2 {a missing library fails} -body {
     bias_stop {::lagchar::bias::delay_groups [file join [::tcltest::temporaryDirectory] nokit.lib] tiny__ebuf_1}
 } -result "bias: library [file join [::tcltest::temporaryDirectory] nokit.lib] is missing"
 
+# Slowest arcs of a written library against others
+set bias_sample [file join $::project_root liberty tt_025C_1v80.lib]
+
+test bias-slowest-changes-1 {a library against itself changes by 0% at each cell's slowest arc} -body {
+    set rows [::lagchar::bias::slowest_changes $bias_sample [list $bias_sample] \
+        {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2} 0.01]
+    lmap row $rows {
+        list [dict get $row cell] [dict get $row slowest kind] \
+            [format %.2f [dict get $row changes $bias_sample percent]]
+    }
+} -result {{sky130_fd_sc_hd__nor2_1 cell_rise 0.00} {sky130_fd_sc_hd__ebufn_2 cell_rise 0.00}}
+
+test bias-slowest-changes-2 {a missing library stops} -body {
+    bias_stop {::lagchar::bias::slowest_changes $bias_sample [list [file join $::project_root liberty none.lib]] \
+        sky130_fd_sc_hd__nor2_1 0.01}
+} -match glob -result {*none.lib*}
+
 cleanupTests

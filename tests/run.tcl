@@ -137,17 +137,20 @@ stage flow_tests {
     read_counts flow [file join $results flow.result]
 }
 
+# Each configuration must pass, or be open on rows of the pending list alone
 stage signoff {
-    set log [file join $results signoff.out]
-    if {[catch {exec signoff run signoff/lagchar.toml |& tee $log >@stdout} message]} {
-        puts "signoff: [lindex [split $message \n] end]"
+    foreach {config log} {lagchar.toml signoff.out constant_speed.toml signoff_constant_speed.out} {
+        set log [file join $results $log]
+        if {[catch {exec signoff run signoff/$config |& tee $log >@stdout} message]} {
+            puts "signoff: [lindex [split $message \n] end]"
+        }
+        set verdict ""
+        if {[file exists $log]} {
+            set lines [split [string trim [read_file $log]] \n]
+            set verdict [lindex $lines end]
+        }
+        check signoff_verdict_[file rootname $config] [regexp {^SIGNOFF (PASS|OPEN)} $verdict] $verdict
     }
-    set verdict ""
-    if {[file exists $log]} {
-        set lines [split [string trim [read_file $log]] \n]
-        set verdict [lindex $lines end]
-    }
-    check signoff_verdict [regexp {^SIGNOFF (PASS|OPEN)} $verdict] $verdict
 }
 
 # Failing cases listed as misses in signoff/pending do not fail the run

@@ -477,3 +477,37 @@ proc ::lagchar::bias::arc_point {groups arc kind slew load what} {
     }
     ::lagchar::fail "bias: $what has no $kind table for [arc_text $arc]"
 }
+
+# Time and capacitance units of a written library, read from its header
+proc ::lagchar::bias::check_units {path} {
+    set text [::lagchar::read_text $path]
+    if {![regexp {time_unit\s*:\s*"1ns"} $text] || ![regexp {capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)} $text]} {
+        ::lagchar::fail "bias: $path does not give its times in 1ns and its loads in 1 pf"
+    }
+}
+
+# Each cell's slowest arc in the base library at the first slew (in ns) and
+# the largest load, with the same point of each other library and its change
+# in percent
+proc ::lagchar::bias::slowest_changes {base_path paths cells slew} {
+    foreach path [concat [list $base_path] $paths] {
+        check_units $path
+    }
+    set rows {}
+    foreach cell $cells {
+        set slowest [slowest [delay_groups $base_path $cell] $slew "$cell in $base_path"]
+        set before [dict get $slowest value]
+        if {$before <= 0} {
+            ::lagchar::fail "bias: $cell in $base_path: the slowest delay $before ns is not positive"
+        }
+        set row [dict create cell $cell slowest $slowest changes {}]
+        foreach path $paths {
+            set point [arc_point [delay_groups $path $cell] [dict get $slowest arc] [dict get $slowest kind] $slew \
+                [dict get $slowest load] "$cell in $path"]
+            dict set row changes $path [dict create value [dict get $point value] \
+                percent [expr {100.0 * ([dict get $point value] - $before) / $before}]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}

@@ -172,7 +172,7 @@ proc ::lagchar::make_folder {path} {
     }
 }
 
-foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid bias} {
+foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid bias ring} {
     set path [file join $::lagchar::libdir $stage.tcl]
     if {[file exists $path]} {
         source $path
