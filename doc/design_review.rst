@@ -132,6 +132,14 @@ Found while building
      - With the points of the midpoint sweep, CI ran past its hour: in the run of 5ea0460 the cold tt corner took 370.8 s and ss 763.8 s (275.0 and 477.1 s at b66d1b4), and the run was stopped before its flow tests. Most of the time went into the slowest input slews, where every run went on to the end of a ramp of up to 8.3 ns at steps of a few picoseconds long after its output had settled.
      - Delay and enable runs stop once the input has passed its 50% trigger by a hundredth of the swing and the output has settled. A disable keeps its stop at the end of the ramp. The libraries of tt_025C_1v80 and ss_100C_1v60 came out byte for byte as before, with 18% and 24% less ngspice CPU time. The fresh ss corner no longer builds fa_1, which the sweep left out there and no written table uses.
      - ``convergence-stop-early-*`` in ``tests/flow/convergence.test`` (three slow points run both ways, every value to the last digit), ``deck-arc-1`` and ``deck-stop-4`` in ``tests/deck.test``, and the stage times of the CI runs in the closing notes.
+   * - B10
+     - The plan's table of our own checks gives the load check as never falling by more than 0.05 ps or 0.1%, while its section on the cache and job pool and finding C4 require a rise of more than that bound, which the flat rows of the probe fail.
+     - We build the rule of the section and of C4. The table stands in the plan, which is not ours to edit.
+     - ``measure-loads-*`` in ``tests/measure.test``.
+   * - B11
+     - A first build of the derate stage on the branch ``derate`` (975da1b) interpolated the ratio file at the midpoints of nor2_1 and clkinv_8 and compared it with direct runs of both corners, where the base delay is at least 20 ps. It missed the 0.01 bound at 16, 37 and 63 of 403 midpoints at tt_025C_1v80_nbti10y, tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60, every worst point clkinv_8 A to Y fall at 1.461 ns and 3.6 fF (ratio 0.575 against 0.494 interpolated when aged, 3.147 against 3.433 at 0.6 V of bias). The ratio bends faster between the slowest slews than the grid follows.
+     - Not landed. The grid needs points where the ratio bends, shared by every corner on the base, before the derate files can pass their own check.
+     - Step 8. Pending: ``plan:stage:derate_files``.
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 

@@ -130,7 +130,7 @@ In the constant-speed mode of "Measurements and Evaluations of Substrate Bias De
 
 The bisection (``::lagchar::ring::bisect``) searches the supply in [vdd, vdd + 0.6 V] for the fresh period at vdd without bias, to 0.05% of it, in at most 30 steps. It runs both ends first. An end that already meets the target is returned as it is, so RBB = 0 gives vdd. A bracket that does not hold the target, a period that does not fall as the supply rises and a run out of steps each stop with one line. Every ring run goes through the pool and its cache. The corner tt_025C_rbb0v60_cs keeps 0.6 V of reverse bias and is built on the tt grid at the bisected supply, rounded to the 1 uV that the decks print, with that supply in its operating conditions and ``voltage_map`` (VPB = supply + 0.6 V). Its kit template is held to the nominal supply. The bisection's record is ``build/constant_speed/tt_025C_rbb0v60_cs.tcl``, and ``signoff/constant_speed.tcl`` writes ``signoff/constant_speed.toml`` from it. ``make test`` runs signoff on that file whole, and ``tests/flow/constant_speed.test`` checks its supply, bias, temperature and process against the build's own record.
 
-``bin/lagchar constant_speed -corner tt_025C_1v80`` runs the ring study of ``reports/constant_speed.md``: the period against RBB from 0 to 1 V at the nominal supply and the bisected supply at 0.3, 0.6 and 1.0 V. In its run of 366dcd5 at tt, 0.6 V of bias slowed the ring by 9.74% at 1.8 V, and the supplies that restore its period were 1.842187, 1.879687 and 1.923047 V in 7, 7 and 9 steps, none above the oxide's rated 1.95 V. At constant speed the cells are still slower where the load is large: each cell's slowest arc at the 10 ps slew and largest load is 4.1% to 4.6% slower than at tt_025C_1v80, because the ring's stages drive one input each and are timed mostly by their own internal nodes.
+``bin/lagchar constant_speed -corner tt_025C_1v80`` runs the ring study of ``reports/constant_speed.md``: the period against RBB from 0 to 1 V at the nominal supply and the bisected supply at 0.3, 0.6 and 1.0 V. In its run of 366dcd5 at tt, 0.6 V of bias slowed the ring by 9.74% at 1.8 V, and the supplies that restore its period were 1.842187, 1.879687 and 1.923047 V in 7, 7 and 9 steps, none above the oxide's rated 1.95 V. At constant speed the cells are still slower where the load is large: each cell's slowest arc at the 10 ps slew and largest load is 4.1% to 4.6% slower than at tt_025C_1v80, while the ring's stages each drive one nor2_1 input. We have not taken apart how supply and bias share that difference.
 
 Cache and pool
 --------------
