@@ -11,17 +11,27 @@ set control_script [file join $::project_root bin lagchar]
 file delete -force $control_root
 file mkdir $control_root
 
-# A config of the project's tt corner for the given cells
-proc control_config {name cells} {
+# A config of the project's corners for the given cells, tt_025C_1v80 alone
+# by default. The aged corner runs without its off-grid check.
+proc control_config {name cells {names tt_025C_1v80}} {
     set config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
-    set corner [dict get $config corners tt_025C_1v80]
-    dict set corner cells $cells
-    dict unset corner sample
+    set corners {}
+    foreach corner_name $names {
+        set corner [dict get $config corners $corner_name]
+        dict set corner cells $cells
+        dict unset corner sample
+        dict unset corner offgrid
+        dict set corners $corner_name $corner
+    }
     set path [file join $::control_root $name]
-    ::lagchar::write_atomic $path "set sizing [list [dict get $config sizing]]\nset corners [list [dict create tt_025C_1v80 $corner]]\n"
+    ::lagchar::write_atomic $path "set sizing [list [dict get $config sizing]]\nset corners [list $corners]\n"
     return $path
 }
 set control_config [control_config nor2_1.tcl sky130_fd_sc_hd__nor2_1]
+
+# Two runs overlap for sure only when each holds the folder for a while, so
+# the tests of two runs build the aged corner too, from an empty result cache
+set control_long [control_config nor2_1_aged.tcl sky130_fd_sc_hd__nor2_1 {tt_025C_1v80 tt_025C_1v80_nbti10y}]
 set control_library [file join $control_build lib tt_025C_1v80.lib]
 set control_count 0
 
@@ -164,10 +174,10 @@ test run-control-kill {KILL halfway leaves no ngspice, and the rerun resumes fro
 
 test run-control-second {a run started while a cold one works stops with one line, and the first ends well} -body {
     file delete -force {*}[glob -nocomplain -directory [file join $control_build cache] ??]
-    set first [control_start]
+    set first [control_start -config $control_long]
     set first_pid [pid [lindex $first 0]]
     set working [control_wait {[llength [control_simulators]] >= 1} 2000]
-    lassign [control_run] second_status second_lines
+    lassign [control_run -config $control_long] second_status second_lines
     lassign [control_end $first] first_status first_lines
     list $working $first_status $first_lines $second_status \
         [regexp "^lagchar: build folder $control_build is in use by process $first_pid since \[^(\]+\\(lock $control_build.lock\\)\$" \
@@ -176,8 +186,9 @@ test run-control-second {a run started while a cold one works stops with one lin
 } -result {1 0 {} 1 1 1 1}
 
 test run-control-same-moment {of two runs started at the same moment one runs and the other stops} -body {
-    set one [control_start]
-    set two [control_start]
+    file delete -force {*}[glob -nocomplain -directory [file join $control_build cache] ??]
+    set one [control_start -config $control_long]
+    set two [control_start -config $control_long]
     set ends [list [control_end $one] [control_end $two]]
     set statuses [lsort [lmap end $ends {lindex $end 0}]]
     set refused [lsearch -inline -index 0 $ends 1]
