@@ -250,7 +250,7 @@ The third review read the plan as the second review of the product changed it an
      - ``make test`` deleted the build folder before any lock inside it could be taken.
      - other
      - The lock file sits beside the build folder, and ``make test`` takes it before its clean stage.
-     - ``lib/lagchar/lock.tcl``, taken by ``tests/run.tcl`` before its clean stage and by ``bin/lagchar`` after its input checks. ``cli-lock-5`` starts ``tests/run.tcl`` on a held folder and finds it stopped with one line and the folder kept. ``cli-lock-1`` to ``-4`` and ``run-control-second`` and ``run-control-same-moment`` in ``tests/flow/run_control.test`` cover a held, an ended, a garbled and an inherited lock.
+     - ``lib/lagchar/lock.tcl``, taken by ``tests/run.tcl`` before its clean stage and by ``bin/lagchar`` after its input checks. ``cli-lock-5`` starts ``tests/run.tcl`` on a held folder and finds it stopped with one line and the folder kept. ``cli-lock-1`` to ``-4`` and ``run-control-second`` and ``run-control-same-moment`` in ``tests/flow/run_control.test`` cover a held, an ended, a garbled and an inherited lock, and ``cli-lock-6`` six processes taking one lock at once.
 
 Probes of the second review of the product
 ------------------------------------------

@@ -144,7 +144,7 @@ How a run fails
 
 Before the build folder is touched, ``bin/lagchar`` checks the config, the corners and cells, the kit (its SPICE, GDS, magicrc and models, each corner's process section and its base's Liberty with matching supply and temperature), every stress profile with the pins of its states, and the tools (ngspice with its version line, ``setpriv``, ``sha256sum``, GNU ``time``, and Magic where the command extracts). A fault stops the run with one line and exit status 1, and an earlier library and cache stay as they were.
 
-One run holds a build folder at a time through ``BUILD.lock`` beside it, which names the process and its start time. A second run stops with one line naming the holder. A lock whose process has ended, or that names none, is taken over with a line that says so. A run started by the holder, as ``make test`` starts ``bin/lagchar``, runs under its lock. ``make test`` takes the lock before its clean stage deletes the folder.
+One run holds a build folder at a time through ``BUILD.lock`` beside it, which names the process and its start time. The file is written under another name and hard-linked into place, so that it never appears half written: a lock read empty once looked stale to a second run started at the same moment, and both ran. A second run stops with one line naming the holder. A lock whose process has ended, or that names none, is taken over with a line that says so. A run started by the holder, as ``make test`` starts ``bin/lagchar``, runs under its lock. ``make test`` takes the lock before its clean stage deletes the folder.
 
 Past the input checks every error reaches the user as one line that names the operation (``extract``, ``characterise CORNER``) and the file, and exit status 1. The Tcl trace goes to ``build/log/lagchar-TIME-PID.log``, or beside the build folder when the folder cannot be written. An error inside the pool stops it: no new deck starts, the running ones finish, and the error is raised. A deck that fails leaves its cell out of the corner, its reason printed once by the pool. The run goes on, writes every cell whose decks all passed and then exits with status 1. A run that is stopped (TERM or KILL) leaves its complete cache entries and no ngspice process, and the next run takes them up.
 

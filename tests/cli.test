@@ -296,6 +296,33 @@ test cli-lock-5 {make test stops at a held lock before its clean stage deletes t
     }
 } -result {1 {make test: build folder BUILD is in use by process PID since 2026-12-21 08:00:00 UTC (lock BUILD.lock)} 1}
 
+# Processes that take one lock at the same moment: each holds it for a while
+# and says whether it got it. The lock file must never be read half written,
+# which once let two runs take it as a lock that named no process.
+test cli-lock-6 {of six processes taking one lock at once, exactly one gets it} -body {
+    set build [file join $cli_folder build_race]
+    set script [makeFile [string map [list ROOT [file join $::project_root lib]] {
+lappend auto_path ROOT
+package require lagchar
+set start [lindex $argv 1]
+while {[clock milliseconds] < $start} {}
+if {[catch {::lagchar::lock::acquire [lindex $argv 0]} said]} {
+    puts refused
+} else {
+    puts "taken $said"
+    after 1500
+    ::lagchar::lock::release
+}
+}] race.tcl $cli_folder]
+    set start [expr {[clock milliseconds] + 1000}]
+    set channels {}
+    for {set index 0} {$index < 6} {incr index} {
+        lappend channels [open |[list [info nameofexecutable] $script $build $start] r]
+    }
+    set answers [lsort [lmap channel $channels {string trim [read $channel][close $channel]}]]
+    list $answers [glob -nocomplain -tails -directory $cli_folder build_race.lock*]
+} -result {{refused refused refused refused refused taken} {}}
+
 # Errors past the input checks: one line naming the operation and the file,
 # the trace in a log file of the build folder
 test cli-error-1 {a file in the way of the netlist folder gives one line naming it, and a logged trace} -constraints kit -body {

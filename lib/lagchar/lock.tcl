@@ -79,18 +79,23 @@ proc ::lagchar::lock::acquire {build} {
     }
     file mkdir [file dirname $path]
     set said ""
+    # The lock appears whole, as a hard link to a file already written, so
+    # that a second run never reads it empty and takes it for a stale one
+    set written "$path.new[pid]"
+    ::lagchar::write_atomic $written [contents]
     for {set try 0} {$try < $tries} {incr try} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
-            puts -nonewline $channel [contents]
-            close $channel
+        if {![catch {file link -hard $path $written} message]} {
+            file delete $written
             set held $path
             return $said
         }
         if {![file exists $path]} {
-            ::lagchar::fail "cannot create the lock $path: [::lagchar::os_reason $channel]"
+            file delete $written
+            ::lagchar::fail "cannot create the lock $path: [::lagchar::os_reason $message]"
         }
         set holder [read_holder $path]
         if {$holder ne "" && [alive $holder]} {
+            file delete $written
             if {[dict get $holder pid] in [ancestors]} {
                 return ""
             }
@@ -114,6 +119,7 @@ proc ::lagchar::lock::acquire {build} {
             ? "took over the lock $path, which named no process"
             : "took over the lock $path of [shown $holder], which has ended"}]
     }
+    file delete $written
     ::lagchar::fail "build folder [file normalize $build]: could not take the lock $path in $tries tries"
 }
 
