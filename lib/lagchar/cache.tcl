@@ -140,7 +140,7 @@ proc ::lagchar::cache::path {directory key} {
 # SHA-256 of the key and values. The log tail stays out: it is only read by
 # people, and a character above 0xFF in it would not survive the binary write.
 proc ::lagchar::cache::checksum {key values} {
-    return [lindex [exec sha256sum << [list $key $values]] 0]
+    return [::lagchar::sha256 [list $key $values]]
 }
 
 proc ::lagchar::cache::say {line} {

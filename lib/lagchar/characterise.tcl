@@ -35,15 +35,12 @@ proc ::lagchar::characterise::corner_settings {config name build} {
 
     # A constant-speed corner runs at the supply that its ring bisection
     # found, recorded by prepare; before that record exists it has its
-    # nominal supply and is marked so
+    # nominal supply
     if {[dict exists $corner constant_speed]} {
         dict set corner nominal_vdd [dict get $corner vdd]
         set record [file join $build constant_speed $name.tcl]
         if {[file exists $record]} {
             dict set corner vdd [dict get [::lagchar::read_record $record supply] supply]
-            dict set corner supply_record $record
-        } else {
-            dict set corner supply_record ""
         }
     }
     set rbb [dict get $corner rbb]
@@ -87,6 +84,14 @@ proc ::lagchar::characterise::stress {corner template build} {
 proc ::lagchar::characterise::template {corner} {
     set base [dict get $corner base]
     set template [::lagchar::template::read [::lagchar::kit_file liberty $base] [dict get $corner cells]]
+    check_conditions $corner $template
+    return $template
+}
+
+# The corner's supply and temperature against its base's kit template. A
+# constant-speed corner is held to its nominal supply.
+proc ::lagchar::characterise::check_conditions {corner template} {
+    set base [dict get $corner base]
     set conditions [dict get $template operating_conditions]
     set compared {voltage vdd temperature temp}
     if {[dict exists $corner nominal_vdd]} {
@@ -98,7 +103,6 @@ proc ::lagchar::characterise::template {corner} {
                 differs from the corner's [dict get $corner $key]"
         }
     }
-    return $template
 }
 
 # Per-corner netlists are the extracted cells, instrumented with a gate
@@ -576,7 +580,6 @@ proc ::lagchar::characterise::constant_speed_supply {corner build} {
     set supply [dict get $result supply]
     dict set corner vdd $supply
     dict set corner vpb [expr {$supply + [dict get $corner rbb]}]
-    dict set corner supply_record $path
     return $corner
 }
 

@@ -62,14 +62,14 @@ proc ::lagchar::extract::run {cells outdir args} {
     }
 
     # Cache lookup
-    set shared [list gds [file_sha $gds] script [::lagchar::read_text $magic_script] \
-        magicrc [::lagchar::read_text $magicrc] tech [file_sha $tech] \
+    set shared [list gds [::lagchar::cache::file_hash $gds] script [::lagchar::read_text $magic_script] \
+        magicrc [::lagchar::read_text $magicrc] tech [::lagchar::cache::file_hash $tech] \
         version [magic_version $magic]]
     set keys {}
     set raw {}
     set missing {}
     foreach cell $cells {
-        set key [text_sha [list {*}$shared cell $cell]]
+        set key [::lagchar::sha256 [list {*}$shared cell $cell]]
         dict set keys $cell $key
         set found [fetch $cache $cell $key]
         if {[llength $found]} {
@@ -101,14 +101,6 @@ proc ::lagchar::extract::run {cells outdir args} {
     return $written
 }
 
-proc ::lagchar::extract::file_sha {path} {
-    return [lindex [exec sha256sum $path] 0]
-}
-
-proc ::lagchar::extract::text_sha {text} {
-    return [lindex [exec sha256sum << $text] 0]
-}
-
 # The wrapper script runs the Magic binary for --version, which prints the
 # number and exits without reading an rcfile, a technology or a layout.
 proc ::lagchar::extract::magic_version {magic} {
@@ -138,7 +130,7 @@ proc ::lagchar::extract::fetch {cache cell key} {
     if {[catch {
         expr {[lsort [dict keys $entry]] eq {cell checksum key netlist}
             && [dict get $entry cell] eq $cell && [dict get $entry key] eq $key
-            && [text_sha [dict get $entry netlist]] eq [dict get $entry checksum]}
+            && [::lagchar::sha256 [dict get $entry netlist]] eq [dict get $entry checksum]}
     } valid] || !$valid} {
         file delete $path
         dict incr counts garbled
@@ -149,7 +141,7 @@ proc ::lagchar::extract::fetch {cache cell key} {
 }
 
 proc ::lagchar::extract::store {cache cell key text} {
-    set entry [dict create cell $cell key $key checksum [text_sha $text] netlist $text]
+    set entry [dict create cell $cell key $key checksum [::lagchar::sha256 $text] netlist $text]
     ::lagchar::write_atomic [entry_path $cache $cell $key] $entry
 }
 

@@ -94,6 +94,11 @@ proc ::lagchar::commit_label {} {
     return $commit
 }
 
+# SHA-256 of a text, in hex
+proc ::lagchar::sha256 {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
 # A number that is neither NaN nor infinite
 proc ::lagchar::finite {value} {
     if {![string is double -strict $value]} {

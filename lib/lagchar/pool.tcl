@@ -91,12 +91,13 @@ proc ::lagchar::pool::launch {job worker folder} {
     set deck [file join $folder deck.sp]
     ::lagchar::write_atomic $deck [dict get $job deck]
 
-    # The child inherits the working folder at fork time, so we step into the
-    # worker's folder only for the open.
     # setpriv ends time and ngspice with the run, even a killed one, so
     # that no simulator outlives it
     set command [list setpriv --pdeathsig KILL env OMP_NUM_THREADS=1 \
         /usr/bin/time -f "lagchar_cpu %U %S %e" setpriv --pdeathsig KILL ngspice -b deck.sp]
+
+    # The child inherits the working folder at fork time, so we step into the
+    # worker's folder only for the open.
     set here [pwd]
     cd $folder
     try {
@@ -138,9 +139,9 @@ proc ::lagchar::pool::readable {channel} {
         file delete $stderr_path
     }
 
-    guarded finish $job $output $exit_status $errors
+    finish $job $output $exit_status $errors
     set state(idle,$worker) $folder
-    guarded start_next
+    start_next
 }
 
 # The deck's parse reads stdout alone. Errors, warnings and the CPU time

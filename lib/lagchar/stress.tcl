@@ -192,6 +192,17 @@ proc ::lagchar::stress::shift {profile vg} {
 
 # Stress record
 
+# Input pins of a cell in kit order
+proc ::lagchar::stress::inputs {template cell} {
+    set inputs {}
+    foreach pin [dict get $template cells $cell pin_order] {
+        if {[dict get $template cells $cell pins $pin direction] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    return $inputs
+}
+
 # Input states of a cell that the profile asks for, each a dict of pin values
 proc ::lagchar::stress::states {profile cell inputs} {
     set named [cell_state $profile $cell $inputs]
@@ -387,12 +398,7 @@ proc ::lagchar::stress::records {corner profile template build} {
     set plans {}
     foreach cell [dict get $corner cells] {
         set netlist [file join [dict get $corner netlist_dir] $cell.spice]
-        set inputs {}
-        foreach pin [dict get $template cells $cell pin_order] {
-            if {[dict get $template cells $cell pins $pin direction] eq "input"} {
-                lappend inputs $pin
-            }
-        }
+        set inputs [inputs $template $cell]
         set states [states $profile $cell $inputs]
         set devices [dict get [::lagchar::netlist::parse_subckt [::lagchar::read_text $netlist] $cell] devices]
         set pfets {}
