@@ -156,6 +156,13 @@ set aged {
     offgrid {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1}
 }
 
+# Every aged and biased corner gets ratio and derate files against its base.
+# The run judges the ratios of these cells between grid points, and
+# bin/lagchar derate those of every cell the corner writes.
+set derated {
+    ratio_check {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__clkinv_8}
+}
+
 # The constant-speed corner keeps its bias and runs at the supply that gives
 # the 11-stage nor2_1 ring its fresh period at the nominal supply, found by
 # bisection when the corner is built (lib/lagchar/ring.tcl). Its vdd here is
@@ -175,10 +182,10 @@ set corners [dict create \
                 0.717 ns and 1.53 fF, where the slowest side state changes between B0 CIN1 and B1 CIN0, whose\
                 delays lie within 2 ps and whose transitions differ by 9 ps"
         }]] \
-    tt_025C_1v80_nbti10y [dict merge $tt $aged [dict create cells $cells refine $tt_refine]] \
-    ss_100C_1v60_nbti10y [dict merge $ss $aged [dict create cells $cells refine $ss_refine \
+    tt_025C_1v80_nbti10y [dict merge $tt $aged $derated [dict create cells $cells refine $tt_refine]] \
+    ss_100C_1v60_nbti10y [dict merge $ss $aged $derated [dict create cells $cells refine $ss_refine \
         ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8}]] \
-    tt_025C_1v80_rbb0v30 [dict merge $tt [dict create rbb 0.3 cells $cells refine $tt_refine]] \
-    tt_025C_1v80_rbb0v60 [dict merge $tt [dict create rbb 0.6 cells $cells refine $tt_refine]] \
-    tt_025C_rbb0v60_cs [dict merge $tt [dict create rbb 0.6 cells $cells refine $tt_refine constant_speed ring]] \
+    tt_025C_1v80_rbb0v30 [dict merge $tt $derated [dict create rbb 0.3 cells $cells refine $tt_refine]] \
+    tt_025C_1v80_rbb0v60 [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine]] \
+    tt_025C_rbb0v60_cs [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine constant_speed ring]] \
 ]

@@ -31,7 +31,7 @@ Findings of the design review
      - A ratio surface fitted on a 4 by 4 subgrid missed the 0.01 derate bound (1.0837 against 1.0722) while its delay error never asked for refinement, and ratios near zero-crossing delays mean nothing.
      - serious
      - Aged and biased corners are simulated on the full grid. Direct aged runs at the log midpoint of every interval are compared with bilinear interpolation, ratios are only taken above 20 ps.
-     - Both aged corners are built on the full grid. The off-grid check is ``lib/lagchar/offgrid.tcl`` (``tests/offgrid.test``), run by ``bin/lagchar run`` and gated by ``tests/flow/offgrid.test`` at both aged corners, where ``offgrid-sta-1`` compares our interpolation with OpenSTA's own table value at one midpoint. ``reports/offgrid.md`` gives the figures. The ratios come with step 8, pending ``plan:stage:derate_files``. The midpoint sweep (``bin/lagchar offgrid``) runs the same check over every cell at every corner outside CI, and its points stand in ``config/corners.tcl``.
+     - Both aged corners are built on the full grid. The off-grid check is ``lib/lagchar/offgrid.tcl`` (``tests/offgrid.test``), run by ``bin/lagchar run`` and gated by ``tests/flow/offgrid.test`` at both aged corners, where ``offgrid-sta-1`` compares our interpolation with OpenSTA's own table value at one midpoint. ``reports/offgrid.md`` gives the figures. Ratios are written only where the base delay is at least 20 ps (``derate-arcs-2``, ``derate-csv-5`` in ``tests/derate.test``), and the derate stage's ratio check (``::lagchar::offgrid::ratio_check``) compares the ratio interpolated from the file with direct runs of the corner and its base at the midpoints, gated by ``derate-ratio-*`` in ``tests/flow/derate.test`` for nor2_1 and clkinv_8 at every aged and bias corner (``reports/derate.md``, review row B11). The midpoint sweep (``bin/lagchar offgrid``) runs the same check over every cell at every corner outside CI, and its points stand in ``config/corners.tcl``.
    * - 4
      - The budget allowed 100 s a corner, but a step of one fiftieth of the faster edge took 750 CPU seconds, and a fixed 8 ns window was too short at 1.5 ns into 86 fF.
      - serious
@@ -51,7 +51,7 @@ Findings of the design review
      - An aged corner's derate file would still name the cells of a base corner that was left out.
      - other
      - The derate file and path check of an aged corner follow its base corner.
-     - Step 8. Pending: ``plan:stage:derate_files``.
+     - ``::lagchar::derate::corner`` writes no ratio, derate or cells file for a corner whose base or own library is left out of the release. ``derate-follows-base-ss_100C_1v60_nbti10y`` in ``tests/flow/derate.test`` finds none for ss_100C_1v60_nbti10y and its row ``left_out:derate/ss_100C_1v60_nbti10y`` on the pending list.
    * - 7
      - 373 K against 373.15 K moves dVt by 81 uV at 50 mV, so a 1 uV hand check passes only a copy of the code.
      - other
@@ -139,7 +139,7 @@ Found while building
    * - B11
      - A first build of the derate stage on the branch ``derate`` (975da1b) interpolated the ratio file at the midpoints of nor2_1 and clkinv_8 and compared it with direct runs of both corners, where the base delay is at least 20 ps. It missed the 0.01 bound at 16, 37 and 63 of 403 midpoints at tt_025C_1v80_nbti10y, tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60, every worst point clkinv_8 A to Y fall at 1.461 ns and 3.6 fF (ratio 0.575 against 0.494 interpolated when aged, 3.147 against 3.433 at 0.6 V of bias). The ratio bends faster between the slowest slews than the grid follows.
      - Not landed. A study on the same branch added points by the plan's rule to the shared tt grid, the midpoint that most misses share, two rounds up to two per axis for each pin pair: the misses went to 17, 60 and 122 of 617. clkinv_8's worst fell to 0.077, but nor2_1 B fall stayed worst (+0.194 at 0.6 V, 1.351 ns and 2.24 fF), because its fresh delay falls toward zero at slow slews and small loads (30.5 ps at 1.5 ns and 1.81 fF, -13.8 ps at 0.5 fF) while the grid points stay above the 20 ps floor. By the plan's rule such a cell is left out of the corner's derate file and listed with its error.
-     - Step 8. Pending: ``plan:stage:derate_files``.
+     - The stage landed with the plan's ratio check and no refinement: a cell that misses is left out of the corner's derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. nor2_1 and clkinv_8 miss at every derated corner, so the files hold a21oi_2, mux2i_1, fa_1 and ebufn_2. The factors of every cell, those two included, are still judged on the timed paths.
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 
@@ -157,7 +157,7 @@ Cases from the second reading of the plan
    * - 5.1
      - nor2_1 B to Y fall is 8.7 ps fresh and 5.0 ps aged at 0.65 ns and 0.5 fF. The early factor is chosen only above the 20 ps floor, so OpenSTA can give 7.4 ps for an edge of 5.0 ps, and the one path check (derated never shorter than the corner's) only guards late paths.
      - Early paths get the opposite check (derated never longer than the corner's). Delays under 20 ps take part in choosing both factors through their difference, and a cell that no factor bounds is left out and listed.
-     - Not built yet (step 8). Pending: ``plan:check:early_derated_path``.
+     - The rule of R1 replaces this one: factors come from the points at or above the floor, and the largest uncovered difference below it is recorded. Every path of the fixed lists is timed late and early (``::lagchar::paths::compare``, ``paths-compare-1`` and ``-2`` in ``tests/paths.test`` with unequal values in both orders, ``paths-chain-6`` an early derate above the corner failing), gated by ``derate-paths-*`` in ``tests/flow/derate.test``. The early factors below the floor leave up to 66.0 ps uncovered at tt_025C_1v80_nbti10y (ebufn_2 disable), and no early path broke its bound in the derate run of RUNCOMMIT (``reports/derate.md``).
    * - 5.2
      - The library corners stress every cell with all inputs low. A DC operating point of the kit's fa_1 at tt (``tests/cases/fa_1_output_gates.sp``) puts the gates of both output pfets at 1.8 V in that state, so they are not aged, while with A and B high the COUT pfet gate sits at 0 V and is stressed. The aged COUT rise is then optimistic.
      - The aged library corners shift every pfet that some static input state stresses. The ring and user profiles keep single-state stress.
@@ -185,7 +185,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - No factor bounds a delay below the ratio floor. A factor works backwards on a negative delay and cannot carry a delay across zero, which nor2_1 B to Y fall does when its pfets age. Not measured here yet, because the aged corners are not built.
      - serious
      - Factors come from points at or above the floor. The ratio file records the largest difference left uncovered below it, and the path checks add it to their bound or list the cell.
-     - Step 8. Pending: ``plan:stage:derate_files``, ``plan:check:early_derated_path``.
+     - ``::lagchar::derate::factors`` (``derate-factors-7`` and ``-8``, a negative delay below the floor worked in the test) records the largest uncovered late and early difference per cell and output edge in the derate file's comments and the cells file. A path that breaks its bound leaves out the cell on it with the largest uncovered difference of that bound (``::lagchar::derate::culprit``, ``derate-culprit-1`` to ``-3``), and a break with no such cell fails ``derate-paths-*``. In the derate run of RUNCOMMIT no path broke, with up to 223.8 ps left uncovered late (a21oi_2 B1 fall at tt_025C_1v80_rbb0v60, 1.5 ns and 0.5 fF) (``reports/derate.md``).
    * - R2
      - The budget came to about 55 minutes, not 50, because an ss deck costs more than a tt one and signoff takes about half a minute a corner.
      - other
@@ -230,12 +230,12 @@ The third review read the plan as the second review of the product changed it an
      - clkinv_8 had the slew 0.988 ns at both bias corners but not at tt_025C_1v80, so their tables were 8 by 7 against 7 by 7 and a ratio file paired by position would meet the fresh 1.5 ns row with the biased 0.988 ns one.
      - serious
      - A point added at any corner goes into the list of its base, which every corner on that base shares (``tt_refine`` and ``ss_refine`` in ``config/corners.tcl``).
-     - ``characterise-base-grid-1`` in ``tests/characterise.test`` compares every index vector of every arc and table kind at every corner with its base corner's (``::lagchar::characterise::base_grid_differences``), and ``characterise-base-grid-2`` shows it finding a slew added to one corner alone. The derate stage's own stop on two differing vectors comes with step 8.
+     - ``characterise-base-grid-1`` in ``tests/characterise.test`` compares every index vector of every arc and table kind at every corner with its base corner's (``::lagchar::characterise::base_grid_differences``), and ``characterise-base-grid-2`` shows it finding a slew added to one corner alone. The derate stage stops with one line when two index vectors of a corner and its base differ (``::lagchar::derate::arcs``, ``derate-arcs-6`` and ``-7`` in ``tests/derate.test``).
    * - C3
      - The derated path checks never reached fa_1 or ebufn_2, because ABC maps no three-state or two-output cell.
      - serious
      - The path checks also time a written netlist with an fa_1 ripple chain and an ebufn_2 driving a bus.
-     - Step 8. Pending: ``plan:stage:derate_files``.
+     - ``synth/chain_bus.v`` (four fa_1 on a ripple chain, two ebufn_2 on one bus) with the paths of ``sta/paths/chain_bus.tcl``, timed by ``sta/path_delays.tcl`` beside the mapped adder and mux. ``paths-chain-1`` and ``-2`` in ``tests/paths.test`` find the fa_1 and ebufn_2 arcs (data and enable) on the timed stages, and ``derate-paths-*`` in ``tests/flow/derate.test`` gates both designs at every derated corner.
    * - C4
      - A load check that only forbids a fall passes the flat rows of a load on a dangling node.
      - serious
@@ -245,7 +245,7 @@ The third review read the plan as the second review of the product changed it an
      - The budget ran past 55 minutes, and its last step left ``present`` rows where ``SIGNOFF PASS`` was required.
      - serious
      - The CI ratio check uses nor2_1 and clkinv_8, and ``constant_speed.toml`` may be open on pending rows alone.
-     - ``constant_speed.toml`` is run whole by ``make test`` and may be open on pending rows alone (step 7). The CI ratio check comes with step 8, pending ``plan:stage:derate_files``.
+     - ``constant_speed.toml`` is run whole by ``make test`` and may be open on pending rows alone (step 7). ``bin/lagchar run`` judges the ratios of each corner's ``ratio_check`` list, nor2_1 and clkinv_8 (``config/corners.tcl``), and ``bin/lagchar derate`` those of every cell outside CI (``reports/derate.md``). The stage times are in the closing notes.
    * - C6
      - ``make test`` deleted the build folder before any lock inside it could be taken.
      - other

@@ -150,9 +150,24 @@ Past the input checks every error reaches the user as one line that names the op
 
 A table must also follow its load. At every slew, delay and slew must rise with each step of load by more than the convergence bound (0.05 ps or 0.1% of the larger of the two values, whichever is larger), and a three-state disable delay must stay within that bound from one load to the next. A deck that breaks this fails with a line naming the point, and is not cached. A load on a dangling node gave the same 55.7 ps at all seven loads of a probe, which a rule against a fall alone would pass.
 
-Parts not built yet
--------------------
+Ratio and derate files
+----------------------
 
-These rules bind the parts that later steps build. Each has a row in ``signoff/pending``.
+A user who times a design as aged or biased sources a derate file after a fresh library, and reads the ratio file to see where the factor is pessimistic or short. After every corner is built, ``bin/lagchar run`` writes three files in ``build/derate`` for each aged and biased corner (those with a ``ratio_check`` list in ``config/corners.tcl``), against the corner's base:
 
-* Derates are bounded on both sides. A derated late path must never be shorter than the corner's path, and a derated early path must never be longer. Delays under the 20 ps ratio floor take part in choosing the ``-early`` and ``-late`` factors through their difference, and a cell that no factor can bound is left out of the derate file and listed by name.
+=========================== ==========================================================================================
+file                        contents
+=========================== ==========================================================================================
+``CORNER.arcs.csv``         every timing group, table, slew and load: base value, corner value, difference, and the ratio where the base delay is at least 20 ps
+``CORNER.tcl``              ``set_timing_derate -cell_delay`` per cell, ``-late`` and ``-early``, ``-rise`` and ``-fall``, as ``[get_lib_cells */CELL]``
+``CORNER.cells.csv``        the factors per cell and input edge, the table points they came from, and the uncovered differences
+=========================== ==========================================================================================
+
+Below the 20 ps floor a ratio means nothing, because a tenth of a picosecond moves it by 0.01 and it changes sign with the delay, so only the difference is written. The factors come from the points at or above the floor: ``-late`` takes the largest ratio and ``-early`` the smallest, rounded outward to four decimals. OpenSTA's ``-rise`` and ``-fall`` select the input edge of an arc, so each table is mapped to its input edge as OpenSTA's Liberty reader builds the arcs. A combinational ``cell_rise`` reaches the input rise through a positive-unate arc, the input fall through a negative-unate one and both through a non-unate one. A three-state table takes its input edge from the sense alone (rise for positive unate, fall for negative unate). A cell whose arcs have more than one sense takes the worse factor on both edges. For each cell and output edge the files record the largest amount by which a point below the floor lies outside its base delay times the factor, late and early. A factor works backwards on a negative delay, so this figure can be large where a delay crosses zero. The stage stops with one line when two index vectors of a corner and its base differ, or when a group or table of one library has no twin in the other.
+
+The ratios are checked between grid points for the cells of the corner's ``ratio_check`` list (nor2_1 and clkinv_8) in every run, and for every cell the corner writes with ``bin/lagchar derate``. The corner and its base are run directly at the log midpoints of every grid interval, and where the base delay there is at least 20 ps their ratio must lie within 0.01 of the ratio interpolated from the file. A midpoint with a grid point below the floor around it has no interpolated ratio and is counted apart. A cell that misses is left out of the derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. The plan's refinement by added grid points is not run here, because on the first build of this stage two rounds of it raised the misses rather than mending them (review row B11).
+
+The factors are then judged on timed paths. OpenSTA times the adder and mux mapped by Yosys from the base library, and ``synth/chain_bus.v``, which puts a four-bit fa_1 ripple chain and two ebufn_2 driving one bus on timed paths, because ABC maps neither cell. Each path of the fixed lists in ``sta/paths/`` is sensitised by case analysis on its side inputs and timed from both input edges, with a virtual clock, zero input and output delays, a 50 ps input transition and a 5 fF load. The late derated path on the base library must never be shorter than the path on the corner's library, and the early derated path never longer. The factors of every cell are judged, those left out by the ratio check included. A path that breaks its bound leaves out the cell on it with the largest uncovered difference of that bound, and the paths are timed again. A path that breaks its bound with no such cell fails the stage's gate in ``tests/flow/derate.test``. A derate changes no slew, so an aged path's slower slews are not carried into the derated one. In the derate run of RUNCOMMIT the late derated paths lay 3.0% to 19.5% above the paths of the aged library at tt_025C_1v80_nbti10y and 31.4% to 149.1% above those of the bias library at tt_025C_1v80_rbb0v60, where factors above 2 come from the slowest slews (``reports/derate.md``).
+
+OpenSTA sources the written file after our base library and after the kit's shipped one. Any warning or error fails, except Warning 469 for a factor above 2.0, which is written in ``reports/derate.md`` as a finding. OpenSTA runs any unique prefix of a command name, so the file is sourced under a handler that refuses unknown commands. A derate follows its base corner and its own library: when either is left out of the release, as ``ss_100C_1v60`` is, the corner writes no derate files and stands on the pending list with it.
+

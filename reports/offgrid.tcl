@@ -5,10 +5,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lagchar
 
-proc short {cell} {
-    return [regsub {^sky130_fd_sc_hd__} $cell ""]
-}
-
 proc point_text {point} {
     set percent [dict get $point error_pct]
     if {$percent ne ""} {
@@ -31,22 +27,22 @@ proc corner_lines {record} {
     foreach cell [dict get $record cells] {
         set points [lmap point [dict get $record points] {expr {[dict get $point cell] eq $cell ? $point : [continue]}}]
         if {![llength $points]} {
-            lappend lines "| [short $cell] | 0 | left out | | | | no |"
+            lappend lines "| [::lagchar::short_name $cell] | 0 | left out | | | | no |"
             continue
         }
         set worst [::lagchar::offgrid::worst $points]
-        lappend lines "| [short $cell] | [llength $points] | [point_text $worst] | [expr {[dict get $worst pass] ? "yes" : "no"}] |"
+        lappend lines "| [::lagchar::short_name $cell] | [llength $points] | [point_text $worst] | [expr {[dict get $worst pass] ? "yes" : "no"}] |"
     }
     lappend lines ""
     dict for {pair axes} [dict get $record added] {
         dict for {axis values} $axes {
-            lappend lines "Added to [short [lindex $pair 0]] [lindex $pair 2] to [lindex $pair 1]:\
+            lappend lines "Added to [::lagchar::short_name [lindex $pair 0]] [lindex $pair 2] to [lindex $pair 1]:\
                 [expr {$axis eq "index_1" ? "slews" : "loads"}] [join [lmap value $values {format %.5g $value}] {, }]\
                 [expr {$axis eq "index_1" ? "ns" : "pF"}]." ""
         }
     }
     dict for {cell point} [dict get $record left_out] {
-        lappend lines "[short $cell] is left out: [::lagchar::offgrid::shown_point $point]." ""
+        lappend lines "[::lagchar::short_name $cell] is left out: [::lagchar::offgrid::shown_point $point]." ""
     }
     return $lines
 }
@@ -78,7 +74,7 @@ lappend lines "## Points added to the kit grids" "" \
 foreach base [lsort -unique [lmap corner [dict values [dict get $config corners]] {dict get $corner base}]] {
     foreach refinement [dict get $config corners $base refine] {
         lassign $refinement cell pin related axis values reason
-        lappend lines "| $base | [short $cell] | $related to $pin | [expr {$axis eq "index_1" ? "slew (ns)" : "load (pF)"}] |\
+        lappend lines "| $base | [::lagchar::short_name $cell] | $related to $pin | [expr {$axis eq "index_1" ? "slew (ns)" : "load (pF)"}] |\
             [join [lmap value $values {format %.5g $value}] {, }] | [regsub -all {\s+} $reason " "] |"
     }
 }

@@ -51,7 +51,7 @@ set cli_known [cli_config known.tcl sky130_fd_sc_hd__nor2_1]
 set cli_nokit [cli_config nokit.tcl "sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nokit_1"]
 set cli_unclosed [makeFile "set sizing {}\nset corners \{\n    made_up \{cells {}\n" unclosed.tcl $cli_folder]
 set cli_odd [makeFile "set sizing {}\nset corners {made_up cells sky130_fd_sc_hd__nor2_1}\n" odd.tcl $cli_folder]
-set cli_usage "usage: lagchar extract|characterise|offgrid|enable_start|constant_speed|run ?-corner NAME ...? ?-build DIR? ?-config FILE? ?-ci yes|no?"
+set cli_usage "usage: lagchar extract|characterise|offgrid|derate|enable_start|constant_speed|run ?-corner NAME ...? ?-build DIR? ?-config FILE? ?-ci yes|no?"
 
 # Corners
 test cli-corner-1 {an unknown corner stops with one line naming it and the known ones} -body {
@@ -143,7 +143,7 @@ proc cli_tools_without {missing} {
     set folder [file join $::cli_folder tools_without_$missing]
     file delete -force $folder
     file mkdir $folder
-    foreach tool {ngspice magic setpriv sha256sum env} {
+    foreach tool {ngspice magic setpriv sha256sum env sta yosys yosys-abc} {
         if {$tool ne $missing} {
             file link -symbolic [file join $folder $tool] [lindex [auto_execok $tool] 0]
         }
@@ -168,6 +168,10 @@ test cli-tools-1 {a run without ngspice on the PATH stops with one line before t
 test cli-tools-2 {a run without Magic on the PATH stops with one line} -constraints kit -body {
     cli_run_path [cli_tools_without magic] run -config $cli_known
 } -result {1 {{lagchar: tools: magic is not on the PATH}} {}}
+
+test cli-tools-sta {a run without OpenSTA, which the derate stage needs, stops with one line} -constraints kit -body {
+    cli_run_path [cli_tools_without sta] run -config $cli_known
+} -result {1 {{lagchar: tools: sta is not on the PATH}} {}}
 
 test cli-tools-3 {characterising needs no Magic, so it gets past the tool check} -constraints kit -body {
     lassign [cli_run_path [cli_tools_without magic] characterise -config $cli_known] status lines

@@ -17,6 +17,17 @@ proc error_of {script} {
     return "no error"
 }
 
+# Keys of the rows of signoff/pending
+proc pending_keys {} {
+    set rows {}
+    foreach line [split [::lagchar::read_text [file join $::project_root signoff pending]] \n] {
+        if {[regexp {^(\S+)} $line -> key] && ![string match #* $key]} {
+            lappend rows $key
+        }
+    }
+    return $rows
+}
+
 # Built corner of the flow tests: settings, template, plan and the cached
 # results of the last characterisation in $LAGCHAR_BUILD
 proc flow_corner {name} {

@@ -410,3 +410,18 @@ test offgrid-add-6 {passing points add nothing} -body {
 } -result {{} {}}
 
 cleanupTests
+
+# Ratios between grid points
+
+test offgrid-worst-ratio-1 {the ratio furthest from its interpolation is the worst, in both orders and either sign} -body {
+    set small [dict create error 0.004 cell a]
+    set large [dict create error -0.012 cell b]
+    list [dict get [::lagchar::offgrid::worst_ratio [list $small $large]] cell] \
+        [dict get [::lagchar::offgrid::worst_ratio [list $large $small]] cell] \
+        [error_of {::lagchar::offgrid::worst_ratio {}}]
+} -result {b b {offgrid: no ratio points to judge}}
+
+test offgrid-shown-ratio-1 {a ratio point as one line} -body {
+    ::lagchar::offgrid::shown_ratio [dict create group "nor2_1 Y from B" kind cell_fall slew 1.217 load 0.002244 \
+        direct 0.9044 interpolated 0.8761 error -0.0283 base_ps 55.91 corner_ps 50.57]
+} -result {nor2_1 Y from B cell_fall at 1.217 ns and 0.002244 pF: ratio 0.9044 against 0.8761 interpolated (-0.0283; base 55.91 ps, corner 50.57 ps)}

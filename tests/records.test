@@ -30,3 +30,7 @@ test records-4 {report options: folders in order, an unknown option or a lone na
 } -result {{/a /b} /d.md {unknown option -seed} {options -build are not names and values}}
 
 cleanupTests
+
+test records-short-name-1 {a cell name without the library prefix, and a name without one kept} -body {
+    list [::lagchar::short_name sky130_fd_sc_hd__nor2_1] [::lagchar::short_name nokit_cell]
+} -result {nor2_1 nokit_cell}

@@ -84,6 +84,11 @@ proc ::lagchar::report_options {arguments output} {
     return $options
 }
 
+# Cell name without the library prefix, for reports
+proc ::lagchar::short_name {cell} {
+    return [regsub {^sky130_fd_sc_hd__} $cell ""]
+}
+
 # Commit of the work tree, for the reports that name their run
 proc ::lagchar::commit_label {} {
     variable root
@@ -177,7 +182,7 @@ proc ::lagchar::make_folder {path} {
     }
 }
 
-foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid bias ring} {
+foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid derate bias ring paths} {
     set path [file join $::lagchar::libdir $stage.tcl]
     if {[file exists $path]} {
         source $path

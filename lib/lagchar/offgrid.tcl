@@ -241,6 +241,37 @@ proc ::lagchar::offgrid::same_index {written planned} {
     return 1
 }
 
+proc ::lagchar::offgrid::group_label {cell group} {
+    set label "$cell [dict get $group output] from [dict get $group related]"
+    if {[dict get $group timing_type] ne "combinational"} {
+        append label " [dict get $group timing_type]"
+    }
+    if {[dict get $group when] ne ""} {
+        append label " when [dict get $group when]"
+    } elseif {[dict get $group kind] eq "default"} {
+        append label " (default)"
+    }
+    return $label
+}
+
+# Tables of one written group at the midpoints, from the direct runs of its
+# arcs as the group was written: the slowest side state at each point for a
+# default group, the two edges together for an edge group
+proc ::lagchar::offgrid::group_direct {template cell_plan results group} {
+    set members {}
+    foreach id [dict get $group arc_ids] {
+        lappend members [direct_tables $template [dict get $cell_plan arcs $id] $results]
+    }
+    set kind [dict get $group kind]
+    if {$kind eq "default"} {
+        return [::lagchar::arcs::merge_default $members]
+    }
+    if {$kind eq "edges"} {
+        return [dict merge {*}$members]
+    }
+    return [lindex $members 0]
+}
+
 # Every midpoint of every table of one cell, judged against the written
 # library. A when group is compared with its own side state, and a default
 # group with the slowest side state at each point, as it was written.
@@ -252,15 +283,7 @@ proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
     foreach group [dict get $cell_plan groups] {
         set key [list [dict get $group output] [dict get $group related] [dict get $group timing_type] \
             [dict get $group sense] [dict get $group when]]
-        set label "$cell [dict get $group output] from [dict get $group related]"
-        if {[dict get $group timing_type] ne "combinational"} {
-            append label " [dict get $group timing_type]"
-        }
-        if {[dict get $group when] ne ""} {
-            append label " when [dict get $group when]"
-        } elseif {[dict get $group kind] eq "default"} {
-            append label " (default)"
-        }
+        set label [group_label $cell $group]
         set found {}
         foreach candidate $written {
             if {[list [dict get $candidate output] [dict get $candidate related_pin] [dict get $candidate timing_type] \
@@ -274,18 +297,7 @@ proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
         set found [lindex $found 0]
         lappend matched $key
 
-        set members {}
-        foreach id [dict get $group arc_ids] {
-            lappend members [direct_tables $template [dict get $cell_plan arcs $id] $results]
-        }
-        set group_kind [dict get $group kind]
-        if {$group_kind eq "default"} {
-            set direct [::lagchar::arcs::merge_default $members]
-        } elseif {$group_kind eq "edges"} {
-            set direct [dict merge {*}$members]
-        } else {
-            set direct [lindex $members 0]
-        }
+        set direct [group_direct $template $cell_plan $results $group]
         set arc_plan [dict get $cell_plan arcs [lindex [dict get $group arc_ids] 0]]
         set grid [dict get $arc_plan grid]
         set middle [dict get $arc_plan middle]
@@ -328,6 +340,91 @@ proc ::lagchar::offgrid::judge_cell {template cell cell_plan results written} {
         }
     }
     return $points
+}
+
+# Ratios between grid points
+
+# The corner's and its base's direct runs at the midpoints of the judged
+# cells, where the base delay is at least the ratio floor, against the ratio
+# interpolated from the ratio file's tables. A midpoint with a grid point
+# below the floor around it has no interpolated ratio and is counted apart.
+proc ::lagchar::offgrid::ratio_check {config name base build cells tables} {
+    set sizing [dict get $config sizing]
+    set runs {}
+    foreach which [list $base $name] {
+        lassign [::lagchar::characterise::prepare $config $which $build [recorded $build $which]] corner template
+        lassign [jobs $template $corner $sizing $cells] jobs plan
+        dict set runs $which [list $template $plan [::lagchar::pool::run $jobs -build $build]]
+    }
+    lassign [dict get $runs $base] base_template base_plan base_results
+    lassign [dict get $runs $name] template plan results
+    set picoseconds [expr {[::lagchar::deck::time_scale $template] * 1e12}]
+    set floor $::lagchar::derate::floor_ps
+    set points {}
+    set unjudged 0
+    foreach cell $cells {
+        foreach group [dict get $plan $cell groups] {
+            set label [group_label $cell $group]
+            set direct [group_direct $template [dict get $plan $cell] $results $group]
+            set base_direct [group_direct $base_template [dict get $base_plan $cell] $base_results $group]
+            set middle [dict get $plan $cell arcs [lindex [dict get $group arc_ids] 0] middle]
+            foreach kind {cell_rise cell_fall} {
+                if {![dict exists $direct $kind]} {
+                    continue
+                }
+                set key [list $cell [dict get $group related] [dict get $group output] [dict get $group when] \
+                    [dict get $group timing_type] [dict get $group sense] $kind]
+                if {![dict exists $tables $key]} {
+                    ::lagchar::fail "offgrid: $label $kind has no table in the ratio file"
+                }
+                set table [dict get $tables $key]
+                set row 0
+                foreach slew [dict get $middle index_1] {
+                    set column 0
+                    foreach load [dict get $middle index_2] {
+                        set base_ps [expr {[lindex [dict get $base_direct $kind] $row $column] * $picoseconds}]
+                        set corner_ps [expr {[lindex [dict get $direct $kind] $row $column] * $picoseconds}]
+                        incr column
+                        if {$base_ps < $floor} {
+                            continue
+                        }
+                        set interpolated [::lagchar::derate::interpolated_ratio $table $slew $load]
+                        if {$interpolated eq ""} {
+                            incr unjudged
+                            continue
+                        }
+                        set point [::lagchar::derate::judge_ratio [expr {$corner_ps / $base_ps}] $interpolated]
+                        lappend points [dict merge $point [dict create cell $cell group $label kind $kind \
+                            slew $slew load $load base_ps $base_ps corner_ps $corner_ps]]
+                    }
+                    incr row
+                }
+            }
+        }
+    }
+    return [dict create points $points unjudged $unjudged]
+}
+
+# The point whose ratio lies furthest from its interpolation; the first one
+# on a tie
+proc ::lagchar::offgrid::worst_ratio {points} {
+    if {![llength $points]} {
+        ::lagchar::fail "offgrid: no ratio points to judge"
+    }
+    set found [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        if {abs([dict get $point error]) > abs([dict get $found error])} {
+            set found $point
+        }
+    }
+    return $found
+}
+
+proc ::lagchar::offgrid::shown_ratio {point} {
+    return [format "%s %s at %.4g ns and %.4g pF: ratio %.4f against %.4f interpolated (%+.4f; base %.2f ps, corner %.2f ps)" \
+        [dict get $point group] [dict get $point kind] [dict get $point slew] [dict get $point load] \
+        [dict get $point direct] [dict get $point interpolated] [dict get $point error] \
+        [dict get $point base_ps] [dict get $point corner_ps]]
 }
 
 # Single points

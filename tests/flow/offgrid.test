@@ -6,18 +6,6 @@ source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 set offgrid_build $::env(LAGCHAR_BUILD)
 set offgrid_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
 
-proc offgrid_pending {} {
-    set channel [open [file join $::project_root signoff pending]]
-    set rows {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\S+)} $line -> key] && ![string match #* $key]} {
-            lappend rows $key
-        }
-    }
-    close $channel
-    return $rows
-}
-
 dict for {name corner} [dict get $offgrid_config corners] {
     if {![dict exists $corner offgrid]} {
         continue
@@ -46,7 +34,7 @@ dict for {name corner} [dict get $offgrid_config corners] {
         set wrong {}
         foreach cell [dict keys [dict get $record left_out]] {
             if {$cell in [dict get $summary cells_written]
-                    || "lagchar:liberty:$cell/$name/present" ni [offgrid_pending]} {
+                    || "lagchar:liberty:$cell/$name/present" ni [pending_keys]} {
                 lappend wrong $cell
             }
         }
@@ -64,7 +52,7 @@ dict for {name corner} [dict get $offgrid_config corners] {
         set wrong {}
         foreach cell [dict keys [dict get $corner cells_left_out]] {
             if {$cell in [dict get $summary cells_written] || [dict exists $summary decks_per_cell $cell]
-                    || ![dict exists $summary left_out $cell] || "left_out:$name/$cell" ni [offgrid_pending]} {
+                    || ![dict exists $summary left_out $cell] || "left_out:$name/$cell" ni [pending_keys]} {
                 lappend wrong $cell
             }
         }
@@ -117,7 +105,7 @@ foreach name [lsort -unique [lmap case $offgrid_cases {lindex $case 0}]] {
         incr offgrid_index
         if {![dict exists $plans $case]} {
             test offgrid-case-$offgrid_index "$name [lrange $case 1 end]: the cell left out stands on the pending list" -body {
-                expr {"lagchar:liberty:$cell/$name/present" in [offgrid_pending]}
+                expr {"lagchar:liberty:$cell/$name/present" in [pending_keys]}
             } -result 1
             continue
         }

@@ -12,6 +12,10 @@ The outputs of a run are placed in the folder given to `map_check` (the flow tes
 | `netlist.v` | mapped netlist |
 | `equiv.ys`, `equiv.log`, `equiv.txt` | equivalence script, its log and the `equiv_status` verdict |
 
+## Derate path checks
+
+`chain_bus.v` is a written netlist for the late and early path checks of the derate files (`doc/method.rst`, "Ratio and derate files"). It puts four fa_1 on a ripple chain and two ebufn_2 on one bus, driven through A and TE_B, because ABC maps neither cell into the adder and mux. OpenSTA times it and the mapped adder and mux on the paths listed in `sta/paths/`.
+
 ## ABC script
 
 `abc.script` holds `strash; dch; map; topo`, one command a line. We do not use the script that Yosys's `abc` pass runs by default, because it crashes ABC with our six cells.
