@@ -163,6 +163,44 @@ set derated {
     ratio_check {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__clkinv_8}
 }
 
+# Cells whose ratios missed 0.01 between grid points in the derate sweep
+# (bin/lagchar derate, reports/derate.md), which judges every cell. A run
+# that does not judge them leaves them out of the corner's derate file with
+# this reason. nor2_1 and clkinv_8, which every run judges, missed as well,
+# and fa_1 passed at every corner.
+set derate_sweep_aged {
+    sky130_fd_sc_hd__a21oi_2 "the derate sweep of a8a2036 missed at Y from B1 when !A1&A2 cell_fall,\
+        1.324 ns and 4 fF: ratio 0.8103 against 0.7664 interpolated (-0.0439)"
+    sky130_fd_sc_hd__mux2i_1 "the derate sweep of a8a2036 missed at Y from A0 when A1&!S cell_fall,\
+        1.217 ns and 0.754 fF: ratio 0.8251 against 0.7481 interpolated (-0.0771)"
+    sky130_fd_sc_hd__ebufn_2 "the derate sweep of a8a2036 missed at Z from TE_B three_state_disable cell_fall,\
+        0.01518 ns and 3.61 fF: ratio 1.0081 against 1.0193 interpolated (+0.0113)"
+}
+set derate_sweep_rbb0v30 {
+    sky130_fd_sc_hd__a21oi_2 "the derate sweep of a8a2036 missed at Y from B1 when !A1&A2 cell_fall,\
+        1.324 ns and 4 fF: ratio 2.2008 against 2.4086 interpolated (+0.2079)"
+    sky130_fd_sc_hd__mux2i_1 "the derate sweep of a8a2036 missed at Y from A0 when A1&!S cell_fall,\
+        1.217 ns and 0.754 fF: ratio 1.7602 against 1.9860 interpolated (+0.2258)"
+    sky130_fd_sc_hd__ebufn_2 "the derate sweep of a8a2036 missed at Z from TE_B three_state_disable cell_fall,\
+        0.01518 ns and 4.87 fF: ratio 0.9829 against 0.9706 interpolated (-0.0123)"
+}
+set derate_sweep_rbb0v60 {
+    sky130_fd_sc_hd__a21oi_2 "the derate sweep of a8a2036 missed at Y from B1 when !A1&A2 cell_fall,\
+        1.324 ns and 4 fF: ratio 3.1943 against 3.5767 interpolated (+0.3824)"
+    sky130_fd_sc_hd__mux2i_1 "the derate sweep of a8a2036 missed at Y from A0 when A1&!S cell_fall,\
+        1.217 ns and 0.754 fF: ratio 2.4105 against 2.8338 interpolated (+0.4233)"
+    sky130_fd_sc_hd__ebufn_2 "the derate sweep of a8a2036 missed at Z from TE_B three_state_disable cell_fall,\
+        0.035 ns and 3.61 fF: ratio 0.9356 against 0.9614 interpolated (+0.0258)"
+}
+set derate_sweep_cs {
+    sky130_fd_sc_hd__a21oi_2 "the derate sweep of a8a2036 missed at Y from B1 when !A1&A2 cell_fall,\
+        1.324 ns and 4 fF: ratio 2.0503 against 2.2329 interpolated (+0.1826)"
+    sky130_fd_sc_hd__mux2i_1 "the derate sweep of a8a2036 missed at Y from A0 when A1&!S cell_fall,\
+        1.217 ns and 0.754 fF: ratio 1.6264 against 1.8176 interpolated (+0.1911)"
+    sky130_fd_sc_hd__ebufn_2 "the derate sweep of a8a2036 missed at Z from TE_B three_state_disable cell_fall,\
+        0.035 ns and 3.61 fF: ratio 0.8989 against 0.9227 interpolated (+0.0238)"
+}
+
 # The constant-speed corner keeps its bias and runs at the supply that gives
 # the 11-stage nor2_1 ring its fresh period at the nominal supply, found by
 # bisection when the corner is built (lib/lagchar/ring.tcl). Its vdd here is
@@ -182,10 +220,14 @@ set corners [dict create \
                 0.717 ns and 1.53 fF, where the slowest side state changes between B0 CIN1 and B1 CIN0, whose\
                 delays lie within 2 ps and whose transitions differ by 9 ps"
         }]] \
-    tt_025C_1v80_nbti10y [dict merge $tt $aged $derated [dict create cells $cells refine $tt_refine]] \
+    tt_025C_1v80_nbti10y [dict merge $tt $aged $derated [dict create cells $cells refine $tt_refine \
+        derate_left_out $derate_sweep_aged]] \
     ss_100C_1v60_nbti10y [dict merge $ss $aged $derated [dict create cells $cells refine $ss_refine \
         ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8}]] \
-    tt_025C_1v80_rbb0v30 [dict merge $tt $derated [dict create rbb 0.3 cells $cells refine $tt_refine]] \
-    tt_025C_1v80_rbb0v60 [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine]] \
-    tt_025C_rbb0v60_cs [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine constant_speed ring]] \
+    tt_025C_1v80_rbb0v30 [dict merge $tt $derated [dict create rbb 0.3 cells $cells refine $tt_refine \
+        derate_left_out $derate_sweep_rbb0v30]] \
+    tt_025C_1v80_rbb0v60 [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine \
+        derate_left_out $derate_sweep_rbb0v60]] \
+    tt_025C_rbb0v60_cs [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine constant_speed ring \
+        derate_left_out $derate_sweep_cs]] \
 ]

@@ -139,7 +139,7 @@ Found while building
    * - B11
      - A first build of the derate stage on the branch ``derate`` (975da1b) interpolated the ratio file at the midpoints of nor2_1 and clkinv_8 and compared it with direct runs of both corners, where the base delay is at least 20 ps. It missed the 0.01 bound at 16, 37 and 63 of 403 midpoints at tt_025C_1v80_nbti10y, tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60, every worst point clkinv_8 A to Y fall at 1.461 ns and 3.6 fF (ratio 0.575 against 0.494 interpolated when aged, 3.147 against 3.433 at 0.6 V of bias). The ratio bends faster between the slowest slews than the grid follows.
      - Not landed. A study on the same branch added points by the plan's rule to the shared tt grid, the midpoint that most misses share, two rounds up to two per axis for each pin pair: the misses went to 17, 60 and 122 of 617. clkinv_8's worst fell to 0.077, but nor2_1 B fall stayed worst (+0.194 at 0.6 V, 1.351 ns and 2.24 fF), because its fresh delay falls toward zero at slow slews and small loads (30.5 ps at 1.5 ns and 1.81 fF, -13.8 ps at 0.5 fF) while the grid points stay above the 20 ps floor. By the plan's rule such a cell is left out of the corner's derate file and listed with its error.
-     - The stage landed with the plan's ratio check and no refinement: a cell that misses is left out of the corner's derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. nor2_1 and clkinv_8 miss at every derated corner, so the files hold a21oi_2, mux2i_1, fa_1 and ebufn_2. The factors of every cell, those two included, are still judged on the timed paths.
+     - The stage landed with the plan's ratio check and no refinement: a cell that misses is left out of the corner's derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. nor2_1 and clkinv_8 miss at every derated corner (16, 37, 63 and 34 of 403 midpoints at tt_025C_1v80_nbti10y, the two bias corners and tt_025C_rbb0v60_cs). The derate sweep of a8a2036 (``bin/lagchar derate``) judged every cell: a21oi_2, mux2i_1 and ebufn_2 missed as well (``derate_left_out`` in ``config/corners.tcl``), and fa_1 passed at every corner, worst +0.0087 at tt_025C_1v80_rbb0v60. The files hold fa_1 alone. The factors of every cell are still judged on the timed paths, and none broke a bound.
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 
@@ -157,7 +157,7 @@ Cases from the second reading of the plan
    * - 5.1
      - nor2_1 B to Y fall is 8.7 ps fresh and 5.0 ps aged at 0.65 ns and 0.5 fF. The early factor is chosen only above the 20 ps floor, so OpenSTA can give 7.4 ps for an edge of 5.0 ps, and the one path check (derated never shorter than the corner's) only guards late paths.
      - Early paths get the opposite check (derated never longer than the corner's). Delays under 20 ps take part in choosing both factors through their difference, and a cell that no factor bounds is left out and listed.
-     - The rule of R1 replaces this one: factors come from the points at or above the floor, and the largest uncovered difference below it is recorded. Every path of the fixed lists is timed late and early (``::lagchar::paths::compare``, ``paths-compare-1`` and ``-2`` in ``tests/paths.test`` with unequal values in both orders, ``paths-chain-6`` an early derate above the corner failing), gated by ``derate-paths-*`` in ``tests/flow/derate.test``. The early factors below the floor leave up to 66.0 ps uncovered at tt_025C_1v80_nbti10y (ebufn_2 disable), and no early path broke its bound in the derate run of RUNCOMMIT (``reports/derate.md``).
+     - The rule of R1 replaces this one: factors come from the points at or above the floor, and the largest uncovered difference below it is recorded. Every path of the fixed lists is timed late and early (``::lagchar::paths::compare``, ``paths-compare-1`` and ``-2`` in ``tests/paths.test`` with unequal values in both orders, ``paths-chain-6`` an early derate above the corner failing), gated by ``derate-paths-*`` in ``tests/flow/derate.test``. The early factors below the floor leave up to 66.0 ps uncovered at tt_025C_1v80_nbti10y (ebufn_2 disable), and no early path broke its bound in the derate run of a8a2036 (``reports/derate.md``).
    * - 5.2
      - The library corners stress every cell with all inputs low. A DC operating point of the kit's fa_1 at tt (``tests/cases/fa_1_output_gates.sp``) puts the gates of both output pfets at 1.8 V in that state, so they are not aged, while with A and B high the COUT pfet gate sits at 0 V and is stressed. The aged COUT rise is then optimistic.
      - The aged library corners shift every pfet that some static input state stresses. The ring and user profiles keep single-state stress.
@@ -185,7 +185,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - No factor bounds a delay below the ratio floor. A factor works backwards on a negative delay and cannot carry a delay across zero, which nor2_1 B to Y fall does when its pfets age. Not measured here yet, because the aged corners are not built.
      - serious
      - Factors come from points at or above the floor. The ratio file records the largest difference left uncovered below it, and the path checks add it to their bound or list the cell.
-     - ``::lagchar::derate::factors`` (``derate-factors-7`` and ``-8``, a negative delay below the floor worked in the test) records the largest uncovered late and early difference per cell and output edge in the derate file's comments and the cells file. A path that breaks its bound leaves out the cell on it with the largest uncovered difference of that bound (``::lagchar::derate::culprit``, ``derate-culprit-1`` to ``-3``), and a break with no such cell fails ``derate-paths-*``. In the derate run of RUNCOMMIT no path broke, with up to 223.8 ps left uncovered late (a21oi_2 B1 fall at tt_025C_1v80_rbb0v60, 1.5 ns and 0.5 fF) (``reports/derate.md``).
+     - ``::lagchar::derate::factors`` (``derate-factors-7`` and ``-8``, a negative delay below the floor worked in the test) records the largest uncovered late and early difference per cell and output edge in the derate file's comments and the cells file. A path that breaks its bound leaves out the cell on it with the largest uncovered difference of that bound (``::lagchar::derate::culprit``, ``derate-culprit-1`` to ``-3``), and a break with no such cell fails ``derate-paths-*``. In the derate run of a8a2036 no path broke, with up to 223.8 ps left uncovered late (a21oi_2 B1 fall at tt_025C_1v80_rbb0v60, 1.5 ns and 0.5 fF) (``reports/derate.md``).
    * - R2
      - The budget came to about 55 minutes, not 50, because an ss deck costs more than a tt one and signoff takes about half a minute a corner.
      - other

@@ -43,7 +43,7 @@ proc corner_lines {record} {
 
     # Ratios between grid points
     lappend lines "Ratios between grid points: [dict get $record ratio_misses] of [dict get $record ratio_points] midpoints\
-        of [join [lmap cell [dict get $record ratio_cells] {::lagchar::short_name $cell}] { and }] missed 0.01, and\
+        of [join [lmap cell [dict get $record ratio_cells] {::lagchar::short_name $cell}] {, }] missed 0.01, and\
         [dict get $record ratio_unjudged] midpoints with a grid point below the floor around them were not judged." ""
     dict for {cell point} [dict get $record ratio_worst] {
         lappend lines "- [::lagchar::offgrid::shown_ratio $point][expr {[dict get $point pass] ? "" : ", left out"}]"
