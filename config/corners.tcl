@@ -201,6 +201,10 @@ set derate_sweep_cs {
         0.035 ns and 3.61 fF: ratio 0.8989 against 0.9227 interpolated (+0.0238)"
 }
 
+# The ring's own corner ages nor2_1 in the stopped ring's state: the enable
+# B high and every output low, so A is low. Only the pfet on A, the top of
+# the stack, is stressed then.
+#
 # The constant-speed corner keeps its bias and runs at the supply that gives
 # the 11-stage nor2_1 ring its fresh period at the nominal supply, found by
 # bisection when the corner is built (lib/lagchar/ring.tcl). Its vdd here is
@@ -228,6 +232,8 @@ set corners [dict create \
         derate_left_out $derate_sweep_rbb0v30]] \
     tt_025C_1v80_rbb0v60 [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine \
         derate_left_out $derate_sweep_rbb0v60]] \
+    ring_tt_025C_1v80_nbti10y [dict merge $tt [dict create cells sky130_fd_sc_hd__nor2_1 refine $tt_refine \
+        stress config/stress.tcl stress_state {sky130_fd_sc_hd__nor2_1 {A 0 B 1}}]] \
     tt_025C_rbb0v60_cs [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine constant_speed ring \
         derate_left_out $derate_sweep_cs]] \
 ]

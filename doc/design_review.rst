@@ -61,7 +61,7 @@ Findings of the design review
      - The ring's own nor2_1 Liberty was judged by no configuration.
      - other
      - ``signoff/ring.toml``, run by CI.
-     - Step 9. Pending: ``plan:study:ring_oscillator``.
+     - ``signoff/ring.toml`` includes the locked ``ring.limits.toml`` and gives the corner ring_tt_025C_1v80_nbti10y its library and netlist. ``tests/run.tcl`` runs it whole (check ``signoff_verdict_ring``) and ``.ci/run`` reads its verdict. ``ring-opensta-stress-state`` and ``ring-opensta-library`` in ``tests/flow/ring_opensta.test`` check the ring's stress record (X0 at 1.8 V, X2 off) and its nor2_1-only library, and ``ring-opensta-fresh`` and ``ring-opensta-own_state`` the period bound.
    * - 9
      - One index grid per pin was wrong for ebufn_2, and the kit's ss tables reach 5 ns.
      - other
@@ -205,7 +205,7 @@ The second review read the changed plan and worked its cases with short runs. Fi
      - Nothing locked the constant-speed corner, and signoff's ``lock`` check passed an unlocked limits file with a note.
      - other
      - ``constant_speed.limits.toml`` and ``ring.limits.toml`` are locked, and a test checks the generated supply, bias and temperature against the bisection's report.
-     - ``signoff/constant_speed.toml`` includes the locked ``constant_speed.limits.toml`` and is written by ``signoff/constant_speed.tcl`` (``characterise-constant-speed-1`` and ``-2``). ``constant_speed-config`` in ``tests/flow/constant_speed.test`` compares its supply, bias, temperature and process with the build's bisection record, and ``constant_speed-header`` the library's conditions and voltage map.
+     - ``signoff/constant_speed.toml`` includes the locked ``constant_speed.limits.toml`` and is written by ``signoff/constant_speed.tcl`` (``characterise-constant-speed-1`` and ``-2``). ``constant_speed-config`` in ``tests/flow/constant_speed.test`` compares its supply, bias, temperature and process with the build's bisection record, and ``constant_speed-header`` the library's conditions and voltage map. ``signoff/ring.toml`` includes the locked ``ring.limits.toml`` unchanged and adds only the library and netlist paths (finding 8).
 
 Findings of the third design review
 -----------------------------------

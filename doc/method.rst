@@ -132,6 +132,26 @@ The bisection (``::lagchar::ring::bisect``) searches the supply in [vdd, vdd + 0
 
 ``bin/lagchar constant_speed -corner tt_025C_1v80`` runs the ring study of ``reports/constant_speed.md``: the period against RBB from 0 to 1 V at the nominal supply and the bisected supply at 0.3, 0.6 and 1.0 V. In its run of 366dcd5 at tt, 0.6 V of bias slowed the ring by 9.74% at 1.8 V, and the supplies that restore its period were 1.842187, 1.879687 and 1.923047 V in 7, 7 and 9 steps, none above the oxide's rated 1.95 V. At constant speed the cells are still slower where the load is large: each cell's slowest arc at the 10 ps slew and largest load is 4.1% to 4.6% slower than at tt_025C_1v80, while the ring's stages each drive one nor2_1 input. We have not taken apart how supply and bias share that difference.
 
+The ring against OpenSTA
+------------------------
+
+The specification's whole-circuit check holds the ring's period against twice the OpenSTA stage sum from the Liberty of the same corner, within 10%. ``sta/ring.tcl`` times ``synth/ring_chain.v``, an open chain of the same 11 nor2_1 stages, A from the previous stage and B held low by case analysis. The last output is loaded with the A pin capacitance that OpenSTA reads from the library, and the input slews start at the library's first slew and are set to the chain's own output slews (rise to rise, fall to fall, because stage 1 of the ring is driven by stage 11) until neither moves by 0.1 ps, in at most 10 iterations. The predicted period is the rising-start path plus the falling-start path. With case analysis alone OpenSTA still carried the slew from B into every Y, so the B to Y arcs are disabled as well. The ring deck with stage measures prints two crossings of every stage output at half the supply and at the slew thresholds after the skipped periods, from which ``::lagchar::ring::stage_timing`` takes each stage's delay for both input edges and its output slews.
+
+The stopped ring (enable B high, every output low) stresses only the pfet on A, which is the top of the stack in the extracted nor2_1 (X0), at |Vgs| = vdd. The pfet on B (X2) is off. The library corners shift both, so the ring has a corner of its own, ``ring_tt_025C_1v80_nbti10y``, with the example profile in that state (``stress_state`` in ``config/corners.tcl``). It writes ``build/lib/ring_tt_025C_1v80_nbti10y.lib`` with nor2_1 alone on the tt grid, and ``signoff/ring.toml`` gives it to signoff with the locked ``ring.limits.toml``.
+
+``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of RINGCOMMIT:
+
+============ =================================== ============== =============== ======== =========
+comparison   library                             ring (ns)      OpenSTA (ns)    error    bound
+============ =================================== ============== =============== ======== =========
+fresh        ``tt_025C_1v80``                    1.658100       1.702347        +2.67%   10%
+own state    ``ring_tt_025C_1v80_nbti10y``       1.694211       1.740259        +2.72%   10%
+every pfet   ``tt_025C_1v80_nbti10y``            1.745326       1.798266        +3.03%   reported
+RBB 0.6 V    ``tt_025C_1v80_rbb0v60``            1.819527       1.862280        +2.35%   reported
+============ =================================== ============== =============== ======== =========
+
+OpenSTA gives the stage with a falling input 103.26 ps at tt where the ring waveform gives 99.00 ps, and the stage with a rising input 51.50 ps against 51.74 ps. The lumped A pin capacitance of the table (2.44 fF) is larger than the load that a switching nor2_1 input presents, which the plan puts at 2.26 fF rising and 1.99 fF falling. ``reports/ring.md`` gives every stage.
+
 Cache and pool
 --------------
 

@@ -4,17 +4,8 @@
 set input_transition 0.05
 set output_load 0.005
 
-proc stop {message} {
-    error "paths: $message"
-}
-
-proc edge_name {symbol label} {
-    switch -- $symbol {
-        ^ { return rise }
-        v { return fall }
-        default { stop "$label: OpenSTA gave the edge \"$symbol\"" }
-    }
-}
+set error_prefix paths
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The one port, or instance pin, of that exact name
 proc design_object {name label} {
@@ -69,39 +60,18 @@ proc path_stages {points label} {
 proc timed_path {from to edge kind label} {
     set delay [dict get {late max early min} $kind]
     set label "$label $edge $kind"
-    set ends [find_timing_paths -${edge}_from $from -to $to -path_delay $delay \
-        -group_path_count 1 -endpoint_path_count 1]
-    if {[llength $ends] != 1} {
-        stop "$label: OpenSTA found [llength $ends] constrained paths, not one"
-    }
-    set end [lindex $ends 0]
-    if {[$end is_unconstrained]} {
-        stop "$label: the path is unconstrained"
-    }
+    set end [path_end $from $to $edge $delay $label "constrained paths"]
     set points [get_property $end points]
     if {[llength $points] < 2} {
         stop "$label: the path has [llength $points] points"
     }
-    set first [lindex $points 0]
-    set last [lindex $points end]
-    if {[get_full_name [$first pin]] ne [get_full_name $from]
-            || [edge_name [$first edge] $label] ne $edge
-            || [get_full_name [$last pin]] ne [get_full_name $to]} {
-        stop "$label: OpenSTA gave a path from [get_full_name [$first pin]] to [get_full_name [$last pin]]"
-    }
+    set last [path_last $points $from $to $edge $label]
     set arrival [picoseconds [$end data_arrival_time] $label]
     set stages [path_stages $points $label]
     if {![llength $stages]} {
         stop "$label: the path passes no cell"
     }
-    set sum 0.0
-    foreach stage $stages {
-        set sum [expr {$sum + [dict get $stage delay]}]
-    }
-    if {abs($sum - $arrival) > 1e-6} {
-        stop "$label: stages add up to $sum ps, not the arrival $arrival ps"
-    }
-    return [dict create arrival $arrival end_edge [edge_name [$last edge] $label] stages $stages]
+    return [path_result $arrival $last $stages $label]
 }
 
 # Settings
@@ -173,8 +143,4 @@ foreach path $paths {
 
 # Record
 set record_text [list design $top libraries $libraries derate $derate netlist $netlist paths $result]
-set temporary "$record.tmp[pid]"
-set channel [open $temporary w]
-puts $channel $record_text
-close $channel
-file rename -force $temporary $record
+write_file $record $record_text

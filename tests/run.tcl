@@ -139,7 +139,8 @@ stage flow_tests {
 
 # Each configuration must pass, or be open on rows of the pending list alone
 stage signoff {
-    foreach {config log} {lagchar.toml signoff.out constant_speed.toml signoff_constant_speed.out} {
+    foreach {config log} {lagchar.toml signoff.out constant_speed.toml signoff_constant_speed.out
+            ring.toml signoff_ring.out} {
         set log [file join $results $log]
         if {[catch {exec signoff run signoff/$config |& tee $log >@stdout} message]} {
             puts "signoff: [lindex [split $message \n] end]"

@@ -70,6 +70,14 @@ proc ::lagchar::characterise::stress {corner template build} {
         set path [file join $::lagchar::root $path]
     }
     set profile [::lagchar::stress::load_profile $path]
+
+    # A corner may hold its cells in a state of its own, as the stopped ring
+    # holds nor2_1
+    if {[dict exists $corner stress_state]} {
+        set state [dict get $corner stress_state]
+        ::lagchar::stress::check_state_form $state "corner [dict get $corner name]"
+        dict set profile state $state
+    }
     set records [::lagchar::stress::records $corner $profile $template $build]
     set shifts {}
     dict for {cell record} $records {

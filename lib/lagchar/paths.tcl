@@ -120,6 +120,30 @@ proc ::lagchar::paths::read_result {path entries label} {
     return $record
 }
 
+# OpenSTA run of a script with its settings file named in an environment
+# variable. The check command reads the log (text, label, path), and what
+# it returns comes back as the findings.
+proc ::lagchar::paths::run_sta {prefix sta script variable folder title settings label check} {
+    set folder [file normalize $folder]
+    ::lagchar::make_folder $folder
+    set settings_path [file join $folder settings.tcl]
+    set record [file join $folder record.tcl]
+    set log [file join $folder sta.log]
+    file delete $record $log
+    ::lagchar::write_record $settings_path $title [dict replace $settings record $record]
+
+    set failed [catch {exec env $variable=$settings_path {*}$sta -no_init -no_splash -exit $script \
+        < /dev/null >& $log} message options]
+    if {![file isfile $log]} {
+        ::lagchar::fail "$prefix: $label: OpenSTA wrote no log $log"
+    }
+    set findings [{*}$check [::lagchar::read_text $log] $label $log]
+    if {$failed} {
+        ::lagchar::fail "$prefix: $label: sta [::lagchar::mapping::exit_reason $options], see $log"
+    }
+    return [dict create record $record log $log findings $findings]
+}
+
 # Late and early arrivals (ps) of every path of a list, for both start
 # edges, with the libraries read in order and the derate file, if not "",
 # sourced after them
@@ -144,33 +168,17 @@ proc ::lagchar::paths::run {libraries derate netlist top paths folder} {
     }
     set script_path [input_file $script "OpenSTA script"]
 
-    set folder [file normalize $folder]
-    ::lagchar::make_folder $folder
-    set settings [file join $folder settings.tcl]
-    set record_path [file join $folder record.tcl]
-    set log [file join $folder sta.log]
-    file delete $record_path $log
-    ::lagchar::write_record $settings "path check settings" [dict create libraries $libraries \
-        derate $derate netlist $netlist top $top path_list $path_list record $record_path]
-
     set label "$top on [join [lmap library $libraries {file tail $library}] {, }]"
     if {$derate ne ""} {
         append label " with [file tail $derate]"
     }
-    set failed [catch {exec env LAGCHAR_PATH_SETTINGS=$settings {*}$sta -no_init -no_splash -exit $script_path \
-        < /dev/null >& $log} message options]
-    if {![file isfile $log]} {
-        ::lagchar::fail "paths: $label: OpenSTA wrote no log $log"
-    }
-    set text [::lagchar::read_text $log]
-    set warnings [log_findings $text $label $log]
-    if {$failed} {
-        ::lagchar::fail "paths: $label: sta [::lagchar::mapping::exit_reason $options], see $log"
-    }
+    set run [run_sta paths $sta $script_path LAGCHAR_PATH_SETTINGS $folder "path check settings" \
+        [dict create libraries $libraries derate $derate netlist $netlist top $top path_list $path_list] \
+        $label ::lagchar::paths::log_findings]
 
-    set record [read_result $record_path $entries $label]
-    dict set record warnings_469 $warnings
-    dict set record log $log
+    set record [read_result [dict get $run record] $entries $label]
+    dict set record warnings_469 [dict get $run findings]
+    dict set record log [dict get $run log]
     return $record
 }
 

@@ -18,6 +18,15 @@ namespace eval ::lagchar::ring {
         steps 30
         study_biases {0 0.2 0.4 0.6 0.8 1.0}
         study_bisections {0.3 0.6 1.0}
+        stage_crossings 2
+        slew_low 0.2
+        slew_high 0.8
+        comparisons {
+            fresh {corner tt_025C_1v80 bound 1}
+            own_state {corner ring_tt_025C_1v80_nbti10y bound 1}
+            every_pfet {corner tt_025C_1v80_nbti10y bound 0}
+            bias {corner tt_025C_1v80_rbb0v60 bound 0}
+        }
     }
     variable counts {decks 0 cached 0 cpu_seconds 0.0}
 }
@@ -44,7 +53,7 @@ proc ::lagchar::ring::stage_line {ports index input enable output shifts} {
     return "[join $words " "] [setting cell]$shifts"
 }
 
-proc ::lagchar::ring::deck {corner supply rbb {step ""}} {
+proc ::lagchar::ring::deck {corner supply rbb {step ""} {stage_measures 0}} {
     set cell [setting cell]
     if {$step eq ""} {
         set step [setting max_step]
@@ -83,6 +92,25 @@ proc ::lagchar::ring::deck {corner supply rbb {step ""}} {
         lappend measures \
             "meas tran rise_$count when v(y$stages)=$half rise=$count td=[::lagchar::deck::number $first_release]" \
             "print rise_$count"
+    }
+
+    # Stage crossings for the stage delays and slews, all after the skipped
+    # periods at their longest
+    if {$stage_measures} {
+        set start [::lagchar::deck::number [expr {$first_release + [setting skip] * [setting period_bound]}]]
+        set levels [dict create half $half \
+            low [::lagchar::deck::number [expr {$supply * [setting slew_low]}]] \
+            high [::lagchar::deck::number [expr {$supply * [setting slew_high]}]]]
+        for {set index 1} {$index <= [setting stages]} {incr index} {
+            dict for {level value} $levels {
+                foreach direction {rise fall} {
+                    for {set count 1} {$count <= [setting stage_crossings]} {incr count} {
+                        set name "y${index}_${level}_${direction}_$count"
+                        lappend measures "meas tran $name when v(y$index)=$value $direction=$count td=$start" "print $name"
+                    }
+                }
+            }
+        }
     }
 
     set number ::lagchar::deck::number
@@ -176,6 +204,107 @@ proc ::lagchar::ring::parse {output} {
         dict set values rise_[incr count] $time
     }
     return $values
+}
+
+# Stage delays and slews
+
+# Crossing times printed as "yK_LEVEL_EDGE_N = time", as a dict keyed by
+# stage, level and edge of the crossing times in order
+proc ::lagchar::ring::stage_crossings {output} {
+    set found {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {![regexp {^y[0-9]+_} $line] || [regexp {^y\S+  +=  } $line]} {
+            continue
+        }
+        if {![regexp {^y([0-9]+)_(half|low|high)_(rise|fall)_([0-9]+) = (\S+)$} $line -> stage level edge count time]
+                || ![::lagchar::finite $time]} {
+            ::lagchar::fail "ring: stage crossing line \"$line\" does not read as yK_LEVEL_EDGE_N = time"
+        }
+        dict set found [scan $stage %d] $level $edge [scan $count %d] $time
+    }
+    set result {}
+    for {set stage 1} {$stage <= [setting stages]} {incr stage} {
+        foreach level {half low high} {
+            foreach edge {rise fall} {
+                set times {}
+                for {set count 1} {$count <= [setting stage_crossings]} {incr count} {
+                    if {![dict exists $found $stage $level $edge $count]} {
+                        ::lagchar::fail "ring: stage $stage has no $level $edge crossing $count"
+                    }
+                    lappend times [dict get $found $stage $level $edge $count]
+                }
+                dict set result $stage $level $edge $times
+            }
+        }
+    }
+    return $result
+}
+
+# The first time in a list after a time, or fail
+proc ::lagchar::ring::next_after {times time label} {
+    foreach candidate $times {
+        if {$candidate > $time} {
+            return $candidate
+        }
+    }
+    ::lagchar::fail "ring: $label has no crossing after [format %.6e $time] s"
+}
+
+# Each stage's delay from its input edge (the previous stage's output, the
+# last stage's for stage 1) to its own opposite edge, and its output slews
+# between the slew thresholds, in seconds
+proc ::lagchar::ring::stage_timing {crossings} {
+    set stages [setting stages]
+    set result {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set input [expr {$stage == 1 ? $stages : $stage - 1}]
+        foreach input_edge {rise fall} output_edge {fall rise} {
+            set start [lindex [dict get $crossings $input half $input_edge] 0]
+            set end [next_after [dict get $crossings $stage half $output_edge] $start "stage $stage $output_edge"]
+            dict set result $stage delay_$input_edge [expr {$end - $start}]
+        }
+        foreach edge {rise fall} from {low high} to {high low} {
+            set start [lindex [dict get $crossings $stage $from $edge] 0]
+            set end [next_after [dict get $crossings $stage $to $edge] $start "stage $stage $edge slew"]
+            dict set result $stage slew_$edge [expr {$end - $start}]
+        }
+    }
+    return $result
+}
+
+# The cache holds numbers alone, so each stage figure is a value of its own
+proc ::lagchar::ring::parse_stages {output} {
+    set values [parse $output]
+    dict for {stage figures} [stage_timing [stage_crossings $output]] {
+        dict for {field value} $figures {
+            dict set values stage_${stage}_$field $value
+        }
+    }
+    return $values
+}
+
+# Period, stage delays and stage slews of one ring at one point
+proc ::lagchar::ring::stage_run {corner build supply rbb} {
+    set step [setting max_step]
+    set name [format "ring_stages/%s/%s V/rbb %s V" [dict get $corner name] \
+        [::lagchar::deck::number $supply] [::lagchar::deck::number $rbb]]
+    set job [dict create name $name deck [deck $corner $supply $rbb $step 1] parse ::lagchar::ring::parse_stages]
+    set result [dict get [::lagchar::pool::run [list $job] -build $build] $name]
+    if {[dict get $result status] ne "ok"} {
+        ::lagchar::fail "ring: $name failed: [dict get $result reason]"
+    }
+    set stages {}
+    dict for {key value} [dict get $result values] {
+        if {[regexp {^stage_([0-9]+)_(\w+)$} $key -> stage field]} {
+            dict set stages $stage $field $value
+        }
+    }
+    if {[dict size $stages] != [setting stages]} {
+        ::lagchar::fail "ring: $name gave figures of [dict size $stages] stages"
+    }
+    return [dict create supply $supply rbb $rbb step $step period [dict get $result values period] \
+        stages $stages cpu_seconds [dict get $result cpu_seconds]]
 }
 
 # Runs
@@ -364,4 +493,32 @@ proc ::lagchar::ring::study {corner build} {
     }
     return [dict create corner [dict get $corner name] process [dict get $corner process] \
         temp [dict get $corner temp] vdd $vdd fresh $fresh sweep $sweep bisections $bisections runs $spent]
+}
+
+# Against OpenSTA
+
+# Each comparison runs the ring with a corner's shifts, supply and bias and
+# times the open chain on that corner's library. The fresh ring and the ring
+# aged in its own stopped state are held to the period bound, the ring with
+# every pfet shifted and the biased one are reported.
+proc ::lagchar::ring::check {config build} {
+    set result {}
+    dict for {name comparison} [setting comparisons] {
+        set corner_name [dict get $comparison corner]
+        if {![dict exists $config corners $corner_name]} {
+            ::lagchar::fail "ring: comparison $name names the corner $corner_name, which the config lacks"
+        }
+        lassign [::lagchar::characterise::prepare $config $corner_name $build \
+            [::lagchar::offgrid::recorded $build $corner_name]] corner
+        set library [file join $build lib $corner_name.lib]
+        if {![file exists $library]} {
+            ::lagchar::fail "ring: comparison $name needs the library $library"
+        }
+        set ring [stage_run $corner $build [dict get $corner vdd] [dict get $corner rbb]]
+        set chain [::lagchar::chain::run $library [file join $build ring $name]]
+        set judged [::lagchar::chain::period_error [dict get $chain period] [expr {[dict get $ring period] * 1e12}]]
+        dict set result $name [dict create corner $corner_name library $library bound [dict get $comparison bound] \
+            ring $ring chain $chain judged $judged]
+    }
+    return $result
 }
