@@ -236,3 +236,62 @@ test ring-deck-5 {a corner's shifts go on every stage} -body {
 } -result 11
 
 cleanupTests
+
+# Stage delays and slews from crossing lines
+
+# Crossing lines of an ideal ring whose stages take rise_in after a rising
+# input and fall_in after a falling one, with fixed output slews: stage 11
+# rises at 10 ns and the edge runs round the ring three times
+proc ring_stage_lines {rise_in fall_in slew_rise slew_fall} {
+    set events {}
+    set time 10e-9
+    set stage 11
+    set edge rise
+    for {set count 0} {$count < 66} {incr count} {
+        lappend events $stage $edge $time
+        set time [expr {$time + ($edge eq "rise" ? $rise_in : $fall_in)}]
+        set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        set stage [expr {$stage % 11 + 1}]
+    }
+    set lines {}
+    set counts {}
+    foreach {stage edge time} $events {
+        set slew [expr {$edge eq "rise" ? $slew_rise : $slew_fall}]
+        set low_time [expr {$edge eq "rise" ? $time - $slew / 2 : $time + $slew / 2}]
+        set high_time [expr {$edge eq "rise" ? $time + $slew / 2 : $time - $slew / 2}]
+        foreach level {half low high} value [list $time $low_time $high_time] {
+            set key $stage/$level/$edge
+            dict incr counts $key
+            if {[dict get $counts $key] <= 2} {
+                lappend lines "y${stage}_${level}_${edge}_[dict get $counts $key] = [format %.6e $value]"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+test ring-stages-1 {every stage's delays and slews of an ideal ring, stage 1 timed from stage 11} -body {
+    set timing [::lagchar::ring::stage_timing [::lagchar::ring::stage_crossings [ring_stage_lines 50e-12 100e-12 90e-12 35e-12]]]
+    set wrong {}
+    dict for {stage figures} $timing {
+        foreach {field expected} {delay_rise 50e-12 delay_fall 100e-12 slew_rise 90e-12 slew_fall 35e-12} {
+            if {abs([dict get $figures $field] - $expected) > 1e-18} {
+                lappend wrong "$stage $field [dict get $figures $field]"
+            }
+        }
+    }
+    list [dict size $timing] $wrong
+} -result {11 {}}
+
+test ring-stages-2 {unequal delays of the two input edges are not swapped} -body {
+    set timing [::lagchar::ring::stage_timing [::lagchar::ring::stage_crossings [ring_stage_lines 120e-12 40e-12 30e-12 80e-12]]]
+    lmap field {delay_rise delay_fall slew_rise slew_fall} {format %.0f [expr {[dict get $timing 5 $field] * 1e12}]}
+} -result {120 40 30 80}
+
+test ring-stages-3 {a missing or garbled crossing line, and no crossing after an input edge, stop with one line} -body {
+    set lines [split [ring_stage_lines 50e-12 100e-12 90e-12 35e-12] \n]
+    set without [join [lsearch -all -inline -not -glob $lines y4_high_fall_2*] \n]
+    list [ring_stop {::lagchar::ring::stage_crossings $without}] \
+        [ring_stop {::lagchar::ring::stage_crossings "y3_half_rise_1 = soon"}] \
+        [ring_stop {::lagchar::ring::next_after {1e-9 2e-9} 3e-9 "stage 2 fall"}]
+} -result {{ring: stage 4 has no high fall crossing 2} {ring: stage crossing line "y3_half_rise_1 = soon" does not read as yK_LEVEL_EDGE_N = time} {ring: stage 2 fall has no crossing after 3.000000e-09 s}}
