@@ -46,7 +46,7 @@ Findings of the design review
      - With ``vg gate`` the ring's stressed pfet sees 1.8 V at every bias, so S is flat at constant supply, and with ``vg overdrive`` constant speed is flat.
      - serious
      - Run both modes under both definitions, refuse a series whose spread is within its fit noise, and report which trend each definition expresses.
-     - Step 10. Pending: ``plan:study:degradation_fits``.
+     - ``lib/lagchar/study.tcl`` runs both modes under ``vg gate`` and ``vg overdrive`` (``bin/lagchar study``, and the reduced grid in every ``bin/lagchar run``), and ``::lagchar::fit::sqrt_law`` refuses a flat series with one line (``fit-*`` in ``tests/fit.test`` on generated data, the flat and short series among them). ``study-fits`` in ``tests/flow/study.test`` finds the constant-supply series under ``vg gate`` refused as flat, and ``reports/degradation.md`` gives which trend each definition keeps.
    * - 6
      - An aged corner's derate file would still name the cells of a base corner that was left out.
      - other

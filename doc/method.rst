@@ -152,6 +152,15 @@ RBB 0.6 V    ``tt_025C_1v80_rbb0v60``            1.819527       1.862280        
 
 OpenSTA gives the stage with a falling input 103.26 ps at tt where the ring waveform gives 99.00 ps, and the stage with a rising input 51.50 ps against 51.74 ps. The lumped A pin capacitance of the table (2.44 fF) is larger than the load that a switching nor2_1 input presents, which the plan puts at 2.26 fF rising and 1.99 fF falling. ``reports/ring.md`` gives every stage.
 
+Degradation study
+-----------------
+
+The lead paper measured its ring's degradation against stress time and reverse body bias in two modes and fitted a log law in time and a square-root law in bias (sections 3.2, 4.1 and 4.2). ``lib/lagchar/study.tcl`` simulates the same study with our law and ring. The ring is aged in its stopped state at stress times from 1 s to 10 years (1 s, then one per decade to 1e8 s, and 10 years) and at reverse biases from 0 to 1 V in 0.2 V steps. The operating point of the stopped nor2_1 is solved at the stress supply and bias and the profile's 100 C, and the shift of its one stressed pfet follows the example law at each stress time. At constant supply the bias is applied at 1.8 V while stressed and removed to measure the ring at 1.8 V. At constant speed it stays on, and the supply is the bisected one of that bias, for stress and for measurement. Each mode runs under both Vg definitions: ``vg gate`` takes the pfet's |Vgs|, and ``vg overdrive`` takes |Vgs| less the threshold of the body-effect relation at its |Vsb|, fitted to a sweep of the pfet at the stress temperature. The degradation rate is the loss of ring frequency against the fresh ring at the same measuring conditions, in percent.
+
+The rates of each bias are fitted to f(t) = S log10(t + 1) through the origin by least squares, with the 10-year point held out and predicted. Our shift grows as t^(1/6), which is not linear in log t, so the log law's residual is itself a result. S over the biases is fitted to S(RBB) = a sqrt(RBB + b) + c, with b searched over 0 to 4 V in 400 steps and a and c by least squares at each step (``::lagchar::fit``). A series is refused with one line when it has fewer than four points, or when its spread is no larger than twice the uncertainty of its S values. That uncertainty comes from the ring's own precision: the fresh tt ring moved by 0.0076% between the 2 ps and the 0.5 ps step, a rate rests on two periods, and S, a slope through the origin, is known to the rate's uncertainty over the root of the sum of the squared abscissae. The log law's misfit is not counted, because every bias shares the same times and the same law in time, so it moves every S alike. With the bound of ``ring-flow-step`` (0.025%) instead of the measured step difference, both constant-speed series of the reduced grid would be refused.
+
+``bin/lagchar study`` runs the full grid (240 aged rings and 12 fresh ones) and writes ``build/study/full.tcl``, from which ``reports/degradation.tcl`` writes ``reports/degradation.md``. CI runs the reduced grid of the README in every ``bin/lagchar run``, which ``tests/flow/study.test`` reads. STUDYFIGURES
+
 Cache and pool
 --------------
 
