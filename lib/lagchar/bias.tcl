@@ -235,36 +235,17 @@ proc ::lagchar::bias::relation {fit vsb} {
 
 # The candidate of least sum of squares, the first of equals
 proc ::lagchar::bias::least {candidates} {
-    set best ""
-    foreach candidate $candidates {
-        if {$best eq "" || [dict get $candidate sse] < [dict get $best sse]} {
-            set best $candidate
-        }
-    }
-    if {$best eq ""} {
-        ::lagchar::fail "bias: no phi_s candidate to choose from"
-    }
-    return $best
+    return [::lagchar::fit::least $candidates "bias: no phi_s candidate to choose from"]
 }
 
 # Vt0 and gamma_b by linear least squares at one phi_s, with the sum of
 # squared residuals
 proc ::lagchar::bias::linear_fit {vsbs thresholds phi} {
     set xs [lmap vsb $vsbs {expr {sqrt($phi + $vsb) - sqrt($phi)}}]
-    set count [llength $xs]
-    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
-    set y_mean [expr {[tcl::mathop::+ {*}$thresholds] / double($count)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $thresholds {
-        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
-    }
+    lassign [::lagchar::fit::line $xs $thresholds] gamma vt0 sxx
     if {$sxx <= 0} {
         ::lagchar::fail "bias: the sweep's Vsb values give no spread at phi_s = $phi V"
     }
-    set gamma [expr {$sxy / $sxx}]
-    set vt0 [expr {$y_mean - $gamma * $x_mean}]
     set sse 0.0
     foreach x $xs y $thresholds {
         set sse [expr {$sse + ($y - $vt0 - $gamma * $x) ** 2}]

@@ -154,6 +154,25 @@ proc ::lagchar::fit::flat {values errors} {
     return [dict create spread $spread noise $noise flat [expr {$spread <= $noise}]]
 }
 
+# Slope and intercept of a straight line by least squares, and the sum of
+# squared deviations of x, which is 0 when every x is equal
+proc ::lagchar::fit::line {xs ys} {
+    set count [llength $xs]
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$sxx <= 0} {
+        return [list "" "" 0.0]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$y_mean - $slope * $x_mean}] $sxx]
+}
+
 # a and c by linear least squares in x = sqrt(RBB + b), with the sum of
 # squares, or an empty result when every x is equal and a is undefined
 proc ::lagchar::fit::line_at {biases values b} {
@@ -161,17 +180,7 @@ proc ::lagchar::fit::line_at {biases values b} {
     if {[tcl::mathfunc::max {*}$xs] == [tcl::mathfunc::min {*}$xs]} {
         return {}
     }
-    set count [llength $xs]
-    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
-    set y_mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $values {
-        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
-    }
-    set a [expr {$sxy / $sxx}]
-    set c [expr {$y_mean - $a * $x_mean}]
+    lassign [line $xs $values] a c
     set residuals {}
     set sse 0.0
     foreach x $xs y $values {
@@ -183,7 +192,7 @@ proc ::lagchar::fit::line_at {biases values b} {
 }
 
 # The candidate of least sum of squares, the first of equals
-proc ::lagchar::fit::least {candidates} {
+proc ::lagchar::fit::least {candidates {empty "fit: no b candidate to choose from"}} {
     set best ""
     foreach candidate $candidates {
         if {$best eq "" || [dict get $candidate sse] < [dict get $best sse]} {
@@ -191,7 +200,7 @@ proc ::lagchar::fit::least {candidates} {
         }
     }
     if {$best eq ""} {
-        ::lagchar::fail "fit: no b candidate to choose from"
+        ::lagchar::fail $empty
     }
     return $best
 }
