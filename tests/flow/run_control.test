@@ -12,7 +12,8 @@ file delete -force $control_root
 file mkdir $control_root
 
 # A config of the project's corners for the given cells, tt_025C_1v80 alone
-# by default. The aged corner runs without its off-grid check.
+# by default. The aged corner runs without its off-grid check and its derate
+# stage, whose path checks need more cells than these runs build.
 proc control_config {name cells {names tt_025C_1v80}} {
     set config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
     set corners {}
@@ -21,6 +22,8 @@ proc control_config {name cells {names tt_025C_1v80}} {
         dict set corner cells $cells
         dict unset corner sample
         dict unset corner offgrid
+        dict unset corner ratio_check
+        dict unset corner derate_left_out
         dict set corners $corner_name $corner
     }
     set path [file join $::control_root $name]
