@@ -139,7 +139,7 @@ The specification's whole-circuit check holds the ring's period against twice th
 
 The stopped ring (enable B high, every output low) stresses only the pfet on A, which is the top of the stack in the extracted nor2_1 (X0), at |Vgs| = vdd. The pfet on B (X2) is off. The library corners shift both, so the ring has a corner of its own, ``ring_tt_025C_1v80_nbti10y``, with the example profile in that state (``stress_state`` in ``config/corners.tcl``). It writes ``build/lib/ring_tt_025C_1v80_nbti10y.lib`` with nor2_1 alone on the tt grid, and ``signoff/ring.toml`` gives it to signoff with the locked ``ring.limits.toml``.
 
-``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of RINGCOMMIT:
+``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of 73228d1 (``reports/ring.md``):
 
 ============ =================================== ============== =============== ======== =========
 comparison   library                             ring (ns)      OpenSTA (ns)    error    bound
@@ -159,7 +159,7 @@ The lead paper measured its ring's degradation against stress time and reverse b
 
 The rates of each bias are fitted to f(t) = S log10(t + 1) through the origin by least squares, with the 10-year point held out and predicted. Our shift grows as t^(1/6), which is not linear in log t, so the log law's residual is itself a result. S over the biases is fitted to S(RBB) = a sqrt(RBB + b) + c, with b searched over 0 to 4 V in 400 steps and a and c by least squares at each step (``::lagchar::fit``). A series is refused with one line when it has fewer than four points, or when its spread is no larger than twice the uncertainty of its S values. That uncertainty comes from the ring's own precision: the fresh tt ring moved by 0.0076% between the 2 ps and the 0.5 ps step, a rate rests on two periods, and S, a slope through the origin, is known to the rate's uncertainty over the root of the sum of the squared abscissae. The log law's misfit is not counted, because every bias shares the same times and the same law in time, so it moves every S alike. With the bound of ``ring-flow-step`` (0.025%) instead of the measured step difference, both constant-speed series of the reduced grid would be refused.
 
-``bin/lagchar study`` runs the full grid (240 aged rings and 12 fresh ones) and writes ``build/study/full.tcl``, from which ``reports/degradation.tcl`` writes ``reports/degradation.md``. CI runs the reduced grid of the README in every ``bin/lagchar run``, which ``tests/flow/study.test`` reads. STUDYFIGURES
+``bin/lagchar study`` runs the full grid (240 aged rings and 12 fresh ones) and writes ``build/study/full.tcl``, from which ``reports/degradation.tcl`` writes ``reports/degradation.md``. CI runs the reduced grid of the README in every ``bin/lagchar run``, which ``tests/flow/study.test`` reads. In the full run of e5255ee (``reports/degradation.md``) the ring lost 2.13% of its frequency after 10 years at 0 V under ``vg gate`` and 0.41% under ``vg overdrive``. From 0 to 1 V, S stayed the same at constant supply under ``vg gate`` (the series is refused as flat, finding 5), fell by 40% under ``vg overdrive``, and at constant speed rose by 4.5% under ``vg gate`` and fell by 25% under ``vg overdrive``. The lead paper measured about four times more at constant speed and 77% less at constant supply; its ring was a 65 nm thin-BOX SOI chip at 80 C, and our law's constants are the example's.
 
 Cache and pool
 --------------

@@ -98,5 +98,12 @@ lappend lines "## Against the lead paper" "" \
     `vg gate` the stressed pfet sees the full supply at every bias, so S cannot move at constant supply, and the\
     overdrive falls as the threshold rises with bias. RBB beyond 0.6 V puts more than the rated 1.95 V across a pfet's\
     gate oxide (2.8 V between gate and body at 1 V), so the points at 0.8 and 1 V lie outside the kit's rating." ""
+set changes {}
+foreach name $names {
+    set first [dict get $series {*}$name biases [lindex [dict get $record biases] 0] log_law S]
+    set last [dict get $series {*}$name biases [lindex [dict get $record biases] end] log_law S]
+    lappend changes [format "%.2f times under %s" [expr {$last / $first}] [shown $name]]
+}
+lappend lines "From 0 to 1 V our S changes by [join $changes {, }]." ""
 ::lagchar::write_atomic [dict get $options output] [join $lines \n]
 puts "degradation report: wrote [dict get $options output]"
