@@ -111,7 +111,7 @@ test fit-log-4 {short, mismatched and garbled series fail with one line} -body {
 # Fresh 1.6 ns and aged 2.0 ns: f = 625 MHz and 500 MHz, and
 # (625 - 500) / 625 = 0.2, so 20%. A period 9.74% longer gives
 # f_aged / f_fresh = 1 / 1.0974 = 0.9112448, so 8.87552%, not 9.74%.
-test fit-degradation-1 {the rate from two periods against values worked by hand} -body {
+test fit-degradation-1 {the rate from two periods against values worked out in the test} -body {
     list [fit_within [::lagchar::fit::degradation 1.6e-9 2.0e-9] 20.0 1e-12] \
         [fit_within [::lagchar::fit::degradation 1.6581e-9 [expr {1.6581e-9 * 1.0974}]] 8.87552 1e-6] \
         [::lagchar::fit::degradation 1.6e-9 1.6e-9]
