@@ -194,7 +194,7 @@ file                        contents
 
 Below the 20 ps floor a ratio means nothing, because a tenth of a picosecond moves it by 0.01 and it changes sign with the delay, so only the difference is written. The factors come from the points at or above the floor: ``-late`` takes the largest ratio and ``-early`` the smallest, rounded outward to four decimals. OpenSTA's ``-rise`` and ``-fall`` select the input edge of an arc, so each table is mapped to its input edge as OpenSTA's Liberty reader builds the arcs. A combinational ``cell_rise`` reaches the input rise through a positive-unate arc, the input fall through a negative-unate one and both through a non-unate one. A three-state table takes its input edge from the sense alone (rise for positive unate, fall for negative unate). A cell whose arcs have more than one sense takes the worse factor on both edges. For each cell and output edge the files record the largest amount by which a point below the floor lies outside its base delay times the factor, late and early. A factor works backwards on a negative delay, so this figure can be large where a delay crosses zero. The stage stops with one line when two index vectors of a corner and its base differ, or when a group or table of one library has no twin in the other.
 
-The ratios are checked between grid points for the cells of the corner's ``ratio_check`` list (nor2_1 and clkinv_8) in every run, and for every cell the corner writes with ``bin/lagchar derate``. The corner and its base are run directly at the log midpoints of every grid interval, and where the base delay there is at least 20 ps their ratio must lie within 0.01 of the ratio interpolated from the file. A midpoint with a grid point below the floor around it has no interpolated ratio and is counted apart. A cell that misses is left out of the derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. The plan's refinement by added grid points is not run here, because on the first build of this stage two rounds of it raised the misses rather than mending them (review row B11).
+The ratios are checked between grid points for the cells of the corner's ``ratio_check`` list (nor2_1 and clkinv_8) in every run, and for every cell the corner writes with ``bin/lagchar derate``. The corner and its base are run directly at the log midpoints of every grid interval, and where the base delay there is at least 20 ps their ratio must lie within 0.01 of the ratio interpolated from the file. A midpoint with a grid point below the floor around it has no interpolated ratio and is counted apart. A cell that misses is left out of the derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. The cells that the derate sweep (``bin/lagchar derate``) left out are named with their figures in the corner's ``derate_left_out`` in ``config/corners.tcl``, and a run that does not judge them leaves them out on that record. In the sweep of a8a2036 only fa_1 passed at every corner, so the derate files of the release hold fa_1 alone (``reports/derate.md``). The plan's refinement by added grid points is not run here, because on the first build of this stage two rounds of it raised the misses rather than mending them (review row B11).
 
 The factors are then judged on timed paths. OpenSTA times the adder and mux mapped by Yosys from the base library, and ``synth/chain_bus.v``, which puts a four-bit fa_1 ripple chain and two ebufn_2 driving one bus on timed paths, because ABC maps neither cell. Each path of the fixed lists in ``sta/paths/`` is sensitised by case analysis on its side inputs and timed from both input edges, with a virtual clock, zero input and output delays, a 50 ps input transition and a 5 fF load. The late derated path on the base library must never be shorter than the path on the corner's library, and the early derated path never longer. The factors of every cell are judged, those left out by the ratio check included. A path that breaks its bound leaves out the cell on it with the largest uncovered difference of that bound, and the paths are timed again. A path that breaks its bound with no such cell fails the stage's gate in ``tests/flow/derate.test``. A derate changes no slew, so an aged path's slower slews are not carried into the derated one. In the derate run of a8a2036 the late derated paths lay 3.0% to 19.5% above the paths of the aged library at tt_025C_1v80_nbti10y and 31.4% to 149.1% above those of the bias library at tt_025C_1v80_rbb0v60, where factors above 2 come from the slowest slews (``reports/derate.md``).
 
