@@ -115,7 +115,7 @@ test derate-units-3 {an unknown or missing unit stops with one line} -body {
         [derate_error {::lagchar::derate::library_units \
             [derate_variant $derate_base units.lib {capacitive_load_unit other_unit}]}] \
         [derate_error {::lagchar::derate::library_units [file join $derate_cases none.lib]}]
-} -result {{derate: TMP/units.lib: time_unit "1us" is none of 1ns, 100ps, 10ps, 1ps} {derate: TMP/units.lib has no time_unit} {derate: TMP/units.lib has no capacitive_load_unit} {derate: library CASES/none.lib is missing}}
+} -result {{derate: TMP/units.lib: time_unit "1us" is none of 1ns, 100ps, 10ps, 1ps} {derate: TMP/units.lib: time_unit: missing} {derate: TMP/units.lib: capacitive_load_unit: missing} {derate: library CASES/none.lib is missing}}
 
 test derate-units-4 {a corner in ps and fF gives the rows of the same corner in ns and pF} -body {
     set scaled [::lagchar::derate::arcs $derate_base [derate_scaled $derate_corner scaled.lib] $derate_cells]

@@ -35,39 +35,13 @@ proc ::lagchar::derate::library_units {path} {
     if {![file isfile $path]} {
         ::lagchar::fail "derate: library $path is missing"
     }
-    set text [::lagchar::read_text $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    if {[regexp -indices {(?:^|[\s;{}])cell\s*\(} $text found]} {
-        set text [string range $text 0 [lindex $found 0]]
-    }
-
-    set found [lsort -unique [lmap {match value} \
-        [regexp -all -inline {(?:^|[\s;{}])time_unit\s*:\s*"?([^";\s]*)"?\s*;} $text] {set value}]]
-    if {![llength $found]} {
-        ::lagchar::fail "derate: $path has no time_unit"
-    }
-    if {[llength $found] > 1} {
-        ::lagchar::fail "derate: $path gives time_unit twice ([join $found { and }])"
-    }
-    set unit [lindex $found 0]
+    set units [passed $path {::lagchar::template::units $path}]
+    set unit [dict get $units time]
     if {![dict exists $time_units $unit]} {
         ::lagchar::fail "derate: $path: time_unit \"$unit\" is none of [join [dict keys $time_units] {, }]"
     }
-    set time_ps [dict get $time_units $unit]
-
-    set found [lsort -unique [lmap {match scale suffix} [regexp -all -inline \
-        {(?:^|[\s;{}])capacitive_load_unit\s*\(\s*([^,\s)]*)\s*,\s*"?([^")\s]*)"?\s*\)} $text] {list $scale $suffix}]]
-    if {![llength $found]} {
-        ::lagchar::fail "derate: $path has no capacitive_load_unit"
-    }
-    if {[llength $found] > 1} {
-        ::lagchar::fail "derate: $path gives capacitive_load_unit twice"
-    }
-    lassign [lindex $found 0] scale suffix
-    if {![::lagchar::finite $scale] || $scale <= 0 || ![dict exists $load_units [string tolower $suffix]]} {
-        ::lagchar::fail "derate: $path: capacitive_load_unit ($scale, $suffix) is not in pf or ff"
-    }
-    return [dict create time_ps $time_ps load_pf [expr {$scale * [dict get $load_units [string tolower $suffix]]}]]
+    lassign [dict get $units capacitive_load] scale suffix
+    return [dict create time_ps [dict get $time_units $unit] load_pf [expr {$scale * [dict get $load_units $suffix]}]]
 }
 
 # Ratio file

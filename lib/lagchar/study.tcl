@@ -167,7 +167,23 @@ proc ::lagchar::study::run {config build which} {
             }
         }
     }
-    set results [::lagchar::pool::run $jobs -build $build]
+
+    # A deck that comes twice runs once: at constant supply the fresh ring
+    # is the same at every bias, and under vg gate so are the aged ones
+    set unique {}
+    set first {}
+    foreach job $jobs {
+        set deck [dict get $job deck]
+        if {![dict exists $unique $deck]} {
+            dict set unique $deck $job
+        }
+        dict set first [dict get $job name] [dict get $unique $deck name]
+    }
+    set ran [::lagchar::pool::run [dict values $unique] -build $build]
+    set results {}
+    dict for {name job} $first {
+        dict set results $name [dict get $ran $job]
+    }
     dict for {name result} $results {
         if {[dict get $result status] ne "ok"} {
             ::lagchar::fail "study: $name failed: [dict get $result reason]"

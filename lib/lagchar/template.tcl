@@ -494,20 +494,27 @@ proc ::lagchar::template::read_operating_conditions {attributes body} {
     return $conditions
 }
 
-proc ::lagchar::template::read_header {start end} {
+# Library name, simple attributes and parsed body of the header, the text
+# up to the first cell
+proc ::lagchar::template::header_body {} {
+    variable text
     variable tokens
     variable cursor
 
-    tokenize $start $end header
+    set first [first_cell]
+    tokenize 0 [expr {$first < 0 ? [string length $text] - 1 : $first - 1}] header
     if {[lindex $tokens 0] ne "library" || [lindex $tokens 1] ne "("} {
         syntax_fail "file does not start with a library group" 0
     }
     incr cursor
     set node [parse_statement_head library]
     set body [parse_body open {}]
+    return [list [lindex $node 0] [simple_attributes $body] $body]
+}
 
-    set attributes [simple_attributes $body]
-    set header [dict create library [lindex $node 0]]
+proc ::lagchar::template::read_header {} {
+    lassign [header_body] library attributes body
+    set header [dict create library $library]
     dict set header units [read_units $attributes $body]
     dict set header thresholds [read_thresholds $attributes]
 
@@ -838,9 +845,7 @@ proc ::lagchar::template::read {liberty_path cells} {
             fail braces "unbalanced, $opens \"\{\" against $closes \"\}\""
         }
 
-        set first [first_cell]
-        set header_end [expr {$first < 0 ? [string length $text] - 1 : $first - 1}]
-        set result [read_header 0 $header_end]
+        set result [read_header]
 
         set cell_facts {}
         foreach name $cells {
@@ -856,6 +861,23 @@ proc ::lagchar::template::read {liberty_path cells} {
         variable places {}
     }
     return $result
+}
+
+# Units of a Liberty file, from its header alone
+proc ::lagchar::template::units {liberty_path} {
+    variable text
+    if {![file isfile $liberty_path]} {
+        fail liberty "$liberty_path is not a file"
+    }
+    set text [::lagchar::read_text $liberty_path]
+    try {
+        lassign [header_body] library attributes body
+        return [read_units $attributes $body]
+    } finally {
+        set text ""
+        variable tokens {}
+        variable places {}
+    }
 }
 
 # Parsed body of one cell, table values kept

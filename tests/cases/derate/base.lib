@@ -2,6 +2,9 @@ library ("derate_base") {
     delay_model : "table_lookup";
     time_unit : "1ns";
     voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
     capacitive_load_unit (1.0, "pf");
     lu_table_template ("del_1_3_3") {
         variable_1 : "input_net_transition";
