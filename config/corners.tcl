@@ -14,12 +14,13 @@
 # between time points and needs about ten of them in each output time
 # constant. The convergence test catches a figure that is too large.
 #
-# An enable starts after the bus turned around, as in the reference decks
-# of signoff: the disabled output is pulled to the opposite rail through
-# bus_resistance for bus_hold (or the settle window of its load, where that
-# is longer), released over bus_edge, and the enable input starts its ramp
-# bus_gap plus half that ramp later. The idle start, from the DC state of a
-# driver disabled for long, is the study of bin/lagchar enable_start.
+# An enable table holds the mean of two starts that a bus shows, each run
+# as a deck of its own. After a bus turnaround the disabled output is pulled
+# to the opposite rail through bus_resistance for bus_hold (or the settle
+# window of its load, where that is longer), released over bus_edge, and the
+# enable input starts its ramp bus_gap plus half that ramp later. After a
+# long hold the output is held at the opposite rail while ngspice solves the
+# DC state (idle). The enable check judges the tables against both starts.
 #
 # A disable holds the output at half the swing, where the output devices stay
 # saturated through the turn-off, and ends when the cell's current has fallen
@@ -40,7 +41,7 @@ set sizing {
     disable_current_fraction 0.1
     disable_rest_fraction 0.5
     disable_minimum_current 1e-6
-    enable_start bus
+    enable_starts {bus}
     bus_hold 1.5e-9
     bus_edge 30e-12
     bus_gap 40e-12

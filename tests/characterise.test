@@ -11,7 +11,7 @@ set corner [dict create name made_up vdd 1.8 refine {}]
 set arc [dict create cell cell_x output Y related A sense negative_unate timing_type combinational \
     side {} when "" sdf_cond "" id Y_A]
 set plan [dict create cell_x [dict create \
-    arcs [dict create Y_A [dict create arc $arc job cell_x/Y_A rows 1 columns 2]] \
+    arcs [dict create Y_A [dict create arc $arc job cell_x/Y_A runs {"" cell_x/Y_A} rows 1 columns 2]] \
     capacitance [list [dict create job cell_x/pin_capacitance pins {A}]] \
     groups [list [dict create output Y related A sense negative_unate timing_type combinational \
         kind single arc_ids {Y_A} when "" sdf_cond ""]]]]
@@ -222,29 +222,43 @@ test characterise-cells-left-out-2 {a list that is not cell and reason pairs sto
     error_of {::lagchar::characterise::cells_left_out {name c cells_left_out {cell_x "a reason" cell_y}}}
 } -result {config: cells_left_out of corner c is not cell and reason pairs}
 
-# Enable start study: the largest difference of two tables
+# Enable tables: the mean of their starts
 
-set start_grid {index_1 {0.01 1.5} index_2 {0.001 0.1}}
+test characterise-mean-tables-1 {the mean of two tables point by point, in either order} -body {
+    set first {cell_rise {{1.0 2.0} {3.0 4.0}} rise_transition {{5.0 6.0} {7.0 8.0}}}
+    set second {cell_rise {{3.0 2.0} {1.0 8.0}} rise_transition {{5.0 8.0} {9.0 0.0}}}
+    list [::lagchar::characterise::mean_tables [list $first $second]] \
+        [::lagchar::characterise::mean_tables [list $second $first]] \
+        [::lagchar::characterise::mean_tables [list $first]]
+} -result {{cell_rise {{2.0 2.0} {2.0 6.0}} rise_transition {{5.0 7.0} {8.0 4.0}}} {cell_rise {{2.0 2.0} {2.0 6.0}} rise_transition {{5.0 7.0} {8.0 4.0}}} {cell_rise {{1.0 2.0} {3.0 4.0}} rise_transition {{5.0 6.0} {7.0 8.0}}}}
 
-test characterise-largest-difference-1 {the largest of unequal differences, either sign and either place} -body {
-    set bus {{0.100 0.200} {0.300 0.400}}
-    set first [::lagchar::characterise::largest_difference $start_grid $bus {{0.101 0.230} {0.290 0.400}}]
-    set second [::lagchar::characterise::largest_difference $start_grid $bus {{0.130 0.201} {0.300 0.390}}]
-    list [dict get $first slew] [dict get $first load] [format %.3f [dict get $first difference]] \
-        [format %.3f [dict get $first share]] [dict get $second slew] [dict get $second load] \
-        [format %.3f [dict get $second difference]] [format %.3f [dict get $second share]]
-} -result {0.01 0.1 0.030 0.150 0.01 0.001 0.030 0.300}
+test characterise-mean-tables-2 {tables of other sizes or kinds, a garbled value or none stop} -body {
+    set first {cell_rise {{1.0 2.0} {3.0 4.0}}}
+    list [error_of {::lagchar::characterise::mean_tables [list $first {cell_rise {{1.0 2.0}}}]}] \
+        [error_of {::lagchar::characterise::mean_tables [list $first {cell_rise {{1.0 2.0} {3.0}}}]}] \
+        [error_of {::lagchar::characterise::mean_tables [list $first {cell_fall {{1.0 2.0} {3.0 4.0}}}]}] \
+        [error_of {::lagchar::characterise::mean_tables [list $first {cell_rise {{1.0 2.0} {3.0 4.0}} cell_fall {{1.0}}}]}] \
+        [string match {*can't use non-numeric*} [error_of {::lagchar::characterise::mean_tables [list $first {cell_rise {{1.0 x} {3.0 4.0}}}]}]] \
+        [error_of {::lagchar::characterise::mean_tables {}}]
+} -result {{characterise: the tables to take the mean of differ in cell_rise} {characterise: the tables to take the mean of differ in cell_rise} {characterise: the tables to take the mean of differ in cell_rise} {characterise: the tables to take the mean of hold different kinds} 1 {characterise: no tables to take the mean of}}
 
-test characterise-largest-difference-2 {a falling difference larger than a rising one wins} -body {
-    set found [::lagchar::characterise::largest_difference $start_grid {{0.1 0.2} {0.3 0.4}} {{0.11 0.2} {0.3 0.38}}]
-    list [dict get $found slew] [dict get $found load] [format %.3f [dict get $found difference]]
-} -result {1.5 0.1 -0.020}
+test characterise-enable-starts-1 {the starts of the configuration, and wrong lists stop} -body {
+    list [::lagchar::characterise::enable_starts {enable_starts {bus idle}}] \
+        [error_of {::lagchar::characterise::enable_starts {}}] \
+        [error_of {::lagchar::characterise::enable_starts {enable_starts {}}}] \
+        [error_of {::lagchar::characterise::enable_starts {enable_starts {bus bus}}}] \
+        [error_of {::lagchar::characterise::enable_starts {enable_starts {bus dc}}}]
+} -result {{bus idle} {config: sizing has no enable_starts} {config: enable_starts "" is not a list of different starts} {config: enable_starts "bus bus" is not a list of different starts} {config: enable start "dc" is neither bus nor idle}}
 
-test characterise-largest-difference-3 {a garbled or missing value, or an empty grid, stops} -body {
-    list [error_of {::lagchar::characterise::largest_difference $start_grid {{0.1 0.2} {0.3 x}} {{0.1 0.2} {0.3 0.4}}}] \
-        [error_of {::lagchar::characterise::largest_difference $start_grid {{0.1 0.2} {0.3}} {{0.1 0.2} {0.3 0.4}}}] \
-        [error_of {::lagchar::characterise::largest_difference {index_1 {} index_2 {}} {} {}}]
-} -result {{enable start: value "x" at 1.5, 0.1 is not a number} {enable start: value "" at 1.5, 0.1 is not a number} {enable start: an empty table has no difference}}
+test characterise-arc-tables-1 {an enable arc's table is the mean of its starts' runs, and a failed run stops} -body {
+    set bus {p0_0_delay_rise 2.0e-11 p0_0_slew_rise 4.0e-11 p0_0_settle_rise 1.8}
+    set idle {p0_0_delay_rise 3.0e-11 p0_0_slew_rise 3.0e-11 p0_0_settle_rise 1.8}
+    set results [dict create x/bus [result ok $bus] x/idle [result ok $idle] x/bad [result failed {} "no delay"]]
+    set tables [::lagchar::characterise::arc_tables $results {bus x/bus idle x/idle} 1 1 1e-9 1.0]
+    list [format %.4f [lindex [dict get $tables cell_rise] 0 0]] [format %.4f [lindex [dict get $tables rise_transition] 0 0]] \
+        [error_of {::lagchar::characterise::arc_tables $results {bus x/bus idle x/bad} 1 1 1e-9 1.0}] \
+        [error_of {::lagchar::characterise::arc_tables $results {bus x/none} 1 1 1e-9 1.0}]
+} -result {0.0250 0.0350 {characterise: run x/bad failed: no delay} {characterise: no run x/none}}
 
 # A corner and its base share one grid (finding C2 of the third review)
 

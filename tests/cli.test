@@ -51,7 +51,7 @@ set cli_known [cli_config known.tcl sky130_fd_sc_hd__nor2_1]
 set cli_nokit [cli_config nokit.tcl "sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nokit_1"]
 set cli_unclosed [makeFile "set sizing {}\nset corners \{\n    made_up \{cells {}\n" unclosed.tcl $cli_folder]
 set cli_odd [makeFile "set sizing {}\nset corners {made_up cells sky130_fd_sc_hd__nor2_1}\n" odd.tcl $cli_folder]
-set cli_usage "usage: lagchar extract|characterise|offgrid|derate|study|enable_start|constant_speed|run ?-corner NAME ...? ?-build DIR? ?-config FILE? ?-ci yes|no?"
+set cli_usage "usage: lagchar extract|characterise|offgrid|derate|study|constant_speed|run ?-corner NAME ...? ?-build DIR? ?-config FILE? ?-ci yes|no?"
 
 # Corners
 test cli-corner-1 {an unknown corner stops with one line naming it and the known ones} -body {

@@ -462,7 +462,7 @@ set deck_arc_template [dict create units {time 1ns capacitive_load {1.0 pf}} sle
         slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
         slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}]
 set deck_arc_sizing [dict replace $deck_sizing edge_resistance 2e3 intrinsic_capacitance 2e-15 \
-    tstart 20e-12 settle_tau 4 guard_time 50e-12 window_start 4]
+    tstart 20e-12 settle_tau 4 guard_time 50e-12 window_start 4 enable_start bus]
 dict unset deck_arc_sizing simulator_options
 dict unset deck_arc_sizing step_override
 set deck_grid {index_1 {0.5} index_2 {0.001 0.005}}
@@ -786,8 +786,9 @@ test deck-bus-3 {bus and idle starts of an enable deck} -body {
     list [regexp -line {^bbus Z 0 i=v\(bus\)\*\(v\(Z\)-0\.000000e\+00\)$} $bus_deck] \
         [regexp -line {^alter @vin\[pwl\] = \[ 0 1\.800000e\+00 2\.120000e-09 } $bus_deck] \
         [regexp {\.ic} $bus_deck] [regexp -line {^\.ic v\(Z\)=0\.000000e\+00$} $idle_deck] \
-        [regexp {bus} $idle_deck] [deck_stop {deck_arc enable 1 [dict replace $bus enable_start dc] positive_unate $grid}]
-} -result {1 1 0 1 0 {deck: enable start "dc" is neither bus nor idle}}
+        [regexp {bus} $idle_deck] [deck_stop {deck_arc enable 1 [dict replace $bus enable_start dc] positive_unate $grid}] \
+        [deck_stop {deck_arc enable 1 [dict remove $bus enable_start] positive_unate $grid}]
+} -result {1 1 0 1 0 {deck: enable start "dc" is neither bus nor idle} {deck: an enable deck needs its enable_start, bus or idle}}
 
 file delete -force $deck_folder
 cleanupTests

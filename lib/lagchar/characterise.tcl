@@ -332,6 +332,90 @@ proc ::lagchar::characterise::arc_deck {template corner arc grid sizing} {
     return [::lagchar::deck::three_state $template $corner $arc $grid $sizing]
 }
 
+# Starts whose mean an enable table holds
+proc ::lagchar::characterise::enable_starts {sizing} {
+    if {![dict exists $sizing enable_starts]} {
+        ::lagchar::fail "config: sizing has no enable_starts"
+    }
+    set starts [dict get $sizing enable_starts]
+    if {[catch {llength $starts} count] || $count == 0 || [llength [lsort -unique $starts]] != $count} {
+        ::lagchar::fail "config: enable_starts \"$starts\" is not a list of different starts"
+    }
+    foreach start $starts {
+        if {$start ni {bus idle}} {
+            ::lagchar::fail "config: enable start \"$start\" is neither bus nor idle"
+        }
+    }
+    return $starts
+}
+
+# Decks of one arc on a grid as {start job ...}: one per start for an
+# enable, and the arc's only deck, under an empty start, otherwise
+proc ::lagchar::characterise::arc_jobs {template corner arc grid sizing name} {
+    set rows [llength [dict get $grid index_1]]
+    set columns [llength [dict get $grid index_2]]
+    set parse [list ::lagchar::measure::deck_values $rows $columns [::lagchar::measure::deck_spec $arc] \
+        [dict get $corner vdd] [::lagchar::measure::limits $sizing]]
+    if {[dict get $arc timing_type] ne "three_state_enable"} {
+        return [list "" [dict create name $name deck [arc_deck $template $corner $arc $grid $sizing] parse $parse]]
+    }
+    set result {}
+    foreach start [enable_starts $sizing] {
+        dict set sizing enable_start $start
+        lappend result $start [dict create name $name/$start \
+            deck [arc_deck $template $corner $arc $grid $sizing] parse $parse]
+    }
+    return $result
+}
+
+# Tables of one arc in library units from its decks ({start job-name ...}),
+# the mean of the starts where there are several
+proc ::lagchar::characterise::arc_tables {results runs rows columns time_scale derate} {
+    set each {}
+    foreach {start name} $runs {
+        if {![dict exists $results $name]} {
+            ::lagchar::fail "characterise: no run $name"
+        }
+        set result [dict get $results $name]
+        if {[dict get $result status] ne "ok"} {
+            ::lagchar::fail "characterise: run $name failed: [dict get $result reason]"
+        }
+        lappend each [::lagchar::measure::delay_tables [dict get $result values] $rows $columns $time_scale $derate]
+    }
+    return [mean_tables $each]
+}
+
+# Point by point mean of tables of the same kinds and size
+proc ::lagchar::characterise::mean_tables {tables} {
+    if {![llength $tables]} {
+        ::lagchar::fail "characterise: no tables to take the mean of"
+    }
+    set first [lindex $tables 0]
+    set count [llength $tables]
+    set result {}
+    dict for {kind rows} $first {
+        set sum $rows
+        foreach other [lrange $tables 1 end] {
+            if {![dict exists $other $kind] || [llength [dict get $other $kind]] != [llength $rows]} {
+                ::lagchar::fail "characterise: the tables to take the mean of differ in $kind"
+            }
+            set sum [lmap row $sum other_row [dict get $other $kind] {
+                if {[llength $other_row] != [llength $row]} {
+                    ::lagchar::fail "characterise: the tables to take the mean of differ in $kind"
+                }
+                lmap value $row other_value $other_row {expr {$value + $other_value}}
+            }]
+        }
+        dict set result $kind [lmap row $sum {lmap value $row {expr {$value / $count}}}]
+    }
+    foreach other [lrange $tables 1 end] {
+        if {[lsort [dict keys $other]] ne [lsort [dict keys $first]]} {
+            ::lagchar::fail "characterise: the tables to take the mean of hold different kinds"
+        }
+    }
+    return $result
+}
+
 # A disable deck apart from the corner's run: some slew rows of the arc's
 # grid at one load column, with Z held at the given share of the swing and
 # the step divided by the given factor (1 keeps the corner's rule)
@@ -391,14 +475,13 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
         foreach arc $arcs {
             set grid [arc_grid $template $corner $arc]
             set arc_sizing [drive_sizing $corner $sizing [list $arc]]
-            set deck [arc_deck $template $corner $arc $grid $arc_sizing]
-            set rows [llength [dict get $grid index_1]]
-            set columns [llength [dict get $grid index_2]]
-            set name "$cell/[dict get $arc id]"
-            lappend jobs [dict create name $name deck $deck \
-                parse [list ::lagchar::measure::deck_values $rows $columns [::lagchar::measure::deck_spec $arc] \
-                    [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
-            dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job $name rows $rows columns $columns]
+            set runs {}
+            foreach {start job} [arc_jobs $template $corner $arc $grid $arc_sizing "$cell/[dict get $arc id]"] {
+                lappend jobs $job
+                lappend runs $start [dict get $job name]
+            }
+            dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job [lindex $runs 1] runs $runs \
+                rows [llength [dict get $grid index_1]] columns [llength [dict get $grid index_2]]]
             lappend loads [expr {[lindex [dict get $grid index_2] 0] * $capacitance_scale}]
         }
 
@@ -457,7 +540,9 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
             lappend jobs [dict get $deck job]
         }
         dict for {id arc_plan} [dict get $cell_plan arcs] {
-            lappend jobs [dict get $arc_plan job]
+            foreach {start job} [dict get $arc_plan runs] {
+                lappend jobs $job
+            }
         }
         foreach job $jobs {
             set result [dict get $results $job]
@@ -472,8 +557,7 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
 
         set tables {}
         dict for {id arc_plan} [dict get $cell_plan arcs] {
-            dict set tables $id [::lagchar::measure::delay_tables \
-                [dict get $results [dict get $arc_plan job] values] \
+            dict set tables $id [arc_tables $results [dict get $arc_plan runs] \
                 [dict get $arc_plan rows] [dict get $arc_plan columns] $time_scale $derate]
         }
         set groups {}
@@ -648,6 +732,19 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
         file delete $library
     }
 
+    # An enable group that misses the enable check is left out, and the
+    # library is written again without it
+    set enable ""
+    if {$folder eq "lib" && [dict size $cells]} {
+        set enable [::lagchar::enable::corner $template $corner $sizing [dict keys $cells] $library $build]
+        if {[llength [dict get $enable left_out]]} {
+            lassign [leave_out_groups [dict create groups_left_out [dict get $enable left_out]] $cells] \
+                cells enable_left_out
+            lappend arcs_left_out {*}$enable_left_out
+            ::lagchar::liberty::write $library $template $corner $cells
+        }
+    }
+
     # small sample that signoff compares with its committed copy
     if {[dict exists $corner sample]} {
         set sample {}
@@ -687,102 +784,13 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
         cache_garbled [expr {[dict get $::lagchar::cache::counts garbled] - $garbled_before}] \
         failed_decks $failed_decks \
         arcs_left_out $arcs_left_out \
+        enable_groups [expr {$enable eq "" ? {} : [dict get $enable groups]}] \
         decks_per_cell $decks_per_cell cpu_seconds $cpu deck_wall_seconds $deck_wall \
         wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
     ::lagchar::write_atomic [file join $build report $name.summary] $summary
     dict set summary settings $corner
     dict set summary template $template
     return $summary
-}
-
-# Enable start study
-
-# Every enable arc of a corner from both starts: after a bus turnaround, as
-# the library is written, and idle, from the DC state of a driver disabled
-# for long. Records the grid and both tables of each arc, with the largest
-# difference of each table kind, in build/enable_start/CORNER.tcl.
-proc ::lagchar::characterise::enable_starts {config name build} {
-    lassign [prepare $config $name $build [::lagchar::offgrid::recorded $build $name]] corner template
-    set sizing [dict get $config sizing]
-    set time_scale [::lagchar::deck::time_scale $template]
-    set jobs {}
-    set plan {}
-    foreach cell [dict get $corner cells] {
-        foreach arc [::lagchar::arcs::enumerate $cell [dict get $template cells $cell pins]] {
-            if {[dict get $arc timing_type] ne "three_state_enable"} {
-                continue
-            }
-            set grid [arc_grid $template $corner $arc]
-            set arc_sizing [drive_sizing $corner $sizing [list $arc]]
-            foreach start {bus idle} {
-                dict set arc_sizing enable_start $start
-                lappend jobs [dict create name "$cell/[dict get $arc id]/$start" \
-                    deck [arc_deck $template $corner $arc $grid $arc_sizing] \
-                    parse [list ::lagchar::measure::deck_values \
-                        [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
-                        [::lagchar::measure::deck_spec $arc] [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
-            }
-            dict set plan "$cell/[dict get $arc id]" [dict create cell $cell arc [dict get $arc id] \
-                related [dict get $arc related] output [dict get $arc output] edge [dict get $arc edge] \
-                side [dict get $arc side] grid [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]]]
-        }
-    }
-    if {![dict size $plan]} {
-        ::lagchar::fail "enable start: corner $name builds no cell with an enable arc"
-    }
-    set results [::lagchar::pool::run $jobs -build $build]
-
-    set arcs {}
-    dict for {key facts} $plan {
-        set rows [llength [dict get $facts grid index_1]]
-        set columns [llength [dict get $facts grid index_2]]
-        foreach start {bus idle} {
-            set result [dict get $results $key/$start]
-            if {[dict get $result status] ne "ok"} {
-                ::lagchar::fail "enable start: $key/$start at $name failed: [dict get $result reason]"
-            }
-            dict set facts $start [::lagchar::measure::delay_tables [dict get $result values] $rows $columns \
-                $time_scale [dict get $template slew_derate_from_library]]
-        }
-        dict for {kind table} [dict get $facts bus] {
-            dict set facts largest $kind [largest_difference [dict get $facts grid] $table \
-                [dict get $facts idle $kind]]
-        }
-        dict set arcs $key $facts
-    }
-    set record [dict create corner $name commit [::lagchar::commit_label] time_unit $time_scale arcs $arcs]
-    ::lagchar::write_record [file join $build enable_start $name.tcl] "enable start study of $name" $record
-    return $record
-}
-
-# The point where the idle table differs most from the bus table, as the
-# idle value less the bus value and as a share of the bus value
-proc ::lagchar::characterise::largest_difference {grid bus idle} {
-    set found {}
-    set row 0
-    foreach slew [dict get $grid index_1] {
-        set column 0
-        foreach load [dict get $grid index_2] {
-            set reference [lindex $bus $row $column]
-            set other [lindex $idle $row $column]
-            foreach value [list $reference $other] {
-                if {![::lagchar::finite $value]} {
-                    ::lagchar::fail "enable start: value \"$value\" at $slew, $load is not a number"
-                }
-            }
-            set difference [expr {$other - $reference}]
-            if {![dict size $found] || abs($difference) > abs([dict get $found difference])} {
-                set found [dict create slew $slew load $load bus $reference idle $other difference $difference \
-                    share [expr {$reference != 0 ? $difference / abs($reference) : ""}]]
-            }
-            incr column
-        }
-        incr row
-    }
-    if {![dict size $found]} {
-        ::lagchar::fail "enable start: an empty table has no difference"
-    }
-    return $found
 }
 
 # Signoff configuration of a constant-speed corner from its bisection record.

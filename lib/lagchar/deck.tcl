@@ -460,6 +460,9 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
         set name enable
         dict set point_tokens INPUT_PASSED [trigger_passed $template $input_edge $vdd]
         set opposite [number [expr {$edge eq "rise" ? 0.0 : $vdd}]]
+        if {![dict exists $sizing enable_start]} {
+            ::lagchar::fail "deck: an enable deck needs its enable_start, bus or idle"
+        }
         switch -- [dict get $sizing enable_start] {
             bus {
                 dict set tokens START_STATE [join [list "vbus bus 0 pwl(0 0 1 0)" \
@@ -501,13 +504,13 @@ proc ::lagchar::deck::three_state {template corner arc grid sizing} {
     return [render [template_text $name.sp] $tokens]
 }
 
-# Start of an enable after the bus turned around, as in signoff's reference
-# decks: the disabled output, floating from its DC state, is pulled to the
-# opposite rail through a conductance for at least bus_hold (longer where the
-# load needs its settle window), released, and the enable input starts its
-# ramp bus_gap plus half that ramp later. The internal node between the
-# enable headers and the output devices is then left where the short pull
-# drained it, not at its leakage balance (doc/method.rst, Enable start).
+# Start of an enable after the bus turned around: the disabled output,
+# floating from its DC state, is pulled to the opposite rail through a
+# conductance for at least bus_hold (longer where the load needs its settle
+# window), released, and the enable input starts its ramp bus_gap plus half
+# that ramp later. The internal node between the enable headers and the
+# output devices is then left where the short pull drained it, not at its
+# leakage balance (doc/method.rst, Enable start).
 proc ::lagchar::deck::bus_sequence {corner sizing slew load} {
     foreach key {bus_hold bus_edge bus_gap bus_resistance} {
         if {![dict exists $sizing $key] || ![::lagchar::finite [dict get $sizing $key]]

@@ -72,10 +72,14 @@ proc ::lagchar::offgrid::interpolate {index_1 index_2 values x_1 x_2} {
 # Judgement
 
 # One point, both values in ps. The bound is 5% of the direct value or 2 ps,
-# whichever is larger.
-proc ::lagchar::offgrid::judge {direct table} {
-    variable relative
-    variable absolute_ps
+# whichever is larger, unless a class of arcs gives its own.
+proc ::lagchar::offgrid::judge {direct table {relative ""} {absolute_ps ""}} {
+    if {$relative eq ""} {
+        set relative $::lagchar::offgrid::relative
+    }
+    if {$absolute_ps eq ""} {
+        set absolute_ps $::lagchar::offgrid::absolute_ps
+    }
     foreach {name value} [list direct $direct table $table] {
         if {![::lagchar::finite $value]} {
             ::lagchar::fail "offgrid: $name value \"$value\" is not a number"
@@ -198,33 +202,36 @@ proc ::lagchar::offgrid::jobs {template corner sizing cells} {
             set grid [::lagchar::characterise::arc_grid $template $corner $arc]
             set middle [dict create \
                 index_1 [midpoints [dict get $grid index_1]] index_2 [midpoints [dict get $grid index_2]]]
-            set rows [llength [dict get $middle index_1]]
-            set columns [llength [dict get $middle index_2]]
             set arc_sizing [::lagchar::characterise::drive_sizing $corner $sizing [list $arc]]
-            set name "offgrid/$cell/[dict get $arc id]"
-            lappend jobs [dict create name $name \
-                deck [::lagchar::characterise::arc_deck $template $corner $arc $middle $arc_sizing] \
-                parse [list ::lagchar::measure::deck_values $rows $columns [::lagchar::measure::deck_spec $arc] \
-                    [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
-            dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job $name grid $grid middle $middle]
+            set runs {}
+            foreach {start job} [::lagchar::characterise::arc_jobs $template $corner $arc $middle $arc_sizing \
+                    "offgrid/$cell/[dict get $arc id]"] {
+                lappend jobs $job
+                lappend runs $start [dict get $job name]
+            }
+            dict set plan $cell arcs [dict get $arc id] [dict create arc $arc job [lindex $runs 1] runs $runs \
+                grid $grid middle $middle]
         }
         dict set plan $cell groups [::lagchar::arcs::groups $arcs]
     }
     return [list $jobs $plan]
 }
 
-# Tables of one arc at its midpoints, in library units
+# Tables of one arc at its midpoints, in library units, as the arc's table
+# is made: the mean of the enable starts for an enable
 proc ::lagchar::offgrid::direct_tables {template arc_plan results} {
-    set job [dict get $arc_plan job]
-    if {![dict exists $results $job]} {
-        ::lagchar::fail "offgrid: no direct run $job"
-    }
-    set result [dict get $results $job]
-    if {[dict get $result status] ne "ok"} {
-        ::lagchar::fail "offgrid: direct run $job failed: [dict get $result reason]"
+    set runs [expr {[dict exists $arc_plan runs] ? [dict get $arc_plan runs] : [list "" [dict get $arc_plan job]]}]
+    foreach {start job} $runs {
+        if {![dict exists $results $job]} {
+            ::lagchar::fail "offgrid: no direct run $job"
+        }
+        set result [dict get $results $job]
+        if {[dict get $result status] ne "ok"} {
+            ::lagchar::fail "offgrid: direct run $job failed: [dict get $result reason]"
+        }
     }
     set middle [dict get $arc_plan middle]
-    return [::lagchar::measure::delay_tables [dict get $result values] \
+    return [::lagchar::characterise::arc_tables $results $runs \
         [llength [dict get $middle index_1]] [llength [dict get $middle index_2]] \
         [::lagchar::deck::time_scale $template] [dict get $template slew_derate_from_library]]
 }
@@ -463,10 +470,13 @@ proc ::lagchar::offgrid::point_job {template corner sizing cell output related t
     }
     set point [dict create index_1 [list $slew] index_2 [list $load]]
     set arc_sizing [::lagchar::characterise::drive_sizing $corner $sizing [list $arc]]
-    set job [dict create name $name deck [::lagchar::characterise::arc_deck $template $corner $arc $point $arc_sizing] \
-        parse [list ::lagchar::measure::deck_values 1 1 [::lagchar::measure::deck_spec $arc] \
-            [dict get $corner vdd] [::lagchar::measure::limits $sizing]]]
-    return [dict create arc $arc job $job grid $grid middle $point]
+    set runs {}
+    set jobs {}
+    foreach {start job} [::lagchar::characterise::arc_jobs $template $corner $arc $point $arc_sizing $name] {
+        lappend jobs $job
+        lappend runs $start [dict get $job name]
+    }
+    return [dict create arc $arc jobs $jobs runs $runs grid $grid middle $point]
 }
 
 # The written group of a point's arc, read at the point and judged against
@@ -494,8 +504,7 @@ proc ::lagchar::offgrid::judge_point {template point_plan results library kind} 
     if {[llength $written] != 1} {
         ::lagchar::fail "offgrid: $cell [dict get $arc id] has [llength $written] written timing groups"
     }
-    set direct [direct_tables $template [dict create job [dict get $point_plan job name] \
-        middle [dict get $point_plan middle]] $results]
+    set direct [direct_tables $template $point_plan $results]
     if {![dict exists $direct $kind] || ![dict exists [lindex $written 0] tables $kind]} {
         ::lagchar::fail "offgrid: $cell [dict get $arc id] has no $kind to judge"
     }

@@ -80,6 +80,7 @@ proc aged_profile_setup {build} {
             set point [dict create index_1 [lrange [dict get $grid index_1] 0 0] \
                 index_2 [lrange [dict get $grid index_2] end end]]
             set arc_sizing [::lagchar::characterise::drive_sizing $corner $sizing [list $arc]]
+            dict set arc_sizing enable_start bus
             set parse [list ::lagchar::measure::deck_values 1 1 [::lagchar::measure::deck_spec $arc] \
                 [dict get $corner vdd] [::lagchar::measure::limits $arc_sizing]]
             set name $cell/[dict get $arc id]

@@ -14,7 +14,7 @@ proc point_job {flow cell id row column name changes} {
     set point [dict create index_1 [lrange [dict get $grid index_1] $row $row] \
         index_2 [lrange [dict get $grid index_2] $column $column]]
     set sizing [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] [list $arc]]
-    set sizing [dict merge $sizing $changes]
+    set sizing [dict merge $sizing {enable_start bus} $changes]
     set deck [::lagchar::characterise::arc_deck $template $corner $arc $point $sizing]
     return [dict create name $name deck $deck \
         parse [list ::lagchar::measure::deck_values 1 1 [::lagchar::measure::deck_spec $arc] \

@@ -150,7 +150,7 @@ test derate-hand-ratio {a ratio of the file against direct base and corner runs 
             [::lagchar::offgrid::recorded $derate_build $which]] corner template
         set plan [::lagchar::offgrid::point_job $template $corner [dict get $derate_config sizing] $cell Y A \
             combinational {B 0} [dict get $row slew] [dict get $row load] hand/$which]
-        set results [::lagchar::pool::run [list [dict get $plan job]] -build $derate_build]
+        set results [::lagchar::pool::run [dict get $plan jobs] -build $derate_build]
         set tables [::lagchar::offgrid::direct_tables $template [dict create job hand/$which \
             middle [dict get $plan middle]] $results]
         lappend values [expr {[lindex [dict get $tables cell_rise] 0 0] * [::lagchar::deck::time_scale $template] * 1e12}]

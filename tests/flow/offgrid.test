@@ -94,7 +94,7 @@ foreach name [lsort -unique [lmap case $offgrid_cases {lindex $case 0}]] {
         set plan [::lagchar::offgrid::point_job $template $corner [dict get $offgrid_config sizing] \
             $cell $output $related $timing_type $side $slew $load "offgrid_case/$name/[llength $jobs]"]
         dict set plans $case $plan
-        lappend jobs [dict get $plan job]
+        lappend jobs {*}[dict get $plan jobs]
     }
     set results [::lagchar::pool::run $jobs -build $offgrid_build]
     foreach case $offgrid_cases {

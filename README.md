@@ -27,7 +27,7 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 
 | path | contents |
 |---|---|
-| `bin/lagchar` | command line: `extract`, `characterise`, `offgrid`, `derate`, `study`, `enable_start`, `constant_speed`, `run` |
+| `bin/lagchar` | command line: `extract`, `characterise`, `offgrid`, `derate`, `study`, `constant_speed`, `run` |
 | `lib/lagchar/` | the Tcl package, one file per stage |
 | `decks/` | ngspice deck templates |
 | `magic/` | the Magic extraction script |
@@ -41,6 +41,6 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `doc/` | method and the design review table |
 | `reports/` | short reports and their generators, each report naming the run that made it |
 
-Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar offgrid` runs the same check over every cell of every corner named (all corners by default). It is the midpoint sweep, run outside CI, whose added points go into `config/corners.tcl` with their reason, and `tclsh reports/offgrid.tcl -build DIR ...` writes `reports/offgrid.md` from its records. `bin/lagchar characterise` takes the points of a record without running the check. After the corners, `run` writes the ratio and derate files of every aged and biased corner in `build/derate` (`CORNER.arcs.csv`, `CORNER.tcl` to source in OpenSTA after a fresh library, `CORNER.cells.csv`), judges the ratios of nor2_1 and clkinv_8 between grid points and the factors on timed paths, and `bin/lagchar derate` does the same with the ratios of every cell judged. `tclsh reports/derate.tcl -build DIR` writes `reports/derate.md` from the records in `build/derate/record`. Last, `run` simulates the 11-stage nor2_1 ring fresh, aged in its own stopped state (the corner ring_tt_025C_1v80_nbti10y), with every pfet aged and at 0.6 V of bias, times the open chain of its stages in OpenSTA on each corner's library (`sta/ring.tcl`), and records both periods in `build/ring/record.tcl`, from which `tclsh reports/ring.tcl -build DIR` writes `reports/ring.md`. It then runs the degradation study on CI's reduced grid (`build/study/reduced.tcl`). `bin/lagchar study` runs it on the full grid (`build/study/full.tcl`), and `tclsh reports/degradation.tcl -build DIR` writes `reports/degradation.md` from that. `bin/lagchar enable_start` runs every enable arc from both starts (after a bus turnaround, as the library is written, and idle) and `tclsh reports/enable_start.tcl -build DIR ...` writes `reports/enable_start.md`. `bin/lagchar constant_speed -corner tt_025C_1v80` runs the ring study and `tclsh reports/constant_speed.tcl -build DIR` writes `reports/constant_speed.md` from it and from the build of tt_025C_rbb0v60_cs, whose bisection record `tclsh signoff/constant_speed.tcl DIR` turns into `signoff/constant_speed.toml`. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results and extracted netlists are cached under `build/cache`, so a second run with nothing changed starts no ngspice or Magic process and writes the same file.
+Run `bin/lagchar run -corner tt_025C_1v80` to characterise one corner. For a corner whose entry in `config/corners.tcl` names `offgrid` cells (the aged corners name nor2_1 and fa_1), `run` also compares the written tables of those cells with direct runs between their grid points, adds grid points where they miss, and records the result in `build/offgrid/CORNER.tcl`. `bin/lagchar offgrid` runs the same check over every cell of every corner named (all corners by default). It is the midpoint sweep, run outside CI, whose added points go into `config/corners.tcl` with their reason, and `tclsh reports/offgrid.tcl -build DIR ...` writes `reports/offgrid.md` from its records. `bin/lagchar characterise` takes the points of a record without running the check. After the corners, `run` writes the ratio and derate files of every aged and biased corner in `build/derate` (`CORNER.arcs.csv`, `CORNER.tcl` to source in OpenSTA after a fresh library, `CORNER.cells.csv`), judges the ratios of nor2_1 and clkinv_8 between grid points and the factors on timed paths, and `bin/lagchar derate` does the same with the ratios of every cell judged. `tclsh reports/derate.tcl -build DIR` writes `reports/derate.md` from the records in `build/derate/record`. Last, `run` simulates the 11-stage nor2_1 ring fresh, aged in its own stopped state (the corner ring_tt_025C_1v80_nbti10y), with every pfet aged and at 0.6 V of bias, times the open chain of its stages in OpenSTA on each corner's library (`sta/ring.tcl`), and records both periods in `build/ring/record.tcl`, from which `tclsh reports/ring.tcl -build DIR` writes `reports/ring.md`. It then runs the degradation study on CI's reduced grid (`build/study/reduced.tcl`). `bin/lagchar study` runs it on the full grid (`build/study/full.tcl`), and `tclsh reports/degradation.tcl -build DIR` writes `reports/degradation.md` from that. Every corner written to `build/lib` also has its enable tables judged against direct runs from both starts of a bus, the turnaround and the DC state after a long hold, and a group that misses is left out of the library (`build/enable/CORNER.tcl`). `tclsh reports/enable_start.tcl -build DIR ...` writes `reports/enable_start.md` from those records. `bin/lagchar constant_speed -corner tt_025C_1v80` runs the ring study and `tclsh reports/constant_speed.tcl -build DIR` writes `reports/constant_speed.md` from it and from the build of tt_025C_rbb0v60_cs, whose bisection record `tclsh signoff/constant_speed.tcl DIR` turns into `signoff/constant_speed.toml`. `tclsh reports/body_effect.tcl -build build -run build/test/body_effect` runs the body-effect sweep and writes `reports/body_effect.md`. Results and extracted netlists are cached under `build/cache`, so a second run with nothing changed starts no ngspice or Magic process and writes the same file.
 
 Every input is checked before the build folder is touched, and one run holds a build folder at a time through `BUILD.lock` beside it. An error is one line on stderr with exit status 1, its trace in `build/log/`. A run in which a deck failed writes the cells whose decks all passed and exits with status 1. `doc/method.rst` ("How a run fails") gives the rules.
