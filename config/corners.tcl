@@ -41,7 +41,7 @@ set sizing {
     disable_current_fraction 0.1
     disable_rest_fraction 0.5
     disable_minimum_current 1e-6
-    enable_starts {bus}
+    enable_starts {bus idle}
     bus_hold 1.5e-9
     bus_edge 30e-12
     bus_gap 40e-12

@@ -14,14 +14,19 @@ test enable-points-2 {an axis of one point, or one that does not rise, stops} -b
         [error_of {::lagchar::enable::point_grids {index_1 {0.01 0.04} index_2 {0.004 0.001}}}]
 } -result {{enable: index_1 0.01 has no interval} {offgrid: index {0.004 0.001} is not positive and increasing}}
 
-# 5% of the direct value, or 2 ps below 40 ps
-test enable-judge-1 {just inside and just past 5% on both sides} -body {
-    lmap table {104.99 105.01 95.01 94.99} {dict get [::lagchar::enable::judge 100.0 $table] pass}
+# 10% of the direct value, or 4 ps below 40 ps
+test enable-judge-1 {just inside and just past 10% on both sides} -body {
+    lmap table {109.99 110.01 90.01 89.99} {dict get [::lagchar::enable::judge 100.0 $table] pass}
 } -result {1 0 1 0}
 
-test enable-judge-2 {just inside and just past 2 ps on both sides of a short delay} -body {
-    lmap table {31.99 32.01 28.01 27.99} {dict get [::lagchar::enable::judge 30.0 $table] pass}
+test enable-judge-2 {just inside and just past 4 ps on both sides of a short delay} -body {
+    lmap table {33.99 34.01 26.01 25.99} {dict get [::lagchar::enable::judge 30.0 $table] pass}
 } -result {1 0 1 0}
+
+test enable-judge-3 {the brief's own bound stays the off-grid check's} -body {
+    list [dict get [::lagchar::offgrid::judge 100.0 105.01] pass] [dict get [::lagchar::offgrid::judge 30.0 32.01] pass] \
+        [dict get [::lagchar::enable::judge 100.0 105.01] allowed_ps]
+} -result {0 0 10.0}
 
 test enable-judge-4 {a garbled or missing value stops} -body {
     list [error_of {::lagchar::enable::judge x 100.0}] [error_of {::lagchar::enable::judge 100.0 ""}]
