@@ -10,16 +10,18 @@ Arcs
 
 Each output function gives the arcs. For every input we list the assignments of the other inputs under which the output depends on it (its side states), and each side state becomes one deck. A pin pair with one side state gets one timing group without ``when``. A pair with several gets a ``when`` group with ``sdf_cond`` for each, plus a default group whose delay at every point is the largest over the side states, with the slew of that same state. For sky130_fd_sc_hd__a21oi_2 that gives one side state each for A1 and A2 and three for B1. A non-unate pair, such as S of mux2i_1 or every input of the fa_1 SUM, gets its side states split by sense into a positive and a negative group, each with its own ``when`` groups and default.
 
-A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. The enable deck starts the output at the rail opposite to where it will be driven, held there by an initial condition while ngspice solves the DC state. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``. A floating output has no transition, so the disable groups carry scalar zero transition tables, which OpenSTA asks for. The Z capacitance is measured with the driver off.
+A three-state output carries the kit's ``three_state`` condition. Its combinational arcs are taken with the driver enabled. Each input of the condition gets a ``three_state_enable`` group and a ``three_state_disable`` group, one deck per output level. An enable starts with the output at the rail opposite to where it will be driven, from the two starts of the next section. Liberty and OpenSTA file a disable from 0 under ``cell_rise`` and one from 1 under ``cell_fall``. A floating output has no transition, so the disable groups carry scalar zero transition tables, which OpenSTA asks for. The Z capacitance is measured with the driver off.
 
 Enable start
 ------------
 
-An enable can start from two physical states, and one table holds only one of them. A driver enabled after a long idle starts from its DC state, where the node ``a_320_309#`` between the TE_B-gated header pfets and the output pfets has relaxed to its leakage balance (0.377 V at fresh ss, 0.479 V at tt). A driver enabled a few nanoseconds after the bus was pulled to the other rail finds that node where the short pull left it, about 0.697 V at ss, because it stops draining through the output pfets once Z has reached the rail. The headers must first lift the node before Z moves, and with a slow TE_B ramp they are only weakly on, so the two starts differ most at slow ramps and small loads. The node relaxes with the logarithm of the time the bus is held, and in an earlier study at fresh ss the delay followed it (534.7, 551.1, 566.4 and 570.8 ps after 1.56 ns, 20 ns, 2 us and 50 us).
+A bus shows two starts for an enable. A driver enabled soon after the bus turned around finds the node ``a_320_309#`` between the TE_B-gated header pfets and the output pfets where the short pull left it, because the node stops draining through the output pfets once Z has reached the rail. After a long hold the node relaxes toward its lower leakage balance, and the headers must first lift it before Z moves. With a slow TE_B ramp the headers are only weakly on, so the long hold gives a later delay and a sharper edge, most at slow ramps and small loads.
 
-Signoff's reference starts an enable after a bus turnaround, and every written table must agree with it at any point it draws, so the enable deck follows that sequence. We read the sequence from the decks that signoff leaves in ``build/signoff/lagchar/models/sky130_fd_sc_hd__ebufn_2/CORNER``. The disabled output floats from its DC state, a conductance source pulls it to the opposite rail for about 1.47 ns (longer at loads above about 17 fF, roughly in proportion to the load), the pull is released over 31 ps, and TE_B starts its ramp 40 ps plus half the ramp later. Our deck (``decks/enable.sp``, ``::lagchar::deck::bus_sequence``) uses its own figures, the ``bus_*`` settings of ``config/corners.tcl``. It pulls through 5 kOhm, ramped on and off over 30 ps, for 1.5 ns or for the settle window of the load where that is longer (four time constants of the corner's window resistance into the load, 10.4 ns at 128 fF at tt), and starts the enable ramp 40 ps plus half the ramp after the release. With this start the ebufn_2 enable group is back in ss_100C_1v60_nbti10y, where the DC start had missed signoff's check (rise slew 324.6 against 347.4 ps at 1.775 ns and 6.6 fF). At that point the written table now reads 348.0 ps against signoff's 349.0 ps.
+Each enable table holds the mean of the two starts, each run as a deck of its own over the whole grid (``enable_starts`` in ``config/corners.tcl``). The turnaround follows the sequence of signoff's reference decks, which we read in ``build/signoff/lagchar/models/sky130_fd_sc_hd__ebufn_2/CORNER``: our deck (``decks/enable.sp``, ``::lagchar::deck::bus_sequence``) pulls Z to the opposite rail through 5 kOhm, ramped on and off over 30 ps, for 1.5 ns or for the settle window of the load where that is longer (four time constants of the corner's window resistance into the load, 10.4 ns at 128 fF at tt), and starts the TE_B ramp 40 ps plus half the ramp after the release. The long hold is the DC state, solved with Z held at the opposite rail by an initial condition that the transient then releases.
 
-``bin/lagchar enable_start`` runs every enable arc of a corner from both starts, and ``reports/enable_start.md`` gives the idle start beside the written one at every grid point of every corner, as the known limit of one enable table. In its run of commit 68b32e3 the idle start was later in every delay, by 2.3 ps or more, and faster in all but a few rise and fall slews, which it slowed by at most 0.18 ps. The difference is largest at the slowest TE_B ramp and the smallest load. There, at tt_025C_1v80, the idle rise delay is 19.5 ps (5.2%) later and the rise slew 17.5 ps (7.5%) shorter at 1.5 ns and 3.25 fF, and at ss_100C_1v60_nbti10y 82.7 ps (7.6%) later and 87.4 ps (13.3%) shorter at 5 ns and 3.1 fF. The fall tables move less, by at most 26.6 ps (1.9%) in delay at the aged ss corner.
+The enable check (``lib/lagchar/enable.tcl``) runs both starts at the log midpoints of every enable table's grid in both axes and at its four corners, at every corner written to ``build/lib``, and judges the written table against each. The two starts differ by up to 87.44 ps in the rise slew at the aged ss corner (5 ns and 3.1 fF), 13.3% of the turnaround's value and 15.3% of the DC state's, so no one table can lie within 5% or 2 ps of both. The enable class therefore takes 10% or 4 ps, twice the brief's bound and the widest that the specification allows for a class of arcs. A group that misses is left out of the library and stands on the pending list with its figure.
+
+In the run of dc7c352 no group was left out (``reports/enable_start.md``). The largest errors were in the aged ss rise slew at 5 ns and 3.1 fF, -6.63% against the turnaround and +7.65% against the DC state (0.66 and 0.76 of the bound), and at the tt corners at most 4.62% (cell_rise against the DC state at tt_025C_1v80, 0.988 ns and 3.61 fF). Signoff's reference starts from the turnaround, and at its draws on the libraries of that run the mean tables read within 3.64% of it (the aged ss rise slew, 336.3 against 349.0 ps at 1.775 ns and 6.6 fF).
 
 Disable delay
 -------------
@@ -43,7 +45,7 @@ The largest time step of a transient is a tenth of the shorter of the input ramp
 
 A disable holds its output, so the load does not matter to it. Its step uses the same rule with the load left out, which follows the enable ramp and the cell's own edge. At the middle slew and 128 fF the disable from 0 read 89.34 ps with a 10 ps step, 88.66 ps with 2 ps and 88.627 ps against a 0.1 ps step with tight tolerances (study run of this repair, Z held at 10% of the swing).
 
-Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the fastest and slowest grid corners of one arc of every cell (the other two corners and the middle point were on the list until CI outgrew its hour, see ``signoff/pending``), the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), the ebufn_2 disable at the middle slew and 128 fF from both levels, and the ebufn_2 enable rise at the slowest slew and smallest load, where the bus start moves the table most. Those points are named by the kit's slew and load, because added grid points move their row and column. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
+Convergence is checked on a fixed list of points against a reference with a 0.1 ps step and ``reltol`` 1e-5, ``abstol`` 1e-14, ``vntol`` 1e-8 and ``trtol`` 1: the fastest and slowest grid corners of one arc of every cell (the other two corners and the middle point were on the list until CI outgrew its hour, see ``signoff/pending``), the points where a single 2 kOhm edge bound missed (clkinv_8 at the third slew and fourth load, nor2_1 A and B at the fourth slew and fifth load, nor2_1 A at the third slew and fifth load), the ebufn_2 disable at the middle slew and 128 fF from both levels, and the ebufn_2 enable rise from the bus turnaround at the slowest slew and smallest load, where the two starts differ most. Those points are named by the kit's slew and load, because added grid points move their row and column. Delay and slew must agree within 0.05 ps or 0.1%, whichever is larger (``tests/flow/convergence.test``). The fastest point of every arc is also checked against a 0.5 ps step. In the study that chose the rule, the built tt tables agreed with such references at 3398 delay and slew values, every grid point of nor2_1, clkinv_8, fa_1 SUM from A, a21oi_2 B1 and mux2i_1 S and 19 points of every other arc, the worst at 0.91 of the bound (mux2i_1 S to Y rise delay with A0 low at the third slew and fourth load, 217.38 ps against 217.58 ps). At ss the rule met the same bound at 676 values on 194 points (every grid point of nor2_1, the middle sixteen of clkinv_8, and ten points of one arc of a21oi_2, mux2i_1 and fa_1 and of every ebufn_2 arc, none at the slowest slew), the worst at 0.79 of the bound. The 2 kOhm bound missed at 56 of 588 values of nor2_1 and clkinv_8 at tt, worst the clkinv_8 rise slew at the third slew and fourth load, 0.95 ps (2.9%) off.
 
 The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit feb9269 a cold corner took, on two workers, 252.0 s at tt (488 ngspice CPU seconds, model loading 2.3% of them), 389.3 s at ss with its added slews, 225.4 s at tt_025C_1v80_nbti10y and 372.4 s at ss_100C_1v60_nbti10y, against 910 s and 1677 s for tt and ss before the corner-cost repair on a busier machine. At f392f24, before the instrumented netlists, tt took 226.0 s and ss 294.4 s. Runs of the same decks differ by about a tenth on this machine, and tt stands on the pending list against its 200 s. In the run of 777626d, made while a CI run used two other cores, tt took 234.3 s (452 ngspice CPU seconds), and the warm rerun took 5.7 s against 10.4 s in the run of feb9269, because the extraction came from its cache (1.7 s against 6.3 s). Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
 
@@ -89,7 +91,7 @@ The shifts reach a deck only as instance parameters on the cell's ``X`` line, an
 Tables between grid points
 --------------------------
 
-A table is only as good as OpenSTA's interpolation between its points. The off-grid check (``lib/lagchar/offgrid.tcl``) runs each arc's own deck, delay, enable or disable, on a grid made of the log midpoints of its own grid, the geometric mean of the two ends of every interval in both axes with the last interval included, so each direct point lies off the grid in both axes. Every delay and slew there is compared with the bilinear interpolation that OpenSTA makes from the written table, in the index values themselves. ``tests/flow/offgrid.test`` (``offgrid-sta-1``) checks our interpolation against the table value that OpenSTA's ``report_dcalc`` prints at one such point. A point passes within 5% of the direct value or 2 ps, whichever is larger, and the worst point decides. A when group is compared with the run of its own side state, a default group with the slowest side state at each point, as it was written, and a three-state group with the arc of each output edge. The scalar transitions of a disable have nothing between their points and are not judged.
+A table is only as good as OpenSTA's interpolation between its points. The off-grid check (``lib/lagchar/offgrid.tcl``) runs each arc's own deck, delay, enable or disable (an enable from both its starts, whose mean its table holds), on a grid made of the log midpoints of its own grid, the geometric mean of the two ends of every interval in both axes with the last interval included, so each direct point lies off the grid in both axes. Every delay and slew there is compared with the bilinear interpolation that OpenSTA makes from the written table, in the index values themselves. ``tests/flow/offgrid.test`` (``offgrid-sta-1``) checks our interpolation against the table value that OpenSTA's ``report_dcalc`` prints at one such point. A point passes within 5% of the direct value or 2 ps, whichever is larger, and the worst point decides. A when group is compared with the run of its own side state, a default group with the slowest side state at each point, as it was written, and a three-state group with the arc of each output edge. The scalar transitions of a disable have nothing between their points and are not judged.
 
 A miss adds a whole row or column to the pin pair's grid, at the midpoint that the most missed points of that pair share (a tie goes to the larger miss, then to the slew), and the corner is characterised and checked again. One run of the check adds at most two points on each axis of a pin pair. A pair that still misses with both axes full leaves its cell out of the corner's library, and the cell must then stand on the pending list as ``lagchar:liberty:CELL/CORNER/present`` with its measured error. The added points and any cell left out are recorded in ``build/offgrid/CORNER.tcl``. ``bin/lagchar characterise`` builds the corner with the points of that record and runs no check.
 

@@ -208,46 +208,46 @@ library ("lagchar_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.069115, 0.074998, 0.089772, 0.126996, 0.220935, 0.456898, 1.048466", \
-                        "0.075302, 0.081183, 0.095944, 0.133174, 0.227119, 0.463088, 1.054658", \
-                        "0.088810, 0.094701, 0.109494, 0.146729, 0.240674, 0.476717, 1.068346", \
-                        "0.116532, 0.122547, 0.137455, 0.174769, 0.268832, 0.505018, 1.096776", \
-                        "0.168051, 0.175831, 0.194148, 0.235701, 0.330686, 0.567236, 1.159182", \
-                        "0.253338, 0.265311, 0.292525, 0.350102, 0.466591, 0.709256, 1.302073", \
-                        "0.377570, 0.398312, 0.444387, 0.537722, 0.710577, 1.019273, 1.629524");
+                    values ("0.070849, 0.076736, 0.091523, 0.128769, 0.222624, 0.458319, 1.049635", \
+                        "0.077036, 0.082921, 0.097696, 0.134946, 0.228807, 0.464503, 1.055820", \
+                        "0.090765, 0.096661, 0.111468, 0.148718, 0.242543, 0.478276, 1.069622", \
+                        "0.118987, 0.124978, 0.139876, 0.177201, 0.271144, 0.506954, 1.098369", \
+                        "0.171542, 0.179178, 0.197255, 0.238459, 0.333188, 0.569311, 1.160885", \
+                        "0.258876, 0.270518, 0.297142, 0.353924, 0.469473, 0.711399, 1.303809", \
+                        "0.387337, 0.407369, 0.452215, 0.543833, 0.714712, 1.021763, 1.631285");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.065603, 0.073720, 0.094175, 0.145728, 0.275072, 0.598173, 1.408480", \
-                        "0.065644, 0.073737, 0.094209, 0.145762, 0.275087, 0.598178, 1.408481", \
-                        "0.065739, 0.073837, 0.094258, 0.145808, 0.275128, 0.598185, 1.408491", \
-                        "0.068662, 0.076284, 0.095793, 0.146088, 0.275140, 0.598191, 1.408484", \
-                        "0.086903, 0.094085, 0.111462, 0.156420, 0.277635, 0.598175, 1.408488", \
-                        "0.132998, 0.140955, 0.160220, 0.205272, 0.311630, 0.606219, 1.408497", \
-                        "0.231956, 0.241816, 0.265247, 0.318279, 0.432739, 0.693796, 1.426386");
+                    values ("0.065644, 0.073752, 0.094184, 0.145754, 0.275084, 0.598173, 1.408480", \
+                        "0.065680, 0.073769, 0.094215, 0.145791, 0.275100, 0.598178, 1.408481", \
+                        "0.065749, 0.073840, 0.094253, 0.145828, 0.275151, 0.598193, 1.408492", \
+                        "0.068166, 0.075854, 0.095465, 0.146033, 0.275136, 0.598202, 1.408489", \
+                        "0.085142, 0.092443, 0.110025, 0.155531, 0.277333, 0.598191, 1.408491", \
+                        "0.128898, 0.137121, 0.156883, 0.202745, 0.310276, 0.605875, 1.408494", \
+                        "0.223229, 0.233661, 0.258212, 0.312788, 0.429450, 0.692403, 1.426108");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.096328, 0.099110, 0.105752, 0.121126, 0.156322, 0.238985, 0.441898", \
-                        "0.101147, 0.103931, 0.110576, 0.125951, 0.161113, 0.243772, 0.446685", \
-                        "0.114102, 0.116886, 0.123535, 0.138918, 0.174104, 0.256721, 0.459620", \
-                        "0.146073, 0.148862, 0.155517, 0.170914, 0.206124, 0.288820, 0.491730", \
-                        "0.210659, 0.213658, 0.220704, 0.236677, 0.272459, 0.355424, 0.558444", \
-                        "0.315137, 0.318815, 0.327193, 0.345144, 0.383137, 0.467809, 0.671527", \
-                        "0.481816, 0.486699, 0.497664, 0.520225, 0.563822, 0.652634, 0.857658");
+                    values ("0.097829, 0.100610, 0.107253, 0.122635, 0.157788, 0.240292, 0.443036", \
+                        "0.102649, 0.105432, 0.112078, 0.127461, 0.162581, 0.245082, 0.447826", \
+                        "0.115606, 0.118389, 0.125038, 0.140429, 0.175574, 0.258029, 0.460763", \
+                        "0.147581, 0.150367, 0.157021, 0.172424, 0.207591, 0.290128, 0.492875", \
+                        "0.212528, 0.215509, 0.222527, 0.238472, 0.274163, 0.356945, 0.559770", \
+                        "0.317914, 0.321546, 0.329837, 0.347676, 0.385506, 0.469915, 0.673379", \
+                        "0.486113, 0.490917, 0.501728, 0.524050, 0.567318, 0.655736, 0.860420");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2 ("0.0032537000, 0.0040093800, 0.0059071700, 0.0106732000, 0.0226425000, 0.0527016000, 0.1281910000");
-                    values ("0.029988, 0.032850, 0.039903, 0.057026, 0.098940, 0.204552, 0.473541", \
-                        "0.029995, 0.032852, 0.039906, 0.057049, 0.098970, 0.204563, 0.473546", \
-                        "0.030000, 0.032864, 0.039905, 0.057036, 0.098968, 0.204574, 0.473583", \
-                        "0.030040, 0.032900, 0.039936, 0.057074, 0.098999, 0.204582, 0.473581", \
-                        "0.033072, 0.035785, 0.042494, 0.058980, 0.100030, 0.204943, 0.473612", \
-                        "0.041750, 0.044287, 0.050523, 0.065848, 0.104757, 0.207392, 0.474188", \
-                        "0.057492, 0.060095, 0.066357, 0.081157, 0.117128, 0.213519, 0.475930");
+                    values ("0.029892, 0.032776, 0.039862, 0.057030, 0.098963, 0.204560, 0.473542", \
+                        "0.029901, 0.032784, 0.039867, 0.057051, 0.098986, 0.204574, 0.473548", \
+                        "0.029905, 0.032789, 0.039867, 0.057047, 0.098990, 0.204615, 0.473579", \
+                        "0.029936, 0.032824, 0.039891, 0.057072, 0.099022, 0.204621, 0.473588", \
+                        "0.032747, 0.035486, 0.042263, 0.058829, 0.099973, 0.204911, 0.473603", \
+                        "0.041061, 0.043638, 0.049959, 0.065430, 0.104548, 0.207292, 0.474183", \
+                        "0.056337, 0.058992, 0.065358, 0.080326, 0.116588, 0.213284, 0.475903");
                 }
             }
         }

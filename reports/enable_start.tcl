@@ -6,7 +6,7 @@ lappend auto_path [file join $root lib]
 package require lagchar
 
 proc shown {point} {
-    return [format "%+.2f%% (%.2f) at %.4g ns, %.4g pF" [dict get $point error_pct] [dict get $point ratio] \
+    return [format "%+.2f%% (%.2f) at %.4g ns, %.4g fF" [dict get $point error_pct] [dict get $point ratio] \
         [dict get $point slew] [expr {1e3 * [dict get $point load]}]]
 }
 
@@ -22,7 +22,7 @@ set bound [dict get [lindex $records 0] bound]
 set lines [list "# Enable tables against both starts" ""]
 lappend lines "Written by `reports/enable_start.tcl` from the enable check records of the run of\
     [join [lsort -unique [lmap record $records {dict get $record commit}]] {, }]. Each enable table holds\
-    the mean of the starts [join [lsort -unique [lmap record $records {dict get $record table_starts}]] {, }].\
+    the mean of its starts ([join [lsort -unique [lmap record $records {join [dict get $record table_starts] " and "}]] {; }]).\
     The check runs both starts, the bus turnaround (bus) and the DC state after a long hold (idle), at the log\
     midpoints of every table's grid and at its four corners, and allows\
     [format %g [expr {100 * [dict get $bound relative]}]]% or [format %g [dict get $bound absolute_ps]] ps.\
