@@ -1,0 +1,3 @@
+* clkinv_8 ports only
+.subckt sky130_fd_sc_hd__clkinv_8 A VGND VNB VPB VPWR Y
+.ends

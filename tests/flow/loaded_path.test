@@ -1,0 +1,69 @@
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
+
+# The loaded eight-stage path at transistor level against OpenSTA on the
+# corner's library, each input edge at each slew held to 10%, and every
+# stage inside its tables
+
+set loaded_build $::env(LAGCHAR_BUILD)
+set loaded_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
+set loaded_records {}
+foreach loaded_corner {tt_025C_1v80 tt_025C_1v80_nbti10y} {
+    test loaded-path-run-$loaded_corner "$loaded_corner: the path runs at transistor level and in OpenSTA" -body {
+        lappend loaded_records {*}[::lagchar::loaded::run $loaded_config $loaded_corner $loaded_build]
+        return ran
+    } -result ran
+}
+
+proc loaded_case {record} {
+    format "%s %s ns %s" [dict get $record corner] [dict get $record slew_ns] [dict get $record edge]
+}
+
+proc loaded_stage_line {stage} {
+    set sta [dict get $stage sta_delay]
+    set spice [dict get $stage spice_delay]
+    format "  stage %d %s %s to %s %s to %s: OpenSTA %.1f ps, transistor level %.1f ps (%+.2f%%), input slew %.1f ps,\
+        output slew %.1f ps (transistor level %.1f ps), load %.2f fF" \
+        [dict get $stage index] [string map {sky130_fd_sc_hd__ ""} [dict get $stage cell]] [dict get $stage from] \
+        [dict get $stage to] [dict get $stage from_edge] [dict get $stage to_edge] $sta $spice \
+        [expr {100.0 * ($sta - $spice) / $spice}] [dict get $stage input_slew] [dict get $stage output_slew] \
+        [dict get $stage spice_output_slew] [dict get $stage load]
+}
+
+foreach record $loaded_records {
+    test "loaded-path-[string map {" " -} [loaded_case $record]]" \
+            "[loaded_case $record]: OpenSTA's arrival within 10% of the transistor-level one" -body {
+        puts [format "loaded path %s: transistor level %.1f ps, OpenSTA %.1f ps (%+.2f%%)" [loaded_case $record] \
+            [dict get $record spice_ps] [dict get $record sta_ps] [dict get $record error_pct]]
+        foreach stage [dict get $record stages] {
+            puts [loaded_stage_line $stage]
+        }
+        dict get $record pass
+    } -result 1
+}
+
+test loaded-path-tables {every stage's input slew and load lie inside the tables of its driving groups} -body {
+    set outside {}
+    set slowest {}
+    set largest {}
+    foreach record $loaded_records {
+        foreach stage [dict get $record stages] {
+            set where "[loaded_case $record] stage [dict get $stage index]"
+            if {$slowest eq "" || [dict get $stage input_slew] > [lindex $slowest 0]} {
+                set slowest [list [dict get $stage input_slew] [dict get $stage slew_limit_ps] $where]
+            }
+            if {$largest eq "" || [dict get $stage load] > [lindex $largest 0]} {
+                set largest [list [dict get $stage load] [dict get $stage load_limit_ff] $where]
+            }
+            if {![dict get $stage inside]} {
+                lappend outside [format "%s: input slew %.1f ps against %.1f ps, load %.2f fF against %.2f fF" $where \
+                    [dict get $stage input_slew] [dict get $stage slew_limit_ps] [dict get $stage load] \
+                    [dict get $stage load_limit_ff]]
+            }
+        }
+    }
+    puts [format "loaded path tables: slowest input slew %.1f ps (tables to %.1f ps) at %s, largest load %.2f fF\
+        (tables to %.2f fF) at %s" {*}$slowest {*}$largest]
+    set outside
+} -result {}
+
+cleanupTests
