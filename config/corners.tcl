@@ -22,6 +22,11 @@
 # long hold the output is held at the opposite rail while ngspice solves the
 # DC state (idle). The enable check judges the tables against both starts.
 #
+# A pin's capacitance is its charge to the delay threshold over the voltage
+# to it, with the pin ramped over pincap_slew (40 ns of ramp), so slowly
+# that the cell follows its DC state, in pincap_steps steps. Ramps of 20 ns
+# and 400 ns gave the clkinv_8 A rise within 0.2% of each other at tt.
+#
 # A disable holds the output at half the swing, where the output devices stay
 # saturated through the turn-off, and ends when the cell's current has fallen
 # to a tenth. Its run stops once the current is below half that. A side state
@@ -35,8 +40,8 @@ set sizing {
     window_tries 4
     window_growth 4
     slew_steps 25
-    pincap_slew 100e-12
-    pincap_extra_window 2e-9
+    pincap_slew 24e-9
+    pincap_steps 4000
     disable_hold_fraction 0.5
     disable_current_fraction 0.1
     disable_rest_fraction 0.5
@@ -210,10 +215,6 @@ set derate_sweep_cs {
 # the 11-stage nor2_1 ring its fresh period at the nominal supply, found by
 # bisection when the corner is built (lib/lagchar/ring.tcl). Its vdd here is
 # the nominal one.
-#
-# CI builds the aged ss corner for the cells of ci_cells alone, to stay within
-# its hour; the plan's sample of nor2_1, fa_1 and ebufn_2 gains clkinv_8,
-# because the Yosys mapping check needs an inverter.
 set corners [dict create \
     tt_025C_1v80 [dict merge $tt [dict create cells $cells refine $tt_refine \
         sample {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__ebufn_2}]] \
@@ -227,8 +228,7 @@ set corners [dict create \
         }]] \
     tt_025C_1v80_nbti10y [dict merge $tt $aged $derated [dict create cells $cells refine $tt_refine \
         derate_left_out $derate_sweep_aged]] \
-    ss_100C_1v60_nbti10y [dict merge $ss $aged $derated [dict create cells $cells refine $ss_refine \
-        ci_cells {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__clkinv_8}]] \
+    ss_100C_1v60_nbti10y [dict merge $ss $aged $derated [dict create cells $cells refine $ss_refine]] \
     tt_025C_1v80_rbb0v30 [dict merge $tt $derated [dict create rbb 0.3 cells $cells refine $tt_refine \
         derate_left_out $derate_sweep_rbb0v30]] \
     tt_025C_1v80_rbb0v60 [dict merge $tt $derated [dict create rbb 0.6 cells $cells refine $tt_refine \

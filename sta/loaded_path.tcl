@@ -3,32 +3,6 @@
 set error_prefix loaded
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc finite_number {value label} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
-        stop "$label: \"$value\" is not a finite number"
-    }
-    return $value
-}
-
-# Picoseconds from the seconds that OpenSTA's path objects hold
-proc picoseconds {seconds label} {
-    finite_number $seconds $label
-    if {abs($seconds) > 1.0} {
-        stop "$label: \"$seconds\" s is not a path time"
-    }
-    return [expr {$seconds * 1e12}]
-}
-
-# Path points hold no slew, so slews come from the pin properties, in the
-# command unit (ps)
-proc pin_slew {pin edge label} {
-    set slew [finite_number [get_property $pin slew_max_$edge] "$label $edge slew of [get_full_name $pin]"]
-    if {$slew <= 0} {
-        stop "$label: $edge slew of [get_full_name $pin] is $slew ps"
-    }
-    return $slew
-}
-
 # Load (fF) and delay (ps) of every driver pin on the worst path of one
 # input edge, from the Cap column of the path report. A net's capacitance
 # in the Tcl API spans both edges, and no pin or point gives the load of

@@ -3,33 +3,6 @@
 set error_prefix chain
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc finite_number {value label} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
-        stop "$label: \"$value\" is not a finite number"
-    }
-    return $value
-}
-
-# Picoseconds from the seconds that OpenSTA's path objects hold
-proc picoseconds {seconds label} {
-    finite_number $seconds $label
-    if {abs($seconds) > 1.0} {
-        stop "$label: \"$seconds\" s is not a path time"
-    }
-    return [expr {$seconds * 1e12}]
-}
-
-# OpenSTA 3.1.0 path points hold no slew (only pin, edge, arrival,
-# required, slack and tag), so slews come from the pin properties
-# slew_max_rise and slew_max_fall, in the command unit (ps).
-proc pin_slew {pin edge label} {
-    set slew [finite_number [get_property $pin slew_max_$edge] "$label $edge slew of [get_full_name $pin]"]
-    if {$slew <= 0} {
-        stop "$label: $edge slew of [get_full_name $pin] is $slew ps"
-    }
-    return $slew
-}
-
 # Stages of one start edge: input edge, delay and slews of every instance,
 # in chain order
 proc chain_path {from to edge} {

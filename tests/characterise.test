@@ -12,7 +12,8 @@ set arc [dict create cell cell_x output Y related A sense negative_unate timing_
     side {} when "" sdf_cond "" id Y_A]
 set plan [dict create cell_x [dict create \
     arcs [dict create Y_A [dict create arc $arc job cell_x/Y_A runs {"" cell_x/Y_A} rows 1 columns 2]] \
-    capacitance [list [dict create job cell_x/pin_capacitance pins {A}]] \
+    capacitance [list [dict create job cell_x/pin_capacitance pins {A} \
+        timing {vdd 1.8 shares {rise 0.5 fall 0.5}}]] \
     groups [list [dict create output Y related A sense negative_unate timing_type combinational \
         kind single arc_ids {Y_A} when "" sdf_cond ""]]]]
 set arc_values {
@@ -21,7 +22,7 @@ set arc_values {
     p0_0_delay_rise 2.0e-11 p0_0_slew_rise 4.0e-11 p0_0_settle_rise 1.8
     p0_1_delay_rise 2.5e-11 p0_1_slew_rise 5.0e-11 p0_1_settle_rise 1.8
 }
-set pincap_values {c_a_charge_rise -3.6e-15 c_a_charge_fall 3.6e-15}
+set pincap_values {c_a_charge_rise -1.8e-15 c_a_charge_fall 1.8e-15}
 proc result {status values {reason ""}} {
     dict create status $status values $values reason $reason cached 0 cpu_seconds 0
 }

@@ -790,5 +790,18 @@ test deck-bus-3 {bus and idle starts of an enable deck} -body {
         [deck_stop {deck_arc enable 1 [dict remove $bus enable_start] positive_unate $grid}]
 } -result {1 1 0 1 0 {deck: enable start "dc" is neither bus nor idle} {deck: an enable deck needs its enable_start, bus or idle}}
 
+# Pin capacitance deck: a slow ramp, the run ending two steps past the
+# 50% point, where the charge integral stops
+test deck-pincap-1 {each measured pin is ramped slowly and its charge read to 50%} -body {
+    set sizing [dict replace $::deck_arc_sizing pincap_steps 4000]
+    set deck [::lagchar::deck::pincap $::deck_arc_template $::deck_arc_corner cell_t {A {TE_B 0} TE_B {A 1}} {A TE_B} {Z} \
+        1e-15 24e-9 $sizing]
+    list [regexp -line {^v_A A 0 pwl\(0 0 1 0\)$} $deck] \
+        [regexp -line {^alter @v_A\[pwl\] = \[ 0 0\.000000e\+00 2\.000000e-11 0\.000000e\+00 4\.002000e-08 1\.800000e\+00 \]$} $deck] \
+        [regexp -line {^tran 1\.000000e-11 2\.004000e-08 0 1\.000000e-11$} $deck] \
+        [regexp -line {^meas tran c_A_charge_rise integ i\(v_A\) from=0 to=2\.002000e-08$} $deck] \
+        [regexp -line {^meas tran c_TE_B_charge_fall integ i\(v_TE_B\) from=0 to=2\.002000e-08$} $deck]
+} -result {1 1 1 1 1}
+
 file delete -force $deck_folder
 cleanupTests

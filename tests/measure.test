@@ -114,19 +114,23 @@ test measure-tables-2 {derate of one leaves the slew as measured} -body {
 
 # Pin capacitance
 
-test measure-pincap-1 {charge over swing in pF} -body {
-    set result [::lagchar::measure::pin_capacitances \
-        {c_a_charge_rise -4.5e-15 c_a_charge_fall 4.4e-15} {A} 1.8 1e-12]
-    list [dict keys $result] [measure_close [dict get $result A rise] 0.0025] \
-        [measure_close [dict get $result A fall] [expr {0.0044 / 1.8}]]
-} -result {A 1 1}
+test measure-pincap-1 {charge to the threshold over the voltage to it, in pF} -body {
+    # 4.5 fC to 0.9 V is 5 fF; 2.2 fC over the 1.26 V from the top to a 30% threshold is 1.746 fF
+    set result [::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall 4.5e-15} {A} \
+        {vdd 1.8 shares {rise 0.5 fall 0.5}} 1e-12]
+    set other [::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall 2.2e-15} {A} \
+        {vdd 1.8 shares {rise 0.5 fall 0.7}} 1e-12]
+    list [dict keys $result] [format %.6f [dict get $result A rise]] [format %.6f [dict get $result A fall]] \
+        [format %.6f [dict get $other A fall]]
+} -result {A 0.005000 0.005000 0.001746}
 
-test measure-pincap-2 {charge of the wrong sign} -body {
-    list [measure_stop {::lagchar::measure::pin_capacitances \
-            {c_a_charge_rise 4.5e-15 c_a_charge_fall 4.4e-15} {A} 1.8 1e-12}] \
-        [measure_stop {::lagchar::measure::pin_capacitances \
-            {c_a_charge_rise -4.5e-15 c_a_charge_fall -4.4e-15} {A} 1.8 1e-12}]
-} -match glob -result {{pin A: capacitance is not positive (rise -0.0025*} {pin A: capacitance is not positive (rise 0.0025*fall -0.00244*}}
+test measure-pincap-2 {charge of the wrong sign, and a garbled charge} -body {
+    set timing {vdd 1.8 shares {rise 0.5 fall 0.5}}
+    list [measure_stop {::lagchar::measure::pin_capacitances {c_a_charge_rise 4.5e-15 c_a_charge_fall 4.4e-15} {A} $timing 1e-12}] \
+        [measure_stop {::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall -4.4e-15} {A} $timing 1e-12}] \
+        [measure_stop {::lagchar::measure::pin_capacitances {c_a_charge_rise x c_a_charge_fall 4.4e-15} {A} $timing 1e-12}] \
+        [measure_stop {::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15} {A} $timing 1e-12}]
+} -match glob -result {{pin A: capacitance is not positive (rise -0.005*} {pin A: capacitance is not positive (rise 0.005*fall -0.00488*} {pin A: charge "x" for the rise is not a number} {pin A: no charge for the fall}}
 
 test measure-pincap-3 {missing charge names the pin} -body {
     measure_stop {::lagchar::measure::pincap_deck {A B} \

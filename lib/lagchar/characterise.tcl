@@ -461,6 +461,17 @@ proc ::lagchar::characterise::disable_job {template corner sizing arc rows colum
         [::lagchar::measure::limits $sizing]]]
 }
 
+# Supply and the share of the swing at which each edge of a pin reaches
+# the delay threshold, for the pin capacitance decks
+proc ::lagchar::characterise::pincap_timing {template corner sizing} {
+    set shares {}
+    foreach edge {rise fall} {
+        set percent [dict get $template thresholds output_threshold_pct_$edge]
+        dict set shares $edge [expr {$edge eq "rise" ? $percent / 100.0 : 1.0 - $percent / 100.0}]
+    }
+    return [dict create vdd [dict get $corner vdd] shares $shares]
+}
+
 # Decks of one corner: a deck per arc and side state, a pin capacitance deck
 # per cell and one more per cell with three-state outputs
 proc ::lagchar::characterise::jobs {template corner sizing} {
@@ -497,12 +508,13 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
         set slew [dict get $sizing pincap_slew]
         set cell_sizing [drive_sizing $corner $sizing $arcs]
         set capacitance {}
+        set timing [pincap_timing $template $corner $sizing]
         set states [pincap_states $arcs]
         set name "$cell/pin_capacitance"
         lappend short_jobs [dict create name $name \
             deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $outputs $load $slew $cell_sizing] \
             parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]
-        lappend capacitance [dict create job $name pins [dict keys $states]]
+        lappend capacitance [dict create job $name pins [dict keys $states] timing $timing]
 
         set states [output_states $arcs]
         if {[dict size $states]} {
@@ -516,7 +528,7 @@ proc ::lagchar::characterise::jobs {template corner sizing} {
             lappend short_jobs [dict create name $name \
                 deck [::lagchar::deck::pincap $template $corner $cell $states $inputs $loaded $load $slew $cell_sizing] \
                 parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]
-            lappend capacitance [dict create job $name pins [dict keys $states]]
+            lappend capacitance [dict create job $name pins [dict keys $states] timing $timing]
         }
         dict set plan $cell capacitance $capacitance
         dict set plan $cell groups [::lagchar::arcs::groups $arcs]
@@ -590,7 +602,7 @@ proc ::lagchar::characterise::assemble {template corner plan results} {
         foreach deck [dict get $cell_plan capacitance] {
             set pins [dict merge $pins [::lagchar::measure::pin_capacitances \
                 [dict get $results [dict get $deck job] values] [dict get $deck pins] \
-                [dict get $corner vdd] $capacitance_scale]]
+                [dict get $deck timing] $capacitance_scale]]
         }
         dict set cells $cell [dict create pins $pins groups $groups]
     }

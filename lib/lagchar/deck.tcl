@@ -533,11 +533,13 @@ proc ::lagchar::deck::bus_sequence {corner sizing slew load} {
             [number $release] $conductance [number $off] 0 \]"]]
 }
 
-# Pin capacitance deck: each measured pin is swept up and then down, each
-# from its DC state, with the other driven pins at its side state (0 where
-# the side state does not name them). Measured input pins take a side state
-# under which the output switches, and a three-state output one under which
-# its driver is off.
+# Pin capacitance deck: each measured pin is ramped up and then down, each
+# from its DC state, so slowly that the cell follows its DC state, and the
+# deck prints the charge drawn until the pin reaches the delay threshold.
+# The other driven pins sit at its side state (0 where the side state does
+# not name them). Measured input pins take a side state under which the
+# output switches, and a three-state output one under which its driver is
+# off.
 
 proc ::lagchar::deck::pincap {template corner cell states driven outputs load slew sizing} {
     set vdd [dict get $corner vdd]
@@ -558,11 +560,11 @@ proc ::lagchar::deck::pincap {template corner cell states driven outputs load sl
     dict set tokens INPUT_SOURCES [join $sources \n]
     dict set tokens OUTPUT_LOADS [join $loads \n]
 
-    # Internal nodes of a multi-stage cell may still move after the output
-    # window of its load, and their charge belongs to the pin, so the pin
-    # runs get a fixed extra window.
-    set timing [point_timing $slew $load $corner $sizing -extra [dict get $sizing pincap_extra_window]]
-    set ramp_end [expr {$tstart + [dict get $timing ramp]}]
+    # The run ends where the pin passes its threshold, and its step is a
+    # fixed share of the ramp
+    set ramp [expr {$slew * [dict get $corner ramp_factor]}]
+    set ramp_end [expr {$tstart + $ramp}]
+    set tmax [expr {$ramp / [dict get $sizing pincap_steps]}]
     set point_template [template_text pincap_point.sp]
     set points {}
     foreach pin $measured {
@@ -578,13 +580,16 @@ proc ::lagchar::deck::pincap {template corner cell states driven outputs load sl
             set value [expr {[dict exists $side $other] && [dict get $side $other] ? $vdd : 0.0}]
             lappend rise [pwl_line $other $value $value $tstart $ramp_end]
         }
-        lappend points [render $point_template [dict create \
-            RISE_LEVELS [join $rise \n] \
-            FALL_LEVELS [join $fall \n] \
-            P "c_$pin" PIN $pin \
-            TSTOP [number [dict get $timing tstop]] \
-            TEND [number [dict get $timing tend]] \
-            TMAX [number [dict get $timing tmax]]]]
+        set point_tokens [dict create RISE_LEVELS [join $rise \n] FALL_LEVELS [join $fall \n] \
+            P "c_$pin" PIN $pin TMAX [number $tmax]]
+        foreach edge {rise fall} {
+            set percent [dict get $template thresholds output_threshold_pct_$edge]
+            set share [expr {$edge eq "rise" ? $percent / 100.0 : 1.0 - $percent / 100.0}]
+            set at [expr {$tstart + $share * $ramp}]
+            dict set point_tokens [string toupper $edge]_AT [number $at]
+            dict set point_tokens [string toupper $edge]_END [number [expr {$at + 2 * $tmax}]]
+        }
+        lappend points [render $point_template $point_tokens]
     }
     dict set tokens POINTS [join $points ""]
     return [render [template_text pincap.sp] $tokens]

@@ -202,18 +202,29 @@ proc ::lagchar::measure::pincap_deck {pins output} {
     return $values
 }
 
-# Charge over swing, in library units. The source current is negative while
-# it charges the pin, so the rise charge changes sign.
-proc ::lagchar::measure::pin_capacitances {values pins vdd capacitance_scale} {
+# Charge to the delay threshold over the voltage to it, in library units.
+# The timing dict gives the supply and, per edge, the share of the swing
+# at which the threshold lies from the starting rail. The source current is
+# negative while it charges the pin, so the rise charge changes sign.
+proc ::lagchar::measure::pin_capacitances {values pins timing capacitance_scale} {
     set result {}
     foreach pin $pins {
         set prefix [string tolower "c_$pin"]
-        set rise [expr {-[dict get $values ${prefix}_charge_rise] / $vdd / $capacitance_scale}]
-        set fall [expr {[dict get $values ${prefix}_charge_fall] / $vdd / $capacitance_scale}]
-        if {$rise <= 0 || $fall <= 0} {
-            ::lagchar::fail "pin $pin: capacitance is not positive (rise $rise, fall $fall)"
+        foreach edge {rise fall} sign {-1.0 1.0} {
+            if {![dict exists $values ${prefix}_charge_$edge]} {
+                ::lagchar::fail "pin $pin: no charge for the $edge"
+            }
+            set charge [dict get $values ${prefix}_charge_$edge]
+            if {![::lagchar::finite $charge]} {
+                ::lagchar::fail "pin $pin: charge \"$charge\" for the $edge is not a number"
+            }
+            set swing [expr {[dict get $timing shares $edge] * [dict get $timing vdd]}]
+            dict set result $pin $edge [expr {$sign * $charge / $swing / $capacitance_scale}]
         }
-        dict set result $pin [dict create rise $rise fall $fall]
+        if {[dict get $result $pin rise] <= 0 || [dict get $result $pin fall] <= 0} {
+            ::lagchar::fail "pin $pin: capacitance is not positive (rise [dict get $result $pin rise],\
+                fall [dict get $result $pin fall])"
+        }
     }
     return $result
 }

@@ -6,13 +6,23 @@ source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
 set loaded_build $::env(LAGCHAR_BUILD)
 set loaded_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
+# Every corner written to build/lib that builds the path's cells
 set loaded_records {}
-foreach loaded_corner {tt_025C_1v80 tt_025C_1v80_nbti10y} {
+dict for {loaded_corner settings} [dict get $loaded_config corners] {
+    if {[dict exists $settings left_out]
+            || [llength [lmap cell [::lagchar::loaded::cells] {expr {$cell in [dict get $settings cells] ? [continue] : $cell}}]]} {
+        continue
+    }
     test loaded-path-run-$loaded_corner "$loaded_corner: the path runs at transistor level and in OpenSTA" -body {
         lappend loaded_records {*}[::lagchar::loaded::run $loaded_config $loaded_corner $loaded_build]
         return ran
     } -result ran
 }
+
+test loaded-path-corners {the path is timed at every written corner with the six cells} -body {
+    lsort -unique [lmap record $loaded_records {dict get $record corner}]
+} -result [lsort {tt_025C_1v80 tt_025C_1v80_nbti10y ss_100C_1v60_nbti10y tt_025C_1v80_rbb0v30 tt_025C_1v80_rbb0v60
+    tt_025C_rbb0v60_cs}]
 
 proc loaded_case {record} {
     format "%s %s ns %s" [dict get $record corner] [dict get $record slew_ns] [dict get $record edge]

@@ -127,7 +127,7 @@ test three_state-disable-negative-delay {ebufn_2 disable from 1 at the slowest s
     list [expr {$delay < 0}] [expr {abs($rest) <= [dict get $flow sizing disable_current_fraction] * abs($enabled)}]
 } -result {1 1}
 
-# Z capacitance with the driver off
+# Z capacitance with the driver off, against a ramp four times slower
 set capacitance [lindex [dict get $flow plan $cell capacitance] 1]
 set arcs {}
 dict for {id arc_plan} [dict get $flow plan $cell arcs] {
@@ -136,14 +136,15 @@ dict for {id arc_plan} [dict get $flow plan $cell arcs] {
 set states [::lagchar::characterise::output_states $arcs]
 set load [expr {[lindex [dict get [::lagchar::characterise::arc_grid $template $corner [lindex $arcs 0]] index_2] 0] \
     * [::lagchar::deck::capacitance_scale $template]}]
+set z_sizing [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] $arcs]
 set deck [::lagchar::deck::pincap $template $corner $cell $states {A TE_B} {} $load \
-    [expr {10 * [dict get $flow sizing pincap_slew]}] \
-    [::lagchar::characterise::drive_sizing $corner [dict get $flow sizing] $arcs]]
+    [expr {4 * [dict get $z_sizing pincap_slew]}] [dict replace $z_sizing pincap_steps [expr {4 * [dict get $z_sizing pincap_steps]}]]]
 set slow [::lagchar::pool::run [list [dict create name $cell/output_capacitance/slow deck $deck \
     parse [list ::lagchar::measure::pincap_deck [dict keys $states]]]] -build $build]
+set timing [::lagchar::characterise::pincap_timing $template $corner [dict get $flow sizing]]
 
 foreach edge {rise fall} {
-    test three_state-z-capacitance-$edge "ebufn_2 Z $edge capacitance with the driver off against a slower ramp" -body {
+    test three_state-z-capacitance-$edge "ebufn_2 Z $edge capacitance with the driver off against a ramp four times slower" -body {
         if {[dict get $capacitance pins] ne "Z"} {
             error "no Z capacitance deck in the plan"
         }
@@ -152,14 +153,13 @@ foreach edge {rise fall} {
             error "slow run failed: [dict get $result reason]"
         }
         set scale [::lagchar::deck::capacitance_scale $template]
-        set vdd [dict get $corner vdd]
         set built [dict get [::lagchar::measure::pin_capacitances \
-            [dict get $flow results [dict get $capacitance job] values] {Z} $vdd $scale] Z $edge]
-        set other [dict get [::lagchar::measure::pin_capacitances [dict get $result values] {Z} $vdd $scale] Z $edge]
+            [dict get $flow results [dict get $capacitance job] values] {Z} $timing $scale] Z $edge]
+        set other [dict get [::lagchar::measure::pin_capacitances [dict get $result values] {Z} $timing $scale] Z $edge]
         set error_pct [expr {100.0 * abs($built - $other) / $other}]
-        puts [format "Z capacitance %s: %.5f pF built, %.5f pF slow ramp, %.3f%%" $edge $built $other $error_pct]
-        expr {$error_pct <= 2.0 ? "within 2%" : "off by $error_pct %"}
-    } -result {within 2%}
+        puts [format "Z capacitance %s: %.5f pF built, %.5f pF with a slower ramp, %.3f%%" $edge $built $other $error_pct]
+        expr {$error_pct <= 1.0 ? "within 1%" : "off by $error_pct %"}
+    } -result {within 1%}
 }
 
 cleanupTests
