@@ -140,6 +140,10 @@ Found while building
      - A first build of the derate stage on the branch ``derate`` (975da1b) interpolated the ratio file at the midpoints of nor2_1 and clkinv_8 and compared it with direct runs of both corners, where the base delay is at least 20 ps. It missed the 0.01 bound at 16, 37 and 63 of 403 midpoints at tt_025C_1v80_nbti10y, tt_025C_1v80_rbb0v30 and tt_025C_1v80_rbb0v60, every worst point clkinv_8 A to Y fall at 1.461 ns and 3.6 fF (ratio 0.575 against 0.494 interpolated when aged, 3.147 against 3.433 at 0.6 V of bias). The ratio bends faster between the slowest slews than the grid follows.
      - Not landed. A study on the same branch added points by the plan's rule to the shared tt grid, the midpoint that most misses share, two rounds up to two per axis for each pin pair: the misses went to 17, 60 and 122 of 617. clkinv_8's worst fell to 0.077, but nor2_1 B fall stayed worst (+0.194 at 0.6 V, 1.351 ns and 2.24 fF), because its fresh delay falls toward zero at slow slews and small loads (30.5 ps at 1.5 ns and 1.81 fF, -13.8 ps at 0.5 fF) while the grid points stay above the 20 ps floor. By the plan's rule such a cell is left out of the corner's derate file and listed with its error.
      - The stage landed with the plan's ratio check and no refinement: a cell that misses is left out of the corner's derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. nor2_1 and clkinv_8 miss at every derated corner (16, 37, 63 and 34 of 403 midpoints at tt_025C_1v80_nbti10y, the two bias corners and tt_025C_rbb0v60_cs). The derate sweep of a8a2036 (``bin/lagchar derate``) judged every cell: a21oi_2, mux2i_1 and ebufn_2 missed as well (``derate_left_out`` in ``config/corners.tcl``), and fa_1 passed at every corner, worst +0.0087 at tt_025C_1v80_rbb0v60. The files hold fa_1 alone. The factors of every cell are still judged on the timed paths, and none broke a bound.
+   * - B12
+     - Pin capacitances were the full-swing charge, so OpenSTA timed a loaded eight-stage path up to 11.29% short (run of 4ce1816).
+     - Each edge's capacitance is its charge to the delay threshold in the cell's DC state.
+     - ``tests/flow/loaded_path.test``
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).
 

@@ -49,7 +49,7 @@ Convergence is checked on a fixed list of points against a reference with a 0.1 
 
 The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit feb9269 a cold corner took, on two workers, 252.0 s at tt (488 ngspice CPU seconds, model loading 2.3% of them), 389.3 s at ss with its added slews, 225.4 s at tt_025C_1v80_nbti10y and 372.4 s at ss_100C_1v60_nbti10y, against 910 s and 1677 s for tt and ss before the corner-cost repair on a busier machine. At f392f24, before the instrumented netlists, tt took 226.0 s and ss 294.4 s. Runs of the same decks differ by about a tenth on this machine, and tt stands on the pending list against its 200 s. In the run of 777626d, made while a CI run used two other cores, tt took 234.3 s (452 ngspice CPU seconds), and the warm rerun took 5.7 s against 10.4 s in the run of feb9269, because the extraction came from its cache (1.7 s against 6.3 s). Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
 
-Pin capacitance is the charge drawn through the pin's source over a full-swing ramp, divided by the swing, for rise and fall apart, with the other inputs at a state under which the output switches. Each run lasts 2 ns longer than the output's own window, so that the charge of slow internal nodes is counted. These runs keep their fixed window and do not stop early, because the charge integral needs every internal node settled, which no output condition shows.
+Pin capacitance is the load that each edge of a pin presents to its driver at the delay threshold. The pin is ramped from its DC state over 40 ns (``pincap_slew`` and ``pincap_steps`` in ``config/corners.tcl``), so slowly that the cell follows its DC state, with the other inputs at a state under which the output switches, and the run stops where the pin reaches the delay threshold. ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn until then over the voltage to the threshold, and ``capacitance`` is their mean, which in the DC state is the charge over the full swing. By the 50% point an input loads a rising edge more than a falling one, because its gate charge and the Miller charge of its switching output are not spread evenly over the swing. In the run of b67a40b clkinv_8 A reads 27.87 fF rising and 16.39 fF falling at tt, and nor2_1 A 2.85 and 2.06 fF. A faster edge finds less of the Miller charge before its threshold, so the DC state gives the load of the slow edges of heavily loaded nets and overstates the rising load behind a fast edge, as the ring's stages show. A linear 20 fF input reads 19.9995 fF through the whole deck (``pincap-linear-*`` in ``tests/flow/pincap.test``), and nor2_1 A and the ebufn_2 Z agree with a ramp four times slower within 0.13%. The Z capacitance is taken the same way with the driver off. Signoff holds ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` each to a factor of 1.35 of the charge over the full swing. The falling half of clkinv_8 A lies outside that at every tt corner (16.39 against 22.14 fF at tt_025C_1v80, down to 14.87 against 20.93 fF at 0.6 V of bias), as does ebufn_2 TE_B at 0.6 V of bias, and those items stand on the pending list as rows of the tool.
 
 The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where the midpoint sweep or signoff's between-point check needs them (Tables between grid points). At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``. A table with added points names a ``lu_table_template`` of its own size (``del_1_9_7`` for those B1 tables, with the kit's variables and the indices of the first table that names it). OpenSTA reads a table under a template of another size, but ``yosys-abc`` stops on an assertion there, so the library could not be used for synthesis.
 
@@ -141,18 +141,25 @@ The specification's whole-circuit check holds the ring's period against twice th
 
 The stopped ring (enable B high, every output low) stresses only the pfet on A, which is the top of the stack in the extracted nor2_1 (X0), at |Vgs| = vdd. The pfet on B (X2) is off. The library corners shift both, so the ring has a corner of its own, ``ring_tt_025C_1v80_nbti10y``, with the example profile in that state (``stress_state`` in ``config/corners.tcl``). It writes ``build/lib/ring_tt_025C_1v80_nbti10y.lib`` with nor2_1 alone on the tt grid, and ``signoff/ring.toml`` gives it to signoff with the locked ``ring.limits.toml``.
 
-``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of 73228d1 (``reports/ring.md``):
+``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of b67a40b (``reports/ring.md``):
 
 ============ =================================== ============== =============== ======== =========
 comparison   library                             ring (ns)      OpenSTA (ns)    error    bound
 ============ =================================== ============== =============== ======== =========
-fresh        ``tt_025C_1v80``                    1.658100       1.702347        +2.67%   10%
-own state    ``ring_tt_025C_1v80_nbti10y``       1.694211       1.740259        +2.72%   10%
-every pfet   ``tt_025C_1v80_nbti10y``            1.745326       1.798266        +3.03%   reported
-RBB 0.6 V    ``tt_025C_1v80_rbb0v60``            1.819527       1.862280        +2.35%   reported
+fresh        ``tt_025C_1v80``                    1.658100       1.778155        +7.24%   10%
+own state    ``ring_tt_025C_1v80_nbti10y``       1.694211       1.819556        +7.40%   10%
+every pfet   ``tt_025C_1v80_nbti10y``            1.745326       1.882253        +7.85%   reported
+RBB 0.6 V    ``tt_025C_1v80_rbb0v60``            1.819527       1.959683        +7.70%   reported
 ============ =================================== ============== =============== ======== =========
 
-OpenSTA gives the stage with a falling input 103.26 ps at tt where the ring waveform gives 99.00 ps, and the stage with a rising input 51.50 ps against 51.74 ps. The lumped A pin capacitance of the table (2.44 fF) is larger than the load that a switching nor2_1 input presents, which the plan puts at 2.26 fF rising and 1.99 fF falling. ``reports/ring.md`` gives every stage.
+OpenSTA gives the stage with a falling input 109.62 ps at tt where the ring waveform gives 99.00 ps, and the stage with a rising input 51.54 ps against 51.74 ps. Each ring stage drives one nor2_1 input with a rising edge of about 93 ps, which finds less of that input's Miller charge before the threshold than the DC state's 2.85 fF counts, so the rising output is timed 10.7% to 12.0% late. That is past the 10% that ``ring-opensta-stages`` in ``tests/flow/ring_opensta.test`` holds each stage to, and the case stands on the pending list. ``reports/ring.md`` gives every stage.
+
+Loaded paths against OpenSTA
+----------------------------
+
+The specification holds whole timed paths to 10% of direct transistor-level runs. ``tests/flow/loaded_path.test`` times an eight-stage path of the six cells (``lib/lagchar/loaded.tcl``): clkinv_8 A, nor2_1 A with B low, a21oi_2 B1 with A1 and A2 low, mux2i_1 A0 with A1 and S low, fa_1 A to SUM with B and CIN low, ebufn_2 A with TE_B low, mux2i_1 S with A0 high and A1 low, and fa_1 CIN to COUT with A high and B low. Every net also carries four clkinv_8 inputs with open outputs (two on the nets of nor2_1 and both mux2i_1), so its edges are slow. ``decks/loaded_path.sp`` runs the path on the corner's signoff netlists, the input rising and then falling as a straight ramp of 0.05 or 1 ns, with a 20 ps largest step, and takes the 50% arrival of every net. ``sta/loaded_path.tcl`` times the same netlist on the corner's library with the side inputs held by case analysis and their arcs disabled, the input transition set and no parasitics. Each input edge at each slew must lie within 10% at every written corner, and every stage's input slew and load inside the tables of its driving groups.
+
+In the run of b67a40b every case met 10%. The rising input was timed long, by 3.54% at ss_100C_1v60_nbti10y (1 ns) to 6.41% at tt_025C_1v80_rbb0v60 (0.05 ns), and the falling input short, by 3.77% at tt_025C_1v80_nbti10y (1 ns) to 6.53% at ss_100C_1v60_nbti10y (0.05 ns). At tt the 0.05 ns rise read 7361.7 ps against 7017.0 ps and the fall 4267.1 ps against 4488.8 ps. One capacitance per edge cannot give a driver both the 50% delay and the slew that a switching input causes. The DC-state charge gives the delay, but the Miller charge that a falling net meets after its threshold still slows its tail, so OpenSTA's falling slews come out sharp and its rising ones long, and each error passes to the next stage through its input slew. At two corners the mux2i_1 A0 rise slew that OpenSTA gives passes the 1.5 ns end of the fa_1 tables that it drives (1510.1 ps at tt_025C_1v80_nbti10y, against 1302.6 ps at transistor level, and 1517.5 ps at tt_025C_1v80_rbb0v60), so OpenSTA extrapolates there, and that case stands on the pending list.
 
 Degradation study
 -----------------

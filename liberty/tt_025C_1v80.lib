@@ -95,27 +95,27 @@ library ("lagchar_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0020047;
-            rise_capacitance : 0.0020046;
-            fall_capacitance : 0.0020047;
+            capacitance : 0.0019951;
+            rise_capacitance : 0.0023600;
+            fall_capacitance : 0.0016302;
             max_transition : 1.5;
         }
         pin ("TE_B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0041778;
-            rise_capacitance : 0.0041743;
-            fall_capacitance : 0.0041813;
+            capacitance : 0.0041863;
+            rise_capacitance : 0.0051473;
+            fall_capacitance : 0.0032253;
             max_transition : 1.5;
         }
         pin ("Z") {
             direction : "output";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0045347;
-            rise_capacitance : 0.0043824;
-            fall_capacitance : 0.0046870;
+            capacitance : 0.0046823;
+            rise_capacitance : 0.0058613;
+            fall_capacitance : 0.0035033;
             function : "(A)";
             three_state : "(TE_B)";
             max_capacitance : 0.128191;
@@ -277,18 +277,18 @@ library ("lagchar_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0024498;
-            rise_capacitance : 0.0024442;
-            fall_capacitance : 0.0024555;
+            capacitance : 0.0024549;
+            rise_capacitance : 0.0028466;
+            fall_capacitance : 0.0020631;
             max_transition : 1.5;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0025006;
-            rise_capacitance : 0.0025007;
-            fall_capacitance : 0.0025006;
+            capacitance : 0.0025001;
+            rise_capacitance : 0.0029933;
+            fall_capacitance : 0.0020069;
             max_transition : 1.5;
         }
         pin ("Y") {
