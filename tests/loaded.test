@@ -226,11 +226,11 @@ test loaded-deck-1 {title first, every cell netlist included, the corner's tempe
     set lines [split $loaded_deck \n]
     list [lindex $lines 0] [llength [loaded_lines $loaded_deck "^\\.include \"[file join $loaded_cells sky130_fd_sc_hd__]\[a-z0-9_\]+\\.spice\"$"]] \
         {*}[loaded_lines $loaded_deck {^(\.temp|v(pwr|gnd|pb|nb) )}]
-} -result {{* lagchar loaded path made_up tt 25C supply 1.800000e+00 slew 5.000000e-11 step 2.000000e-11} 6 {.temp 25} {vpwr VPWR 0 1.800000e+00} {vgnd VGND 0 0} {vpb VPB 0 1.800000e+00} {vnb VNB 0 0.000000e+00}}
+} -result {{* lagchar loaded path made_up tt 25C supply 1.800000e+00 slew 5.000000e-11 step 4.000000e-11} 6 {.temp 25} {vpwr VPWR 0 1.800000e+00} {vgnd VGND 0 0} {vpb VPB 0 1.800000e+00} {vnb VNB 0 0.000000e+00}}
 
-test loaded-deck-2 {the input rises over slew/0.6 and falls 20 ns later, side pins at their levels} -body {
+test loaded-deck-2 {the input rises over slew/0.6 and falls 16 ns later, side pins at their levels} -body {
     loaded_lines $loaded_deck {^v(in|side)}
-} -result {{vin net0 0 pwl(0 0 2.000000e-10 0 2.833333e-10 1.800000e+00 2.020000e-08 1.800000e+00 2.028333e-08 0)} {vside2_B side2_B 0 0.000000e+00} {vside3_A1 side3_A1 0 0.000000e+00} {vside3_A2 side3_A2 0 0.000000e+00} {vside4_A1 side4_A1 0 0.000000e+00} {vside4_S side4_S 0 0.000000e+00} {vside5_B side5_B 0 0.000000e+00} {vside5_CIN side5_CIN 0 0.000000e+00} {vside6_TE_B side6_TE_B 0 0.000000e+00} {vside7_A0 side7_A0 0 1.800000e+00} {vside7_A1 side7_A1 0 0.000000e+00} {vside8_A side8_A 0 1.800000e+00} {vside8_B side8_B 0 0.000000e+00}}
+} -result {{vin net0 0 pwl(0 0 2.000000e-10 0 2.833333e-10 1.800000e+00 1.620000e-08 1.800000e+00 1.628333e-08 0)} {vside2_B side2_B 0 0.000000e+00} {vside3_A1 side3_A1 0 0.000000e+00} {vside3_A2 side3_A2 0 0.000000e+00} {vside4_A1 side4_A1 0 0.000000e+00} {vside4_S side4_S 0 0.000000e+00} {vside5_B side5_B 0 0.000000e+00} {vside5_CIN side5_CIN 0 0.000000e+00} {vside6_TE_B side6_TE_B 0 0.000000e+00} {vside7_A0 side7_A0 0 1.800000e+00} {vside7_A1 side7_A1 0 0.000000e+00} {vside8_A side8_A 0 1.800000e+00} {vside8_B side8_B 0 0.000000e+00}}
 
 test loaded-deck-3 {stages in each subcircuit's own port order} -body {
     loaded_lines $loaded_deck {^xstage}
@@ -242,12 +242,12 @@ test loaded-deck-4 {the clkinv_8 loads of each net, their outputs open} -body {
         [llength $loads]
 } -result {{4 2 4 2 4 4 2 4} 26}
 
-test loaded-deck-5 {a 20 ps step, and every net measured and printed at half the supply and the slew thresholds} -body {
+test loaded-deck-5 {a 40 ps step, and every net measured and printed at half the supply and the slew thresholds} -body {
     set measures [loaded_lines $loaded_deck {^meas }]
     list [loaded_lines $loaded_deck {^tran }] [llength $measures] [llength [loaded_lines $loaded_deck {^print }]] \
         [lindex $measures 8] [lindex $measures 10] [lindex $measures 12] [lindex $measures 15] \
         [expr {[lsort [lmap line $measures {lindex $line 2}]] eq [lsort [::lagchar::loaded::measure_names]]}]
-} -result {{{tran 2.000000e-11 4.020000e-08 0 2.000000e-11}} 72 72 {meas tran net1_half_rise when v(net1)=9.000000e-01 rise=1} {meas tran net1_high_rise when v(net1)=1.440000e+00 rise=1} {meas tran net1_low_fall when v(net1)=3.600000e-01 fall=1} {meas tran net1_at_end find v(net1) at=4.020000e-08} 1}
+} -result {{{tran 4.000000e-11 3.228000e-08 0 4.000000e-11}} 72 72 {meas tran net1_half_rise when v(net1)=9.000000e-01 rise=1} {meas tran net1_high_rise when v(net1)=1.440000e+00 rise=1} {meas tran net1_low_fall when v(net1)=3.600000e-01 fall=1} {meas tran net1_at_end find v(net1) at=3.220000e-08} 1}
 
 test loaded-deck-6 {a missing netlist, a cell with other ports, a slew that is no number and a ramp past the gap fail} -body {
     set folder [file join $loaded_scratch wrong_ports]
@@ -261,11 +261,11 @@ test loaded-deck-6 {a missing netlist, a cell with other ports, a slew that is n
             $loaded_template 0.05e-9}] \
         [loaded_stop {::lagchar::loaded::deck [dict replace $loaded_corner signoff_netlist_dir $folder] $loaded_template 0.05e-9}] \
         [loaded_stop {::lagchar::loaded::deck $loaded_corner $loaded_template 0.05ns}] \
-        [loaded_stop {::lagchar::loaded::deck $loaded_corner $loaded_template 12e-9}]
+        [loaded_stop {::lagchar::loaded::deck $loaded_corner $loaded_template 10e-9}]
 } -result [list "deck: netlist [file join $loaded_scratch absent sky130_fd_sc_hd__a21oi_2.spice] is missing" \
     {loaded: stage6: sky130_fd_sc_hd__ebufn_2 has the ports A VGND VNB VPB VPWR Z, not A TE_B VGND VNB VPB VPWR Z} \
     {loaded: input slew "0.05ns" is not a positive number} \
-    {loaded: the input ramp of 2e-08 s does not end within the gap of 2e-08 s}]
+    {loaded: the input ramp of 1.667e-08 s does not end within the gap of 1.6e-08 s}]
 
 # OpenSTA record and log
 
@@ -323,6 +323,10 @@ test loaded-sta-1 {OpenSTA times both edges through the eight stages, each load 
         [format %.1f [dict get [lindex [dict get $rise stages] 0] input_slew]] \
         [expr {abs($sum - [dict get $rise arrival]) < 1e-6}]
 } -result {frfrrrrr rfrfffff 77.639 88.791 50.0 1}
+
+test loaded-run-slews {a run on a slew that is not the case's stops before any deck} -body {
+    error_of {::lagchar::loaded::run {} tt_025C_1v80 /nonexistent {0.05 0.5}}
+} -result {loaded: input slew 0.5 ns is not one of the case's 0.05 and 1 ns}
 
 cleanupTests
 file delete -force $loaded_scratch

@@ -715,11 +715,18 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
 
     lassign [jobs $template $corner $sizing] jobs plan
     set garbled_before [dict get $::lagchar::cache::counts garbled]
-    set results [::lagchar::pool::run $jobs -build $build]
+    # The enable check's decks share the pool run, so that both workers
+    # stay busy to its end
+    set folder [expr {[dict exists $corner left_out] ? "left_out" : "lib"}]
+    set enable_jobs {}
+    if {$folder eq "lib"} {
+        lassign [::lagchar::enable::jobs $template $corner $sizing $built] enable_jobs enable_plan
+    }
+    set results [::lagchar::pool::run [concat $jobs $enable_jobs] -build $build]
     set failed_decks {}
-    dict for {job result} $results {
-        if {[dict get $result status] ne "ok"} {
-            lappend failed_decks $job
+    foreach job $jobs {
+        if {[dict get $results [dict get $job name] status] ne "ok"} {
+            lappend failed_decks [dict get $job name]
         }
     }
     lassign [assemble $template $corner $plan $results] cells left_out
@@ -736,7 +743,6 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
 
     # A corner that missed its kit median is still built, so that its decks
     # keep running, but its library goes beside the release ones.
-    set folder [expr {[dict exists $corner left_out] ? "left_out" : "lib"}]
     set library [file join $build $folder $name.lib]
     if {[dict size $cells]} {
         ::lagchar::liberty::write $library $template $corner $cells
@@ -748,7 +754,8 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
     # library is written again without it
     set enable ""
     if {$folder eq "lib" && [dict size $cells]} {
-        set enable [::lagchar::enable::corner $template $corner $sizing [dict keys $cells] $library $build]
+        set enable [::lagchar::enable::corner $template $corner $sizing [dict keys $cells] $library $build \
+            [dict create plan $enable_plan results $results]]
         if {[llength [dict get $enable left_out]]} {
             lassign [leave_out_groups [dict create groups_left_out [dict get $enable left_out]] $cells] \
                 cells enable_left_out

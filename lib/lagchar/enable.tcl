@@ -140,16 +140,25 @@ proc ::lagchar::enable::shown_point {point} {
         [dict get $point allowed_ps]]
 }
 
-# Every written enable group of a library judged from both starts. Returns
+# Every written enable group of a library judged from both starts, on the
+# runs given (the plan and results of jobs) or on its own. Returns
 # the judged groups, each with its point counts and worst point per start,
 # and the groups that missed as {cell output related timing_type reason}.
-proc ::lagchar::enable::check {template corner sizing cells library build} {
+proc ::lagchar::enable::check {template corner sizing cells library build {ran ""}} {
     variable starts
-    lassign [jobs $template $corner $sizing $cells] jobs plan
-    set results [::lagchar::pool::run $jobs -build $build]
+    if {$ran eq ""} {
+        lassign [jobs $template $corner $sizing $cells] jobs plan
+        set results [::lagchar::pool::run $jobs -build $build]
+    } else {
+        set plan [dict get $ran plan]
+        set results [dict get $ran results]
+    }
     set groups {}
     set left_out {}
     dict for {cell cell_plan} $plan {
+        if {$cell ni $cells} {
+            continue
+        }
         set written [::lagchar::offgrid::written_groups $library $cell]
         foreach group [dict get $cell_plan groups] {
             set found [written_group $written $cell $group]
@@ -208,12 +217,12 @@ proc ::lagchar::enable::record_path {build name} {
 }
 
 # The check of one corner's written library, recorded in build/enable
-proc ::lagchar::enable::corner {template corner sizing cells library build} {
+proc ::lagchar::enable::corner {template corner sizing cells library build {ran ""}} {
     variable starts
     variable relative
     variable absolute_ps
     set name [dict get $corner name]
-    set check [check $template $corner $sizing $cells $library $build]
+    set check [check $template $corner $sizing $cells $library $build $ran]
     set record [dict create corner $name commit [::lagchar::commit_label] starts $starts \
         table_starts [::lagchar::characterise::enable_starts $sizing] \
         bound [dict create relative $relative absolute_ps $absolute_ps] \

@@ -22,13 +22,14 @@ namespace eval ::lagchar::loaded {
     variable bound 0.10
 
     # The falling input starts gap after the rising one, and the run ends
-    # gap after that. A net within settled times the supply of its rail has
-    # settled. A 20 ps largest step gave the tt arrivals within 0.1 ps of a
-    # 2 ps one for a tenth of the CPU time.
+    # gap after that; the slowest path, at the aged ss corner, settles
+    # within 13 ns. A net within settled times the supply of its rail has
+    # settled. A 40 ps largest step gave the tt arrivals within 1.2 ps of a
+    # 20 ps one, and that within 0.2 ps of a 2 ps one.
     variable settings {
         start 0.2e-9
-        gap 20e-9
-        max_step 20e-12
+        gap 16e-9
+        max_step 40e-12
         settled 0.1
     }
 }
@@ -186,7 +187,8 @@ proc ::lagchar::loaded::verilog {ports} {
 # One transient: the input rises at start and falls gap later, each a
 # straight ramp of slew times the corner's ramp factor. Every net is
 # measured at half the supply and at the slew thresholds of both edges, and
-# where it stands when the input falls and when the run ends.
+# where it stands when the input falls and gap after that, two steps before
+# the run ends so that the last measure lies inside it.
 proc ::lagchar::loaded::deck {corner template slew} {
     if {![::lagchar::finite $slew] || $slew <= 0} {
         ::lagchar::fail "loaded: input slew \"$slew\" is not a positive number"
@@ -255,7 +257,7 @@ proc ::lagchar::loaded::deck {corner template slew} {
         SIDE_SOURCES [join $sides \n] \
         INSTANCES [join $lines \n] \
         STEP [$number [setting max_step]] \
-        TSTOP [$number $tstop] \
+        TSTOP [$number [expr {$tstop + 2 * [setting max_step]}]] \
         MEASURES [join $measures \n]]]
 }
 
@@ -540,15 +542,32 @@ proc ::lagchar::loaded::stage_tables {groups stage from_edge to_edge} {
 
 # Runs
 
-# Records of one corner, each input slew and edge: arrivals in ps both ways,
+# Transistor-level decks of one corner, one per input slew (ns)
+proc ::lagchar::loaded::jobs {corner template slews_ns} {
+    set name [dict get $corner name]
+    return [lmap slew $slews_ns {
+        dict create name "loaded/$name/$slew ns" deck [deck $corner $template [expr {$slew * 1e-9}]] \
+            parse [list ::lagchar::loaded::parse [measure_names]]
+    }]
+}
+
+# Records of one corner, each input slew (all the case's, or those given)
+# and edge: arrivals in ps both ways,
 # the error, and per stage the delays both ways, OpenSTA's slews and load,
 # the transistor-level output slew and whether the stage lies inside its
 # tables
-proc ::lagchar::loaded::run {config name build} {
+proc ::lagchar::loaded::run {config name build {slews_ns ""}} {
     variable top
     variable stages
-    variable slews_ns
     variable edges
+    if {$slews_ns eq ""} {
+        set slews_ns $::lagchar::loaded::slews_ns
+    }
+    foreach slew $slews_ns {
+        if {$slew ni $::lagchar::loaded::slews_ns} {
+            ::lagchar::fail "loaded: input slew $slew ns is not one of the case's [join $::lagchar::loaded::slews_ns { and }] ns"
+        }
+    }
     set build [file normalize $build]
     lassign [::lagchar::characterise::prepare $config $name $build \
         [::lagchar::offgrid::recorded $build $name]] corner template
@@ -562,12 +581,7 @@ proc ::lagchar::loaded::run {config name build} {
     ::lagchar::write_atomic $netlist [verilog [cell_ports [dict get $corner signoff_netlist_dir]]]
 
     # Transistor level, every slew in one pool run
-    set jobs {}
-    foreach slew $slews_ns {
-        lappend jobs [dict create name "loaded/$name/$slew ns" deck [deck $corner $template [expr {$slew * 1e-9}]] \
-            parse [list ::lagchar::loaded::parse [measure_names]]]
-    }
-    set results [::lagchar::pool::run $jobs -build $build]
+    set results [::lagchar::pool::run [jobs $corner $template $slews_ns] -build $build]
 
     set units [::lagchar::derate::library_units $library]
     set groups {}

@@ -6,15 +6,32 @@ source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
 set loaded_build $::env(LAGCHAR_BUILD)
 set loaded_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
-# Every corner written to build/lib that builds the path's cells
-set loaded_records {}
+# Every corner written to build/lib that builds the path's cells, both
+# input slews at tt and the aged tt corner and the fast one elsewhere, to
+# keep CI within its hour (plan:budget:loaded_path_points in signoff/pending)
+set loaded_full {tt_025C_1v80 tt_025C_1v80_nbti10y}
+set loaded_corners {}
 dict for {loaded_corner settings} [dict get $loaded_config corners] {
-    if {[dict exists $settings left_out]
-            || [llength [lmap cell [::lagchar::loaded::cells] {expr {$cell in [dict get $settings cells] ? [continue] : $cell}}]]} {
-        continue
+    if {![dict exists $settings left_out]
+            && ![llength [lmap cell [::lagchar::loaded::cells] {expr {$cell in [dict get $settings cells] ? [continue] : $cell}}]]} {
+        dict set loaded_corners $loaded_corner [expr {$loaded_corner in $loaded_full ? $::lagchar::loaded::slews_ns : 0.05}]
     }
+}
+
+# The decks of every corner go to the pool at once, so that both workers
+# stay busy, and each corner's run below takes them from the cache
+set loaded_jobs {}
+dict for {loaded_corner slews} $loaded_corners {
+    lassign [::lagchar::characterise::prepare $loaded_config $loaded_corner $loaded_build \
+        [::lagchar::offgrid::recorded $loaded_build $loaded_corner]] corner template
+    lappend loaded_jobs {*}[::lagchar::loaded::jobs $corner $template $slews]
+}
+::lagchar::pool::run $loaded_jobs -build $loaded_build
+
+set loaded_records {}
+dict for {loaded_corner slews} $loaded_corners {
     test loaded-path-run-$loaded_corner "$loaded_corner: the path runs at transistor level and in OpenSTA" -body {
-        lappend loaded_records {*}[::lagchar::loaded::run $loaded_config $loaded_corner $loaded_build]
+        lappend loaded_records {*}[::lagchar::loaded::run $loaded_config $loaded_corner $loaded_build $slews]
         return ran
     } -result ran
 }
