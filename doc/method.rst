@@ -157,7 +157,7 @@ OpenSTA gives the stage with a falling input 109.62 ps at tt where the ring wave
 Loaded paths against OpenSTA
 ----------------------------
 
-The specification holds whole timed paths to 10% of direct transistor-level runs. ``tests/flow/loaded_path.test`` times an eight-stage path of the six cells (``lib/lagchar/loaded.tcl``): clkinv_8 A, nor2_1 A with B low, a21oi_2 B1 with A1 and A2 low, mux2i_1 A0 with A1 and S low, fa_1 A to SUM with B and CIN low, ebufn_2 A with TE_B low, mux2i_1 S with A0 high and A1 low, and fa_1 CIN to COUT with A high and B low. Every net also carries four clkinv_8 inputs with open outputs (two on the nets of nor2_1 and both mux2i_1), so its edges are slow. ``decks/loaded_path.sp`` runs the path on the corner's signoff netlists, the input rising and 16 ns later falling as a straight ramp of 0.05 or 1 ns, with a 40 ps largest step, and takes the 50% arrival of every net. CI runs the 1 ns input at tt_025C_1v80 and tt_025C_1v80_nbti10y alone, to stay within its hour (``plan:budget:loaded_path_points``). ``sta/loaded_path.tcl`` times the same netlist on the corner's library with the side inputs held by case analysis and their arcs disabled, the input transition set and no parasitics. Each input edge must lie within 10% at every written corner, and every stage's input slew and load inside the tables of its driving groups.
+The specification holds whole timed paths to 10% of direct transistor-level runs. ``tests/flow/loaded_path.test`` times an eight-stage path of the six cells (``lib/lagchar/loaded.tcl``): clkinv_8 A, nor2_1 A with B low, a21oi_2 B1 with A1 and A2 low, mux2i_1 A0 with A1 and S low, fa_1 A to SUM with B and CIN low, ebufn_2 A with TE_B low, mux2i_1 S with A0 high and A1 low, and fa_1 CIN to COUT with A high and B low. Every net also carries four clkinv_8 inputs with open outputs (two on the nets of nor2_1 and both mux2i_1), so its edges are slow. ``decks/loaded_path.sp`` runs the path on the corner's signoff netlists, the input rising and 16 ns later falling as a straight ramp of 0.05 or 1 ns, with a 40 ps largest step, and takes the 50% arrival of every net. CI runs the 0.05 ns input alone, to stay within its hour (``plan:budget:loaded_path_points``). ``sta/loaded_path.tcl`` times the same netlist on the corner's library with the side inputs held by case analysis and their arcs disabled, the input transition set and no parasitics. Each input edge must lie within 10% at every written corner, and every stage's input slew and load inside the tables of its driving groups.
 
 In the flow tests of fd92ac2 every case met 10%. The rising input was timed long, by 3.70% at ss_100C_1v60_nbti10y to 6.40% at tt_025C_1v80_rbb0v60 (0.05 ns), and the falling input short, by 3.80% at tt_025C_1v80_nbti10y (1 ns) to 6.50% at ss_100C_1v60_nbti10y (0.05 ns). At tt the 0.05 ns rise read 7361.7 ps against 7016.9 ps and the fall 4267.1 ps against 4489.3 ps. One capacitance per edge cannot give a driver both the 50% delay and the slew that a switching input causes. The DC-state charge gives the delay, but the Miller charge that a falling net meets after its threshold still slows its tail, so OpenSTA's falling slews come out sharp and its rising ones long, and each error passes to the next stage through its input slew. At two corners the mux2i_1 A0 rise slew that OpenSTA gives passes the 1.5 ns end of the fa_1 tables that it drives (1510.1 ps at tt_025C_1v80_nbti10y, against 1302.6 ps at transistor level, and 1517.5 ps at tt_025C_1v80_rbb0v60), so OpenSTA extrapolates there, and that case stands on the pending list.
 

@@ -715,14 +715,14 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
 
     lassign [jobs $template $corner $sizing] jobs plan
     set garbled_before [dict get $::lagchar::cache::counts garbled]
-    # The enable check's decks share the pool run, so that both workers
-    # stay busy to its end
+    # The enable check's decks lead the pool run, long ones first, so that
+    # the short capacitance decks still fill its tail
     set folder [expr {[dict exists $corner left_out] ? "left_out" : "lib"}]
     set enable_jobs {}
     if {$folder eq "lib"} {
         lassign [::lagchar::enable::jobs $template $corner $sizing $built] enable_jobs enable_plan
     }
-    set results [::lagchar::pool::run [concat $jobs $enable_jobs] -build $build]
+    set results [::lagchar::pool::run [concat $enable_jobs $jobs] -build $build]
     set failed_decks {}
     foreach job $jobs {
         if {[dict get $results [dict get $job name] status] ne "ok"} {

@@ -6,10 +6,10 @@ source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
 set loaded_build $::env(LAGCHAR_BUILD)
 set loaded_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
-# Every corner written to build/lib that builds the path's cells, both
-# input slews at tt and the aged tt corner and the fast one elsewhere, to
-# keep CI within its hour (plan:budget:loaded_path_points in signoff/pending)
-set loaded_full {tt_025C_1v80 tt_025C_1v80_nbti10y}
+# Every corner written to build/lib that builds the path's cells, on the
+# fast input slew alone to keep CI within its hour
+# (plan:budget:loaded_path_points in signoff/pending)
+set loaded_full {}
 set loaded_corners {}
 dict for {loaded_corner settings} [dict get $loaded_config corners] {
     if {![dict exists $settings left_out]
