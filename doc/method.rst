@@ -19,7 +19,7 @@ A bus shows two starts for an enable. A driver enabled soon after the bus turned
 
 Each enable table holds the mean of the two starts, each run as a deck of its own over the whole grid (``enable_starts`` in ``config/corners.tcl``). The turnaround follows the sequence of signoff's reference decks, which we read in ``build/signoff/lagchar/models/sky130_fd_sc_hd__ebufn_2/CORNER``: our deck (``decks/enable.sp``, ``::lagchar::deck::bus_sequence``) pulls Z to the opposite rail through 5 kOhm, ramped on and off over 30 ps, for 1.5 ns or for the settle window of the load where that is longer (four time constants of the corner's window resistance into the load, 10.4 ns at 128 fF at tt), and starts the TE_B ramp 40 ps plus half the ramp after the release. The long hold is the DC state, solved with Z held at the opposite rail by an initial condition that the transient then releases.
 
-The enable check (``lib/lagchar/enable.tcl``) runs both starts at the log midpoints of every enable table's grid in both axes and at its four corners, at every corner written to ``build/lib``, and judges the written table against each. The two starts differ by up to 87.44 ps in the rise slew at the aged ss corner (5 ns and 3.1 fF), 13.3% of the turnaround's value and 15.3% of the DC state's, so no one table can lie within 5% or 2 ps of both. The enable class therefore takes 10% or 4 ps, twice the brief's bound and the widest that the specification allows for a class of arcs. A group that misses is left out of the library and stands on the pending list with its figure.
+The enable check (``lib/lagchar/enable.tcl``) runs both starts at the log midpoints of every enable table's grid in both axes and at its four corners, at every corner written to ``build/lib``, and judges the written table against each. The two starts differ by up to 87.44 ps in the rise slew at the aged ss corner (5 ns and 3.1 fF), 13.3% of the turnaround's value and 15.3% of the DC state's, so no one table can lie within 5% or 2 ps of both. The enable class therefore takes 10% or 4 ps, twice the specification's bound and the widest that the specification allows for a class of arcs. A group that misses is left out of the library and stands on the pending list with its figure.
 
 In the run of dc7c352 no group was left out (``reports/enable_start.md``). The largest errors were in the aged ss rise slew at 5 ns and 3.1 fF, -6.63% against the turnaround and +7.65% against the DC state (0.66 and 0.76 of the bound), and at the tt corners at most 4.62% (cell_rise against the DC state at tt_025C_1v80, 0.988 ns and 3.61 fF). Signoff's reference starts from the turnaround, and at its draws on the libraries of that run the mean tables read within 3.64% of it (the aged ss rise slew, 336.3 against 349.0 ps at 1.775 ns and 6.6 fF).
 

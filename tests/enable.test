@@ -23,7 +23,7 @@ test enable-judge-2 {just inside and just past 4 ps on both sides of a short del
     lmap table {33.99 34.01 26.01 25.99} {dict get [::lagchar::enable::judge 30.0 $table] pass}
 } -result {1 0 1 0}
 
-test enable-judge-3 {the brief's own bound stays the off-grid check's} -body {
+test enable-judge-3 {the specification's own bound stays the off-grid check's} -body {
     list [dict get [::lagchar::offgrid::judge 100.0 105.01] pass] [dict get [::lagchar::offgrid::judge 30.0 32.01] pass] \
         [dict get [::lagchar::enable::judge 100.0 105.01] allowed_ps]
 } -result {0 0 10.0}

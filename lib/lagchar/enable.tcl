@@ -1,7 +1,7 @@
 # enable tables against direct runs from both bus starts
 
 # The two starts differ by up to 15% in the ebufn_2 rise slew (the aged ss
-# corner at 5 ns and 3.1 fF), so no one table lies within the brief's 5% or
+# corner at 5 ns and 3.1 fF), so no one table lies within the specification's 5% or
 # 2 ps of both. The enable class takes twice that bound, the widest that
 # the specification allows for a class of arcs.
 namespace eval ::lagchar::enable {
