@@ -369,16 +369,17 @@ proc ::lagchar::characterise::arc_jobs {template corner arc grid sizing name} {
 }
 
 # Tables of one arc in library units from its decks ({start job-name ...}),
-# the mean of the starts where there are several
-proc ::lagchar::characterise::arc_tables {results runs rows columns time_scale derate} {
+# the mean of the starts where there are several. A stage that reads the
+# runs gives its own prefix and name for them in its errors.
+proc ::lagchar::characterise::arc_tables {results runs rows columns time_scale derate {prefix characterise} {what run}} {
     set each {}
     foreach {start name} $runs {
         if {![dict exists $results $name]} {
-            ::lagchar::fail "characterise: no run $name"
+            ::lagchar::fail "$prefix: no $what $name"
         }
         set result [dict get $results $name]
         if {[dict get $result status] ne "ok"} {
-            ::lagchar::fail "characterise: run $name failed: [dict get $result reason]"
+            ::lagchar::fail "$prefix: $what $name failed: [dict get $result reason]"
         }
         lappend each [::lagchar::measure::delay_tables [dict get $result values] $rows $columns $time_scale $derate]
     }

@@ -221,19 +221,10 @@ proc ::lagchar::offgrid::jobs {template corner sizing cells} {
 # is made: the mean of the enable starts for an enable
 proc ::lagchar::offgrid::direct_tables {template arc_plan results} {
     set runs [expr {[dict exists $arc_plan runs] ? [dict get $arc_plan runs] : [list "" [dict get $arc_plan job]]}]
-    foreach {start job} $runs {
-        if {![dict exists $results $job]} {
-            ::lagchar::fail "offgrid: no direct run $job"
-        }
-        set result [dict get $results $job]
-        if {[dict get $result status] ne "ok"} {
-            ::lagchar::fail "offgrid: direct run $job failed: [dict get $result reason]"
-        }
-    }
     set middle [dict get $arc_plan middle]
     return [::lagchar::characterise::arc_tables $results $runs \
         [llength [dict get $middle index_1]] [llength [dict get $middle index_2]] \
-        [::lagchar::deck::time_scale $template] [dict get $template slew_derate_from_library]]
+        [::lagchar::deck::time_scale $template] [dict get $template slew_derate_from_library] offgrid "direct run"]
 }
 
 proc ::lagchar::offgrid::same_index {written planned} {
