@@ -17,7 +17,7 @@ venb1 enb1 0 pwl(0 @VDD@ @FIRST_RELEASE@ @VDD@ @FIRST_RELEASE_END@ 0)
 .control
 set noaskquit
 set numdgt=10
-tran @STEP@ @TSTOP@ 0 @STEP@
+@RUN@
 @MEASURES@
 .endc
 .end

@@ -249,7 +249,7 @@ The third review read the plan as the second review of the product changed it an
      - The budget ran past 55 minutes, and its last step left ``present`` rows where ``SIGNOFF PASS`` was required.
      - serious
      - The CI ratio check uses nor2_1 and clkinv_8, and ``constant_speed.toml`` may be open on pending rows alone.
-     - ``constant_speed.toml`` is run whole by ``make test`` and may be open on pending rows alone (step 7). ``bin/lagchar run`` judges the ratios of each corner's ``ratio_check`` list, nor2_1 and clkinv_8 (``config/corners.tcl``), and ``bin/lagchar derate`` those of every cell outside CI (``reports/derate.md``). The stage times are in the closing notes.
+     - ``constant_speed.toml`` is run whole by ``make test`` and may be open on pending rows alone (step 7). ``bin/lagchar run`` judges the ratios of each corner's ``ratio_check`` list, nor2_1 and clkinv_8 (``config/corners.tcl``), and ``bin/lagchar derate`` those of every cell outside CI (``reports/derate.md``). ``bin/lagchar run`` runs every deck that its stages foresee in one pool run ahead of them, with the supply bisections as tasks beside the other decks (``lib/lagchar/prefetch.tcl``, ``pool-task-*`` and ``pool-same-deck-*`` in ``tests/pool.test``, ``tests/flow/prefetch.test``), and ``make test`` runs the unit tests, signoff and the flow test files that read only finished results beside the stages they do not depend on (``tests/run.tcl``). The stage times are in the closing notes.
    * - C6
      - ``make test`` deleted the build folder before any lock inside it could be taken.
      - other

@@ -49,6 +49,8 @@ Convergence is checked on a fixed list of points against a reference with a 0.1 
 
 The cost of a corner is measured by ``make bench``, which writes ``reports/runtime.md``. In its run of commit feb9269 a cold corner took, on two workers, 252.0 s at tt (488 ngspice CPU seconds, model loading 2.3% of them), 389.3 s at ss with its added slews, 225.4 s at tt_025C_1v80_nbti10y and 372.4 s at ss_100C_1v60_nbti10y, against 910 s and 1677 s for tt and ss before the corner-cost repair on a busier machine. At f392f24, before the instrumented netlists, tt took 226.0 s and ss 294.4 s. Runs of the same decks differ by about a tenth on this machine, and tt stands on the pending list against its 200 s. In the run of 777626d, made while a CI run used two other cores, tt took 234.3 s (452 ngspice CPU seconds), and the warm rerun took 5.7 s against 10.4 s in the run of feb9269, because the extraction came from its cache (1.7 s against 6.3 s). Until that run, a rising input at ss never met the ramp condition of its stop: ngspice reads 1.600000e+00 a rounding step below 1.6, so every rising run went on to the end of its window and the corner took 2366.7 s. The condition now takes the rail within a millionth of the supply (``deck-stop-3`` in ``tests/deck.test`` runs ngspice on it).
 
+``bin/lagchar run`` takes its stages one after another: the corners, the off-grid checks of the aged corners, the ratio checks of the derate stage, the ring's comparisons and the degradation study. Until commit 82cc157 each stage ran its own pool run, which ended on its longest decks with one worker idle, and the supply bisections of the constant-speed corner and of the study ran one deck at a time. In CI of 22b1210 the cold build took 3055.9 s for 5402 ngspice CPU seconds, where two busy workers need 2701 s. A run now starts with a prefetch (``lib/lagchar/prefetch.tcl``). It plans the decks that the stages will ask for, from the same procedures that the stages call: every corner's decks and its enable check, the first pass of the off-grid check, the direct runs of the ratio check at every derated corner and at its base, and the ring's stage runs. It runs them in one pool run, which runs a deck asked for twice only once. The constant-speed corner, whose decks need its bisected supply, and the degradation study run as tasks of that pool run: each pool run inside them hands its decks to it, at the front of its queue, so that a bisection's next point starts as soon as its last one has ended, while the other worker runs the rest. The stages then find their decks in the cache and judge them as before. A deck that the prefetch did not foresee runs in its stage, and one that failed in the prefetch runs again in its stage and fails there with that stage's message. ``tests/flow/prefetch.test`` requires that the stages of make test's cold run ran no deck of their own. Ring decks that measure the period alone pause at every crossing of the last stage's half swing and stop at the rise that their last measure reads, instead of running on to the stop time that the slowest allowed ring needs. ``ring-flow-pauses`` in ``tests/flow/ring.test`` runs the fresh tt deck both ways and requires every crossing to the last printed digit. In CI of aeb41d4 the prefetch ran 510 decks, 5901.7 ngspice CPU seconds, in 3058.0 s, its workers busy 96% of it, and the stages after it ran none. The cold build took 3106.4 s against 3055.9 s in CI of 22b1210, because its decks took 5901.7 ngspice CPU seconds against 5402 there, though the study and the ring decks now cost less, so the machine ran the same decks slower that day. The rest of make test took 284 s against about 640 s before, with the unit tests and the other flow tests beside the stages they do not depend on.
+
 Pin capacitance is the load that each edge of a pin presents to its driver at the delay threshold. The pin is ramped from its DC state over 40 ns (``pincap_slew`` and ``pincap_steps`` in ``config/corners.tcl``), so slowly that the cell follows its DC state, with the other inputs at a state under which the output switches, and the run stops where the pin reaches the delay threshold. ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn until then over the voltage to the threshold, and ``capacitance`` is their mean, which in the DC state is the charge over the full swing. By the 50% point an input loads a rising edge more than a falling one, because its gate charge and the Miller charge of its switching output are not spread evenly over the swing. In the run of b67a40b clkinv_8 A reads 27.87 fF rising and 16.39 fF falling at tt, and nor2_1 A 2.85 and 2.06 fF. A faster edge finds less of the Miller charge before its threshold, so the DC state gives the load of the slow edges of heavily loaded nets and overstates the rising load behind a fast edge, as the ring's stages show. A linear 20 fF input reads 19.9995 fF through the whole deck (``pincap-linear-*`` in ``tests/flow/pincap.test``), and nor2_1 A and the ebufn_2 Z agree with a ramp four times slower within 0.13%. The Z capacitance is taken the same way with the driver off. Signoff holds ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` each to a factor of 1.35 of the charge over the full swing. The falling half of clkinv_8 A lies outside that at every tt corner (16.39 against 22.14 fF at tt_025C_1v80, down to 14.87 against 20.93 fF at 0.6 V of bias), as does ebufn_2 TE_B at 0.6 V of bias, and those items stand on the pending list as rows of the tool.
 
 The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where the midpoint sweep or signoff's between-point check needs them (Tables between grid points). At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``. A table with added points names a ``lu_table_template`` of its own size (``del_1_9_7`` for those B1 tables, with the kit's variables and the indices of the first table that names it). OpenSTA reads a table under a template of another size, but ``yosys-abc`` stops on an assertion there, so the library could not be used for synthesis.

@@ -74,7 +74,8 @@ lappend lines ""
 
 lappend lines "## Run"
 lappend lines ""
-lappend lines "| run | decks | cache hits | cache misses | garbled entries | wall s |"
+lappend lines "The decks of the cold run ran in its prefetch, before the corner's stage; the wall time is the stage's." ""
+lappend lines "| run | decks | cache hits | cache misses | garbled entries | stage wall s |"
 lappend lines "|---|---|---|---|---|---|"
 foreach {name summary} [list "first, clean build/" $cold "second, warm cache" $warm] {
     lappend lines [format "| %s | %d | %d | %d | %d | %.1f |" $name [dict get $summary decks] \

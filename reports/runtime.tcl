@@ -73,6 +73,12 @@ proc ::runtime::lagchar_run {config build corner} {
             stop "$path has no $key"
         }
     }
+    # The run's prefetch runs the corner's decks before its stage reads them
+    set prefetch [file join $build report prefetch.summary]
+    if {![file exists $prefetch] || [catch {dict get [::lagchar::read_text $prefetch] wall_seconds} prefetch_wall]} {
+        stop "bin/lagchar run -corner $corner left no prefetch summary with a wall time at $prefetch"
+    }
+    dict set summary wall_seconds [expr {[dict get $summary wall_seconds] + $prefetch_wall}]
     return [dict create wall $wall extraction $extraction summary $summary]
 }
 
@@ -247,8 +253,9 @@ proc ::runtime::main {arguments} {
     lappend lines "Written by \`reports/runtime.tcl\` from a run of commit $commit on $date, on a machine\
         with $cores cores and two ngspice workers. The run was \`$command\`." ""
     lappend lines "Each corner was characterised with \`bin/lagchar run\`, extraction included, from an empty\
-        build folder and cache, and the same command was then run again on the warm cache. The times come\
-        from one run on one machine, and no limit applies to them." ""
+        build folder and cache, and the same command was then run again on the warm cache. The\
+        characterisation wall is that of the run's prefetch, which runs the decks, and of the corner's stage\
+        together. The times come from one run on one machine, and no limit applies to them." ""
     set loaded [lsort -unique [lmap name $names {dict get $load $name cell}]]
     lappend lines "Model loading is the median CPU time of $load_runs ngspice runs, on the pool's command line,\
         of a deck that holds only the corner's models and the [join $loaded {, }] netlist and solves nothing." ""

@@ -309,4 +309,32 @@ test characterise-constant-speed-3 {the corner is held to the kit's nominal supp
     list [catch {::lagchar::characterise::template $corner}] [error_of {::lagchar::characterise::template $wrong}]
 } -result {0 {corner made_up_cs: kit tt_025C_1v80 voltage 1.8 differs from the corner's 1.7}}
 
+# Signoff netlists of an aged corner: none before its shifts are known
+proc characterise_netlists {name extra} {
+    set build [file join [::tcltest::temporaryDirectory] characterise_netlists_$name]
+    file delete -force $build
+    file mkdir [file join $build netlists]
+    set cell sky130_fd_sc_hd__nor2_1
+    file copy [file join $::cases_dir nor2_1_extracted.spice] [file join $build netlists $cell.spice]
+    set corner [dict merge [dict create name made_up cells [list $cell] \
+        netlist_dir [file join $build netlists instrumented] signoff_netlist_dir [file join $build netlists made_up]] $extra]
+    ::lagchar::characterise::netlists $corner $build
+    set found [list [file exists [file join $build netlists instrumented $cell.spice]] \
+        [file exists [file join $build netlists made_up $cell.spice]]]
+    file delete -force $build
+    return $found
+}
+
+test characterise-netlists-1 {a fresh corner writes its instrumented and its signoff netlist} -body {
+    characterise_netlists fresh {}
+} -result {1 1}
+
+test characterise-netlists-2 {an aged corner writes no signoff netlist before its shifts are known} -body {
+    characterise_netlists aged_before {stress config/stress.tcl}
+} -result {1 0}
+
+test characterise-netlists-3 {an aged corner writes its signoff netlist with its shifts} -body {
+    characterise_netlists aged_after {stress config/stress.tcl shifts {sky130_fd_sc_hd__nor2_1 {}}}
+} -result {1 1}
+
 cleanupTests

@@ -230,5 +230,132 @@ test pool-workers-1 {two worker folders with their own single thread spiceinit} 
     list $folders $inits [pool_worker_decks $build]
 } -result {{worker0 worker1} {1 1} {run/worker0/deck.sp run/worker1/deck.sp}}
 
+test pool-same-deck-1 {one deck asked for twice in one run runs once, and both jobs get its values} -body {
+    set build [pool_build same_deck_1]
+    set results [pool_run [list [pool_job first [pool_deck 1k]] [pool_job second [pool_deck 1k]]] $build]
+    set first [dict get $results first]
+    set second [dict get $results second]
+    list [dict get $first status] [dict get $first cached] [dict get $second status] [dict get $second cached] \
+        [dict get $second this_run] [expr {[dict get $second values] eq [dict get $first values]}] \
+        [llength [pool_worker_decks $build]] [lindex [pool_progress] end]
+} -match glob -result {ok 0 ok 1 1 1 1 {pool: done 1 cached 1 running 0 failed 0 total 2  second cached, run once for first}}
+
+test pool-same-deck-2 {a failed deck asked for twice fails both jobs with its reason} -body {
+    set build [pool_build same_deck_2]
+    set deck [pool_deck 1k 5]
+    set results [pool_run [list [pool_job first $deck [list pool_require t_delay]] \
+        [pool_job second $deck [list pool_require t_delay]]] $build]
+    list [dict get $results first status] [dict get $results second status] [dict get $results second reason] \
+        [lindex [pool_progress] end]
+} -match glob -result {failed failed {no value t_delay} {pool: done 0 cached 0 running 0 failed 2 total 2 *}}
+
+test pool-run-folder-1 {a process that names LAGCHAR_RUN runs its decks in worker folders of its own} -body {
+    set build [pool_build run_folder_1]
+    set ::env(LAGCHAR_RUN) beside
+    try {
+        pool_run [list [pool_job rc_1k [pool_deck 1k]]] $build
+    } finally {
+        unset ::env(LAGCHAR_RUN)
+    }
+    lsort [glob -nocomplain -tails -directory $build run/*/*/deck.sp run/*/deck.sp]
+} -result {run/beside/worker0/deck.sp}
+
+# Tasks: commands beside the jobs whose own pool runs go to this pool
+
+proc pool_run_tasks {jobs tasks build} {
+    set ::pool_stderr ""
+    chan push stderr pool_capture
+    try {
+        return [::lagchar::pool::run $jobs -build $build -tasks $tasks]
+    } finally {
+        chan pop stderr
+    }
+}
+
+# A chain of two runs, the second made from the first one's value, as a
+# bisection makes its next point
+proc pool_chain {build} {
+    set first [dict get [::lagchar::pool::run [list [pool_job chain_1 [pool_deck 1k]]] -build $build] chain_1]
+    set delay [dict get $first values t_delay]
+    set resistance [expr {$delay > 0 ? "3k" : "1k"}]
+    set second [dict get [::lagchar::pool::run [list [pool_job chain_2 [pool_deck $resistance]]] -build $build] chain_2]
+    lappend ::pool_chained [dict get $first status] [dict get $second status] \
+        [expr {[dict get $second values t_delay] > $delay}]
+}
+
+test pool-task-1 {a task's two runs, one after the other, go beside the jobs} -body {
+    set build [pool_build task_1]
+    set ::pool_chained {}
+    set results [pool_run_tasks $pool_passing [list [list pool_chain $build]] $build]
+    set names {}
+    foreach line [pool_progress] {
+        if {[regexp {  (\S+) (done|cached, run once for \S+)$} $line -> name what]} {
+            lappend names "$name $what"
+        }
+    }
+    # chain_1 is the deck of rc_1k, queued while rc_1k waits to run, so it
+    # runs once for both
+    list [lsort [dict keys $results]] $::pool_chained [lsort $names] [llength [pool_cache_files $build]] \
+        [lindex [pool_progress] end] [info commands {::lagchar::pool::task[0-9]*}]
+} -match glob -result {{rc_1k rc_2k} {ok ok 1} {{chain_1 cached, run once for rc_1k} {chain_2 done} {rc_1k done} {rc_2k done}} 3 {pool: done 3 cached 1 running 0 failed 0 total 4 *} {}}
+
+test pool-task-2 {a task whose batch is all in the cache goes on at once} -body {
+    set build [pool_build task_2]
+    pool_run [list [pool_job chain_1 [pool_deck 1k]] [pool_job chain_2 [pool_deck 3k]]] $build
+    set ::pool_chained {}
+    set results [pool_run_tasks {} [list [list pool_chain $build]] $build]
+    list $results $::pool_chained [lindex [pool_progress] end]
+} -match glob -result {{} {ok ok 1} {pool: done 0 cached 2 running 0 failed 0 total 2 *cached}}
+
+test pool-task-3 {an error in a task stops the pool with that error and leaves no task} -body {
+    set build [pool_build task_3]
+    proc pool_failing_task {build} {
+        ::lagchar::pool::run [list [pool_job before [pool_deck 1k]]] -build $build
+        ::lagchar::fail "task: stopped on purpose"
+    }
+    set status [catch {pool_run_tasks $pool_passing [list [list pool_failing_task $build]] $build} message]
+    list $status $message [info commands {::lagchar::pool::task[0-9]*}]
+} -result {1 {task: stopped on purpose} {}}
+
+test pool-task-4 {a task cannot start tasks of its own} -body {
+    set build [pool_build task_4]
+    proc pool_nesting_task {build} {
+        ::lagchar::pool::run {} -build $build -tasks [list [list pool_chain $build]]
+    }
+    set status [catch {pool_run_tasks {} [list [list pool_nesting_task $build]] $build} message]
+    list $status $message [info commands {::lagchar::pool::task[0-9]*}]
+} -result {1 {pool: a task cannot start tasks of its own} {}}
+
+test pool-task-5 {a task's failed deck comes back failed, and the task goes on} -body {
+    set build [pool_build task_5]
+    proc pool_failed_deck_task {build} {
+        set result [::lagchar::pool::run [list [pool_job never [pool_deck 1k 5] [list pool_require t_delay]]] \
+            -build $build]
+        set ::pool_task_saw [list [dict get $result never status] [dict get $result never reason]]
+    }
+    set ::pool_task_saw {}
+    pool_run_tasks {} [list [list pool_failed_deck_task $build]] $build
+    return $::pool_task_saw
+} -result {failed {no value t_delay}}
+
+# A deck that this process ran comes back from the cache with that run's
+# times; one that another process ran comes back without them
+test pool-this-run-1 {a cached deck of this process carries its CPU time, one of an earlier process none} -body {
+    set build [pool_build this_run_1]
+    set first [dict get [pool_run [list [pool_job rc_1k [pool_deck 1k]]] $build] rc_1k]
+    set second [dict get [pool_run [list [pool_job rc_1k [pool_deck 1k]]] $build] rc_1k]
+    set saved $::lagchar::pool::ran
+    set ::lagchar::pool::ran {}
+    try {
+        set third [dict get [pool_run [list [pool_job rc_1k [pool_deck 1k]]] $build] rc_1k]
+    } finally {
+        set ::lagchar::pool::ran [dict merge $saved $::lagchar::pool::ran]
+    }
+    list [dict get $first cached] [dict get $second cached] [dict get $second this_run] \
+        [expr {[dict get $second run_cpu_seconds] == [dict get $first cpu_seconds]}] \
+        [expr {[dict get $second run_wall_seconds] == [dict get $first wall_seconds]}] [dict get $second cpu_seconds] \
+        [dict get $third cached] [dict exists $third this_run]
+} -result {0 1 1 1 1 0 1 0}
+
 file delete -force $pool_scratch
 cleanupTests

@@ -87,15 +87,40 @@ proc built_libraries {build} {
     return $found
 }
 
+# A child started with sh -c on a script of steps, each a name and a
+# command, that prints a stage line with the time of each step to its log
+proc start_beside {steps log stage} {
+    set script {}
+    foreach {name command} $steps {
+        append script "started=\$(date +%s); echo '== stage $name (beside $stage)'; " \
+            "[join [lmap word $command {format '%s' $word}]] 2>&1; " \
+            "echo \"== stage $name (beside $stage): \$((\$(date +%s) - started)) s\"; "
+    }
+    return [open |[list sh -c $script > $log 2>@1] w]
+}
+
+# The child's output, once it has ended
+proc end_beside {channel log name} {
+    if {[catch {close $channel} message]} {
+        check $name 0 [lindex [split $message \n] end]
+    }
+    puts [string trimright [read_file $log] \n]
+}
+
 stage clean {
     file delete -force $build
     file mkdir $results
 }
 
-stage unit {
-    catch {exec tclsh tests/unit.tcl [file join $results unit.result] >@stdout 2>@stderr}
-    read_counts unit [file join $results unit.result]
-}
+# The unit tests, and the flow tests that keep a build folder of their own,
+# need nothing that the characterisation makes, so they run beside it in a
+# child of their own, one file after another
+set beside_flow {aged_profile.test run_control.test}
+set beside_log [file join $results beside.log]
+set beside [start_beside [list \
+    unit [list tclsh tests/unit.tcl [file join $results unit.result]] \
+    flow_beside [list tclsh tests/unit.tcl [file join $results flow_beside.result] "{[join $beside_flow ,]}" tests/flow]] \
+    $beside_log lib_cold]
 
 stage lib_cold {
     set built [run_command make_lib bin/lagchar run -build $build -ci yes]
@@ -108,12 +133,28 @@ stage lib_cold {
     }
 }
 
+end_beside $beside $beside_log beside_lib_cold
+read_counts unit [file join $results unit.result]
+read_counts flow_beside [file join $results flow_beside.result]
+
+# The flow tests that read only the cache, the netlists and the libraries
+# of the cold run run beside the warm run, which runs no deck and writes
+# the same files again, each one at once. They run in a run folder of their
+# own (LAGCHAR_RUN), as the flow tests after the warm run share the build.
+set warm_flow {body_effect.test convergence.test instrument.test loaded_path.test pincap.test ring.test
+    shift_method.test three_state.test}
+set warm_flow_log [file join $results flow_warm.log]
+set warm_flow_child [start_beside [list flow_warm [list env LAGCHAR_RUN=flow_warm tclsh tests/unit.tcl \
+    [file join $results flow_warm.result] "{[join $warm_flow ,]}" tests/flow]] $warm_flow_log lib_warm]
+
 stage lib_warm {
     run_command make_lib_warm bin/lagchar run -build $build -ci yes
     set misses 0
     foreach path [glob -nocomplain -directory [file join $build report] *.summary] {
-        if {[file tail $path] ne "extract.summary"} {
-            incr misses [dict get [read_file $path] cache_misses]
+        switch -- [file tail $path] {
+            extract.summary {}
+            prefetch.summary { incr misses [dict get [read_file $path] decks_run] }
+            default { incr misses [dict get [read_file $path] cache_misses] }
         }
     }
     check warm_cache_runs_no_ngspice [expr {$misses == 0}] "$misses decks ran"
@@ -131,27 +172,35 @@ stage lib_warm {
     check warm_cache_liberty_identical $same
 }
 
+# Signoff judges what the cold and warm runs wrote, which no flow test
+# writes again, so the three configurations run one after another beside
+# the rest of the flow tests, each into its own log
+set signoff_logs {lagchar.toml signoff.out constant_speed.toml signoff_constant_speed.out ring.toml signoff_ring.out}
+set signoff_steps {}
+foreach {config log} $signoff_logs {
+    lappend signoff_steps signoff_[file rootname $config] \
+        [list sh -c "signoff run signoff/$config > [file join $results $log] 2>&1; cat [file join $results $log]"]
+}
+set signoff_child [start_beside $signoff_steps [file join $results signoff_beside.log] flow_tests]
+
 stage flow_tests {
-    catch {exec tclsh tests/unit.tcl [file join $results flow.result] *.test tests/flow 2>@stderr \
-        | tee [file join $results flow.out] >@stdout}
+    catch {exec tclsh tests/unit.tcl [file join $results flow.result] *.test tests/flow \
+        [concat $beside_flow $warm_flow] 2>@stderr | tee [file join $results flow.out] >@stdout}
     read_counts flow [file join $results flow.result]
 }
+end_beside $warm_flow_child $warm_flow_log flow_beside_lib_warm
+read_counts flow_warm [file join $results flow_warm.result]
 
 # Each configuration must pass, or be open on rows of the pending list alone
-stage signoff {
-    foreach {config log} {lagchar.toml signoff.out constant_speed.toml signoff_constant_speed.out
-            ring.toml signoff_ring.out} {
-        set log [file join $results $log]
-        if {[catch {exec signoff run signoff/$config |& tee $log >@stdout} message]} {
-            puts "signoff: [lindex [split $message \n] end]"
-        }
-        set verdict ""
-        if {[file exists $log]} {
-            set lines [split [string trim [read_file $log]] \n]
-            set verdict [lindex $lines end]
-        }
-        check signoff_verdict_[file rootname $config] [regexp {^SIGNOFF (PASS|OPEN)} $verdict] $verdict
+end_beside $signoff_child [file join $results signoff_beside.log] signoff_beside_flow_tests
+foreach {config log} $signoff_logs {
+    set log [file join $results $log]
+    set verdict ""
+    if {[file exists $log]} {
+        set lines [split [string trim [read_file $log]] \n]
+        set verdict [lindex $lines end]
     }
+    check signoff_verdict_[file rootname $config] [regexp {^SIGNOFF (PASS|OPEN)} $verdict] $verdict
 }
 
 # Failing cases listed as misses in signoff/pending do not fail the run

@@ -12,7 +12,7 @@ proc study_stop {script} {
 test study-grid-1 {the full and reduced grids, and no other} -body {
     list [llength [lindex [::lagchar::study::grid full] 0]] [lindex [::lagchar::study::grid full] 1] \
         [::lagchar::study::grid reduced] [study_stop {::lagchar::study::grid half}]
-} -result {10 {0 0.2 0.4 0.6 0.8 1.0} {{1 1e3 1e6 1e8 3.15576e8} {0 0.4 0.6 1.0}} {study: grid "half" is neither full nor reduced}}
+} -result {10 {0 0.2 0.4 0.6 0.8 1.0} {{1e3 1e6 1e8 3.15576e8} {0 0.4 0.6 1.0}} {study: grid "half" is neither full nor reduced}}
 
 # A made-up fit: Vt0 0.7 V, gamma_b 0.4, phi_s 0.81 V, so at |Vsb| 0.19 V
 # the threshold is 0.7 + 0.4 * (sqrt(1.0) - sqrt(0.81)) = 0.74 V

@@ -1,10 +1,12 @@
 # Runs tcltest files in one process and writes a summary for tests/run.tcl:
-# one line per test that failed, then the counts.
+# one line per test that failed, then the counts. Arguments: the summary's
+# path, a pattern of files, their folder and a list of files to leave out.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set result_path [lindex $argv 0]
 set pattern [expr {[llength $argv] > 1 ? [lindex $argv 1] : "*.test"}]
 set directory [expr {[llength $argv] > 2 ? [file normalize [lindex $argv 2]] : $::tests_dir}]
+set left_out [expr {[llength $argv] > 3 ? [lindex $argv 3] : {}}]
 
 set failed_names {}
 proc ::tcltest::cleanupTestsHook {} {}
@@ -26,6 +28,7 @@ proc ::tcltest::test {name args} {
 
 configure -testdir $directory -file $pattern -singleproc 1 -verbose e
 set files [lsort [glob -nocomplain -directory $directory $pattern]]
+set files [lmap file $files {expr {[file tail $file] in $left_out ? [continue] : $file}}]
 if {![llength $files]} {
     puts "ERROR: no file matches $pattern in $directory"
     lappend failed_names no_test_file

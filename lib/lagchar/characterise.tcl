@@ -1,6 +1,10 @@
 # one corner from netlists to a Liberty file
 
-namespace eval ::lagchar::characterise {}
+namespace eval ::lagchar::characterise {
+    # Corner plans that the prefetch of this run made, each taken once by
+    # the corner's stage, by plan_key
+    variable prefetched {}
+}
 
 proc ::lagchar::characterise::load_config {path} {
     if {![file exists $path]} {
@@ -116,7 +120,13 @@ proc ::lagchar::characterise::check_conditions {corner template} {
 # Per-corner netlists are the extracted cells, instrumented with a gate
 # source per device and self-contained. The corner's shifts, where it has
 # any, are the parameter defaults, so a plain .include gives the aged cell.
+# An aged corner's signoff netlists wait for its shifts, so that none is
+# ever written without them while signoff may be reading it.
 proc ::lagchar::characterise::netlists {corner build} {
+    set targets [list netlist_dir]
+    if {![dict exists $corner stress] || [dict exists $corner shifts]} {
+        lappend targets signoff_netlist_dir
+    }
     foreach cell [dict get $corner cells] {
         set source [file join $build netlists $cell.spice]
         if {![file exists $source]} {
@@ -125,6 +135,9 @@ proc ::lagchar::characterise::netlists {corner build} {
         set plain [::lagchar::read_text $source]
         set shifts [expr {[dict exists $corner shifts $cell] ? [dict get $corner shifts $cell] : {}}]
         foreach {key values} [list netlist_dir {} signoff_netlist_dir $shifts] {
+            if {$key ni $targets} {
+                continue
+            }
             set directory [dict get $corner $key]
             ::lagchar::make_folder $directory
             set text [::lagchar::netlist::instrument $plain $cell $values]
@@ -688,14 +701,12 @@ proc ::lagchar::characterise::constant_speed_supply {corner build} {
     return $corner
 }
 
-# Whole corner. Returns a summary dict for the run report, and the corner's
-# settings and kit template under "settings" and "template". Points added and cells left out by the off-grid
-# check come in added, or else from its last record in the build folder.
-proc ::lagchar::characterise::corner {config name build {added ""}} {
-    set started [clock milliseconds]
-    if {$added eq ""} {
-        set added [::lagchar::offgrid::recorded $build $name]
-    }
+# What a corner builds: its settings and kit template with the points that
+# the off-grid check added, the cells that our own checks left out of it
+# (skipped), its decks and their plan, the enable check's decks and plan,
+# and the folder of its library. The enable check's decks lead the pool
+# run, long ones first, so that the short capacitance decks fill its tail.
+proc ::lagchar::characterise::corner_plan {config name build added} {
     lassign [prepare $config $name $build $added] corner template
     set sizing [dict get $config sizing]
 
@@ -715,14 +726,46 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
     dict set corner cells $built
 
     lassign [jobs $template $corner $sizing] jobs plan
-    set garbled_before [dict get $::lagchar::cache::counts garbled]
-    # The enable check's decks lead the pool run, long ones first, so that
-    # the short capacitance decks still fill its tail
     set folder [expr {[dict exists $corner left_out] ? "left_out" : "lib"}]
     set enable_jobs {}
+    set enable_plan {}
     if {$folder eq "lib"} {
         lassign [::lagchar::enable::jobs $template $corner $sizing $built] enable_jobs enable_plan
     }
+    return [dict create corner $corner template $template skipped $skipped jobs $jobs plan $plan \
+        enable_jobs $enable_jobs enable_plan $enable_plan folder $folder]
+}
+
+# What a corner's plan depends on besides the files it writes
+proc ::lagchar::characterise::plan_key {config name build added} {
+    return [list $name [file normalize $build] $added [dict get $config corners $name] [dict get $config sizing]]
+}
+
+# The plan of a corner that the prefetch of this run made, taken once, or
+# else a new one. The prefetch has written its netlists and records then.
+proc ::lagchar::characterise::prefetched_plan {config name build added} {
+    variable prefetched
+    set key [plan_key $config $name $build $added]
+    if {[dict exists $prefetched $key]} {
+        set planned [dict get $prefetched $key]
+        dict unset prefetched $key
+        return $planned
+    }
+    return [corner_plan $config $name $build $added]
+}
+
+# Whole corner. Returns a summary dict for the run report, and the corner's
+# settings and kit template under "settings" and "template". Points added and cells left out by the off-grid
+# check come in added, or else from its last record in the build folder.
+proc ::lagchar::characterise::corner {config name build {added ""}} {
+    set started [clock milliseconds]
+    if {$added eq ""} {
+        set added [::lagchar::offgrid::recorded $build $name]
+    }
+    set planned [prefetched_plan $config $name $build $added]
+    dict with planned {}
+    set sizing [dict get $config sizing]
+    set garbled_before [dict get $::lagchar::cache::counts garbled]
     set results [::lagchar::pool::run [concat $enable_jobs $jobs] -build $build]
     set failed_decks {}
     foreach job $jobs {
@@ -789,13 +832,16 @@ proc ::lagchar::characterise::corner {config name build {added ""}} {
         set name_here [dict get $job name]
         set cell [lindex [split $name_here /] 0]
         set result [dict get $results $name_here]
-        dict set cpu $cell [expr {([dict exists $cpu $cell] ? [dict get $cpu $cell] : 0) \
-            + [dict get $result cpu_seconds]}]
-        # A cached deck comes back from the pool without a wall time, as it ran no ngspice.
-        set wall [expr {[dict exists $result wall_seconds] ? [dict get $result wall_seconds] : 0}]
+        # A cached deck comes back from the pool without a CPU or wall time,
+        # as it ran no ngspice, unless the prefetch of this run ran it
+        set this_run [expr {[dict exists $result this_run] && [dict get $result this_run]}]
+        set deck_cpu [dict get $result [expr {$this_run ? "run_cpu_seconds" : "cpu_seconds"}]]
+        dict set cpu $cell [expr {([dict exists $cpu $cell] ? [dict get $cpu $cell] : 0) + $deck_cpu}]
+        set wall [expr {$this_run ? [dict get $result run_wall_seconds] \
+            : [dict exists $result wall_seconds] ? [dict get $result wall_seconds] : 0}]
         dict set deck_wall $cell [expr {([dict exists $deck_wall $cell] ? [dict get $deck_wall $cell] : 0) + $wall}]
         dict incr decks_per_cell $cell
-        incr cached [dict get $result cached]
+        incr cached [expr {[dict get $result cached] && !$this_run}]
     }
     set summary [dict create corner $name library $library \
         corner_left_out [expr {[dict exists $corner left_out] ? [dict get $corner left_out] : ""}] \

@@ -182,7 +182,7 @@ proc ::lagchar::make_folder {path} {
     }
 }
 
-foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid enable derate bias ring paths chain fit study loaded} {
+foreach stage {lock extract netlist template arcs deck cache pool measure liberty characterise mapping stress shift offgrid enable derate bias ring paths chain fit study loaded prefetch} {
     set path [file join $::lagchar::libdir $stage.tcl]
     if {[file exists $path]} {
         source $path

@@ -113,6 +113,30 @@ proc ::lagchar::ring::deck {corner supply rbb {step ""} {stage_measures 0}} {
         }
     }
 
+    # A deck of periods alone pauses at every crossing of the last stage's
+    # half swing after stage 1's release and stops at the rise that its last
+    # measure reads, so a fast ring does not run on to the stop time that
+    # the slowest allowed one needs. The pauses leave every time point as a
+    # run to the stop time makes it. A deck with stage measures runs whole.
+    set tran "tran [::lagchar::deck::number $step] [::lagchar::deck::number \
+        [expr {$first_release + $needed * [setting period_bound]}]] 0 [::lagchar::deck::number $step]"
+    set run $tran
+    if {!$stage_measures} {
+        set run [join [list \
+            "stop when time > [::lagchar::deck::number $first_release]" \
+            $tran \
+            "let crossings = 0" \
+            "while crossings < $needed" \
+            "  delete all" \
+            "  stop when v(y$stages) < $half" \
+            "  resume" \
+            "  delete all" \
+            "  stop when v(y$stages) > $half" \
+            "  resume" \
+            "  let crossings = crossings + 1" \
+            "end"] \n]
+    }
+
     set number ::lagchar::deck::number
     return [::lagchar::deck::render [::lagchar::deck::template_text ring.sp] [dict create \
         STAGES $stages \
@@ -131,7 +155,7 @@ proc ::lagchar::ring::deck {corner supply rbb {step ""} {stage_measures 0}} {
         FIRST_RELEASE_END [$number [expr {$first_release + $edge}]] \
         STAGE_LINES [join $lines \n] \
         STEP [$number $step] \
-        TSTOP [$number [expr {$first_release + $needed * [setting period_bound]}]] \
+        RUN $run \
         MEASURES [join $measures \n]]]
 }
 
@@ -284,12 +308,18 @@ proc ::lagchar::ring::parse_stages {output} {
     return $values
 }
 
-# Period, stage delays and stage slews of one ring at one point
-proc ::lagchar::ring::stage_run {corner build supply rbb} {
-    set step [setting max_step]
+# The deck of one ring with its stage measures
+proc ::lagchar::ring::stage_job {corner supply rbb} {
     set name [format "ring_stages/%s/%s V/rbb %s V" [dict get $corner name] \
         [::lagchar::deck::number $supply] [::lagchar::deck::number $rbb]]
-    set job [dict create name $name deck [deck $corner $supply $rbb $step 1] parse ::lagchar::ring::parse_stages]
+    return [dict create name $name deck [deck $corner $supply $rbb [setting max_step] 1] \
+        parse ::lagchar::ring::parse_stages]
+}
+
+# Period, stage delays and stage slews of one ring at one point
+proc ::lagchar::ring::stage_run {corner build supply rbb} {
+    set job [stage_job $corner $supply $rbb]
+    set name [dict get $job name]
     set result [dict get [::lagchar::pool::run [list $job] -build $build] $name]
     if {[dict get $result status] ne "ok"} {
         ::lagchar::fail "ring: $name failed: [dict get $result reason]"
@@ -303,7 +333,7 @@ proc ::lagchar::ring::stage_run {corner build supply rbb} {
     if {[dict size $stages] != [setting stages]} {
         ::lagchar::fail "ring: $name gave figures of [dict size $stages] stages"
     }
-    return [dict create supply $supply rbb $rbb step $step period [dict get $result values period] \
+    return [dict create supply $supply rbb $rbb step [setting max_step] period [dict get $result values period] \
         stages $stages cpu_seconds [dict get $result cpu_seconds]]
 }
 

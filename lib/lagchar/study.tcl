@@ -16,7 +16,7 @@ namespace eval ::lagchar::study {
         held_out 3.15576e8
         modes {constant_supply constant_speed}
         definitions {gate overdrive}
-        reduced {times {1 1e3 1e6 1e8 3.15576e8} biases {0 0.4 0.6 1.0}}
+        reduced {times {1e3 1e6 1e8 3.15576e8} biases {0 0.4 0.6 1.0}}
         period_precision 0.000076
     }
 }

@@ -35,6 +35,11 @@ foreach {ring_name ring_supply ring_rbb ring_step} [list \
     lappend ring_jobs [dict create name ring_check/$ring_name parse ::lagchar::ring::parse \
         deck [::lagchar::ring::deck $ring_corner $ring_supply $ring_rbb $ring_step]]
 }
+# The fresh deck run on to its stop time, without the pauses at each
+# crossing of the last stage
+set ring_paused [::lagchar::ring::deck $ring_corner $ring_vdd 0.0]
+set ring_whole [regsub {stop when time > \S+\n(tran [^\n]+)\n.*?\nend\n} $ring_paused "\\1\n"]
+lappend ring_jobs [dict create name ring_check/fresh_whole parse ::lagchar::ring::parse deck $ring_whole]
 set ring_results [::lagchar::pool::run $ring_jobs -build $ring_build]
 
 proc ring_checked {name} {
@@ -51,6 +56,15 @@ proc ring_cpu_text {result} {
     }
     return [format "%.2f CPU s" [dict get $result cpu_seconds]]
 }
+
+test ring-flow-pauses {the fresh deck that stops at its last crossing reads every crossing as the one run to its stop time} -body {
+    set paused [ring_checked fresh]
+    set whole [ring_checked fresh_whole]
+    puts [format "ring pauses: period %.6f ns paused (%s) and run whole (%s)" \
+        [expr {[dict get $paused values period] * 1e9}] [ring_cpu_text $paused] [ring_cpu_text $whole]]
+    list [expr {$ring_whole ne $ring_paused}] [regexp {\nresume\n|stop when} $ring_whole] \
+        [expr {[dict get $paused values] eq [dict get $whole values]}]
+} -result {1 0 1}
 
 test ring-flow-step {the fresh tt period at 2 ps lies within 0.025% of the one at 0.5 ps} -body {
     set coarse [ring_checked fresh]

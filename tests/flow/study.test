@@ -15,7 +15,7 @@ test study-grid {the reduced grid of the README, in both modes under both Vg def
     list [dict get $record grid] [dict get $record times] [dict get $record biases] \
         [lsort [dict keys [dict get $record series]]] \
         [lsort [dict keys [dict get $record series constant_speed]]]
-} -result {reduced {1 1e3 1e6 1e8 3.15576e8} {0 0.4 0.6 1.0} {constant_speed constant_supply} {gate overdrive}}
+} -result {reduced {1e3 1e6 1e8 3.15576e8} {0 0.4 0.6 1.0} {constant_speed constant_supply} {gate overdrive}}
 
 test study-rates {every rate is a number and grows with the stress time} -body {
     set record [study_record]
