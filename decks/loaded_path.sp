@@ -1,4 +1,4 @@
-* lagchar loaded path @CORNER@ @PROCESS@ @TEMP@C supply @VDD@ slew @SLEW@ step @STEP@
+* lagchar @CASE@ path @CORNER@ @PROCESS@ @TEMP@C supply @VDD@ slew @SLEW@ step @STEP@
 @MODELS@
 .temp @TEMP@
 @INCLUDES@

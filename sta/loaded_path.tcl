@@ -1,4 +1,4 @@
-# Arrivals and stages of the loaded path, run inside OpenSTA
+# Arrivals and stages of an eight-stage path, run inside OpenSTA
 
 set error_prefix loaded
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -122,6 +122,18 @@ foreach stage $stages {
     foreach pin $side_pins {
         set_disable_timing -from $pin -to $output_port [get_cells $name]
     }
+}
+
+# The held pins of the loads take case analysis alone. With every arc of
+# the disabled ebufn_2 on the bus disabled, OpenSTA gave the bus's loads a
+# slew of 0; its own arcs from constant pins give the bus a slew within
+# 0.1 ps of the driver's on the kit's tt library.
+foreach {name value} $held {
+    set port [get_ports $name]
+    if {[llength $port] != 1} {
+        stop "$top has no held port $name"
+    }
+    set_case_analysis $value $port
 }
 
 # Paths

@@ -190,7 +190,7 @@ test loaded-timing-4 {a net that crosses twice before the input falls, or not at
 # Structural Verilog
 
 set loaded_ports [::lagchar::loaded::cell_ports $loaded_cells]
-set loaded_verilog [split [::lagchar::loaded::verilog $loaded_ports] \n]
+set loaded_verilog [split [::lagchar::loaded::verilog loaded $loaded_ports] \n]
 
 test loaded-verilog-1 {a port for the input, the path end and every side pin} -body {
     list [lindex $loaded_verilog 1] [loaded_lines [join $loaded_verilog \n] {^  output }]
@@ -209,9 +209,50 @@ test loaded-verilog-3 {four clkinv_8 loads on the nets of clkinv_8, a21oi_2, fa_
 
 test loaded-verilog-4 {a cell whose ports differ from its roles fails on one line} -body {
     set ports [dict replace $loaded_ports sky130_fd_sc_hd__fa_1 {A B CIN VGND VNB VPB VPWR SUM}]
-    set message [loaded_stop {::lagchar::loaded::verilog $ports}]
+    set message [loaded_stop {::lagchar::loaded::verilog loaded $ports}]
     list $message [loaded_one_line $message]
 } -result {{loaded: stage5: sky130_fd_sc_hd__fa_1 has the ports A B CIN VGND VNB VPB VPWR SUM, not A B CIN COUT SUM VGND VNB VPB VPWR} 1}
+
+# The light case
+
+set loaded_light [split [::lagchar::loaded::verilog light $loaded_ports] \n]
+
+test loaded-light-1 {the light path's ports: the held pins of its loads beside the stages' side pins} -body {
+    lindex $loaded_light 1
+} -result {module light_path (net0, side2_B, side3_A1, side3_A2, side4_A1, side4_S, side5_B, side5_CIN, side6_TE_B, side7_A0, side7_A1, side8_A, side8_B, load1_1_A, load3_1_A, load3_1_B, load6_1_A, load6_1_TE_B, net8);}
+
+test loaded-light-2 {a nor2_1 B on the clkinv_8 net, an fa_1 CIN on the a21oi_2 net, a second ebufn_2 Z on the bus and a clkinv_8 at the end} -body {
+    loaded_lines [join $loaded_light \n] {^  sky130_fd_sc_hd__[a-z0-9_]+ load}
+} -result {{  sky130_fd_sc_hd__nor2_1 load1_1 (.A(load1_1_A), .B(net1), .Y(load1_1_Y));} {  sky130_fd_sc_hd__fa_1 load3_1 (.A(load3_1_A), .B(load3_1_B), .CIN(net3), .COUT(load3_1_COUT), .SUM(load3_1_SUM));} {  sky130_fd_sc_hd__ebufn_2 load6_1 (.A(load6_1_A), .TE_B(load6_1_TE_B), .Z(net6));} {  sky130_fd_sc_hd__clkinv_8 load8_1 (.A(net8), .Y(load8_1_Y));}}
+
+test loaded-light-3 {the held pins' levels of both cases} -body {
+    list [lmap {port value} [::lagchar::loaded::held_levels light $loaded_ports] {string cat $port = $value}] \
+        [::lagchar::loaded::held_levels loaded $loaded_ports]
+} -result {{load1_1_A=0 load3_1_A=0 load3_1_B=1 load6_1_A=1 load6_1_TE_B=1} {}}
+
+# A case is changed in the namespace and set back after each test
+proc loaded_with_case {case loads script} {
+    set saved $::lagchar::loaded::cases
+    dict set ::lagchar::loaded::cases $case $loads
+    set result [uplevel 1 [list loaded_stop $script]]
+    set ::lagchar::loaded::cases $saved
+    return $result
+}
+
+test loaded-light-5 {an unknown case, a load that is not {count cell pin side}, a held pin the cell lacks, a level that is not 0 or 1 and a short case fail} -body {
+    set light [dict get $::lagchar::loaded::cases light]
+    set messages [list [loaded_stop {::lagchar::loaded::verilog heavy $loaded_ports}] \
+        [loaded_with_case light [lreplace $light 1 1 {{0 sky130_fd_sc_hd__clkinv_8 A {}}}] \
+            {::lagchar::loaded::verilog light $loaded_ports}] \
+        [loaded_with_case light [lreplace $light 1 1 {{1 sky130_fd_sc_hd__clkinv_8 A}}] \
+            {::lagchar::loaded::verilog light $loaded_ports}] \
+        [loaded_with_case light [lreplace $light 1 1 {{1 sky130_fd_sc_hd__clkinv_8 A {B 0}}}] \
+            {::lagchar::loaded::verilog light $loaded_ports}] \
+        [loaded_with_case light [lreplace $light 0 0 {{1 sky130_fd_sc_hd__nor2_1 B {A x}}}] \
+            {::lagchar::loaded::verilog light $loaded_ports}] \
+        [loaded_with_case light [lrange $light 0 end-1] {::lagchar::loaded::verilog light $loaded_ports}]]
+    list {*}$messages [lsort -unique [lmap message $messages {loaded_one_line $message}]]
+} -result {{loaded: no path case "heavy", only loaded and light} {loaded: load "0 sky130_fd_sc_hd__clkinv_8 A {}" of stage 2 is not {count cell pin side}} {loaded: load "1 sky130_fd_sc_hd__clkinv_8 A" of stage 2 is not {count cell pin side}} {loaded: load2_1 holds B, which sky130_fd_sc_hd__clkinv_8 does not have} {loaded: load1_1 holds A at "x", not 0 or 1} {loaded: case light gives loads of 7 stages, not 8} 1}
 
 # Deck
 
@@ -220,7 +261,7 @@ set loaded_template [dict create slew_derate_from_library 1.0 thresholds [dict c
     slew_lower_threshold_pct_fall 20.0 slew_upper_threshold_pct_fall 80.0]]
 set loaded_corner [dict create name made_up process tt temp 25 vdd 1.8 vpb 1.8 vnb 0.0 \
     signoff_netlist_dir $loaded_cells ramp_factor [expr {1 / 0.6}]]
-set loaded_deck [::lagchar::loaded::deck $loaded_corner $loaded_template 0.05e-9]
+set loaded_deck [::lagchar::loaded::deck loaded $loaded_corner $loaded_template 0.05e-9]
 
 test loaded-deck-1 {title first, every cell netlist included, the corner's temperature and supplies} -body {
     set lines [split $loaded_deck \n]
@@ -257,15 +298,20 @@ test loaded-deck-6 {a missing netlist, a cell with other ports, a slew that is n
     }
     ::lagchar::write_atomic [file join $folder sky130_fd_sc_hd__ebufn_2.spice] \
         ".subckt sky130_fd_sc_hd__ebufn_2 A VGND VNB VPB VPWR Z\n.ends\n"
-    list [loaded_stop {::lagchar::loaded::deck [dict replace $loaded_corner signoff_netlist_dir [file join $loaded_scratch absent]] \
+    list [loaded_stop {::lagchar::loaded::deck loaded [dict replace $loaded_corner signoff_netlist_dir [file join $loaded_scratch absent]] \
             $loaded_template 0.05e-9}] \
-        [loaded_stop {::lagchar::loaded::deck [dict replace $loaded_corner signoff_netlist_dir $folder] $loaded_template 0.05e-9}] \
-        [loaded_stop {::lagchar::loaded::deck $loaded_corner $loaded_template 0.05ns}] \
-        [loaded_stop {::lagchar::loaded::deck $loaded_corner $loaded_template 10e-9}]
+        [loaded_stop {::lagchar::loaded::deck loaded [dict replace $loaded_corner signoff_netlist_dir $folder] $loaded_template 0.05e-9}] \
+        [loaded_stop {::lagchar::loaded::deck loaded $loaded_corner $loaded_template 0.05ns}] \
+        [loaded_stop {::lagchar::loaded::deck loaded $loaded_corner $loaded_template 10e-9}]
 } -result [list "deck: netlist [file join $loaded_scratch absent sky130_fd_sc_hd__a21oi_2.spice] is missing" \
     {loaded: stage6: sky130_fd_sc_hd__ebufn_2 has the ports A VGND VNB VPB VPWR Z, not A TE_B VGND VNB VPB VPWR Z} \
     {loaded: input slew "0.05ns" is not a positive number} \
     {loaded: the input ramp of 1.667e-08 s does not end within the gap of 1.6e-08 s}]
+
+test loaded-light-4 {the light deck holds the loads' pins and ties the second ebufn_2's Z to the bus} -body {
+    set deck [::lagchar::loaded::deck light $loaded_corner $loaded_template 0.05e-9]
+    list [lindex [split $deck \n] 0] {*}[loaded_lines $deck {^(vload|xload6)}]
+} -result {{* lagchar light path made_up tt 25C supply 1.800000e+00 slew 5.000000e-11 step 5.000000e-12} {vload1_1_A load1_1_A 0 0.000000e+00} {vload3_1_A load3_1_A 0 0.000000e+00} {vload3_1_B load3_1_B 0 1.800000e+00} {vload6_1_A load6_1_A 0 1.800000e+00} {vload6_1_TE_B load6_1_TE_B 0 1.800000e+00} {xload6_1 load6_1_A load6_1_TE_B VGND VNB VPB VPWR net6 sky130_fd_sc_hd__ebufn_2}}
 
 # OpenSTA record and log
 
@@ -305,11 +351,14 @@ test loaded-record-1 {a record with too few stages, a stage with a garbled load 
 
 if {[testConstraint kit]} {
     set loaded_kit_netlist [file join $loaded_scratch kit loaded_path.v]
-    ::lagchar::write_atomic $loaded_kit_netlist [::lagchar::loaded::verilog $loaded_ports]
+    ::lagchar::write_atomic $loaded_kit_netlist [::lagchar::loaded::verilog loaded $loaded_ports]
+    set loaded_kit_light [file join $loaded_scratch kit light_path.v]
+    ::lagchar::write_atomic $loaded_kit_light [::lagchar::loaded::verilog light $loaded_ports]
 }
 
 test loaded-sta-1 {OpenSTA times both edges through the eight stages, each load that of its own edge} -constraints kit -body {
-    set record [::lagchar::loaded::sta_run $loaded_kit_liberty $loaded_kit_netlist 0.05e-9 [file join $loaded_scratch kit sta]]
+    set record [::lagchar::loaded::sta_run loaded $loaded_ports $loaded_kit_liberty $loaded_kit_netlist 0.05e-9 \
+        [file join $loaded_scratch kit sta]]
     set rise [dict get $record paths rise]
     set fall [dict get $record paths fall]
     set sum 0.0
@@ -324,8 +373,25 @@ test loaded-sta-1 {OpenSTA times both edges through the eight stages, each load 
         [expr {abs($sum - [dict get $rise arrival]) < 1e-6}]
 } -result {frfrrrrr rfrfffff 77.639 88.791 50.0 1}
 
+# On the bus OpenSTA counts the Z pin of the driving ebufn_2 beside the
+# second one's and mux2i_1 S, 2 x 2.754 + 4.829 fF rising and
+# 2 x 2.754 + 4.476 fF falling. The clkinv_8 net falls on a rising input
+# and takes nor2_1 A and B at 2.279 + 2.206 fF, and 2.467 + 2.501 fF on a
+# falling one.
+test loaded-sta-2 {OpenSTA times the light path with each net's load of its own edge, the bus's both Z pins} -constraints kit -body {
+    set record [::lagchar::loaded::sta_run light $loaded_ports $loaded_kit_liberty $loaded_kit_light 0.05e-9 \
+        [file join $loaded_scratch kit light]]
+    set loads {}
+    foreach edge {rise fall} {
+        set stages [dict get $record paths $edge stages]
+        lappend loads [join [lmap stage $stages {string index [dict get $stage to_edge] 0}] ""] \
+            [format %.3f [dict get [lindex $stages 0] load]] [format %.3f [dict get [lindex $stages 5] load]]
+    }
+    set loads
+} -result {frfrrrrr 4.485 10.337 rfrfffff 4.968 9.984}
+
 test loaded-run-slews {a run on a slew that is not the case's stops before any deck} -body {
-    error_of {::lagchar::loaded::run {} tt_025C_1v80 /nonexistent {0.05 0.5}}
+    error_of {::lagchar::loaded::run loaded {} tt_025C_1v80 /nonexistent {0.05 0.5}}
 } -result {loaded: input slew 0.5 ns is not one of the case's 0.05 and 1 ns}
 
 cleanupTests

@@ -1,21 +1,47 @@
-# eight-stage loaded path at transistor level against OpenSTA
+# eight-stage paths at transistor level against OpenSTA
 
-# Each stage drives the next stage and fanout clkinv_8 inputs whose outputs
-# are left open. Spare outputs of a stage cell are left open too.
+# Both cases share the stages. Each stage drives the next one and the
+# loads of its case, whose other pins are held or left open, as are the
+# spare outputs of a stage cell.
 namespace eval ::lagchar::loaded {
     variable script [file join $::lagchar::root sta loaded_path.tcl]
-    variable top loaded_path
     variable stages {
-        {cell sky130_fd_sc_hd__clkinv_8 from A to Y side {} spare {} fanout 4}
-        {cell sky130_fd_sc_hd__nor2_1 from A to Y side {B 0} spare {} fanout 2}
-        {cell sky130_fd_sc_hd__a21oi_2 from B1 to Y side {A1 0 A2 0} spare {} fanout 4}
-        {cell sky130_fd_sc_hd__mux2i_1 from A0 to Y side {A1 0 S 0} spare {} fanout 2}
-        {cell sky130_fd_sc_hd__fa_1 from A to SUM side {B 0 CIN 0} spare {COUT} fanout 4}
-        {cell sky130_fd_sc_hd__ebufn_2 from A to Z side {TE_B 0} spare {} fanout 4}
-        {cell sky130_fd_sc_hd__mux2i_1 from S to Y side {A0 1 A1 0} spare {} fanout 2}
-        {cell sky130_fd_sc_hd__fa_1 from CIN to COUT side {A 1 B 0} spare {SUM} fanout 4}
+        {cell sky130_fd_sc_hd__clkinv_8 from A to Y side {} spare {}}
+        {cell sky130_fd_sc_hd__nor2_1 from A to Y side {B 0} spare {}}
+        {cell sky130_fd_sc_hd__a21oi_2 from B1 to Y side {A1 0 A2 0} spare {}}
+        {cell sky130_fd_sc_hd__mux2i_1 from A0 to Y side {A1 0 S 0} spare {}}
+        {cell sky130_fd_sc_hd__fa_1 from A to SUM side {B 0 CIN 0} spare {COUT}}
+        {cell sky130_fd_sc_hd__ebufn_2 from A to Z side {TE_B 0} spare {}}
+        {cell sky130_fd_sc_hd__mux2i_1 from S to Y side {A0 1 A1 0} spare {}}
+        {cell sky130_fd_sc_hd__fa_1 from CIN to COUT side {A 1 B 0} spare {SUM}}
     }
-    variable load {cell sky130_fd_sc_hd__clkinv_8 from A to Y}
+
+    # Loads of each stage's net as {count cell pin side}. The loaded case
+    # hangs clkinv_8 inputs on every net, so that its edges are slow. The
+    # light case gives most nets the next stage alone and puts a second,
+    # disabled ebufn_2 on the ebufn_2 net, as on a bus.
+    variable cases {
+        loaded {
+            {{4 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{2 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{4 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{2 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{4 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{4 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{2 sky130_fd_sc_hd__clkinv_8 A {}}}
+            {{4 sky130_fd_sc_hd__clkinv_8 A {}}}
+        }
+        light {
+            {{1 sky130_fd_sc_hd__nor2_1 B {A 0}}}
+            {}
+            {{1 sky130_fd_sc_hd__fa_1 CIN {A 0 B 1}}}
+            {}
+            {}
+            {{1 sky130_fd_sc_hd__ebufn_2 Z {A 1 TE_B 1}}}
+            {}
+            {{1 sky130_fd_sc_hd__clkinv_8 A {}}}
+        }
+    }
     variable power {VPWR VGND VPB VNB}
     variable edges {rise fall}
     variable slews_ns {0.05 1}
@@ -24,12 +50,14 @@ namespace eval ::lagchar::loaded {
     # The falling input starts gap after the rising one, and the run ends
     # gap after that; the slowest path, at the aged ss corner, settles
     # within 13 ns. A net within settled times the supply of its rail has
-    # settled. A 40 ps largest step gave the tt arrivals within 1.2 ps of a
-    # 20 ps one, and that within 0.2 ps of a 2 ps one.
+    # settled. On the loaded path a 40 ps largest step gave the tt arrivals
+    # within 1.2 ps of a 20 ps one, and that within 0.2 ps of a 2 ps one. The
+    # light path's faster edges take 5 ps, within 0.25 ps of 2 ps at tt,
+    # where 40 ps ran 13 ps long.
     variable settings {
         start 0.2e-9
         gap 16e-9
-        max_step 40e-12
+        max_step {loaded 40e-12 light 5e-12}
         settled 0.1
     }
 }
@@ -53,13 +81,34 @@ proc ::lagchar::loaded::side_port {index pin} {
     return side${index}_$pin
 }
 
-# Every cell of the path, the load cell included, once
+# Loads of a case, stage by stage
+proc ::lagchar::loaded::case_loads {case} {
+    variable cases
+    if {![dict exists $cases $case]} {
+        ::lagchar::fail "loaded: no path case \"$case\", only [join [dict keys $cases] " and "]"
+    }
+    return [dict get $cases $case]
+}
+
+proc ::lagchar::loaded::top {case} {
+    case_loads $case
+    return ${case}_path
+}
+
+# Every cell of the stages and of every case's loads, once
 proc ::lagchar::loaded::cells {} {
     variable stages
-    variable load
-    set cells [list [dict get $load cell]]
+    variable cases
+    set cells {}
     foreach stage $stages {
         lappend cells [dict get $stage cell]
+    }
+    foreach loads [dict values $cases] {
+        foreach stage_loads $loads {
+            foreach load $stage_loads {
+                lappend cells [lindex $load 1]
+            }
+        }
     }
     return [lsort -unique $cells]
 }
@@ -88,18 +137,46 @@ proc ::lagchar::loaded::connected {name cell ports nodes} {
     return [list $name $cell $nodes]
 }
 
-# Stage and load instances as {name cell {port node ...}}, stage by stage,
-# with the ports of each cell from cell_ports
-proc ::lagchar::loaded::instances {ports} {
+# Load instances of one stage's net as {name cell {port node ...} side},
+# named load<stage>_<count>. Held pins go to side ports and the other pins
+# to open nodes, all named after the instance and pin.
+proc ::lagchar::loaded::load_instances {index stage_loads ports} {
+    variable power
+    set result {}
+    set count 0
+    foreach load $stage_loads {
+        if {[llength $load] != 4 || ![string is integer -strict [lindex $load 0]] || [lindex $load 0] < 1} {
+            ::lagchar::fail "loaded: load \"$load\" of stage $index is not {count cell pin side}"
+        }
+        lassign $load number cell pin side
+        if {![dict exists $ports $cell]} {
+            ::lagchar::fail "loaded: no ports of $cell"
+        }
+        for {set copy 0} {$copy < $number} {incr copy} {
+            set name load${index}_[incr count]
+            set nodes [dict create $pin [net $index]]
+            foreach port [dict get $ports $cell] {
+                if {$port ni $power && $port ne $pin} {
+                    dict set nodes $port ${name}_$port
+                }
+            }
+            lappend result [list {*}[connected $name $cell [dict get $ports $cell] $nodes] $side]
+        }
+    }
+    return $result
+}
+
+# Stage and load instances of a case as {name cell {port node ...} side},
+# stage by stage, with the ports of each cell from cell_ports
+proc ::lagchar::loaded::instances {case ports} {
     variable stages
-    variable load
-    set load_cell [dict get $load cell]
-    if {![dict exists $ports $load_cell]} {
-        ::lagchar::fail "loaded: no ports of $load_cell"
+    set loads [case_loads $case]
+    if {[llength $loads] != [llength $stages]} {
+        ::lagchar::fail "loaded: case $case gives loads of [llength $loads] stages, not [llength $stages]"
     }
     set result {}
     set index 0
-    foreach stage $stages {
+    foreach stage $stages stage_loads $loads {
         incr index
         set cell [dict get $stage cell]
         if {![dict exists $ports $cell]} {
@@ -112,18 +189,13 @@ proc ::lagchar::loaded::instances {ports} {
         foreach pin [dict get $stage spare] {
             dict set nodes $pin spare${index}_$pin
         }
-        lappend result [connected stage$index $cell [dict get $ports $cell] $nodes]
-
-        for {set count 1} {$count <= [dict get $stage fanout]} {incr count} {
-            set name load${index}_$count
-            lappend result [connected $name $load_cell [dict get $ports $load_cell] \
-                [dict create [dict get $load from] [net $index] [dict get $load to] ${name}_[dict get $load to]]]
-        }
+        lappend result [list {*}[connected stage$index $cell [dict get $ports $cell] $nodes] [dict get $stage side]]
+        lappend result {*}[load_instances $index $stage_loads $ports]
     }
     return $result
 }
 
-# Side ports of the path as {port value ...}, stage by stage
+# Side ports of the stages as {port value ...}, stage by stage
 proc ::lagchar::loaded::side_levels {} {
     variable stages
     set result {}
@@ -140,15 +212,36 @@ proc ::lagchar::loaded::side_levels {} {
     return $result
 }
 
+# Ports of the held pins of a case's loads as {port value ...}
+proc ::lagchar::loaded::held_levels {case ports} {
+    set result {}
+    foreach instance [instances $case $ports] {
+        lassign $instance name cell nodes side
+        if {![string match load* $name]} {
+            continue
+        }
+        dict for {pin value} $side {
+            if {$value ni {0 1}} {
+                ::lagchar::fail "loaded: $name holds $pin at \"$value\", not 0 or 1"
+            }
+            if {![dict exists $nodes $pin]} {
+                ::lagchar::fail "loaded: $name holds $pin, which $cell does not have"
+            }
+            dict set result [dict get $nodes $pin] $value
+        }
+    }
+    return $result
+}
+
 # Structural Verilog
 
-proc ::lagchar::loaded::verilog {ports} {
-    variable top
+proc ::lagchar::loaded::verilog {case ports} {
     variable power
-    set instances [instances $ports]
+    set top [top $case]
+    set instances [instances $case $ports]
     set input [net 0]
     set output [net [stage_count]]
-    set sides [dict keys [side_levels]]
+    set sides [dict keys [dict merge [side_levels] [held_levels $case $ports]]]
 
     set wires {}
     foreach instance $instances {
@@ -158,7 +251,7 @@ proc ::lagchar::loaded::verilog {ports} {
             }
         }
     }
-    set lines [list "// loaded path of lagchar, timed by OpenSTA" \
+    set lines [list "// $case path of lagchar, timed by OpenSTA" \
         "module $top ([join [list $input {*}$sides $output] ", "]);"]
     foreach port [list $input {*}$sides] {
         lappend lines "  input $port;"
@@ -169,7 +262,7 @@ proc ::lagchar::loaded::verilog {ports} {
     }
     lappend lines ""
     foreach instance $instances {
-        lassign $instance name cell nodes
+        lassign $instance name cell nodes side
         set pins {}
         foreach port [dict get $ports $cell] {
             if {$port ni $power} {
@@ -189,7 +282,9 @@ proc ::lagchar::loaded::verilog {ports} {
 # measured at half the supply and at the slew thresholds of both edges, and
 # where it stands when the input falls and gap after that, two steps before
 # the run ends so that the last measure lies inside it.
-proc ::lagchar::loaded::deck {corner template slew} {
+proc ::lagchar::loaded::deck {case corner template slew} {
+    case_loads $case
+    set step [dict get [setting max_step] $case]
     if {![::lagchar::finite $slew] || $slew <= 0} {
         ::lagchar::fail "loaded: input slew \"$slew\" is not a positive number"
     }
@@ -199,12 +294,12 @@ proc ::lagchar::loaded::deck {corner template slew} {
     set ports [cell_ports $directory]
 
     set includes [lmap cell [cells] {format ".include \"%s\"" [file join $directory $cell.spice]}]
-    set sides [lmap {port value} [side_levels] {
+    set sides [lmap {port value} [dict merge [side_levels] [held_levels $case $ports]] {
         format "v%s %s 0 %s" $port $port [$number [expr {$value ? $vdd : 0.0}]]
     }]
     set lines {}
-    foreach instance [instances $ports] {
-        lassign $instance name cell nodes
+    foreach instance [instances $case $ports] {
+        lassign $instance name cell nodes side
         set words [list x$name]
         foreach port [dict get $ports $cell] {
             lappend words [dict get $nodes $port]
@@ -240,6 +335,7 @@ proc ::lagchar::loaded::deck {corner template slew} {
     }
 
     return [::lagchar::deck::render [::lagchar::deck::template_text loaded_path.sp] [dict create \
+        CASE $case \
         CORNER [dict get $corner name] \
         PROCESS [dict get $corner process] \
         TEMP [dict get $corner temp] \
@@ -256,8 +352,8 @@ proc ::lagchar::loaded::deck {corner template slew} {
         FALL_END [$number [expr {$fall_start + $ramp}]] \
         SIDE_SOURCES [join $sides \n] \
         INSTANCES [join $lines \n] \
-        STEP [$number [setting max_step]] \
-        TSTOP [$number [expr {$tstop + 2 * [setting max_step]}]] \
+        STEP [$number $step] \
+        TSTOP [$number [expr {$tstop + 2 * $step}]] \
         MEASURES [join $measures \n]]]
 }
 
@@ -413,12 +509,12 @@ proc ::lagchar::loaded::read_result {path label} {
     return $record
 }
 
-# OpenSTA arrivals of both input edges on a library at one input slew (s),
-# times in ps and loads in fF
-proc ::lagchar::loaded::sta_run {library netlist slew folder} {
+# OpenSTA arrivals of both input edges of a case on a library at one input
+# slew (s), times in ps and loads in fF
+proc ::lagchar::loaded::sta_run {case ports library netlist slew folder} {
     variable script
-    variable top
     variable stages
+    set top [top $case]
     foreach {path what} [list $library library $netlist netlist $script "OpenSTA script"] {
         if {![file isfile $path] || ![file readable $path]} {
             ::lagchar::fail "loaded: cannot read $what $path"
@@ -437,9 +533,9 @@ proc ::lagchar::loaded::sta_run {library netlist slew folder} {
     }
     set label "$top on [file tail $library] at [format %g [expr {$slew * 1e9}]] ns"
     set run [::lagchar::paths::run_sta loaded $sta [file normalize $script] LAGCHAR_LOADED_SETTINGS $folder \
-        "loaded path settings" [dict create library [file normalize $library] netlist [file normalize $netlist] \
+        "$case path settings" [dict create library [file normalize $library] netlist [file normalize $netlist] \
             top $top input [net 0] output [net [stage_count]] slew_ps [expr {$slew * 1e12}] \
-            sides [side_levels] stages $points] \
+            sides [side_levels] held [held_levels $case $ports] stages $points] \
         $label ::lagchar::loaded::check_log]
     set record [read_result [dict get $run record] $label]
     dict set record log [dict get $run log]
@@ -542,24 +638,23 @@ proc ::lagchar::loaded::stage_tables {groups stage from_edge to_edge} {
 
 # Runs
 
-# Transistor-level decks of one corner, one per input slew (ns)
-proc ::lagchar::loaded::jobs {corner template slews_ns} {
+# Transistor-level decks of a case at one corner, one per input slew (ns)
+proc ::lagchar::loaded::jobs {case corner template slews_ns} {
     set name [dict get $corner name]
     return [lmap slew $slews_ns {
-        dict create name "loaded/$name/$slew ns" deck [deck $corner $template [expr {$slew * 1e-9}]] \
+        dict create name "$case/$name/$slew ns" deck [deck $case $corner $template [expr {$slew * 1e-9}]] \
             parse [list ::lagchar::loaded::parse [measure_names]]
     }]
 }
 
-# Records of one corner, each input slew (all the case's, or those given)
-# and edge: arrivals in ps both ways,
-# the error, and per stage the delays both ways, OpenSTA's slews and load,
-# the transistor-level output slew and whether the stage lies inside its
-# tables
-proc ::lagchar::loaded::run {config name build {slews_ns ""}} {
-    variable top
+# Records of a case at one corner, each input slew (all of them, or those
+# given) and edge: arrivals in ps both ways, the error, and per stage the
+# delays both ways, OpenSTA's slews and load, the transistor-level output
+# slew and whether the stage lies inside its tables
+proc ::lagchar::loaded::run {case config name build {slews_ns ""}} {
     variable stages
     variable edges
+    set top [top $case]
     if {$slews_ns eq ""} {
         set slews_ns $::lagchar::loaded::slews_ns
     }
@@ -575,13 +670,14 @@ proc ::lagchar::loaded::run {config name build {slews_ns ""}} {
     if {![file isfile $library]} {
         ::lagchar::fail "loaded: corner $name needs the library $library"
     }
-    set folder [file join $build loaded $name]
+    set folder [file join $build $case $name]
     ::lagchar::make_folder $folder
     set netlist [file join $folder $top.v]
-    ::lagchar::write_atomic $netlist [verilog [cell_ports [dict get $corner signoff_netlist_dir]]]
+    set ports [cell_ports [dict get $corner signoff_netlist_dir]]
+    ::lagchar::write_atomic $netlist [verilog $case $ports]
 
     # Transistor level, every slew in one pool run
-    set results [::lagchar::pool::run [jobs $corner $template $slews_ns] -build $build]
+    set results [::lagchar::pool::run [jobs $case $corner $template $slews_ns] -build $build]
 
     set units [::lagchar::derate::library_units $library]
     set groups {}
@@ -593,12 +689,12 @@ proc ::lagchar::loaded::run {config name build {slews_ns ""}} {
 
     set records {}
     foreach slew $slews_ns {
-        set result [dict get $results "loaded/$name/$slew ns"]
+        set result [dict get $results "$case/$name/$slew ns"]
         if {[dict get $result status] ne "ok"} {
-            ::lagchar::fail "loaded: loaded/$name/$slew ns failed: [dict get $result reason]"
+            ::lagchar::fail "loaded: $case/$name/$slew ns failed: [dict get $result reason]"
         }
         set spice [spice_timing [dict get $result values] $fall_start [dict get $corner vdd] $derate]
-        set timed [sta_run $library $netlist [expr {$slew * 1e-9}] [file join $folder slew_${slew}_ns]]
+        set timed [sta_run $case $ports $library $netlist [expr {$slew * 1e-9}] [file join $folder slew_${slew}_ns]]
 
         foreach edge $edges {
             set path [dict get $timed paths $edge]
@@ -610,7 +706,7 @@ proc ::lagchar::loaded::run {config name build {slews_ns ""}} {
                 incr index
                 set output [dict get $nets $index]
                 if {[dict get $output edge] ne [dict get $sta_stage to_edge]} {
-                    ::lagchar::fail "loaded: $name $slew ns $edge: stage $index output makes a [dict get $output edge]\
+                    ::lagchar::fail "loaded: $case $name $slew ns $edge: stage $index output makes a [dict get $output edge]\
                         at transistor level and a [dict get $sta_stage to_edge] in OpenSTA"
                 }
                 set tables [stage_tables [dict get $groups [dict get $stage cell]] $stage \
@@ -629,7 +725,7 @@ proc ::lagchar::loaded::run {config name build {slews_ns ""}} {
                     slew_inside [dict get $verdict slew_inside] load_inside [dict get $verdict load_inside] \
                     inside [dict get $verdict inside]]
             }
-            lappend records [dict create corner $name slew_ns $slew edge $edge \
+            lappend records [dict create case $case corner $name slew_ns $slew edge $edge \
                 spice_ps [dict get $judged spice] sta_ps [dict get $judged sta] \
                 error_pct [dict get $judged error_pct] pass [dict get $judged pass] \
                 cached [dict get $result cached] stages $stage_records]

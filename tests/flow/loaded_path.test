@@ -1,45 +1,53 @@
 source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
-# The loaded eight-stage path at transistor level against OpenSTA on the
-# corner's library, each input edge at each slew held to 10%, and every
-# stage inside its tables
+# The loaded and the light eight-stage paths at transistor level against
+# OpenSTA on the corner's library, each input edge at each slew held to
+# 10%, and every stage inside its tables
 
 set loaded_build $::env(LAGCHAR_BUILD)
 set loaded_config [::lagchar::characterise::load_config [file join $::project_root config corners.tcl]]
-# Every corner written to build/lib that builds the path's cells, on the
-# fast input slew alone to keep CI within its hour
-# (plan:budget:loaded_path_points in signoff/pending)
-set loaded_full {}
+# Every corner written to build/lib that builds the path's cells. The
+# loaded path runs its fast input slew alone to keep CI within its hour
+# (plan:budget:loaded_path_points in signoff/pending).
+set loaded_slews [dict create loaded 0.05 light $::lagchar::loaded::slews_ns]
 set loaded_corners {}
 dict for {loaded_corner settings} [dict get $loaded_config corners] {
     if {![dict exists $settings left_out]
             && ![llength [lmap cell [::lagchar::loaded::cells] {expr {$cell in [dict get $settings cells] ? [continue] : $cell}}]]} {
-        dict set loaded_corners $loaded_corner [expr {$loaded_corner in $loaded_full ? $::lagchar::loaded::slews_ns : 0.05}]
+        lappend loaded_corners $loaded_corner
     }
 }
 
-# The decks of every corner go to the pool at once, so that both workers
-# stay busy, and each corner's run below takes them from the cache
+# The decks of every corner and case go to the pool at once, so that both
+# workers stay busy, and each run below takes them from the cache
 set loaded_jobs {}
-dict for {loaded_corner slews} $loaded_corners {
+foreach loaded_corner $loaded_corners {
     lassign [::lagchar::characterise::prepare $loaded_config $loaded_corner $loaded_build \
         [::lagchar::offgrid::recorded $loaded_build $loaded_corner]] corner template
-    lappend loaded_jobs {*}[::lagchar::loaded::jobs $corner $template $slews]
+    dict for {loaded_case slews} $loaded_slews {
+        lappend loaded_jobs {*}[::lagchar::loaded::jobs $loaded_case $corner $template $slews]
+    }
 }
 ::lagchar::pool::run $loaded_jobs -build $loaded_build
 
 set loaded_records {}
-dict for {loaded_corner slews} $loaded_corners {
-    test loaded-path-run-$loaded_corner "$loaded_corner: the path runs at transistor level and in OpenSTA" -body {
-        lappend loaded_records {*}[::lagchar::loaded::run $loaded_config $loaded_corner $loaded_build $slews]
-        return ran
-    } -result ran
+dict for {loaded_case slews} $loaded_slews {
+    foreach loaded_corner $loaded_corners {
+        test $loaded_case-path-run-$loaded_corner "$loaded_corner: the $loaded_case path runs at transistor level and in OpenSTA" -body {
+            lappend loaded_records {*}[::lagchar::loaded::run $loaded_case $loaded_config $loaded_corner $loaded_build $slews]
+            return ran
+        } -result ran
+    }
 }
 
-test loaded-path-corners {the path is timed at every written corner with the six cells} -body {
-    lsort -unique [lmap record $loaded_records {dict get $record corner}]
-} -result [lsort {tt_025C_1v80 tt_025C_1v80_nbti10y ss_100C_1v60_nbti10y tt_025C_1v80_rbb0v30 tt_025C_1v80_rbb0v60
-    tt_025C_rbb0v60_cs}]
+test loaded-path-corners {both paths are timed at every written corner with the six cells} -body {
+    lmap loaded_case [dict keys $loaded_slews] {
+        lsort -unique [lmap record $loaded_records {
+            expr {[dict get $record case] eq $loaded_case ? [dict get $record corner] : [continue]}
+        }]
+    }
+} -result [lrepeat 2 [lsort {tt_025C_1v80 tt_025C_1v80_nbti10y ss_100C_1v60_nbti10y tt_025C_1v80_rbb0v30
+    tt_025C_1v80_rbb0v60 tt_025C_rbb0v60_cs}]]
 
 proc loaded_case {record} {
     format "%s %s ns %s" [dict get $record corner] [dict get $record slew_ns] [dict get $record edge]
@@ -57,10 +65,10 @@ proc loaded_stage_line {stage} {
 }
 
 foreach record $loaded_records {
-    test "loaded-path-[string map {" " -} [loaded_case $record]]" \
-            "[loaded_case $record]: OpenSTA's arrival within 10% of the transistor-level one" -body {
-        puts [format "loaded path %s: transistor level %.1f ps, OpenSTA %.1f ps (%+.2f%%)" [loaded_case $record] \
-            [dict get $record spice_ps] [dict get $record sta_ps] [dict get $record error_pct]]
+    test "[dict get $record case]-path-[string map {" " -} [loaded_case $record]]" \
+            "[dict get $record case] path [loaded_case $record]: OpenSTA's arrival within 10% of the transistor-level one" -body {
+        puts [format "%s path %s: transistor level %.1f ps, OpenSTA %.1f ps (%+.2f%%)" [dict get $record case] \
+            [loaded_case $record] [dict get $record spice_ps] [dict get $record sta_ps] [dict get $record error_pct]]
         foreach stage [dict get $record stages] {
             puts [loaded_stage_line $stage]
         }
@@ -68,29 +76,34 @@ foreach record $loaded_records {
     } -result 1
 }
 
-test loaded-path-tables {every stage's input slew and load lie inside the tables of its driving groups} -body {
-    set outside {}
-    set slowest {}
-    set largest {}
-    foreach record $loaded_records {
-        foreach stage [dict get $record stages] {
-            set where "[loaded_case $record] stage [dict get $stage index]"
-            if {$slowest eq "" || [dict get $stage input_slew] > [lindex $slowest 0]} {
-                set slowest [list [dict get $stage input_slew] [dict get $stage slew_limit_ps] $where]
+foreach loaded_case [dict keys $loaded_slews] {
+    test $loaded_case-path-tables "every stage's input slew and load on the $loaded_case path lie inside the tables of its driving groups" -body {
+        set outside {}
+        set slowest {}
+        set largest {}
+        foreach record $loaded_records {
+            if {[dict get $record case] ne $loaded_case} {
+                continue
             }
-            if {$largest eq "" || [dict get $stage load] > [lindex $largest 0]} {
-                set largest [list [dict get $stage load] [dict get $stage load_limit_ff] $where]
-            }
-            if {![dict get $stage inside]} {
-                lappend outside [format "%s: input slew %.1f ps against %.1f ps, load %.2f fF against %.2f fF" $where \
-                    [dict get $stage input_slew] [dict get $stage slew_limit_ps] [dict get $stage load] \
-                    [dict get $stage load_limit_ff]]
+            foreach stage [dict get $record stages] {
+                set where "[loaded_case $record] stage [dict get $stage index]"
+                if {$slowest eq "" || [dict get $stage input_slew] > [lindex $slowest 0]} {
+                    set slowest [list [dict get $stage input_slew] [dict get $stage slew_limit_ps] $where]
+                }
+                if {$largest eq "" || [dict get $stage load] > [lindex $largest 0]} {
+                    set largest [list [dict get $stage load] [dict get $stage load_limit_ff] $where]
+                }
+                if {![dict get $stage inside]} {
+                    lappend outside [format "%s: input slew %.1f ps against %.1f ps, load %.2f fF against %.2f fF" $where \
+                        [dict get $stage input_slew] [dict get $stage slew_limit_ps] [dict get $stage load] \
+                        [dict get $stage load_limit_ff]]
+                }
             }
         }
-    }
-    puts [format "loaded path tables: slowest input slew %.1f ps (tables to %.1f ps) at %s, largest load %.2f fF\
-        (tables to %.2f fF) at %s" {*}$slowest {*}$largest]
-    set outside
-} -result {}
+        puts [format "%s path tables: slowest input slew %.1f ps (tables to %.1f ps) at %s, largest load %.2f fF\
+            (tables to %.2f fF) at %s" $loaded_case {*}$slowest {*}$largest]
+        set outside
+    } -result {}
+}
 
 cleanupTests
