@@ -96,8 +96,8 @@ library ("lagchar_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.0019951;
-            rise_capacitance : 0.0023600;
-            fall_capacitance : 0.0016302;
+            rise_capacitance : 0.0021776;
+            fall_capacitance : 0.0018126;
             max_transition : 1.5;
         }
         pin ("TE_B") {
@@ -105,8 +105,8 @@ library ("lagchar_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.0041863;
-            rise_capacitance : 0.0051473;
-            fall_capacitance : 0.0032253;
+            rise_capacitance : 0.0046668;
+            fall_capacitance : 0.0037058;
             max_transition : 1.5;
         }
         pin ("Z") {
@@ -114,8 +114,8 @@ library ("lagchar_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.0046823;
-            rise_capacitance : 0.0058613;
-            fall_capacitance : 0.0035033;
+            rise_capacitance : 0.0052718;
+            fall_capacitance : 0.0040928;
             function : "(A)";
             three_state : "(TE_B)";
             max_capacitance : 0.128191;
@@ -278,8 +278,8 @@ library ("lagchar_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.0024549;
-            rise_capacitance : 0.0028466;
-            fall_capacitance : 0.0020631;
+            rise_capacitance : 0.0026508;
+            fall_capacitance : 0.0022590;
             max_transition : 1.5;
         }
         pin ("B") {
@@ -287,8 +287,8 @@ library ("lagchar_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.0025001;
-            rise_capacitance : 0.0029933;
-            fall_capacitance : 0.0020069;
+            rise_capacitance : 0.0027467;
+            fall_capacitance : 0.0022535;
             max_transition : 1.5;
         }
         pin ("Y") {

@@ -95,7 +95,7 @@ chain: simulated period "x" is not a positive number}
 
 test chain-limit-1 {a limit of one iteration stops the sample, naming the count and the last change} -body {
     set message [chain_stop {::lagchar::chain::run $chain_sample [chain_folder] -iterations 1}]
-    list [chain_one_line $message] [regexp {^chain: chain on tt_025C_1v80\.lib: OpenSTA stopped on "Error: ring\.tcl, \d+ chain: iteration limit 1 reached with the input slews still moving by 90\.7100 ps", see /\S+/sta\.log$} $message]
+    list [chain_one_line $message] [regexp {^chain: chain on tt_025C_1v80\.lib: OpenSTA stopped on "Error: ring\.tcl, \d+ chain: iteration limit 1 reached with the input slews still moving by 86\.6340 ps", see /\S+/sta\.log$} $message]
 } -result {1 1}
 
 test chain-limit-2 {slews that swap every iteration stop at the default count} -body {

@@ -114,15 +114,27 @@ test measure-tables-2 {derate of one leaves the slew as measured} -body {
 
 # Pin capacitance
 
-test measure-pincap-1 {charge to the threshold over the voltage to it, in pF} -body {
-    # 4.5 fC to 0.9 V is 5 fF; 2.2 fC over the 1.26 V from the top to a 30% threshold is 1.746 fF
-    set result [::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall 4.5e-15} {A} \
+test measure-pincap-1 {each edge the mean of its charge per volt to the threshold and over the swing, in pF} -body {
+    # 4.5 fC to 0.9 V is 5 fF and 2.7 fC down to it 3 fF; 7.2 fC over
+    # 1.8 V is 4 fF, so the rise is 4.5 fF and the fall 3.5 fF
+    set result [::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall 2.7e-15} {A} \
         {vdd 1.8 shares {rise 0.5 fall 0.5}} 1e-12]
-    set other [::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall 2.2e-15} {A} \
-        {vdd 1.8 shares {rise 0.5 fall 0.7}} 1e-12]
+    set other [::lagchar::measure::pin_capacitances {c_a_charge_rise -2.7e-15 c_a_charge_fall 4.5e-15} {A} \
+        {vdd 1.8 shares {rise 0.5 fall 0.5}} 1e-12]
     list [dict keys $result] [format %.6f [dict get $result A rise]] [format %.6f [dict get $result A fall]] \
-        [format %.6f [dict get $other A fall]]
-} -result {A 0.005000 0.005000 0.001746}
+        [format %.6f [dict get $other A rise]] [format %.6f [dict get $other A fall]]
+} -result {A 0.004500 0.003500 0.003500 0.004500}
+
+test measure-pincap-4 {a linear input reads its own capacitance on both edges, at a 30% threshold too} -body {
+    set result [::lagchar::measure::pin_capacitances {c_a_charge_rise -1.08e-14 c_a_charge_fall 2.52e-14} {A} \
+        {vdd 1.8 shares {rise 0.3 fall 0.7}} 1e-15]
+    list [format %.6f [dict get $result A rise]] [format %.6f [dict get $result A fall]]
+} -result {20.000000 20.000000}
+
+test measure-pincap-5 {delay thresholds that differ between the edges fail} -body {
+    measure_stop {::lagchar::measure::pin_capacitances {c_a_charge_rise -4.5e-15 c_a_charge_fall 2.2e-15} {A} \
+        {vdd 1.8 shares {rise 0.5 fall 0.7}} 1e-12}
+} -result {pin capacitance: the delay threshold lies at 0.5 of the swing for the rise and 0.3 for the fall, so the charges to it do not cover the swing once}
 
 test measure-pincap-2 {charge of the wrong sign, and a garbled charge} -body {
     set timing {vdd 1.8 shares {rise 0.5 fall 0.5}}

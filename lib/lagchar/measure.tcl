@@ -202,14 +202,26 @@ proc ::lagchar::measure::pincap_deck {pins output} {
     return $values
 }
 
-# Charge to the delay threshold over the voltage to it, in library units.
-# The timing dict gives the supply and, per edge, the share of the swing
-# at which the threshold lies from the starting rail. The source current is
-# negative while it charges the pin, so the rise charge changes sign.
+# Capacitance of each edge of a pin in library units: the mean of its
+# charge per volt to the delay threshold and the charge per volt over the
+# whole swing, both in the DC state. The timing dict gives the supply and,
+# per edge, the share of the swing at which the threshold lies from the
+# starting rail. With one threshold for both edges the two charges to it
+# cover the swing once. The source current is negative while it charges
+# the pin, so the rise charge changes sign.
 proc ::lagchar::measure::pin_capacitances {values pins timing capacitance_scale} {
+    set vdd [dict get $timing vdd]
+    set shares [dict get $timing shares]
+    if {abs([dict get $shares rise] + [dict get $shares fall] - 1.0) > 1e-9} {
+        ::lagchar::fail [format "pin capacitance: the delay threshold lies at %g of the swing for the rise and %g for\
+            the fall, so the charges to it do not cover the swing once" [dict get $shares rise] \
+            [expr {1.0 - [dict get $shares fall]}]]
+    }
     set result {}
     foreach pin $pins {
         set prefix [string tolower "c_$pin"]
+        set charges {}
+        set threshold {}
         foreach edge {rise fall} sign {-1.0 1.0} {
             if {![dict exists $values ${prefix}_charge_$edge]} {
                 ::lagchar::fail "pin $pin: no charge for the $edge"
@@ -218,12 +230,16 @@ proc ::lagchar::measure::pin_capacitances {values pins timing capacitance_scale}
             if {![::lagchar::finite $charge]} {
                 ::lagchar::fail "pin $pin: charge \"$charge\" for the $edge is not a number"
             }
-            set swing [expr {[dict get $timing shares $edge] * [dict get $timing vdd]}]
-            dict set result $pin $edge [expr {$sign * $charge / $swing / $capacitance_scale}]
+            dict set charges $edge [expr {$sign * $charge}]
+            dict set threshold $edge [expr {$sign * $charge / ([dict get $shares $edge] * $vdd) / $capacitance_scale}]
         }
-        if {[dict get $result $pin rise] <= 0 || [dict get $result $pin fall] <= 0} {
-            ::lagchar::fail "pin $pin: capacitance is not positive (rise [dict get $result $pin rise],\
-                fall [dict get $result $pin fall])"
+        if {[dict get $threshold rise] <= 0 || [dict get $threshold fall] <= 0} {
+            ::lagchar::fail "pin $pin: capacitance is not positive (rise [dict get $threshold rise],\
+                fall [dict get $threshold fall])"
+        }
+        set swing [expr {([dict get $charges rise] + [dict get $charges fall]) / $vdd / $capacitance_scale}]
+        foreach edge {rise fall} {
+            dict set result $pin $edge [expr {([dict get $threshold $edge] + $swing) / 2.0}]
         }
     }
     return $result
