@@ -142,7 +142,11 @@ Found while building
      - The stage landed with the plan's ratio check and no refinement: a cell that misses is left out of the corner's derate file and stands on the pending list as ``left_out:derate/CORNER/CELL`` with its worst point. nor2_1 and clkinv_8 miss at every derated corner (16, 37, 63 and 34 of 403 midpoints at tt_025C_1v80_nbti10y, the two bias corners and tt_025C_rbb0v60_cs). The derate sweep of a8a2036 (``bin/lagchar derate``) judged every cell: a21oi_2, mux2i_1 and ebufn_2 missed as well (``derate_left_out`` in ``config/corners.tcl``), and fa_1 passed at every corner, worst +0.0087 at tt_025C_1v80_rbb0v60. The files hold fa_1 alone. The factors of every cell are still judged on the timed paths, and none broke a bound.
    * - B12
      - Pin capacitances were the full-swing charge, so OpenSTA timed a loaded eight-stage path up to 11.29% short (run of 4ce1816).
-     - Each edge's capacitance is its charge to the delay threshold in the cell's DC state.
+     - Each edge's capacitance became its charge to the delay threshold in the cell's DC state, which B13 replaced.
+     - ``tests/flow/loaded_path.test``
+   * - B13
+     - Charge to the threshold timed a light path with fast edges 11.41% to 14.20% long (libraries of a0f6148).
+     - Each edge takes the mean of its charge per volt to the threshold and over the swing.
      - ``tests/flow/loaded_path.test``
 
 The review also kept two points as they were. The ``-late`` derate, as the largest ratio, is pessimistic by design. The fresh ring check looked sound (1.665 ns predicted against 1.658 ns simulated).

@@ -51,7 +51,7 @@ The cost of a corner is measured by ``make bench``, which writes ``reports/runti
 
 ``bin/lagchar run`` takes its stages one after another: the corners, the off-grid checks of the aged corners, the ratio checks of the derate stage, the ring's comparisons and the degradation study. Until commit 82cc157 each stage ran its own pool run, which ended on its longest decks with one worker idle, and the supply bisections of the constant-speed corner and of the study ran one deck at a time. In CI of 22b1210 the cold build took 3055.9 s for 5402 ngspice CPU seconds, where two busy workers need 2701 s. A run now starts with a prefetch (``lib/lagchar/prefetch.tcl``). It plans the decks that the stages will ask for, from the same procedures that the stages call: every corner's decks and its enable check, the first pass of the off-grid check, the direct runs of the ratio check at every derated corner and at its base, and the ring's stage runs. It runs them in one pool run, which runs a deck asked for twice only once. The constant-speed corner, whose decks need its bisected supply, and the degradation study run as tasks of that pool run: each pool run inside them hands its decks to it, at the front of its queue, so that a bisection's next point starts as soon as its last one has ended, while the other worker runs the rest. The stages then find their decks in the cache and judge them as before. A deck that the prefetch did not foresee runs in its stage, and one that failed in the prefetch runs again in its stage and fails there with that stage's message. ``tests/flow/prefetch.test`` requires that the stages of make test's cold run ran no deck of their own. Ring decks that measure the period alone pause at every crossing of the last stage's half swing and stop at the rise that their last measure reads, instead of running on to the stop time that the slowest allowed ring needs. ``ring-flow-pauses`` in ``tests/flow/ring.test`` runs the fresh tt deck both ways and requires every crossing to the last printed digit. In CI of aeb41d4 the prefetch ran 510 decks, 5901.7 ngspice CPU seconds, in 3058.0 s, its workers busy 96% of it, and the stages after it ran none. The cold build took 3106.4 s against 3055.9 s in CI of 22b1210, because its decks took 5901.7 ngspice CPU seconds against 5402 there, though the study and the ring decks now cost less, so the machine ran the same decks slower that day. The rest of make test took 284 s against about 640 s before, with the unit tests and the other flow tests beside the stages they do not depend on.
 
-Pin capacitance is the load that each edge of a pin presents to its driver at the delay threshold. The pin is ramped from its DC state over 40 ns (``pincap_slew`` and ``pincap_steps`` in ``config/corners.tcl``), so slowly that the cell follows its DC state, with the other inputs at a state under which the output switches, and the run stops where the pin reaches the delay threshold. ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn until then over the voltage to the threshold, and ``capacitance`` is their mean, which in the DC state is the charge over the full swing. By the 50% point an input loads a rising edge more than a falling one, because its gate charge and the Miller charge of its switching output are not spread evenly over the swing. In the run of b67a40b clkinv_8 A reads 27.87 fF rising and 16.39 fF falling at tt, and nor2_1 A 2.85 and 2.06 fF. A faster edge finds less of the Miller charge before its threshold, so the DC state gives the load of the slow edges of heavily loaded nets and overstates the rising load behind a fast edge, as the ring's stages show. A linear 20 fF input reads 19.9995 fF through the whole deck (``pincap-linear-*`` in ``tests/flow/pincap.test``), and nor2_1 A and the ebufn_2 Z agree with a ramp four times slower within 0.13%. The Z capacitance is taken the same way with the driver off. Signoff holds ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` each to a factor of 1.35 of the charge over the full swing. The falling half of clkinv_8 A lies outside that at every tt corner (16.39 against 22.14 fF at tt_025C_1v80, down to 14.87 against 20.93 fF at 0.6 V of bias), as does ebufn_2 TE_B at 0.6 V of bias, and those items stand on the pending list as rows of the tool.
+Pin capacitance is the load that each edge of a pin presents to its driver. The pin is ramped from its DC state over 40 ns (``pincap_slew`` and ``pincap_steps`` in ``config/corners.tcl``), so slowly that the cell follows its DC state, with the other inputs at a state under which the output switches, and the deck reads the charge drawn until the pin reaches the delay threshold. By the 50% point an input has drawn more charge on a rising edge than on a falling one, because its gate charge and the Miller charge of its switching output are not spread evenly over the swing. That charge per volt to the threshold is the load of an edge that is slow against its receiver, as on a heavily loaded net. An edge that is fast against its receiver reaches its threshold before much of the Miller charge that the DC state counts there, and meets it later in its swing. ``rise_capacitance`` and ``fall_capacitance`` are therefore the mean of the edge's charge per volt to the threshold and the charge per volt over the whole swing, both in the DC state. With one delay threshold for both edges the two charges to it add up to the whole swing, so one deck per pin gives both, and ``capacitance``, the mean of the two edges, is the charge over the whole swing. In the run of 7cfe4d9 clkinv_8 A reads 25.00 fF rising and 19.26 fF falling at tt (27.87 and 16.39 fF to the threshold, 22.13 fF over the swing), and nor2_1 A 2.65 and 2.26 fF. A linear 20 fF input reads 19.9995 fF through the whole deck (``pincap-linear-*`` in ``tests/flow/pincap.test``), and nor2_1 A and the ebufn_2 Z agree with a ramp four times slower within 0.10%. The Z capacitance is taken the same way with the driver off. Signoff holds ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` each to a factor of 1.35 of the charge over the full swing, and the largest factor in that run was 1.165 (clkinv_8 A falling at tt_025C_rbb0v60_cs, 18.12 against 21.11 fF).
 
 The grids come from the shipped Liberty of the corner's base, so the ss_100C_1v60 tables reach the kit's 5 ns slews. Grids gain points where the midpoint sweep or signoff's between-point check needs them (Tables between grid points). At tt_025C_1v80 the B1 arcs of a21oi_2 have two added slews, 0.467 and 1.075 ns, because signoff's between-point check read the kit grid 7.2% and 5.1% low between its last slews in a run of the first slice. The reason stands next to the points in ``config/corners.tcl``. A table with added points names a ``lu_table_template`` of its own size (``del_1_9_7`` for those B1 tables, with the kit's variables and the indices of the first table that names it). OpenSTA reads a table under a template of another size, but ``yosys-abc`` stops on an assertion there, so the library could not be used for synthesis.
 
@@ -143,25 +143,35 @@ The specification's whole-circuit check holds the ring's period against twice th
 
 The stopped ring (enable B high, every output low) stresses only the pfet on A, which is the top of the stack in the extracted nor2_1 (X0), at |Vgs| = vdd. The pfet on B (X2) is off. The library corners shift both, so the ring has a corner of its own, ``ring_tt_025C_1v80_nbti10y``, with the example profile in that state (``stress_state`` in ``config/corners.tcl``). It writes ``build/lib/ring_tt_025C_1v80_nbti10y.lib`` with nor2_1 alone on the tt grid, and ``signoff/ring.toml`` gives it to signoff with the locked ``ring.limits.toml``.
 
-``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of b67a40b (``reports/ring.md``):
+``bin/lagchar run`` compares four rings with their libraries once every corner is built, and records them in ``build/ring/record.tcl``. In the run of 7cfe4d9 (``reports/ring.md``):
 
 ============ =================================== ============== =============== ======== =========
 comparison   library                             ring (ns)      OpenSTA (ns)    error    bound
 ============ =================================== ============== =============== ======== =========
-fresh        ``tt_025C_1v80``                    1.658100       1.778155        +7.24%   10%
-own state    ``ring_tt_025C_1v80_nbti10y``       1.694211       1.819556        +7.40%   10%
-every pfet   ``tt_025C_1v80_nbti10y``            1.745326       1.882253        +7.85%   reported
-RBB 0.6 V    ``tt_025C_1v80_rbb0v60``            1.819527       1.959683        +7.70%   reported
+fresh        ``tt_025C_1v80``                    1.658100       1.742026        +5.06%   10%
+own state    ``ring_tt_025C_1v80_nbti10y``       1.694211       1.781698        +5.16%   10%
+every pfet   ``tt_025C_1v80_nbti10y``            1.745326       1.842159        +5.55%   reported
+RBB 0.6 V    ``tt_025C_1v80_rbb0v60``            1.819527       1.912719        +5.12%   reported
 ============ =================================== ============== =============== ======== =========
 
-OpenSTA gives the stage with a falling input 109.62 ps at tt where the ring waveform gives 99.00 ps, and the stage with a rising input 51.54 ps against 51.74 ps. Each ring stage drives one nor2_1 input with a rising edge of about 93 ps, which finds less of that input's Miller charge before the threshold than the DC state's 2.85 fF counts, so the rising output is timed 10.7% to 12.0% late. That is past the 10% that ``ring-opensta-stages`` in ``tests/flow/ring_opensta.test`` holds each stage to, and the case stands on the pending list. ``reports/ring.md`` gives every stage.
+OpenSTA gives the stage with a falling input 106.54 to 107.16 ps at tt where the ring waveform gives 99.00 ps, and the stage with a rising input 51.58 ps (53.65 ps for the last, whose fixed load is the A pin's rise capacitance) against 51.74 ps. Each ring stage drives one nor2_1 input with a rising edge of about 93 ps, which finds less of that input's Miller charge before the threshold than the DC state counts, so the rising output is still timed 7.6% to 8.2% late, within the 10% that ``ring-opensta-stages`` in ``tests/flow/ring_opensta.test`` holds each stage to. ``reports/ring.md`` gives every stage.
 
 Loaded paths against OpenSTA
 ----------------------------
 
-The specification holds whole timed paths to 10% of direct transistor-level runs. ``tests/flow/loaded_path.test`` times an eight-stage path of the six cells (``lib/lagchar/loaded.tcl``): clkinv_8 A, nor2_1 A with B low, a21oi_2 B1 with A1 and A2 low, mux2i_1 A0 with A1 and S low, fa_1 A to SUM with B and CIN low, ebufn_2 A with TE_B low, mux2i_1 S with A0 high and A1 low, and fa_1 CIN to COUT with A high and B low. Every net also carries four clkinv_8 inputs with open outputs (two on the nets of nor2_1 and both mux2i_1), so its edges are slow. ``decks/loaded_path.sp`` runs the path on the corner's signoff netlists, the input rising and 16 ns later falling as a straight ramp of 0.05 or 1 ns, with a 40 ps largest step, and takes the 50% arrival of every net. CI runs the 0.05 ns input alone, to stay within its hour (``plan:budget:loaded_path_points``). ``sta/loaded_path.tcl`` times the same netlist on the corner's library with the side inputs held by case analysis and their arcs disabled, the input transition set and no parasitics. Each input edge must lie within 10% at every written corner, and every stage's input slew and load inside the tables of its driving groups.
+The specification holds whole timed paths to 10% of direct transistor-level runs. ``tests/flow/loaded_path.test`` times two eight-stage paths of the six cells (``lib/lagchar/loaded.tcl``) that share their stages: clkinv_8 A, nor2_1 A with B low, a21oi_2 B1 with A1 and A2 low, mux2i_1 A0 with A1 and S low, fa_1 A to SUM with B and CIN low, ebufn_2 A with TE_B low, mux2i_1 S with A0 high and A1 low, and fa_1 CIN to COUT with A high and B low. They differ in their loads:
 
-In the flow tests of fd92ac2 every case met 10%. The rising input was timed long, by 3.70% at ss_100C_1v60_nbti10y to 6.40% at tt_025C_1v80_rbb0v60 (0.05 ns), and the falling input short, by 3.80% at tt_025C_1v80_nbti10y (1 ns) to 6.50% at ss_100C_1v60_nbti10y (0.05 ns). At tt the 0.05 ns rise read 7361.7 ps against 7016.9 ps and the fall 4267.1 ps against 4489.3 ps. One capacitance per edge cannot give a driver both the 50% delay and the slew that a switching input causes. The DC-state charge gives the delay, but the Miller charge that a falling net meets after its threshold still slows its tail, so OpenSTA's falling slews come out sharp and its rising ones long, and each error passes to the next stage through its input slew. At two corners the mux2i_1 A0 rise slew that OpenSTA gives passes the 1.5 ns end of the fa_1 tables that it drives (1510.1 ps at tt_025C_1v80_nbti10y, against 1302.6 ps at transistor level, and 1517.5 ps at tt_025C_1v80_rbb0v60), so OpenSTA extrapolates there, and that case stands on the pending list.
+========== ============================================================================================================================================================================================================
+case       loads besides the next stage
+========== ============================================================================================================================================================================================================
+loaded     four clkinv_8 inputs with open outputs on every net, two on the nets of nor2_1 and both mux2i_1
+light      a nor2_1 B input (A low) on the clkinv_8 net, an fa_1 CIN input (A low, B high) on the a21oi_2 net, a second ebufn_2 with TE_B and A high on the ebufn_2 net, as on a bus, and one clkinv_8 input at the end
+========== ============================================================================================================================================================================================================
+
+The loaded path's edges are slow, and the light path's fast. ``decks/loaded_path.sp`` runs a path on the corner's signoff netlists, the input rising and 16 ns later falling as a straight ramp of 0.05 or 1 ns, and takes the 50% arrival of every net. The loaded path runs at a 40 ps largest step and the light path at 5 ps, which gave the tt arrivals within 0.25 ps of a 2 ps step, where 40 ps read 13 ps long. CI runs the loaded path's 0.05 ns input alone, to stay within its hour (``plan:budget:loaded_path_points``), and both inputs of the light path. ``sta/loaded_path.tcl`` times the same netlist on the corner's library with the held pins set by case analysis, the side arcs of the stages disabled, the input transition set and no parasitics. The arcs of the disabled ebufn_2 stay in, because with all of them disabled OpenSTA gave the bus's loads a slew of 0. Each input edge must lie within 10% at every written corner, and every stage's input slew and load inside the tables of its driving groups.
+
+In the flow tests of the run of 7cfe4d9 every case met 10%. On the light path the rising input was timed long, by 7.97% at ss_100C_1v60_nbti10y to 9.73% at tt_025C_1v80_nbti10y (0.05 ns), and by 7.78% to 9.83% at 1 ns, the falling input by 2.52% to 3.48%. At tt the 0.05 ns rise read 1433.0 ps against 1314.4 ps. The ebufn_2 stage is its largest error (229.6 against 155.4 ps at tt), because OpenSTA adds the driving ebufn_2's own Z capacitance to the bus, while the tables already hold the driver's own charge. On the loaded path the rising input was timed short by 2.14% at tt_025C_1v80_rbb0v60 to 3.20% at tt_025C_1v80_nbti10y, and the falling input by 1.31% at tt_025C_1v80_nbti10y to 3.62% at ss_100C_1v60_nbti10y. At tt the 0.05 ns rise read 6825.8 ps against 7016.9 ps and the fall 4427.0 ps against 4489.3 ps. Run outside CI on the same build, its 1 ns input read 0.74% to 3.17% short, every stage inside its tables. One capacitance per edge cannot give a driver both the 50% delay and the slew that a switching input causes, so OpenSTA's falling slews on the loaded path come out sharp and its rising ones long, and each error passes to the next stage through its input slew. The slowest input slew that OpenSTA gives a stage of the fa_1 tables, which end at 1.5 ns at the tt corners, is 1372.9 ps (mux2i_1 A0 into fa_1 A at tt_025C_1v80_rbb0v60).
+
 
 Degradation study
 -----------------

@@ -13,7 +13,7 @@ make lib     # the default characterisation, build/lib/CORNER.lib
 make test    # unit tests, a characterisation from a clean build/, the flow tests and the sign-off
 ```
 
-`make test` ends with one line, `N passed, M failed`. `bin/lagchar run` first puts every deck that its stages will ask for into one pool run, with the supply bisections of the constant-speed corner and of the degradation study running beside the other decks (`lib/lagchar/prefetch.tcl`), so that neither worker waits while a stage ends. `make test` runs the unit tests and the two flow test files that keep build folders of their own (`aged_profile.test` and `run_control.test`) beside the cold build, the flow test files that read only the cold build's cache, netlists and libraries beside the warm rerun, in worker folders of their own (`LAGCHAR_RUN`), and the three signoff runs beside the other flow test files (`tests/run.tcl` names each group). No step writes a file that a step beside it reads, but for the warm rerun, which writes the cold run's files again unchanged, each in one rename. To keep CI within its hour, `make test` also takes the first and third steps that the plan allows. The convergence test runs 19 of its 37 fixed reference points (`plan:budget:convergence_points` in `signoff/pending`), and the loaded path runs its 0.05 ns input alone (`plan:budget:loaded_path_points`). The second step, the aged ss corner for a sample of cells, is not taken, because the loaded path of the flow tests needs all six cells at every written corner. A corner's `ci_cells`, where it names one, is what `-ci yes` builds. `make lib` builds every cell at every corner, but for fa_1 at ss_100C_1v60, which the midpoint sweep left out (`left_out:` in `signoff/pending`). The degradation study runs in CI on a reduced grid of stress times 1000 s, 1e6 s, 1e8 s and 10 years and reverse biases 0, 0.4, 0.6 and 1 V (`reduced` in `lib/lagchar/study.tcl`), while `bin/lagchar study` runs the full grid of ten times and six biases for `reports/degradation.md`. The study has no pass mark, so this step leaves no row. The flow tests time an eight-stage path of the six cells, each net loaded with clkinv_8 inputs, at transistor level and in OpenSTA at every written corner (`tests/flow/loaded_path.test`). They also include the Yosys mapping check: every written library, the corners left out included, must be read by `yosys-abc` and must map `synth/adder_mux.v` into a netlist that Yosys proves equal to the RTL (see `synth/README.md`).
+`make test` ends with one line, `N passed, M failed`. `bin/lagchar run` first puts every deck that its stages will ask for into one pool run, with the supply bisections of the constant-speed corner and of the degradation study running beside the other decks (`lib/lagchar/prefetch.tcl`), so that neither worker waits while a stage ends. `make test` runs the unit tests and the two flow test files that keep build folders of their own (`aged_profile.test` and `run_control.test`) beside the cold build, the flow test files that read only the cold build's cache, netlists and libraries beside the warm rerun, in worker folders of their own (`LAGCHAR_RUN`), and the three signoff runs beside the other flow test files (`tests/run.tcl` names each group). No step writes a file that a step beside it reads, but for the warm rerun, which writes the cold run's files again unchanged, each in one rename. To keep CI within its hour, `make test` also takes the first and third steps that the plan allows. The convergence test runs 19 of its 37 fixed reference points (`plan:budget:convergence_points` in `signoff/pending`), and the loaded path runs its 0.05 ns input alone (`plan:budget:loaded_path_points`), while the light path runs both. The second step, the aged ss corner for a sample of cells, is not taken, because the loaded path of the flow tests needs all six cells at every written corner. A corner's `ci_cells`, where it names one, is what `-ci yes` builds. `make lib` builds every cell at every corner, but for fa_1 at ss_100C_1v60, which the midpoint sweep left out (`left_out:` in `signoff/pending`). The degradation study runs in CI on a reduced grid of stress times 1000 s, 1e6 s, 1e8 s and 10 years and reverse biases 0, 0.4, 0.6 and 1 V (`reduced` in `lib/lagchar/study.tcl`), while `bin/lagchar study` runs the full grid of ten times and six biases for `reports/degradation.md`. The study has no pass mark, so this step leaves no row. The flow tests time two eight-stage paths of the six cells at transistor level and in OpenSTA at every written corner (`tests/flow/loaded_path.test`), one with clkinv_8 inputs on every net and a light one whose nets mostly drive the next stage alone, with a bus of two ebufn_2. They also include the Yosys mapping check: every written library, the corners left out included, must be read by `yosys-abc` and must map `synth/adder_mux.v` into a netlist that Yosys proves equal to the RTL (see `synth/README.md`).
 
 `make bench` times a cold and a warm run of tt_025C_1v80 (`BENCH_CORNERS` names other corners) and writes `reports/runtime.md`. It is a benchmark, and nothing in CI fails on its times.
 
@@ -35,7 +35,7 @@ The project needs the `signoff` command, which judges every Liberty file we writ
 | `config/stress.tcl` | the example NBTI stress profile |
 | `signoff/` | `lagchar.toml` and `constant_speed.toml` (generated by `constant_speed.tcl`), the locked limits files and `pending` |
 | `synth/` | the design and ABC script of the Yosys mapping check, and the written netlists of the derate path checks and the ring's chain |
-| `sta/` | the OpenSTA scripts of the derate path checks, with their fixed path lists, of the ring's open chain and of the loaded path, and the procedures they share (`common.tcl`) |
+| `sta/` | the OpenSTA scripts of the derate path checks, with their fixed path lists, of the ring's open chain and of the two eight-stage paths, and the procedures they share (`common.tcl`) |
 | `liberty/` | a small Liberty sample that signoff compares with the one just built |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and the flow tests in `flow/` |
 | `doc/` | method and the design review table |
