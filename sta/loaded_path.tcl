@@ -107,33 +107,25 @@ set_input_delay 0 -clock virtual $from
 set_output_delay 0 -clock virtual $to
 set_input_transition $slew_ps $from
 set_load 0 $to
-foreach {name value} $sides {
-    set port [get_ports $name]
-    if {[llength $port] != 1} {
-        stop "$top has no side port $name"
-    }
-    set_case_analysis $value $port
-}
-
-# The case analysis still leaves each side arc in the slew calculation, as
-# in ring.tcl, so the side arcs are disabled as well
-foreach stage $stages {
-    lassign $stage name cell input_port output_port side_pins
-    foreach pin $side_pins {
-        set_disable_timing -from $pin -to $output_port [get_cells $name]
-    }
-}
-
-# The held pins of the loads take case analysis alone. With every arc of
-# the disabled ebufn_2 on the bus disabled, OpenSTA gave the bus's loads a
-# slew of 0; its own arcs from constant pins give the bus a slew within
-# 0.1 ps of the driver's on the kit's tt library.
 foreach {name value} $held {
     set port [get_ports $name]
     if {[llength $port] != 1} {
         stop "$top has no held port $name"
     }
     set_case_analysis $value $port
+}
+
+# The case analysis still leaves each side arc in the slew calculation, as
+# in ring.tcl, so the side arcs of the stages are disabled as well. Those
+# of the loads stay in: with every arc of the disabled ebufn_2 on the bus
+# disabled, OpenSTA gave the bus's loads a slew of 0, and its own arcs
+# from constant pins give the bus a slew within 0.1 ps of the driver's on
+# the kit's tt library.
+foreach stage $stages {
+    lassign $stage name cell input_port output_port side_pins
+    foreach pin $side_pins {
+        set_disable_timing -from $pin -to $output_port [get_cells $name]
+    }
 }
 
 # Paths

@@ -217,18 +217,18 @@ test loaded-verilog-4 {a cell whose ports differ from its roles fails on one lin
 
 set loaded_light [split [::lagchar::loaded::verilog light $loaded_ports] \n]
 
-test loaded-light-1 {the light path's ports: the held pins of its loads beside the stages' side pins} -body {
+test loaded-light-1 {the light path's ports: the held pins of its loads among the stages' side pins} -body {
     lindex $loaded_light 1
-} -result {module light_path (net0, side2_B, side3_A1, side3_A2, side4_A1, side4_S, side5_B, side5_CIN, side6_TE_B, side7_A0, side7_A1, side8_A, side8_B, load1_1_A, load3_1_A, load3_1_B, load6_1_A, load6_1_TE_B, net8);}
+} -result {module light_path (net0, load1_1_A, side2_B, side3_A1, side3_A2, load3_1_A, load3_1_B, side4_A1, side4_S, side5_B, side5_CIN, side6_TE_B, load6_1_A, load6_1_TE_B, side7_A0, side7_A1, side8_A, side8_B, net8);}
 
 test loaded-light-2 {a nor2_1 B on the clkinv_8 net, an fa_1 CIN on the a21oi_2 net, a second ebufn_2 Z on the bus and a clkinv_8 at the end} -body {
     loaded_lines [join $loaded_light \n] {^  sky130_fd_sc_hd__[a-z0-9_]+ load}
 } -result {{  sky130_fd_sc_hd__nor2_1 load1_1 (.A(load1_1_A), .B(net1), .Y(load1_1_Y));} {  sky130_fd_sc_hd__fa_1 load3_1 (.A(load3_1_A), .B(load3_1_B), .CIN(net3), .COUT(load3_1_COUT), .SUM(load3_1_SUM));} {  sky130_fd_sc_hd__ebufn_2 load6_1 (.A(load6_1_A), .TE_B(load6_1_TE_B), .Z(net6));} {  sky130_fd_sc_hd__clkinv_8 load8_1 (.A(net8), .Y(load8_1_Y));}}
 
-test loaded-light-3 {the held pins' levels of both cases} -body {
+test loaded-light-3 {the held pins' levels of both cases, the light one's loads among the stages' side pins} -body {
     list [lmap {port value} [::lagchar::loaded::held_levels light $loaded_ports] {string cat $port = $value}] \
         [::lagchar::loaded::held_levels loaded $loaded_ports]
-} -result {{load1_1_A=0 load3_1_A=0 load3_1_B=1 load6_1_A=1 load6_1_TE_B=1} {}}
+} -result {{load1_1_A=0 side2_B=0 side3_A1=0 side3_A2=0 load3_1_A=0 load3_1_B=1 side4_A1=0 side4_S=0 side5_B=0 side5_CIN=0 side6_TE_B=0 load6_1_A=1 load6_1_TE_B=1 side7_A0=1 side7_A1=0 side8_A=1 side8_B=0} {side2_B 0 side3_A1 0 side3_A2 0 side4_A1 0 side4_S 0 side5_B 0 side5_CIN 0 side6_TE_B 0 side7_A0 1 side7_A1 0 side8_A 1 side8_B 0}}
 
 # A case is changed in the namespace and set back after each test
 proc loaded_with_case {case loads script} {

@@ -195,31 +195,12 @@ proc ::lagchar::loaded::instances {case ports} {
     return $result
 }
 
-# Side ports of the stages as {port value ...}, stage by stage
-proc ::lagchar::loaded::side_levels {} {
-    variable stages
-    set result {}
-    set index 0
-    foreach stage $stages {
-        incr index
-        dict for {pin value} [dict get $stage side] {
-            if {$value ni {0 1}} {
-                ::lagchar::fail "loaded: stage $index holds $pin at \"$value\", not 0 or 1"
-            }
-            dict set result [side_port $index $pin] $value
-        }
-    }
-    return $result
-}
-
-# Ports of the held pins of a case's loads as {port value ...}
+# Ports of the held pins of a case as {port value ...}, each stage's side
+# pins before those of its loads
 proc ::lagchar::loaded::held_levels {case ports} {
     set result {}
     foreach instance [instances $case $ports] {
         lassign $instance name cell nodes side
-        if {![string match load* $name]} {
-            continue
-        }
         dict for {pin value} $side {
             if {$value ni {0 1}} {
                 ::lagchar::fail "loaded: $name holds $pin at \"$value\", not 0 or 1"
@@ -241,7 +222,7 @@ proc ::lagchar::loaded::verilog {case ports} {
     set instances [instances $case $ports]
     set input [net 0]
     set output [net [stage_count]]
-    set sides [dict keys [dict merge [side_levels] [held_levels $case $ports]]]
+    set sides [dict keys [held_levels $case $ports]]
 
     set wires {}
     foreach instance $instances {
@@ -294,7 +275,7 @@ proc ::lagchar::loaded::deck {case corner template slew} {
     set ports [cell_ports $directory]
 
     set includes [lmap cell [cells] {format ".include \"%s\"" [file join $directory $cell.spice]}]
-    set sides [lmap {port value} [dict merge [side_levels] [held_levels $case $ports]] {
+    set sides [lmap {port value} [held_levels $case $ports] {
         format "v%s %s 0 %s" $port $port [$number [expr {$value ? $vdd : 0.0}]]
     }]
     set lines {}
@@ -535,7 +516,7 @@ proc ::lagchar::loaded::sta_run {case ports library netlist slew folder} {
     set run [::lagchar::paths::run_sta loaded $sta [file normalize $script] LAGCHAR_LOADED_SETTINGS $folder \
         "$case path settings" [dict create library [file normalize $library] netlist [file normalize $netlist] \
             top $top input [net 0] output [net [stage_count]] slew_ps [expr {$slew * 1e12}] \
-            sides [side_levels] held [held_levels $case $ports] stages $points] \
+            held [held_levels $case $ports] stages $points] \
         $label ::lagchar::loaded::check_log]
     set record [read_result [dict get $run record] $label]
     dict set record log [dict get $run log]
